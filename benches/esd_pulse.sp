@@ -1,0 +1,76 @@
+* strike into the unpowered pad
+* The chip is unpowered: VDD is left floating, so the clamp is reached only
+* through the pfet diode, and the fixture's VCM, VLNA and VBIAS sit on VSS.
+
+* drive level, moved by the loop below until the pad takes 1.5 A
+.param vcharge = 80
+.param rpath_core = 0.1
+.csparam polarity = {polarity}
+.csparam rpath_core = {rpath_core}
+
+* 50 ohm pulse source, 2 ns edges, 100 ns at half height
+Vsrc src 0 dc 0 pulse(0 {polarity*vcharge} 1n 2n 2n 98n 1)
+Rsrc src zap 50
+Vmeter zap pad 0
+
+* pad and far-port fixture, each fixture pin on VSS through its own meter
+xdut pad rfo vdd 0 daupad
+xport rfo fixcm fixlna fixbias 0 lna_port
+Vfixcm fixcm 0 0
+Vfixlna fixlna 0 0
+Vfixbias fixbias 0 0
+
+.control
+set num_threads=1
+save v(pad) v(xdut.ct) v(vdd) i(vmeter) i(vfixcm) i(vfixlna)
+
+* raise the charge voltage until the flat top carries at least 1.5 A: the
+* first step assumes the source's 50 ohm alone, later ones the secant
+let target = 1.52
+let slope = 50
+set drive = 80
+set last_drive = 80
+set last_current = 0
+repeat 5
+  alterparam vcharge = $drive
+  reset
+  tran 0.1n 150n 0 0.2n
+  let current = polarity*i(vmeter)
+  meas tran flat_min min current from=5n to=100n
+  if flat_min ge 1.5
+    break
+  end
+  if $last_current gt 0
+    let slope = ($drive - $last_drive)/(flat_min - $last_current)
+  end
+  let next = $drive + (target - flat_min)*slope
+  set last_drive = $drive
+  set last_current = "$&flat_min"
+  set drive = "$&next"
+end
+echo "pulse_current_a = $&flat_min"
+echo "charge_v = $drive"
+
+* tap and pad extremes, metal drop of the core's high-current path added
+meas tran ct_max max v(xdut.ct)
+meas tran ct_low min v(xdut.ct)
+meas tran pad_max max v(pad)
+meas tran pad_low min v(pad)
+meas tran rail_max max v(vdd)
+meas tran peak_current max current
+let drop = rpath_core*peak_current
+let ct_peak = ct_max + drop
+let ct_min = ct_low - drop
+echo "ct_peak_v = $&ct_peak"
+echo "ct_min_v = $&ct_min"
+echo "pad_peak_v = $&pad_max"
+echo "pad_min_v = $&pad_low"
+echo "rail_peak_v = $&rail_max"
+echo "metal_drop_v = $&drop"
+
+* fixture's share of the strike
+let fixture = abs(i(vfixcm)) + abs(i(vfixlna))
+meas tran fixture_max max fixture
+let fixture_ma = fixture_max*1e3
+echo "fixture_peak_ma = $&fixture_ma"
+.endc

@@ -1,0 +1,40 @@
+* ramp: clamp current while the supply comes up
+.include benches/pad.sp
+.include ip/esd_dual.sp
+.include ip/rc_clamp.sp
+
+* every supply ramps with VDD over 10 us, then holds for 10 us
+Vdd vdd 0 pwl(0 0 10u {vdd} 20u {vdd})
+Vcm vcm 0 pwl(0 0 10u {vdd/2} 20u {vdd/2})
+Vlna vlna 0 pwl(0 0 10u {vdd/2} 20u {vdd/2})
+Vbias vbias 0 pwl(0 0 10u {vbias_lna} 20u {vbias_lna})
+
+* idle 50 ohm source
+Rsrc vcm pad 50
+
+xdut pad rfo vdd 0 daupad
+xport rfo vcm vlna vbias 0 lna_port
+
+.control
+set num_threads=1
+save v(vdd) i(vdd) v(xdut.xcore.xclamp.gate)
+tran 10n 20u 0 20n
+
+* The supply's current bounds the clamp's from above: the timer, the
+* inverters and the junctions take well under a microamp of it.
+let supply = -i(vdd)
+meas tran peak max supply
+meas tran peak_at when supply=peak*0.999 rise=1
+let clamp_ma = peak*1e3
+echo "clamp_peak_ma = $&clamp_ma"
+meas tran vdd_at_peak find v(vdd) at=peak_at
+
+* crossover: the supply at which the chain starts pulling the clamp gate down
+meas tran gate_max max v(xdut.xcore.xclamp.gate) from=0 to=10u
+meas tran gate_max_at when v(xdut.xcore.xclamp.gate)=gate_max*0.999 rise=1
+meas tran crossover find v(vdd) at=gate_max_at
+echo "gate_peak_v = $&gate_max"
+echo "crossover_v = $&crossover"
+echo "vdd_at_peak_v = $&vdd_at_peak"
+.endc
+.end

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reviewers who were
+given only the specification and the plan. The table keeps every case that held,
+with the fix that the design carries and the test or run that shows it. A case
+whose part is not built yet names the part, and the part stands in
+``signoff/pending`` until it lands.
+
+Severity is *fails* where the case breaks a binding row as planned, and *risk*
+where it only narrows a margin or can hide a failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ESD budgets left out the per-instance body network (about 31 ohm)
+       and drain access resistance of every MOS. With 440 um of pfet as 44
+       instances, the tap reaches 5.2 V at +1.5 A, and 23 nfet instances give
+       -3.3 V.
+     - fails
+     - The diodes are sized for the pulses first, by the diode equation with
+       both resistances, and written one finger an instance with its own
+       junction geometry. The coil is built around the larger tap.
+     - ``esd_dc`` forces +1.5 A and -1.5 A into ``esd_dual`` alone and prints
+       each diode's drop at every corner. ``esd_pos`` and ``esd_neg`` at every
+       corner. The schematic against extracted comparison (within 10%) needs
+       the drawn core.
+   * - R2
+     - The LNA fixture on the pad's VDD with its gate at VCM drew about 20 mA
+       in ``idd``, and in ``esd_pos`` it conducted beside the clamp.
+     - fails
+     - ``lna_port`` has its own VLNA and VBIAS and an AC-coupled gate. The
+       ESD benches tie VCM, VLNA and VBIAS to VSS.
+     - ``idd`` prints ``idd_ua`` (the pad's VDD pin) and ``lna_supply_ma``
+       apart. ``esd_pos`` prints ``fixture_peak_ma``. ``rf`` prints the LNA
+       device's drain current and gm/ID at every corner.
+   * - R3
+     - The LNA device's gate capacitance was a quarter of its real value, and
+       the model left it and the load resistor's real value out, so the model
+       would miss the netlist's reflection by about 0.085.
+     - fails
+     - The device is sized for 1 mA, RFO has its own capacitance budget, and
+       the model takes RFO's loading from a run of ``lna_port``.
+     - ``model_reflection`` at tt and a model test that adds 300 fF at RFO.
+       Both need the model.
+   * - R4
+     - The planted circuit faults of the first plan moved no row, and a patch
+       to a cell's schematic alone changes nothing once the core is drawn.
+     - fails
+     - One fault in the coil (series resistance written as wLQ), one in the
+       drawn clamp patched in schematic and layout together, and one in the
+       bridge capacitor's layout.
+     - The faults check of ``signoff run``. The faults come with the drawn
+       core and the model.
+   * - R5
+     - At the longest RC the chain holds the clamp gate at VDD until VDD is
+       about 0.3 V, where a 3000 um clamp can draw about 1 mA at 125 C.
+     - risk
+     - The ramp is budgeted by its crossover supply against the supply at
+       which the clamp draws 0.5 mA at 125 C.
+     - ``ramp`` prints ``crossover_v`` beside ``clamp_peak_ma`` at every
+       corner, and ``ramp_clamp_mismatch`` runs 20 samples.
+   * - R6
+     - With capacitance-only extraction, the 1.5 A path has no metal
+       resistance in the signed-off netlist.
+     - risk
+     - The high-current nets are drawn below 0.1 ohm and the bench adds the
+       drop (see S1).
+     - The resistance report of the layout script, with the drawn core.
+   * - R7
+     - Pad leakage is a difference of two currents and can print negative.
+     - risk
+     - ``leak`` prints the magnitude of the pad current and each diode's share.
+     - ``leak`` at ff_hot, and ``tests/test_leak_bench.py``, which runs the
+       bench's measurement on known currents in both directions.
+   * - S1
+     - The ESD rows judged the tap without the metal drop of the core's
+       high-current path, which the plan added only in the datasheet. A tap
+       printed at 4.40 V passes but is 4.55 V with 0.1 ohm at 1.5 A.
+     - fails
+     - ``esd_pos`` and ``esd_neg`` add the path resistance times the peak pad
+       current to ``ct_peak_v`` and subtract it from ``ct_min_v``. Until the
+       core is drawn the bench uses the budget of 0.1 ohm. The layout script
+       must print the computed path resistance, and the benches must then
+       read that value.
+     - ``tests/test_esd_bench.py`` (a resistive pad with known answers in both
+       polarities). Reading the layout's value needs the drawn core.
+   * - S2
+     - A 1.5 A pulse written as 75 V behind 50 ohm delivers only about 1.40 A
+       into a pad near 5 V, and the diodes see about 1.33 A.
+     - fails
+     - 1.5 A is the least current into PAD over the flat top. The ESD benches
+       raise the charge voltage (secant steps, at most five runs) until it is
+       reached, and rows ``esd_pos_current`` and ``esd_neg_current`` fail any
+       run that falls short.
+     - ``esd_pos`` and ``esd_neg`` at every corner, and
+       ``tests/test_esd_bench.py``.
+
+Checked and not a fault
+-----------------------
+
+- The T-coil equations, the timer's spread (RC 0.51 to 0.95 us) and the CPU
+  time of a whole run were recomputed and hold.
+- An analog configuration of the drawn core with limits of its own passes the
+  lock check beside the locked limits.

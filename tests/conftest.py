@@ -1,0 +1,8 @@
+"""Test paths."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in ("benches", "design"):
+    sys.path.insert(0, str(ROOT / folder))
