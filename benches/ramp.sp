@@ -29,11 +29,20 @@ let clamp_ma = peak*1e3
 echo "clamp_peak_ma = $&clamp_ma"
 meas tran vdd_at_peak find v(vdd) at=peak_at
 
-* crossover: the supply at which the chain starts pulling the clamp gate down
+* crossover: the supply above which the chain holds the clamp gate below
+* half supply, 0 V where the gate never rises above it
 meas tran gate_max max v(xdut.xcore.xclamp.gate) from=0 to=10u
 meas tran gate_max_at when v(xdut.xcore.xclamp.gate)=gate_max*0.999 rise=1
-meas tran crossover find v(vdd) at=gate_max_at
+meas tran vdd_at_gate_max find v(vdd) at=gate_max_at
+let excess = v(xdut.xcore.xclamp.gate) - 0.5*v(vdd)
+meas tran excess_max max excess from=10n to=10u
+let crossover = 0
+if excess_max > 0
+  meas tran crossing find v(vdd) when excess=0 fall=last
+  let crossover = crossing
+end
 echo "gate_peak_v = $&gate_max"
+echo "vdd_at_gate_peak_v = $&vdd_at_gate_max"
 echo "crossover_v = $&crossover"
 echo "vdd_at_peak_v = $&vdd_at_peak"
 .endc

@@ -37,7 +37,7 @@ lumped coil and the estimated wire loads.
 | esd_dual | ip/esd_dual.sp | 515 pfet fingers of 2/0.25 um and 167 nfet fingers of 1/0.15 um, one finger an instance (written by design/esd_netlist.py) |
 | rc_clamp | ip/rc_clamp.sp | 394 kohm res_high_po and 1.8 pF cap_mim_m3_1 timer, three inverters, 3000 um nfet_01v8 clamp |
 | daupad_core | ip/daupad_core.sp | esd_dual, rc_clamp and the 7.5 x 7.5 um bridge MIM |
-| daupad | ip/daupad.sp | tcoil, daupad_core, bond pad and lead capacitance |
+| daupad | ip/daupad.sp | tcoil, daupad_core, bond pad and lead-in capacitance |
 | lna_port | benches/lna_port.sp | bench fixture: 50 ohm of res_high_po to VCM and an 80/0.25 um nfet_01v8 at gm/ID 12 and 1 mA |
 
 The sizes come from the scripts in design/, which read the gm/ID tables that
