@@ -4,7 +4,7 @@ xcoil PAD CT RFO tcoil
 xcore PAD CT RFO VDD VSS daupad_core
 
 * bond pad and lead-in, estimated
-cbond PAD VSS 60f
-clead_pad PAD VSS 10f
-clead_rfo RFO VSS 10f
+cbond PAD VSS 60f $ bond pad of about 60 x 60 um and its opening
+clead_pad PAD VSS 10f $ lead-in from the pad to the coil's outer end
+clead_rfo RFO VSS 10f $ lead-out from the coil to the LNA input
 .ends daupad
