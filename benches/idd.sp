@@ -2,22 +2,13 @@
 .include benches/pad.sp
 .include ip/esd_dual.sp
 .include ip/rc_clamp.sp
-
-* power-up over 10 us, settled current read from 30 to 40 us
-Vdd vdd 0 pwl(0 0 10u {vdd})
-Vcm vcm 0 pwl(0 0 10u {vdd/2})
-Vlna vlna 0 pwl(0 0 10u {vdd/2})
-Vbias vbias 0 pwl(0 0 10u {vbias_lna})
-
-* idle 50 ohm source
-Rsrc vcm pad 50
-
-xdut pad rfo vdd 0 daupad
-xport rfo vcm vlna vbias 0 lna_port
+.include benches/powerup.sp
 
 .control
 set num_threads=1
 save i(vdd) i(vlna)
+
+* settled current read from 30 to 40 us
 tran 20n 40u 0 50n
 let supply = -i(vdd)
 let fixture = -i(vlna)

@@ -2,26 +2,15 @@
 .include benches/pad.sp
 .include ip/esd_dual.sp
 .include ip/rc_clamp.sp
-
-* every supply ramps with VDD over 10 us, then holds for 10 us
-Vdd vdd 0 pwl(0 0 10u {vdd} 20u {vdd})
-Vcm vcm 0 pwl(0 0 10u {vdd/2} 20u {vdd/2})
-Vlna vlna 0 pwl(0 0 10u {vdd/2} 20u {vdd/2})
-Vbias vbias 0 pwl(0 0 10u {vbias_lna} 20u {vbias_lna})
-
-* idle 50 ohm source
-Rsrc vcm pad 50
-
-xdut pad rfo vdd 0 daupad
-xport rfo vcm vlna vbias 0 lna_port
+.include benches/powerup.sp
 
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(xdut.xcore.xclamp.gate)
 tran 10n 20u 0 20n
 
-* The supply's current bounds the clamp's from above: the timer, the
-* inverters and the junctions take well under a microamp of it.
+* The supply's current bounds the clamp's from above, because it adds the
+* timer, the inverters and the junctions, about 2 uA at the peak.
 let supply = -i(vdd)
 meas tran peak max supply
 meas tran peak_at when supply=peak*0.999 rise=1

@@ -2,21 +2,11 @@
 .include benches/pad.sp
 .include ip/esd_dual.sp
 .include ip/rc_clamp.sp
-
-* supplies, with the LNA drain at half supply as in its gm/ID table
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Vlna vlna 0 {vdd/2}
-Vbias vbias 0 {vbias_lna}
+.include benches/powered.sp
 
 * 50 ohm source, referenced to VCM
 Vsrc src vcm dc 0 ac 1
 Rsrc src pad 50
-
-* pad and far port, the load's current read at its VCM end
-xdut pad rfo vdd 0 daupad
-xport rfo vcmport vlna vbias 0 lna_port
-Vload vcmport vcm 0
 
 .control
 set num_threads=1

@@ -2,22 +2,13 @@
 .include benches/pad.sp
 .include ip/esd_dual.sp
 .include ip/rc_clamp.sp
-
-* supplies, with the LNA drain at half supply as in its gm/ID table
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Vlna vlna 0 {vdd/2}
-Vbias vbias 0 {vbias_lna}
+.include benches/powered.sp
 
 * 0 dBm available from 50 ohm: amplitude sqrt(8 x 50 ohm x 1 mW)
 .param amplitude = {sqrt(8*50*1e-3)}
 .param f0 = 2.45e9
 Vsrc src vcm dc 0 sin(0 {amplitude} {f0} 0 0)
 Rsrc src pad 50
-
-xdut pad rfo vdd 0 daupad
-xport rfo vcmport vlna vbias 0 lna_port
-Vload vcmport vcm 0
 
 .control
 set num_threads=1

@@ -74,17 +74,18 @@ def deck(kind, corner):
     return "\n".join(lines) + "\n", quantities
 
 
-def read_table(path):
-    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    names = rows[0]
-    return [dict(zip(names, map(float, row))) for row in rows[1:]]
+def capacitance(imaginary_current, frequency=FREQUENCY):
+    """Capacitance seen by a 1 V AC source from the imaginary part of its current."""
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    return abs(imaginary_current) / (2 * math.pi * frequency)
 
 
 def tabulate(kind, corner, out):
     text, quantities = deck(kind, corner)
     folder = out / "runs" / f"{kind}_{corner['name']}"
     kit.ngspice(text, folder)
-    rows = read_table(folder / "table.txt")
+    rows = kit.read_wrdata(folder / "table.txt")
     if len(rows) < 10:
         raise RuntimeError(f"{folder}: sweep has {len(rows)} points")
     device = DEVICES[kind]
@@ -110,14 +111,14 @@ def tabulate(kind, corner, out):
 
     # off-state and junction figures, read at the first sweep point (gate at source)
     first = rows[0]
-    junction = read_table(folder / "junction.txt")[0]
+    junction = kit.read_wrdata(folder / "junction.txt")[0]
     static = []
     for index, length in enumerate(LENGTHS):
         static.append({
             "l_um": length,
             "ioff_a_per_um": abs(first[f"i(vo{index})"]) / FINGER,
             "ileak_diode_a_per_um": abs(first[f"i(vj{index})"]) / FINGER,
-            "cdd_f_per_finger": abs(junction[f"imag(i(vj{index}))"]) / (2 * math.pi * FREQUENCY),
+            "cdd_f_per_finger": capacitance(junction[f"imag(i(vj{index}))"]),
             "finger_um": FINGER,
         })
     with open(out / f"{kind}_{corner['name']}_off.csv", "w", newline="") as handle:

@@ -1,6 +1,8 @@
 """SKY130 corner headers and ngspice runs for the sizing scripts."""
 
+import csv
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -72,3 +74,46 @@ def ngspice(deck, folder, timeout=600):
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise RuntimeError(f"ngspice failed in {folder}: {result.stderr[-400:]}")
     return result.stdout
+
+
+def read_wrdata(path):
+    """Rows of an ngspice wrdata table with vector names; a short or ragged table raises."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data rows")
+    names = lines[0]
+    rows = []
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise ValueError(f"{path}:{number}: {len(row)} fields, expected {len(names)}")
+        rows.append(dict(zip(names, map(float, row))))
+    return rows
+
+
+def read_gmid(path):
+    """Rows of a gm/ID table written by design/gmid.py."""
+    with open(path, newline="") as handle:
+        rows = [{key: float(value) for key, value in row.items()}
+                for row in csv.DictReader(handle)]
+    if not rows or "l_um" not in rows[0]:
+        raise ValueError(f"{path} is not a gm/ID table")
+    return rows
+
+
+def figures(text, names=()):
+    """Numbers printed as `name = number`; every name asked for must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)(\s.*)?$", line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        try:
+            found[name] = float(match.group(2))
+        except ValueError:
+            if name in names:
+                raise ValueError(f"{name} printed as {match.group(2)}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return found

@@ -1,10 +1,8 @@
 """Sizes and corner runs for the rc_clamp rail clamp."""
 
 import argparse
-import csv
 import re
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import kit
 
@@ -40,11 +38,6 @@ MIM_GROW_SHIFT = {"high": 0.095, "low": -0.095}
 # the ff crossing with the slow passives, for the ramp only
 FF_SLOW_RC = {"name": "ff_hot_rchigh", "process": "ff", "vdd": 1.98, "temp": 125,
               "res": "high", "cap": "high"}
-
-
-def read_csv(path):
-    with open(path, newline="") as handle:
-        return [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
 
 
 def devices():
@@ -83,6 +76,8 @@ def passive_rc(corner, resistors, capacitor):
 
 def diffusion_area(width, fingers, strip=0.29):
     """Drain and source area and perimeter for even fingers with shared strips."""
+    if fingers < 1 or (fingers > 1 and fingers % 2):
+        raise ValueError(f"{fingers} fingers: one or an even count")
     finger = width / fingers
     drains, sources = (1, 1) if fingers == 1 else (fingers // 2, fingers // 2 + 1)
     return (drains * finger * strip, sources * finger * strip,
@@ -114,20 +109,20 @@ def print_sizes():
     clamp = [part for part in parts if part["name"].startswith("xm")]
     width = sum(part["w"] for part in clamp)
     length = clamp[0]["l"]
-    off = read_csv(GMID / "nfet_tt_off.csv")
+    off = kit.read_gmid(GMID / "nfet_tt_off.csv")
     print("clamp off-current at tt, per length:", flush=True)
     for row in off:
         print(f"  l={row['l_um']:.2f} um  ioff={row['ioff_a_per_um'] * 1e12:7.3f} pA/um"
               f"  x {width:.0f} um = {row['ioff_a_per_um'] * width * 1e9:7.2f} nA")
     chosen = next(row for row in off if abs(row["l_um"] - length) < 1e-6)
-    nfet = read_csv(GMID / "nfet_tt.csv")
+    nfet = kit.read_gmid(GMID / "nfet_tt.csv")
     gate_cap = table_value(nfet, length, typical["vdd"], "cgg_f_per_um") * width
     print(f"clamp: {len(clamp)} x w={clamp[0]['w']:.0f} nf={clamp[0]['nf']:.0f} l={length}"
           f" = {width:.0f} um, ioff {chosen['ioff_a_per_um'] * width * 1e9:.2f} nA,"
           f" gate {gate_cap * 1e12:.2f} pF at tt")
 
     # inverter taper
-    pfet = read_csv(GMID / "pfet_tt.csv")
+    pfet = kit.read_gmid(GMID / "pfet_tt.csv")
     load = gate_cap
     for stage in ("3", "2", "1"):
         n = next(part for part in parts if part["name"] == "xn" + stage)
@@ -178,23 +173,16 @@ def clamp_current():
     return probes, "(" + "+".join(probes) + ")"
 
 
-def measures(output):
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*([-+\d.eE]+)", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def run(name, text, wanted):
     folder = WORK / name
     output = kit.ngspice(text, folder)
-    values = measures(output)
-    missing = [key for key in wanted if key not in values]
     failed = [line for line in output.splitlines() if "failed" in line.lower()]
-    if missing or failed:
-        raise RuntimeError(f"{folder}: measures missing {missing} {failed}")
+    try:
+        values = kit.figures(output, wanted)
+    except ValueError as error:
+        raise RuntimeError(f"{folder}: {error}") from None
+    if failed:
+        raise RuntimeError(f"{folder}: {failed}")
     return values
 
 
@@ -302,6 +290,26 @@ def idle(corner):
     return values
 
 
+def verdicts(results):
+    """Budgets missed by a set of runs keyed by (kind, corner or seed)."""
+    failures = []
+    for (kind, key), values in results.items():
+        if kind == "pulse" and values["vdd_hold"] > HOLD_LIMIT:
+            failures.append(f"{key}: VDD {values['vdd_hold']:.3f} V over {HOLD_LIMIT} V at {PULSE_CURRENT} A")
+        if kind == "hold" and key == "ff_cold" and values["t_off"] * 1e9 < ON_TIME_LIMIT_NS:
+            failures.append(f"{key}: on for {values['t_off'] * 1e9:.0f} ns, under {ON_TIME_LIMIT_NS:.0f} ns")
+        if kind in ("ramp", "mismatch") and values["clamp_peak"] * 1e3 > RAMP_LIMIT_MA:
+            failures.append(f"{kind} {key}: clamp peak {values['clamp_peak'] * 1e3:.3f} mA")
+        if kind == "idle" and key == "tt" and values["idd"] * 1e6 > IDLE_LIMIT_UA:
+            failures.append(f"{key}: IDD {values['idd'] * 1e6:.3f} uA")
+    for (kind, key), values in results.items():
+        if kind == "ramp" and ("threshold", key) in results:
+            if values["v_cross"] >= results[("threshold", key)]["v_target"]:
+                failures.append(f"{key}: crossover {values['v_cross']:.3f} V not below"
+                                f" {results[('threshold', key)]['v_target']:.3f} V")
+    return failures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizes-only", action="store_true")
@@ -370,21 +378,7 @@ def main():
               f" crossover {min(crossings):.3f} to {max(crossings):.3f} V")
 
     # verdicts
-    failures = []
-    for (kind, key), values in results.items():
-        if kind == "pulse" and values["vdd_hold"] > HOLD_LIMIT:
-            failures.append(f"{key}: VDD {values['vdd_hold']:.3f} V over {HOLD_LIMIT} V at {PULSE_CURRENT} A")
-        if kind == "hold" and key == "ff_cold" and values["t_off"] * 1e9 < ON_TIME_LIMIT_NS:
-            failures.append(f"{key}: on for {values['t_off'] * 1e9:.0f} ns, under {ON_TIME_LIMIT_NS:.0f} ns")
-        if kind in ("ramp", "mismatch") and values["clamp_peak"] * 1e3 > RAMP_LIMIT_MA:
-            failures.append(f"{kind} {key}: clamp peak {values['clamp_peak'] * 1e3:.3f} mA")
-        if kind == "idle" and key == "tt" and values["idd"] * 1e6 > IDLE_LIMIT_UA:
-            failures.append(f"{key}: IDD {values['idd'] * 1e6:.3f} uA")
-    for (kind, key), values in results.items():
-        if kind == "ramp" and ("threshold", key) in results:
-            if values["v_cross"] >= results[("threshold", key)]["v_target"]:
-                failures.append(f"{key}: crossover {values['v_cross']:.3f} V not below"
-                                f" {results[('threshold', key)]['v_target']:.3f} V")
+    failures = verdicts(results)
     print("\n".join(failures) if failures else "every budget met")
     raise SystemExit(1 if failures else 0)
 

@@ -6,7 +6,6 @@ import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -41,32 +40,6 @@ FIT_CURRENTS = (1e-5, 0.05)
 def drain_resistance(kind, width):
     a, b = SHEET[kind]
     return (a / width + b) * 0.14 / width
-
-
-def read_table(path):
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data rows")
-    names = lines[0]
-    rows = []
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(names):
-            raise ValueError(f"{path}:{number}: {len(row)} fields, expected {len(names)}")
-        rows.append(dict(zip(names, map(float, row))))
-    return rows
-
-
-def read_figures(text, names):
-    """Pick `name = number` lines out of ngspice output; every name must be there."""
-    figures = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
-    return figures
 
 
 def fit_diode(currents, voltages, temperature_c):
@@ -151,9 +124,9 @@ def characterise(corner):
     """Fit njs, Is and R of one finger of each width, and read its capacitance and leakage."""
     folder = WORK / f"char_{corner['name']}"
     kit.ngspice(char_deck(corner), folder)
-    forward = read_table(folder / "forward.txt")
-    junction = read_table(folder / "junction.txt")[0]
-    leakage = read_table(folder / "leakage.txt")[0]
+    forward = kit.read_wrdata(folder / "forward.txt")
+    junction = kit.read_wrdata(folder / "junction.txt")[0]
+    leakage = kit.read_wrdata(folder / "leakage.txt")[0]
     currents = np.array([10 ** row["v(x)"] for row in forward])
     keep = (currents >= FIT_CURRENTS[0]) & (currents <= FIT_CURRENTS[1])
     result = {}
@@ -263,8 +236,8 @@ def verify(corner):
     name = corner["name"]
     dc = kit.ngspice(bench_copy(corner), WORK / f"dc_{name}")
     tap = kit.ngspice(tap_deck(corner), WORK / f"tap_{name}")
-    figures = read_figures(dc, ["pdiode_drop_v", "ndiode_drop_v"])
-    figures.update(read_figures(tap, ["pfet_leak_na", "nfet_leak_na", "pad_leak_na",
+    figures = kit.figures(dc, ["pdiode_drop_v", "ndiode_drop_v"])
+    figures.update(kit.figures(tap, ["pfet_leak_na", "nfet_leak_na", "pad_leak_na",
                                       "pfet_cap_ff", "nfet_cap_ff", "tap_cap_ff"]))
     print(f"simulated {name}", flush=True)
     return name, figures

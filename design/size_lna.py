@@ -1,6 +1,5 @@
 """Far-port fixture sizes."""
 
-import csv
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -38,10 +37,8 @@ RESISTOR = "sky130_fd_pr__res_high_po"
 
 def read_table(path):
     """Rows of one gm/ID table at the chosen length, in rising VGS."""
-    with open(path, newline="") as handle:
-        rows = [{key: float(value) for key, value in row.items()}
-                for row in csv.DictReader(handle)]
-    if not rows or "gm_id" not in rows[0]:
+    rows = kit.read_gmid(path)
+    if "gm_id" not in rows[0]:
         raise ValueError(f"{path} is not a gm/ID table")
     rows = [row for row in rows if abs(row["l_um"] - LENGTH) < 1e-6]
     if not rows:
@@ -102,18 +99,6 @@ def resistor_deck(corner, cases, device=None):
     return "\n".join(lines) + "\n"
 
 
-def parse_print(text, names):
-    values = {}
-    for line in text.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0].lower() in names:
-            values[parts[0].lower()] = float(parts[1])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise RuntimeError(f"ngspice printed no {', '.join(missing)}")
-    return values
-
-
 def device_lines(width, fingers, vgs, drain_area, source_area, drain_perim, source_perim):
     return [
         f"Vg g 0 {vgs:.4f}",
@@ -163,7 +148,7 @@ def main():
         WORK / "size_lna_probe")
     names = [f"i(v{index})" for index in range(len(cases))]
     probe = "@m.xlna.msky130_fd_pr__nfet_01v8"
-    values = parse_print(text, names + [f"{probe}[id]", f"{probe}[gm]"])
+    values = kit.figures(text, names + [f"{probe}[id]", f"{probe}[gm]"])
     ohms = [-1.0 / values[name] for name in names]
     load_length = length_for(LOAD * LOAD_COUNT, list(zip(PROBE_LENGTHS[:2], ohms[:2])), LOAD_WIDTH)
     bias_length = length_for(BIAS, list(zip(PROBE_LENGTHS[2:], ohms[2:])), BIAS_WIDTH)
@@ -181,7 +166,7 @@ def main():
     def check(name):
         output = kit.ngspice(resistor_deck(corners[name], final, device),
                              WORK / f"size_lna_{name}")
-        found = parse_print(output, ["i(v0)", "i(v1)", f"{probe}[id]", f"{probe}[gm]"])
+        found = kit.figures(output, ["i(v0)", "i(v1)", f"{probe}[id]", f"{probe}[gm]"])
         drain = found[f"{probe}[id]"]
         return (name, -1.0 / found["i(v0)"] / LOAD_COUNT, -1.0 / found["i(v1)"],
                 drain, found[f"{probe}[gm]"] / drain)

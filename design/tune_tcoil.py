@@ -268,11 +268,15 @@ def fixed_caps(path):
     units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
     found = []
     for line in path.read_text().splitlines():
-        match = re.match(r"^\s*(c\w*)\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([fpna]?)\s*$", line, re.I)
-        if match:
-            name, first, second, value, unit = match.groups()
-            found.append((name, first.upper(), second.upper(),
-                          float(value) * units.get(unit.lower(), 1.0)))
+        line = line.split("$")[0].strip()
+        if not line.lower().startswith("c"):
+            continue
+        match = re.match(r"^(c\w*)\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([fpna]?)$", line, re.I)
+        if not match:
+            raise ValueError(f"{path}: capacitor line not read: {line}")
+        name, first, second, value, unit = match.groups()
+        found.append((name, first.upper(), second.upper(),
+                      float(value) * units.get(unit.lower(), 1.0)))
     return found
 
 

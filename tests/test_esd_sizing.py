@@ -54,23 +54,8 @@ def test_worst_picks_largest_in_either_order():
     assert size_esd.worst({"tt": 1.4, "ss_cold": 1.2}) == ("tt", 1.4)
 
 
-def test_read_figures_known_answer():
-    print("reading figures from ngspice output")
-    text = "No. of Data Rows : 1\npdiode_drop_v = 1.42812\nndiode_drop_v = 1.93143\n"
-    figures = size_esd.read_figures(text, ["pdiode_drop_v", "ndiode_drop_v"])
-    assert figures == {"pdiode_drop_v": 1.42812, "ndiode_drop_v": 1.93143}
-
-
-def test_missing_or_garbled_input_fails(tmp_path):
-    print("rejecting a missing figure, a short row and a bad sweep")
-    with pytest.raises(ValueError):
-        size_esd.read_figures("pdiode_drop_v = 1.4\n", ["pdiode_drop_v", "ndiode_drop_v"])
-    with pytest.raises(ValueError):
-        size_esd.read_figures("pdiode_drop_v = nonsense\n", ["pdiode_drop_v"])
-    table = tmp_path / "forward.txt"
-    table.write_text("v(x) v(fp0)\n-5 0.4\n-4.98\n")
-    with pytest.raises(ValueError):
-        size_esd.read_table(table)
+def test_missing_or_garbled_input_fails():
+    print("rejecting a bad sweep and an empty worst")
     with pytest.raises(ValueError):
         size_esd.fit_diode([1e-3, -1e-3, 2e-3, 3e-3, 4e-3], [0.6, 0.6, 0.62, 0.63, 0.64], 27.0)
     with pytest.raises(ValueError):

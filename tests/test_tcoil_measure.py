@@ -182,6 +182,14 @@ def test_spiral_too_small_fails():
 
 def test_fixed_caps(tmp_path):
     path = tmp_path / "part.sp"
-    path.write_text("* part\ncbond PAD VSS 60f\nclead RFO VSS 0.01p\nxb RFO PAD cap w=1 l=1\n")
+    path.write_text("* part\ncbond PAD VSS 60f $ bond pad\nclead RFO VSS 0.01p\n"
+                    "xb RFO PAD cap w=1 l=1\n")
     assert tune.fixed_caps(path) == [("cbond", "PAD", "VSS", pytest.approx(60e-15)),
                                      ("clead", "RFO", "VSS", pytest.approx(10e-15))]
+
+
+def test_unread_capacitor_fails(tmp_path):
+    path = tmp_path / "part.sp"
+    path.write_text("* part\ncbond PAD VSS {cpad}\n")
+    with pytest.raises(ValueError):
+        tune.fixed_caps(path)

@@ -1,0 +1,13 @@
+* pad and far port powering up
+
+* every supply ramps with VDD over 10 us, then holds
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vcm vcm 0 pwl(0 0 10u {vdd/2})
+Vlna vlna 0 pwl(0 0 10u {vdd/2})
+Vbias vbias 0 pwl(0 0 10u {vbias_lna})
+
+* idle 50 ohm source
+Rsrc vcm pad 50
+
+xdut pad rfo vdd 0 daupad
+xport rfo vcm vlna vbias 0 lna_port
