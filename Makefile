@@ -8,9 +8,9 @@ CONFIG := signoff/daupad.toml
 BENCHES := rf tone esd_pos esd_neg ramp leak idd esd_dc
 JOBS ?= 4
 
-.PHONY: all venv gmid sizes results test pytest signoff clean
+.PHONY: all venv gmid esd gds picture sizes results crossings test pytest signoff clean
 
-all: results
+all: gds picture results
 
 # Python environment
 $(VENV)/done: requirements.txt
@@ -28,6 +28,23 @@ build/gmid/done: $(VENV)/done design/gmid.py design/kit.py signoff/daupad.limits
 
 gmid: build/gmid/done
 
+# esd_dual netlist rebuilt from the tables, held equal to ip/esd_dual.sp
+build/esd/esd_dual.sp: build/gmid/done design/size_esd.py design/esd_netlist.py
+	$(PY) design/size_esd.py --out $@
+
+esd: build/esd/esd_dual.sp
+
+# drawn core, its path resistances and its picture
+build/gds/daupad_core.gds: $(VENV)/done layout/core.py
+	$(PY) layout/core.py
+
+gds: build/gds/daupad_core.gds
+
+doc/layout.png: build/gds/daupad_core.gds layout/picture.py
+	$(PY) layout/picture.py build/gds/daupad_core.gds $@
+
+picture: doc/layout.png
+
 # sizes printed from the tables
 sizes: gmid
 	$(PY) design/size_esd.py
@@ -36,13 +53,17 @@ sizes: gmid
 	$(PY) design/tune_tcoil.py
 
 # every bench at the typical corner, one table
-results: gmid
+results: gmid gds
 	@rm -f build/results_tt.txt
 	@for bench in $(BENCHES); do \
 	  echo "running $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt | tee -a build/results_tt.txt || exit 1; \
 	done
 	@echo; echo "results at tt (schematic):"; grep -E '^[a-z_]+ tt[ :]' build/results_tt.txt
+
+# every block's shortest bench at the crossing corners, outside CI
+crossings: gmid gds
+	$(PY) crossings/table.py
 
 pytest: venv
 	$(PY) -m pytest -q tests
@@ -55,7 +76,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: gmid pytest signoff
+test: gmid esd gds pytest signoff
 
 clean:
 	rm -rf build

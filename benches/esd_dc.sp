@@ -1,12 +1,16 @@
-* esd_dual DC drop at +1.5 A and -1.5 A
+* esd_dc: diode drops of the core at +1.5 A and -1.5 A
 * esd_dual carries 515 pfet and 167 nfet diode instances, one finger each.
+.include ip/daupad_core.sp
 .include ip/esd_dual.sp
+.include ip/rc_clamp.sp
 
-* cell with both rails held at 0 V
-xesd CT VDD VSS esd_dual
-Vdd VDD 0 0
-Vss VSS 0 0
-Itap 0 CT dc 1.5
+* core at deck level, rails and RF pins held at 0 V
+xcore pad ct rfo vdd vss daupad_core
+Vdd vdd 0 0
+Vss vss 0 0
+Vpad pad 0 0
+Vrfo rfo 0 0
+Itap 0 ct dc 1.5
 
 .control
 set num_threads=1

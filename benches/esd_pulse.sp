@@ -4,7 +4,6 @@
 
 * drive level, moved by the loop below until the pad takes 1.5 A
 .param vcharge = 80
-.param rpath_core = 0.1
 .csparam polarity = {polarity}
 .csparam rpath_core = {rpath_core}
 
@@ -22,7 +21,7 @@ Vfixbias fixbias 0 0
 
 .control
 set num_threads=1
-save v(pad) v(xdut.ct) v(vdd) i(vmeter) i(vfixcm) i(vfixlna)
+save v(pad) v(xdut.ct) v(vdd) v(rfo) v(xport.gate) i(vmeter) i(vfixcm) i(vfixlna)
 
 * raise the charge voltage until the flat top carries at least 1.5 A: the
 * first step assumes the source's 50 ohm alone, later ones the secant
@@ -67,6 +66,17 @@ echo "pad_peak_v = $&pad_max"
 echo "pad_min_v = $&pad_low"
 echo "rail_peak_v = $&rail_max"
 echo "metal_drop_v = $&drop"
+echo "path_ohm = $&rpath_core"
+
+* far port and LNA gate, source on VSS
+meas tran rfo_max max v(rfo)
+meas tran rfo_low min v(rfo)
+meas tran gate_max max v(xport.gate)
+meas tran gate_low min v(xport.gate)
+echo "rfo_peak_v = $&rfo_max"
+echo "rfo_min_v = $&rfo_low"
+echo "lna_vgs_peak_v = $&gate_max"
+echo "lna_vgs_min_v = $&gate_low"
 
 * fixture's share of the strike
 let fixture = abs(i(vfixcm)) + abs(i(vfixlna))

@@ -9,5 +9,8 @@ Vbias vbias 0 pwl(0 0 10u {vbias_lna})
 * idle 50 ohm source
 Rsrc vcm pad 50
 
-xdut pad rfo vdd 0 daupad
+* pad built from its parts, so a probe inside the extracted core keeps its name
+xcoil pad ct rfo tcoil
+xcore pad ct rfo vdd 0 daupad_core
+xbond pad rfo 0 daupad_bond
 xport rfo vcm vlna vbias 0 lna_port

@@ -6,7 +6,7 @@
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(xdut.xcore.xclamp.gate)
+save v(vdd) i(vdd) v(xcore.xclamp.gate)
 tran 10n 20u 0 20n
 
 * The supply's current bounds the clamp's from above, because it adds the
@@ -20,10 +20,10 @@ meas tran vdd_at_peak find v(vdd) at=peak_at
 
 * crossover: the supply above which the chain holds the clamp gate below
 * half supply, 0 V where the gate never rises above it
-meas tran gate_max max v(xdut.xcore.xclamp.gate) from=0 to=10u
-meas tran gate_max_at when v(xdut.xcore.xclamp.gate)=gate_max*0.999 rise=1
+meas tran gate_max max v(xcore.xclamp.gate) from=0 to=10u
+meas tran gate_max_at when v(xcore.xclamp.gate)=gate_max*0.999 rise=1
 meas tran vdd_at_gate_max find v(vdd) at=gate_max_at
-let excess = v(xdut.xcore.xclamp.gate) - 0.5*v(vdd)
+let excess = v(xcore.xclamp.gate) - 0.5*v(vdd)
 meas tran excess_max max excess from=10n to=10u
 let crossover = 0
 if excess_max > 0

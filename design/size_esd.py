@@ -6,6 +6,7 @@ import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -197,7 +198,8 @@ def reason(kind, choice, fits):
 def bench_copy(corner):
     text = BENCH.read_text()
     title, rest = text.split("\n", 1)
-    rest = rest.replace(".include ip/esd_dual.sp", f".include {esd_netlist.NETLIST}")
+    rest = re.sub(r"^\.include (?!/)(\S+)", lambda match: f".include {kit.ROOT / match.group(1)}",
+                  rest, flags=re.MULTILINE)
     return f"{title}\n{kit.header(corner)}{rest}"
 
 
@@ -246,6 +248,7 @@ def verify(corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write", action="store_true", help="write ip/esd_dual.sp")
+    parser.add_argument("--out", help="write the netlist here instead, leaving ip/esd_dual.sp")
     parser.add_argument("--verify", action="store_true",
                         help="simulate ip/esd_dual.sp at every corner")
     parser.add_argument("--options", action="store_true", help="print every width tried")
@@ -310,6 +313,11 @@ def main():
               f"{row['nfet']['leak']:6.2f}  {abs(row['nfet']['leak'] - row['pfet']['leak']):6.2f}")
 
     # write the netlist from these sizes
+    if args.out:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        path = esd_netlist.write(sizes, args.out,
+                                 source="design/size_esd.py through design/esd_netlist.py")
+        print(f"\nwrote {path}")
     if args.write:
         path = esd_netlist.write(sizes, source="design/size_esd.py through design/esd_netlist.py")
         print(f"\nwrote {path}")

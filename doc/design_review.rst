@@ -102,6 +102,51 @@ where it only narrows a margin or can hide a failure.
        run that falls short.
      - ``esd_pos`` and ``esd_neg`` at every corner, and
        ``tests/test_esd_bench.py``.
+   * - L1
+     - ``ramp`` probed the clamp gate inside ``daupad``, and signoff renames a
+       probe into an extracted cell only under an instance in the deck
+       itself, so every ramp run would be voided. ``esd_dc`` drove
+       ``esd_dual``, which is no longer a listed cell.
+     - fails
+     - ``ramp`` and ``idd`` build the pad from its parts with ``daupad_core``
+       at deck level, and ``esd_dc`` forces CT of a deck-level core with both
+       rails at 0 V. The clamp gate is labelled in the core's top cell.
+     - ``ramp`` and ``esd_dc`` at every corner on the extracted core, in
+       ``signoff run signoff/daupad.toml``.
+   * - L2
+     - A tap ring one cut wide around the nfet array is about 3.2 ohm of p+
+       licons, which adds 4.8 V to the tap minimum, and a large array breaks
+       the latch-up distance rules.
+     - fails
+     - Densely contacted tap stripes are drawn between the finger rows of both
+       diode arrays and of the clamp, and the tap licons are counted in both
+       strike paths.
+     - The path report of ``layout/core.py``, ``esd_pos`` and ``esd_neg``
+       adding it, and Magic's DRC of the core in
+       ``signoff run signoff/daupad_core.toml``.
+   * - L3
+     - Counting the licons on MOS sources and drains again would add 0.19 ohm
+       (pfet drains) and 0.37 ohm (nfet drains), because the model's rsh x nrd
+       already is that row of contacts.
+     - risk
+     - The path report leaves out source and drain licons and counts tap
+       licons, mcon, vias and metal.
+     - The path report of ``layout/core.py``, which names each part it counts.
+   * - L4
+     - A bridge fault patched in schematic and layout together still matches
+       in LVS.
+     - fails
+     - The bridge fault patches ``layout/core.py`` alone.
+     - ``fault_bridge_plate`` in ``signoff/daupad_core.toml``, caught by lvs.
+   * - L5
+     - A nominal path figure understates the drop at the slow, hot corner,
+       because contacts and vias reach two to three times their nominal value
+       and aluminium adds 38% at 125 C.
+     - risk
+     - The path is counted at the kit's high-resistance values with the metal
+       at 125 C, and that one figure is added at every corner.
+     - The path report of ``layout/core.py``, and ``esd_pos`` and ``esd_neg``
+       on the extracted core at every corner.
 
 Checked and not a fault
 -----------------------

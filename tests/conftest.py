@@ -4,5 +4,5 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for folder in ("benches", "design"):
+for folder in ("benches", "design", "crossings", "layout"):
     sys.path.insert(0, str(ROOT / folder))

@@ -6,11 +6,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-CELLS = ("ip/", "benches/pad.sp", "benches/lna_port.sp")
+CELLS = ("ip/", "benches/pad.sp", "benches/lna_port.sp", "build/")
 
 
 def resolve(line):
-    """Drop the cells' includes and anchor the bench's own ones at the root."""
+    """Drop the cells' and built includes, and anchor the bench's own ones at the root."""
     if not line.lower().startswith(".include"):
         return line
     target = line.split(None, 1)[1].strip()

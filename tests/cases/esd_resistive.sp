@@ -8,8 +8,11 @@ Rfar CT RFO 1
 Rrail VDD VSS 1k
 .ends daupad
 
+* The LNA gate sits at half of RFO.
 .subckt lna_port RFO VCM VLNA VBIAS VSS
 Rload RFO VCM 1meg
+Rcouple RFO GATE 100k
+Rgate GATE VSS 100k
 Rdevice VLNA VSS 1meg
 Rbias VBIAS VSS 1meg
 .ends lna_port
