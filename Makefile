@@ -59,7 +59,7 @@ results: gmid gds
 	  echo "running $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt | tee -a build/results_tt.txt || exit 1; \
 	done
-	@echo; echo "results at tt (schematic):"; grep -E '^[a-z_]+ tt[ :]' build/results_tt.txt
+	@echo; echo "results at tt (extracted core):"; grep -E '^[a-z_]+ tt[ :]' build/results_tt.txt
 
 # every block's shortest bench at the crossing corners, outside CI
 crossings: gmid gds

@@ -206,7 +206,9 @@ def write_table(records, rows, path):
         "Every figure is from the schematic, run once at each crossing, and is given "
         "beside the specification's limit with the command that made it. "
         "The ramp rows set the supply to 1.98 V, so the ramp runs at 1.98 V at every "
-        "crossing.",
+        "crossing. The schematic core carries no wiring loads, so its tap is about "
+        "220 fF lighter than the drawn one, and the strike figures add the drawn "
+        "path's drop from the layout build.",
         "",
         "You can regenerate this page with ``make crossings``.",
         "",

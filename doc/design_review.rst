@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reviewers who were
-given only the specification and the plan. The table keeps every case that held,
+The plan was reviewed twice before design work, and its layout plan once more
+before the core was drawn (cases L1 to L5), each time by reviewers who were given
+only the specification and the plan. The table keeps every case that held,
 with the fix that the design carries and the test or run that shows it. A case
 whose part is not built yet names the part, and the part stands in
-``signoff/pending`` until it lands.
+``signoff/pending`` until it lands. Cases found while the design was built (S, D)
+are kept in the same table.
 
 Severity is *fails* where the case breaks a binding row as planned, and *risk*
 where it only narrows a margin or can hide a failure.
@@ -28,10 +30,10 @@ where it only narrows a margin or can hide a failure.
      - The diodes are sized for the pulses first, by the diode equation with
        both resistances, and written one finger an instance with its own
        junction geometry. The coil is built around the larger tap.
-     - ``esd_dc`` forces +1.5 A and -1.5 A into ``esd_dual`` alone and prints
-       each diode's drop at every corner. ``esd_pos`` and ``esd_neg`` at every
-       corner. The schematic against extracted comparison (within 10%) needs
-       the drawn core.
+     - ``esd_dc`` forces +1.5 A and -1.5 A into CT of the extracted core and
+       prints each diode's drop at every corner. ``esd_pos`` and ``esd_neg`` at
+       every corner. The schematic and the extracted core give the same drops
+       at tt (ratio 1.000, ``doc/esd_agreement.rst``).
    * - R2
      - The LNA fixture on the pad's VDD with its gate at VCM drew about 20 mA
        in ``idd``, and in ``esd_pos`` it conducted beside the clamp.
@@ -71,9 +73,11 @@ where it only narrows a margin or can hide a failure.
      - With capacitance-only extraction, the 1.5 A path has no metal
        resistance in the signed-off netlist.
      - risk
-     - The high-current nets are drawn below 0.1 ohm and the bench adds the
-       drop (see S1).
-     - The resistance report of the layout script, with the drawn core.
+     - ``layout/core.py`` counts each strike's path from the drawn geometry
+       and writes it to an include that ``esd_pos`` and ``esd_neg`` read, so
+       the drop is part of the rows (see S1 and L5).
+     - The path report of ``make gds``, and ``esd_pos`` and ``esd_neg`` on the
+       extracted core at every corner.
    * - R7
      - Pad leakage is a difference of two currents and can print negative.
      - risk
@@ -86,12 +90,11 @@ where it only narrows a margin or can hide a failure.
        printed at 4.40 V passes but is 4.55 V with 0.1 ohm at 1.5 A.
      - fails
      - ``esd_pos`` and ``esd_neg`` add the path resistance times the peak pad
-       current to ``ct_peak_v`` and subtract it from ``ct_min_v``. Until the
-       core is drawn the bench uses the budget of 0.1 ohm. The layout script
-       must print the computed path resistance, and the benches must then
-       read that value.
-     - ``tests/test_esd_bench.py`` (a resistive pad with known answers in both
-       polarities). Reading the layout's value needs the drawn core.
+       current to ``ct_peak_v`` and subtract it from ``ct_min_v``. Each
+       strike's path resistance is read from
+       ``build/gds/daupad_core_paths.sp``, which ``layout/core.py`` writes.
+     - ``tests/test_esd_bench.py`` (a resistive pad with unequal paths for the
+       two polarities and known answers), and ``tests/test_layout_paths.py``.
    * - S2
      - A 1.5 A pulse written as 75 V behind 50 ohm delivers only about 1.40 A
        into a pad near 5 V, and the diodes see about 1.33 A.
@@ -147,6 +150,17 @@ where it only narrows a margin or can hide a failure.
        at 125 C, and that one figure is added at every corner.
      - The path report of ``layout/core.py``, and ``esd_pos`` and ``esd_neg``
        on the extracted core at every corner.
+   * - D1
+     - The drawn wiring adds 222 fF to the tap's 616 fF of diodes, against a
+       50 fF budget, because the li on 682 fully contacted drains alone
+       extracts about 76 fF. The tap is 840 fF at tt against its 700 fF row.
+     - fails
+     - None within the row after three recorded attempts
+       (``doc/failures/esd_dual-tap-wiring-capacitance.rst``), which took the
+       wiring from 832 fF to 222 fF. The row stays open with its figure. The
+       coil still meets S11 and loss at every corner with the drawn tap.
+     - ``tap_capacitance`` in ``signoff run signoff/daupad_core.toml``, and
+       ``rf`` and ``tone`` on the extracted core at every corner.
 
 Checked and not a fault
 -----------------------
@@ -155,3 +169,8 @@ Checked and not a fault
   time of a whole run were recomputed and hold.
 - An analog configuration of the drawn core with limits of its own passes the
   lock check beside the locked limits.
+- From the layout review: a timer capacitor a tenth of its size releases the clamp
+  inside the pulse (on the extracted core the tap then reaches 5.51 V at tt, and
+  ``fault_timer_cap`` is caught by ``ct_peak``), both MIMs and the res_high_po legs
+  meet their drawing rules, and probes outside the core are untouched by
+  extraction.

@@ -137,9 +137,11 @@ STRIPE_MET2 = False
 STRIP_METAL = 0.23
 
 PFET = {"w": 2.0, "l": 0.25, "fingers": 515, "groups": (11, 11, 11), "pitch": 1.64,
-        "tap_rows": 3, "implant": "psdm", "tap": "n", "bridge": 1.4}
+        "tap_rows": 3, "implant": "psdm", "tap": "n", "bridge": 1.4,
+        "stack": 0.4}
 NFET = {"w": 1.0, "l": 0.15, "fingers": 167, "groups": (10, 9, 9), "pitch": 1.7,
-        "tap_rows": 11, "implant": "nsdm", "tap": "p", "bridge": 1.04}
+        "tap_rows": 11, "implant": "nsdm", "tap": "p", "bridge": 1.04,
+        "stack": 1.05}
 
 
 def pair_width(device):
@@ -253,11 +255,16 @@ def diode_row(cell, device, fingers, starts, y_foot, head, x0, x1):
             for member in members:
                 row["drain_mcon"] += cut_array(cell, "mcon", member - 0.085, bridge[0] + 0.06,
                                                member + 0.085, bridge[1] - 0.06)
-            for layer in ("met1", "met2", "met3"):
-                rect(cell, layer, pad[0], bridge[0], pad[1], bridge[1])
+            # narrow the pfet's met2 and met3 pads, which fringe onto the gates
+            rect(cell, "met1", pad[0], bridge[0], pad[1], bridge[1])
+            across = (pad[0] + pad[1]) / 2
+            reach = min((pad[1] - pad[0]) / 2, device["stack"] / 2)
+            upper = (across - reach, across + reach)
+            for layer in ("met2", "met3"):
+                rect(cell, layer, upper[0], bridge[0], upper[1], bridge[1])
             for cut, margin in (("via", 0.085), ("via2", 0.085), ("via3", 0.09)):
-                row[cut] += cut_array(cell, cut, pad[0] + margin, bridge[0] + margin,
-                                      pad[1] - margin, bridge[1] - margin)
+                row[cut] += cut_array(cell, cut, upper[0] + margin, bridge[0] + margin,
+                                      upper[1] - margin, bridge[1] - margin)
             row["stacks"] += 1
     return row
 
@@ -507,13 +514,6 @@ def esd_dual_paths(interface):
     }
 
 
-PATHS = {
-    "a": "CT strap to the pfet drains",
-    "b": "pfet n-well taps to the VDD bus",
-    "c": "VSS bus to the nfet p+ taps",
-    "e": "nfet drains to the CT strap",
-    "strap": "CT strap along its length, fed from the left edge",
-}
 
 
 # ---------------------------------------------------------------- rc_clamp

@@ -1,0 +1,52 @@
+Planted faults
+==============
+
+Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of
+the project, rebuilds where the patch touches the layout, and runs against the
+check named. A fault passes when that check fails on the copy and passes on the
+project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Configuration and check
+   * - ``fault_coil_resistance``
+     - the coil's series resistance written as 2 pi f L Q instead of 2 pi f L / Q
+       in ``ip/tcoil.sp``
+     - ``signoff/daupad.toml``, ``spec:insertion_loss``
+   * - ``fault_timer_cap``
+     - the timer MIM at a tenth of its area (9.49 um square) in
+       ``ip/rc_clamp.sp`` and ``layout/core.py`` together, the core rebuilt
+     - ``signoff/daupad.toml``, ``spec:ct_peak``
+   * - ``fault_bridge_plate``
+     - the bridge MIM's top plate drawn on PAD in ``layout/core.py`` alone, the
+       core rebuilt
+     - ``signoff/daupad_core.toml``, ``lvs``
+
+Before each patch was committed, a patched copy was run once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Command on the patched copy
+     - Result
+   * - ``fault_coil_resistance``
+     - ``signoff sim signoff/daupad.toml rf --corner tt --schematic`` (before the
+       core was drawn)
+     - insertion loss 17.43 dB against 0.8 dB, S11 -4.40 dB
+   * - ``fault_timer_cap``
+     - ``build/venv/bin/python layout/core.py``, then
+       ``signoff run signoff/daupad_core.toml --only lvs`` and
+       ``signoff sim signoff/daupad.toml esd_pos --corner tt``
+     - LVS matches, tap peak 5.51 V on the extracted core against 4.5 V
+   * - ``fault_bridge_plate``
+     - ``build/venv/bin/python layout/core.py``, then
+       ``signoff run signoff/daupad_core.toml --only lvs``
+     - LVS fails: PAD has the MIM's top plate and RFO its bottom plate
+
+In ``signoff run signoff/daupad.toml`` the faults check catches both of its faults
+on the extracted core, and in ``signoff run signoff/daupad_core.toml`` it catches
+the bridge fault.

@@ -1,0 +1,131 @@
+Core layout
+===========
+
+``daupad_core`` is drawn by ``layout/core.py``, one gdstk script, and ``make gds``
+writes ``build/gds/daupad_core.gds`` and the path include
+``build/gds/daupad_core_paths.sp``. The core is 196.7 x 120.0 um. The coil, the
+bond pad and the LNA fixture are not drawn. ``make picture`` redraws
+``doc/layout.png`` from the GDS with ``layout/picture.py``.
+
+.. image:: layout.png
+
+Floorplan
+---------
+
+From the pad side (left) the core holds the bridge MIM, the diode block and the
+clamp block. The diode block (``esd_dual`` cell, 71.7 x 59.9 um) has the pfet array
+in one n-well above the CT strap and the nfet array below it. The clamp block
+(``rc_clamp`` cell, 110 x 120 um) has the 600 clamp fingers next to the diode
+block, the three inverters above them, and the timer MIM and its twelve
+res_high_po legs behind. A VDD plate above the diode block and a VSS plate below
+it (met3 and met4) join the diode block's buses to the clamp's, so the VDD rail
+from the pfet diode to the clamp drains is short and 43 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Place
+   * - PAD
+     - met3
+     - left edge, the bridge's bottom plate
+   * - RFO
+     - met4
+     - left edge, the bridge's top plate
+   * - CT
+     - met5
+     - centre of the CT strap (x 49.9 um, y 45.4 um), where the coil's tap lands
+   * - VDD
+     - met4
+     - VDD plate, top
+   * - VSS
+     - met4
+     - VSS plate, bottom, at the clamp's edge
+   * - xclamp/gate
+     - met2
+     - clamp gate trunk, labelled for probes
+
+Every diode and clamp finger is its own gate. Every drain strip of a diode is
+0.29 um x w and fully contacted, so Magic extracts the same ad and pd as the
+schematic. Sources of the diodes are tied to their taps on li. Tap stripes lie
+between every pair of finger rows (8944 n+ licons in the pfet array, 9152 p+
+licons in the nfet array, 1824 p+ licons in the clamp), which also keeps Magic's
+latch-up rules clean. Each pair of facing diode drains rises through one stack to
+met4 CT plates. The clamp's ten 60-finger groups are alike, in two columns of
+five, and every group reaches the VDD and VSS buses through the same met3 and met4
+stripes.
+
+Checks
+------
+
+``signoff run signoff/daupad_core.toml`` runs KLayout's deck and Magic's full rules
+(clean), netgen LVS against ``ip/daupad_core.sp``, ``ip/esd_dual.sp`` and
+``ip/rc_clamp.sp`` (712 devices and 5 ports match once parallel fingers are merged),
+capacitance-only extraction (1981 fF of wiring in all), and the tap
+row on the extracted core. The tap is 840 fF at tt against the row's 700 fF, an
+open item (see the note on the tap wiring in ``doc/failures``).
+
+Strike paths
+------------
+
+The extraction carries no resistance, so ``layout/core.py`` counts each strike's
+path from the drawn geometry. It counts tap licons, mcon, every via and all
+metal, with every parallel branch combined, and leaves out the licons on MOS
+sources and drains, which the device model carries. It takes the kit's
+high-resistance values (mcon 23 ohm, via 15 ohm, via2 and via3 8 ohm, via4
+0.891 ohm, met1 and met2 0.145 ohm and met3 and met4 0.056 ohm a square) with the
+metal raised by 38% for 125 C. The tap licons have one value in the kit (185 ohm
+n+, 585 ohm p+). A strap that collects current along its length counts a third of
+its resistance. The diode sources are on li, so only the tap branch of each diode
+is counted.
+
+``esd_pos`` and ``esd_neg`` read the two totals and add the path's drop at the
+peak pad current to the tap's extremes at every corner. The figures below are from
+``make gds``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strike
+     - Part
+     - mohm
+   * - positive
+     - CT strap from its centre
+     - 53.3
+   * -
+     - CT strap to the pfet drains
+     - 74.2
+   * -
+     - pfet n-well taps to the VDD bus
+     - 42.1
+   * -
+     - VDD plate to the clamp
+     - 21.9
+   * -
+     - VDD bus to the clamp drains
+     - 64.1
+   * -
+     - clamp sources to the VSS pin
+     - 58.9
+   * -
+     - total
+     - 314.5
+   * - negative
+     - VSS pin to the diode block's VSS bus
+     - 31.2
+   * -
+     - VSS bus to the nfet p+ taps
+     - 91.0
+   * -
+     - nfet drains to the CT strap
+     - 142.0
+   * -
+     - CT strap from its centre
+     - 53.3
+   * -
+     - total
+     - 317.5
+
+Both totals lie slightly above the 0.3 ohm design target. At 1.5 A they add
+0.47 V and 0.48 V, inside the tap rows' margins at every corner (see README).

@@ -6,19 +6,27 @@ bond pad feeds a centre-tapped T-coil whose tap carries dual-diode protection
 their drain junctions), and whose far end feeds the LNA. The coil and a
 cap_mim_m3_1 bridge turn the diodes' capacitance into part of a 50 ohm match
 from 2.3 to 2.5 GHz. An RC-triggered rail clamp returns positive strikes from
-VDD to VSS. Every block is hand-written SPICE on the kit's devices, except the
-lumped coil and the estimated wire loads.
+VDD to VSS. The blocks are SPICE on the kit's devices, hand-written except
+esd_dual, which a script writes from its sizes, and the core that holds the
+diodes, the bridge and the clamp is drawn.
 
 ```
    50 ohm             PAD        L1   CT   L2        RFO
   source ---+-- bond pad --+---^^^^--+--^^^^---+------+---||--- LNA input device
             |   (70 fF)    |    k    |         |      |   (AC-coupled, own VLNA and VBIAS)
-            |              +-----||--+---------+    50 ohm res_high_po to VCM
-            |             bridge MIM |
-            |                  pfet diode to VDD, nfet diode to VSS (esd_dual)
-            |                        |
-            |                VDD ----+---- rc_clamp ---- VSS
+            |          +===|=========|=========|===+  50 ohm res_high_po to VCM
+            |          |   +-----||--+---------+   |
+            |          |  bridge MIM |             |
+            |          |   pfet diode to VDD,      |
+            |          |   nfet diode to VSS       |
+            |          |             |             |
+            |          |  VDD ------ rc_clamp --- VSS
+            |          +=== daupad_core, drawn ====+
 ```
+
+The core inside the double frame is drawn (`layout/core.py`) and every row is
+judged on its extracted netlist. The coil, the bond pad and the estimated pad and
+lead-in loads stay SPICE.
 
 ## Ports
 
@@ -36,48 +44,75 @@ lumped coil and the estimated wire loads.
 | tcoil | ip/tcoil.sp | lumped coil, two 0.954 nH halves with k = 0.564, Q 8 at 2.45 GHz with aluminium's temperature coefficient, winding and substrate capacitance |
 | esd_dual | ip/esd_dual.sp | 515 pfet fingers of 2/0.25 um and 167 nfet fingers of 1/0.15 um, one finger an instance (written by design/esd_netlist.py) |
 | rc_clamp | ip/rc_clamp.sp | 394 kohm res_high_po and 1.8 pF cap_mim_m3_1 timer, three inverters, 3000 um nfet_01v8 clamp |
-| daupad_core | ip/daupad_core.sp | esd_dual, rc_clamp and the 7.5 x 7.5 um bridge MIM |
+| daupad_core | ip/daupad_core.sp, layout/core.py | esd_dual, rc_clamp and the 7.5 x 7.5 um bridge MIM, drawn, 196.7 x 120.0 um |
 | daupad | ip/daupad.sp | tcoil, daupad_core, bond pad and lead-in capacitance |
 | lna_port | benches/lna_port.sp | bench fixture: 50 ohm of res_high_po to VCM and an 80/0.25 um nfet_01v8 at gm/ID 12 and 1 mA |
 
 The sizes come from the scripts in design/, which read the gm/ID tables that
 design/gmid.py writes to build/gmid/ and print the sizes that the SPICE files
-carry (`make sizes`).
+carry (`make sizes`). ip/esd_dual.sp is generated, and `signoff run` holds it equal
+to the copy that `make esd` writes to build/esd/.
 
-## Results at typical
+## Layout
 
-Each figure is from the schematic, at the tt corner (1.8 V, 27 C), in the run
-`signoff run signoff/daupad.toml`, from the bench named. The leakage row is stated
-at ff_hot (1.98 V, 125 C) and is given there.
+![daupad_core](doc/layout.png)
 
-| figure | bench | value | limit |
-|---|---|---|---|
-| worst S11, 2.3 to 2.5 GHz | rf | -35.6 dB | -12 dB |
-| insertion loss at 2.45 GHz | rf | 0.42 dB | 0.8 dB |
-| loss of a 0 dBm tone, transient | tone | 0.42 dB | 0.8 dB |
-| noise figure of the pad alone, .noise estimate | rf | 0.39 dB | reported |
-| tap peak at +1.5 A, with 0.15 V of metal drop added | esd_pos | 3.43 V | 4.5 V |
-| pad peak at +1.5 A | esd_pos | 6.70 V | reported |
-| tap minimum at -1.5 A, with 0.15 V of metal drop added | esd_neg | -2.06 V | -3.0 V |
-| supply current during a 10 us ramp to 1.98 V, peak | ramp | 0.0019 mA | 1 mA |
-| pad leakage at half supply (ff_hot) | leak | 0.0034 uA | 1 uA |
-| supply current, idle | idd | 0.0040 uA | 2 uA |
+The diode block sits between the bridge MIM at the pad side and the clamp, with
+the pfet array above the CT strap and the nfet array below it. Tap stripes lie
+between all finger rows. The coil's tap lands on met5 at the centre of the CT
+strap, so both halves of the strap share the strike. doc/layout.rst gives the pins,
+the floorplan and the strike path report. The core is clean in KLayout's deck and
+Magic's full rules and matches its schematic in netgen (`signoff run
+signoff/daupad_core.toml`).
 
-The strike figures are BSIM estimates of high-current behaviour. Until the core
-is drawn, the strike benches add the budgeted 0.1 ohm of core metal times the
-peak pad current to the tap's extremes. The design is at the schematic stage: the
-drawn core, the model, the coil generator and the planted faults are listed in
-`signoff/pending`.
+## Results
+
+Every figure is from the extracted core with the lumped coil attached, in the run
+`signoff run signoff/daupad.toml` (or `signoff/daupad_core.toml` for the tap), from
+the bench named. Typical is tt (1.8 V, 27 C). The worst corner is the worst of the
+five corners of the specification.
+
+| figure | bench | tt | worst (corner) | limit |
+|---|---|---|---|---|
+| worst S11, 2.3 to 2.5 GHz | rf | -25.8 dB | -17.1 dB (ss_hot) | -12 dB |
+| insertion loss at 2.45 GHz | rf | 0.45 dB | 0.67 dB (ss_hot) | 0.8 dB |
+| loss of a 0 dBm tone, transient | tone | 0.45 dB | 0.67 dB (ss_hot) | 0.8 dB |
+| noise figure of the pad alone, .noise estimate | rf | 0.40 dB | 0.57 dB (ss_hot) | reported |
+| tap peak at +1.5 A, drawn path drop added | esd_pos | 3.68 V | 4.01 V (ss_cold) | 4.5 V |
+| pad peak at +1.5 A | esd_pos | 6.71 V | 7.87 V (ss_hot) | reported |
+| RFO peak at +1.5 A | esd_pos | 3.49 V | 3.63 V (ss_cold) | reported |
+| LNA gate-to-source peak at +1.5 A | esd_pos | 2.47 V | 2.67 V (ss_hot) | reported |
+| tap minimum at -1.5 A, drawn path drop added | esd_neg | -2.39 V | -2.46 V (ss_cold) | -3.0 V |
+| RFO minimum at -1.5 A | esd_neg | -2.30 V | -2.40 V (ss_cold) | reported |
+| supply current during a 10 us ramp to 1.98 V, peak | ramp | 0.0028 mA | 0.0032 mA (ss_cold) | 1 mA |
+| pad leakage at half supply | leak | | 0.0034 uA (ff_hot) | 1 uA, at ff_hot |
+| supply current, idle | idd | 0.0052 uA | 1.46 uA (ff_hot) | 2 uA, at tt |
+| tap capacitance, CT at 0.9 V | tap | 840 fF | | 700 fF, at tt (open) |
+
+The strike figures are BSIM estimates of high-current behaviour. The strike
+benches add the drawn path's resistance, counted by `layout/core.py` at the kit's
+high-resistance values with the metal at 125 C (0.31 ohm positive, 0.32 ohm
+negative), times the peak pad current, to the tap's extremes. The tap capacitance
+misses its row, because the wiring that joins 682 fully contacted drains to the
+tap adds 222 fF to the diodes' 616 fF. doc/failures/ records the three attempts,
+and the row stays in `signoff/pending`. The coil was tuned for 666 fF and still
+meets S11 and loss at every corner with the drawn tap.
+
+The crossings of the specification's ranges were run once on the schematic
+(`make crossings`), and doc/crossings.rst lists their figures. The model, the coil
+generator and the datasheet are listed in `signoff/pending`.
 
 ## Setting up and testing
 
 ```
-make          # venv, gm/ID tables, every bench at tt with a results table
-make test     # pytest, then signoff run on each configuration in signoff/
+make            # venv, gm/ID tables, the drawn core, its picture, every bench at tt
+make gds        # build/gds/daupad_core.gds and the strike path include
+make crossings  # each block's shortest bench at the crossing corners, outside CI
+make test       # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make` needs ngspice, the SKY130 kit under `$PDK_ROOT` and the `signoff` command,
-a sign-off tool that the project needs but does not contain. `signoff run`
+`make` needs ngspice, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and
+the `signoff` command, a sign-off tool that the project needs but does not contain. `signoff run`
 prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. Until
 every part is built and every row met, the verdict is `SIGNOFF OPEN`, and the
 open items are printed from `signoff/pending`.
