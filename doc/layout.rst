@@ -56,6 +56,36 @@ met4 CT plates. The clamp's ten 60-finger groups are alike, in two columns of
 five, and every group reaches the VDD and VSS buses through the same met3 and met4
 stripes.
 
+The straps that carry a whole strike are sized by current density, with the
+kit's metal thicknesses (met3 and met4 0.845 um, met5 1.26 um). The kit states
+only DC and RMS limits, so this core holds every such strap at about
+0.1 A/um\ :sup:`2` of cross-section or less during the 1.5 A, 100 ns pulse. That
+is a design rule of this core, not a figure from the kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Drawn
+     - Current
+     - Density
+   * - CT strap, each half from the centre
+     - 4.18 um of met4 and met5
+     - 0.75 A
+     - 0.085 A/um\ :sup:`2`
+   * - diode block rail columns (VDD or VSS)
+     - two columns of 4 um, met3 and met4
+     - 1.5 A
+     - 0.11 A/um\ :sup:`2`
+   * - VDD plate from the diode block to the clamp
+     - 42.9 um of met3 and met4
+     - 1.5 A
+     - 0.021 A/um\ :sup:`2`
+   * - clamp stripes, one net
+     - eight stripes of 2.975 um, met3 and met4
+     - 1.5 A
+     - 0.037 A/um\ :sup:`2`
+
 Checks
 ------
 

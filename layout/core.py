@@ -131,9 +131,6 @@ SEGMENT_MARGIN = 0.3
 STRIPE_INSET = 0.3
 MIDDLE_GAP = 0.9
 SINGLE_PAD = 0.45
-# Leave met2 off the stripes under the CT plates: met4 over met2 rail metal cost about
-# 27 fF on CT, more than the stripes' lateral resistance is worth.
-STRIPE_MET2 = False
 STRIP_METAL = 0.23
 
 PFET = {"w": 2.0, "l": 0.25, "fingers": 515, "groups": (11, 11, 11), "pitch": 1.64,
@@ -270,7 +267,10 @@ def diode_row(cell, device, fingers, starts, y_foot, head, x0, x1):
 
 
 def tap_stripe(cell, kind, x0, y0, x1, y1, metal=None, met2=True):
-    """Tap stripe contacted all over in li, with met1 and met2 sheets over part of it."""
+    """Tap stripe contacted all over in li, with met1 and met2 sheets over part of it.
+
+    Stripes under the CT plates leave met2 off, because met4 over met2 rail metal
+    cost about 27 fF on CT, more than the stripes' lateral resistance is worth."""
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, "nsdm" if kind == "n" else "psdm", x0 - 0.15, y0 - 0.15, x1 + 0.15, y1 + 0.15)
     tap = {"licon": cut_array(cell, "licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06)}
@@ -331,7 +331,7 @@ def esd_dual(library):
             y_head = low + tap_height(NFET["tap_rows"]) + HEAD_GAP
             taps["nfet"].append(tap_stripe(cell, NFET["tap"], x0, low, x1, y_head - HEAD_GAP,
                                            metal=(low + STRIPE_INSET, y_head - HEAD_GAP),
-                                           met2=STRIPE_MET2))
+                                           met2=False))
     nfet_top = y_foot
 
     # stack the pfet rows upwards, gate contacts facing up
@@ -348,7 +348,7 @@ def esd_dual(library):
             y_foot = low + tap_height(PFET["tap_rows"]) + FOOT_GAP
             taps["pfet"].append(tap_stripe(cell, PFET["tap"], x0, low, x1, y_foot - FOOT_GAP,
                                            metal=(low, y_foot - FOOT_GAP - STRIPE_INSET),
-                                           met2=STRIPE_MET2))
+                                           met2=False))
 
     # lay the VDD bus along the top edge, its tap reaching down to the last row
     bus_low = rows["pfet"][-1]["y"][1] + PAD_MARGIN + 0.02 + RAIL_CLEARANCE
