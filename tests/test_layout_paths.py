@@ -48,3 +48,21 @@ def test_paths_file_keeps_each_strike_apart(tmp_path):
     assert float(values["rpath_pos"]) == pytest.approx(0.15)
     assert float(values["rpath_neg"]) == pytest.approx(0.25)
     assert text.startswith("* daupad_core strike path resistances")
+
+
+def test_spread_weights_each_stretch_by_its_share():
+    print("two loads on a met3 sheet, in both orders, then many loads")
+    square = core.strap("met3", 1, 1)
+    assert core.spread(("met3",), [1, 2], 1) == pytest.approx(1.25 * square)
+    assert core.spread(("met3",), [2, 1], 1) == pytest.approx(1.25 * square)
+    even = [index / 1000 for index in range(1, 1001)]
+    assert core.spread(("met3",), even, 1) == pytest.approx(square / 3, rel=0.01)
+    assert core.sheet(("met3", "met4"), 0, 1) == 0.0
+
+
+def test_stripe_run_feeds_each_stretch_from_its_lanes():
+    print("a 10 um met1 stripe with one lane in the middle")
+    tap = {"metal": (0.0, 1.0)}
+    end_fed = core.strap("met1", 4, 1, distributed=True)
+    assert core.stripe_run(tap, 0, 10, [(4, 6)]) == pytest.approx(end_fed / 2)
+    assert core.mcon_stack(10) == pytest.approx(2.3 + core.strap("li", 0.5, 1) / 10)

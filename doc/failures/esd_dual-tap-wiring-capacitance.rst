@@ -49,6 +49,9 @@ Attempts
      - 222 fF (CT-VDD 164, CT-VSS 59)
      - 840 fF
 
+The wiring figures come from ``signoff extract`` of the diode block alone (attempt 3 agrees within
+1 fF with the extraction of the whole core), and the tap figures from the tap row on the extracted core (``signoff run signoff/daupad_core.toml`` for attempts 1 and 3, ``signoff sim signoff/daupad_core.toml tap --corner tt`` for attempt 2).
+
 Attempt 3 is the drawn core. Narrowing the pfet pads raised the path from the CT
 strap to the pfet drains from 60 to 74 mohm. The nfet's pads were kept, because
 narrowing them too took the negative strike's block path to 0.31 ohm.

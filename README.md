@@ -94,7 +94,8 @@ benches add the drawn path's resistance, counted by `layout/core.py` at the kit'
 high-resistance values with the metal at 125 C (0.31 ohm positive, 0.32 ohm
 negative), times the peak pad current, to the tap's extremes. The tap capacitance
 misses its row, because the wiring that joins 682 fully contacted drains to the
-tap adds 222 fF to the diodes' 616 fF. doc/failures/ records the three attempts,
+tap adds 222 fF (Magic's extraction) to the diodes' 616 fF (schematic, `design/size_esd.py
+--verify`). doc/failures/ records the three attempts,
 and the row stays in `signoff/pending`. The coil was tuned for 666 fF and still
 meets S11 and loss at every corner with the drawn tap.
 
