@@ -64,6 +64,23 @@ class Spec:
         return 1 if self.turns % 2 == 1 else -1
 
 
+@dataclass(frozen=True)
+class Piece:
+    """One straight run of the drawn current path."""
+    stack: tuple        # metals side by side, bottom first
+    axis: int           # 0 along x at y = offset, 1 along y at x = offset
+    offset: float
+    start: float        # where the current enters, along the axis
+    end: float
+    width: float
+
+
+@dataclass(frozen=True)
+class Joint:
+    """Cuts between two pieces whose stacks share no metal."""
+    cuts: dict          # cut name -> count
+
+
 @dataclass
 class Landing:
     """Cuts that carry the strike from one metal stack to another over one box."""
@@ -85,6 +102,8 @@ class Layout:
     pad_path: list = field(default_factory=list)    # centre-line, PAD to CT
     crossings: list = field(default_factory=list)   # (index, side, landing lengths)
     ct_landing: float = 0.0
+    halves: tuple = ()      # PAD and RFO halves as drawn, pin to tap landing
+    lead: list = field(default_factory=list)        # tap landing to the CT pin
     bbox: tuple = None
 
 
@@ -269,6 +288,80 @@ def centre_line(spec):
     return path
 
 
+def drawn_half(layout, kit, over_even, mirror):
+    """Pieces and joints of one half as drawn, from its pin to the tap landing.
+
+    The half is traced in the PAD half's frame and mirrored about x = 0 for RFO.
+    At crossing index the half jogs over on the winding when index is even and
+    over_even is set (or odd and not), and otherwise dives through the column."""
+    spec = layout.spec
+    winding, transition = layout.winding, layout.transition
+    joint = kit.cut_between(transition[-1], winding[0]).name
+    landings = {landing.name: landing for landing in layout.landings}
+    w, half = spec.width, spec.width / 2
+    stub = half + spec.spacing
+    items = []
+
+    def run(stack, axis, offset, start, end, width=w):
+        if abs(end - start) > 1e-9:
+            offset = offset if axis == 0 else mirror * offset
+            start, end = (mirror * start, mirror * end) if axis == 0 else (start, end)
+            items.append(Piece(stack, axis, *(round(value, 6) + 0.0
+                                              for value in (offset, start, end)), width))
+
+    # port lead up to ring 0
+    x = -(spec.transition / 2 + half)
+    run(winding, 1, x, -spec.outer / 2 - LEAD, -spec.ring(0))
+    for ring in range(spec.turns):
+        a = spec.ring(ring)
+
+        # even rings run left and up, odd rings right and down
+        if ring % 2 == 0:
+            run(winding, 0, -a, x, -a)
+            run(winding, 1, -a, -a, a)
+            row, come = a, -1
+        else:
+            run(winding, 0, a, x, a)
+            run(winding, 1, a, a, -a)
+            row, come = -a, 1
+        if ring + 1 == spec.turns:
+            run(winding, 0, row, come * a, 0.0)
+            break
+
+        # cross to the next ring
+        side = spec.crossing_side(ring)
+        inner = side * spec.ring(ring + 1)
+        _, _, (inner_length, outer_length) = layout.crossings[ring]
+        if (ring % 2 == 0) == over_even:
+            run(winding, 0, row, come * a, 0.0)
+            run(winding, 1, 0.0, row, inner)
+            x = 0.0
+        else:
+            enter = come * (stub + outer_length / 2)
+            leave = -come * (stub + inner_length / 2)
+            cuts = {joint: landings[f"crossing {ring + 1}, ring {ring + 1}"].counts[joint]}
+            run(winding, 0, row, come * a, enter)
+            items.append(Joint(dict(cuts)))
+            run(transition, 0, row, enter, 0.0)
+            run(transition, 1, 0.0, row, inner, spec.transition)
+            run(transition, 0, inner, 0.0, leave)
+            cuts = {joint: landings[f"crossing {ring + 1}, ring {ring + 2}"].counts[joint]}
+            items.append(Joint(dict(cuts)))
+            x = leave
+    return items
+
+
+def drawn_lead(layout, kit):
+    """The tap lead as drawn, from the tap landing out to the CT pin."""
+    spec = layout.spec
+    joint = kit.cut_between(layout.transition[-1], layout.winding[0]).name
+    landing = next(item for item in layout.landings if item.name == "centre tap")
+    row = spec.tap_side * spec.ring(spec.turns - 1)
+    return [Joint({joint: landing.counts[joint]}),
+            Piece(layout.transition, 1, 0.0, row, 0.0, spec.tap),
+            Piece(layout.transition, 0, 0.0, 0.0, spec.outer / 2 + LEAD, spec.tap)]
+
+
 def build(spec, kit=None):
     """Checked geometry of one spiral: metal boxes, cut boxes, pins and the PAD half's path."""
     kit = kit or kitfile.load()
@@ -400,6 +493,8 @@ def build(spec, kit=None):
                                 piece=f"{stitch.name} array")
 
     layout.pad_path = centre_line(spec)
+    layout.halves = (drawn_half(layout, kit, True, 1), drawn_half(layout, kit, False, -1))
+    layout.lead = drawn_lead(layout, kit)
 
     xs = [box[1] for box in layout.rects] + [box[3] for box in layout.rects]
     ys = [box[2] for box in layout.rects] + [box[4] for box in layout.rects]

@@ -202,3 +202,42 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     finally:
         monkeypatch.undo()
         kit.load.cache_clear()
+
+
+# drawn current paths
+
+def ends(piece):
+    if piece.axis == 0:
+        return (piece.start, piece.offset), (piece.end, piece.offset)
+    return (piece.offset, piece.start), (piece.offset, piece.end)
+
+
+@pytest.mark.parametrize("turns", [2, 3, 4])
+def test_halves_run_unbroken_from_pin_to_landing(turns):
+    spec = geometry.Spec(outer=250, width=10, spacing=3, turns=turns, transition=17.76,
+                         metal="met4+met5", transition_metal="met3")
+    layout = geometry.build(spec)
+    landing = (0.0, spec.tap_side * spec.ring(turns - 1))
+    for name, half, pin_x in zip(("PAD", "RFO"), layout.halves, (-1, 1)):
+        pieces = [item for item in half if isinstance(item, geometry.Piece)]
+        start, _ = ends(pieces[0])
+        _, last = ends(pieces[-1])
+        assert math.copysign(1, start[0]) == pin_x and start[1] < -spec.outer / 2
+        assert last == pytest.approx(landing)
+        for first, second in zip(pieces[:-1], pieces[1:]):
+            assert ends(first)[1] == pytest.approx(ends(second)[0])
+        length = sum(abs(piece.end - piece.start) for piece in pieces)
+        print(f"{turns} turns, {name} half: {len(pieces)} pieces, {length:.2f} um")
+        assert length == pytest.approx(figures.path_length(layout.pad_path))
+
+
+def test_each_half_dives_at_alternate_crossings():
+    spec = geometry.Spec(outer=250, width=10, spacing=3, turns=4, transition=17.76,
+                         metal="met4+met5", transition_metal="met3")
+    layout = geometry.build(spec)
+    for half, dives in zip(layout.halves, (1, 2)):
+        joints = [item for item in half if isinstance(item, geometry.Joint)]
+        assert len(joints) == 2 * dives
+        assert all(set(joint.cuts) == {"via3"} for joint in joints)
+    lead = layout.lead
+    assert isinstance(lead[0], geometry.Joint) and lead[-1].stack == ("met3",)
