@@ -8,7 +8,7 @@ CONFIG := signoff/daupad.toml
 BENCHES := rf tone esd_pos esd_neg ramp leak idd esd_dc model
 JOBS ?= 4
 
-.PHONY: all venv gmid esd gds picture coil coil-picture coil-drc tune sizes results crossings touchstone datasheet test pytest signoff clean
+.PHONY: all venv gmid esd gds picture coil coil-search coil-picture coil-drc tune sizes results crossings touchstone datasheet test pytest signoff clean
 
 all: gds picture coil-picture results
 
@@ -45,16 +45,21 @@ doc/layout.png: build/gds/daupad_core.gds layout/picture.py
 
 picture: doc/layout.png
 
-# T-coil spiral from ip/tcoil.sp, its picture and its DRC
+# chosen T-coil spiral: drawn, solved, its figures and netlist, its picture and its DRC
+COIL_BUILT := build/coil/tcoil.gds build/coil/tcoil.json build/coil/tcoil_drawn.sp
 
-coil: $(VENV)/done
-	$(PY) -m coil --gds build/coil/tcoil.gds
+$(COIL_BUILT) &: $(VENV)/done coil/tcoil.toml ip/tcoil.sp $(wildcard coil/*.py)
+	$(PY) -m coil
+
+coil: $(COIL_BUILT)
+
+# the spiral for ip/tcoil.sp and the table of solved Q, outside CI
+coil-search: venv gds
+	signoff extract signoff/daupad_core.toml daupad_core
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) design/search_coil.py --jobs $(JOBS)
 
 doc/coil.png: build/coil/tcoil.gds coil/picture.py
 	$(PY) -m coil.picture build/coil/tcoil.gds $@
-
-build/coil/tcoil.gds: $(VENV)/done ip/tcoil.sp $(wildcard coil/*.py)
-	$(PY) -m coil --gds $@
 
 coil-picture: doc/coil.png
 
@@ -122,7 +127,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: gmid esd gds pytest signoff
+test: gmid esd gds coil pytest signoff
 
 clean:
 	rm -rf build

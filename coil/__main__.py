@@ -1,6 +1,7 @@
-"""T-coil geometry from ip/tcoil.sp."""
+"""Draw and solve the chosen T-coil spiral."""
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -8,78 +9,105 @@ from pathlib import Path
 from model.coilfile import COIL, SpiceFileError, read_coil
 
 from . import draw
+from . import drawn
+from . import filaments
 from . import geometry
-from . import search
+from . import netlist
+from . import substrate
 
 ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "coil"
+MATCH = 0.10
 
 
-def table(report):
-    spec = report.spec
-    ohm = " ohm"
+def table(found):
+    values = found.figures()
+    spec, report = found.spec, found.report
+    lead = found.values["lead"]
+
+    def pair(name, unit, scale=1.0, digits=4):
+        low = values[name]["dc"]
+        high = values[name]["f_q"]
+        if isinstance(low, list):
+            return (f"{' / '.join(f'{value * scale:.{digits}f}' for value in low)} at DC, "
+                    f"{' / '.join(f'{value * scale:.{digits}f}' for value in high)} at 2.45 GHz"
+                    f" {unit}")
+        return f"{low * scale:.{digits}f} at DC, {high * scale:.{digits}f} at 2.45 GHz {unit}"
+
     rows = [
-        ("winding", f"{spec.metal}, {spec.turns} turns of {spec.width:g} um at "
-                    f"{spec.spacing:g} um spacing"),
-        ("outer dimension", f"{spec.outer:g} um"),
-        ("transition space", f"{spec.transition:g} um on {spec.transition_metal}, "
-                             f"tap lead {spec.tap:g} um"),
+        ("winding", drawn.describe(spec)),
         ("area", f"{report.area:.0f} um^2 drawn, {report.footprint:.0f} um^2 inside the "
                  "outer dimension"),
-        ("L PAD half", f"{report.l_halves[0] * 1e9:.4f} nH"),
-        ("L RFO half", f"{report.l_halves[1] * 1e9:.4f} nH"),
-        ("k", f"{report.k:.4f}"),
-        ("R PAD half 27 C", f"{report.r_dc_halves_27[0]:.3f}{ohm}"),
-        ("R RFO half 27 C", f"{report.r_dc_halves_27[1]:.3f}{ohm}"),
-        ("R PAD half 125 C", f"{report.r_dc_halves_125[0]:.3f}{ohm}"),
-        ("R RFO half 125 C", f"{report.r_dc_halves_125[1]:.3f}{ohm}"),
-        ("R tap branch 27 C", f"{report.r_tap_27:.3f}{ohm}"),
-        ("crowding", f"x{report.crowding:.2f} on the metal at "
-                     f"{report.frequency / 1e9:g} GHz (onset {report.f_crit / 1e9:.2f} GHz)"),
-        ("r_ac a half", f"{report.r_ac:.3f}{ohm} at 27 C"),
-        ("Q estimate", f"{report.q_estimate:.2f} at {report.frequency / 1e9:g} GHz "
-                       f"(DC resistance alone {report.q_dc:.2f})"),
-        ("c_wind", f"{report.c_wind * 1e15:.1f} fF"),
-        ("c_sub", f"{report.c_sub * 1e15:.1f} fF"),
-        ("tap lead to substrate", f"{report.c_tap * 1e15:.1f} fF"),
+        ("filaments", f"{values['filaments']['halves']} in the halves, "
+                      f"{values['filaments']['lead']} in the tap lead"),
+        ("L PAD / RFO half", pair("l_half_nh", "nH")),
+        ("R PAD / RFO half", pair("r_half_ohm", "ohm", digits=3)),
+        ("k", pair("k", "")),
+        ("Greenhouse", f"L {report.l_half * 1e9:.4f} nH, k {report.k:.4f}, R at DC "
+                       f"{report.r_dc_27:.3f} ohm (sheet sum)"),
+        ("eddy loss", f"{found.eddy.r_half:.4f} ohm a half at 2.45 GHz, "
+                      f"{found.network.rho:.2f} ohm cm"),
+        ("Q metal", f"{values['q_metal']:.2f} at 2.45 GHz and 27 C, lower half"),
+        ("Q with substrate", f"{values['q_substrate_worst']:.2f}, worst of "
+                             f"{substrate.RHO_RANGE[0]:g} to {substrate.RHO_RANGE[1]:g} ohm cm "
+                             f"(at {found.network.rho:.2f})"),
+        ("c_wind", f"{found.report.c_wind * 1e15:.1f} fF"),
+        ("c_ox", f"{found.report.c_sub * 1e15:.1f} fF under the winding"),
+        ("tap lead", f"{pair('lead_r_ohm', 'ohm')}; "
+                     f"{values['lead_l_nh']['f_q'] * 1e3:.1f} pH, {lead['c'] * 1e15:.1f} fF"),
     ]
+    for name, miss in found.ladder_errors.items():
+        rows.append((f"ladder, {name.upper()} half",
+                     f"R within {miss['r']:.2%}, L within {miss['l']:.2%} from 2.3 to 2.5 GHz"))
     width = max(len(name) for name, _ in rows)
     return "\n".join(f"{name:{width}s}  {value}" for name, value in rows)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", type=Path, default=drawn.CHOSEN, help="chosen spiral")
     parser.add_argument("--coil", type=Path, default=COIL, help="lumped coil file")
-    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "coil" / "tcoil.gds")
+    parser.add_argument("--out", type=Path, default=BUILD, help="folder for the built files")
     args = parser.parse_args()
 
     try:
+        spec = drawn.read_chosen(args.spec)
         lumped = read_coil(args.coil)
-    except (OSError, SpiceFileError) as error:
+    except (OSError, SpiceFileError, drawn.ChosenError) as error:
         sys.exit(f"coil: {error}")
-    l_half, k = lumped["l_half"], lumped["k_coil"]
-    print(f"reading {args.coil}: l_half {l_half * 1e9:.4f} nH, k {k:.4f}")
+    print(f"reading {args.spec.name}: {drawn.describe(spec)}")
 
-    # search, then report the pick and the couplings on offer
+    # solve the chosen spiral
     start = time.time()
     try:
-        low, high = search.k_range(l_half)
-        spec, report = search.match(l_half, k, tc=lumped["tc_al"], frequency=lumped["f_q"])
-    except (search.SearchError, geometry.GeometryError) as error:
+        found = drawn.solve(spec, log=lambda text: print(f"  solving {text}", flush=True))
+    except (geometry.GeometryError, filaments.FilamentError, substrate.SubstrateError,
+            netlist.LadderError, ValueError) as error:
         sys.exit(f"coil: {error}")
-    print(f"searched {len(search.table(float(l_half)))} drawable geometries in "
-          f"{time.time() - start:.1f} s; k spans {low:.3f} to {high:.3f} at this l_half")
-    print(table(report))
-    print(f"match: l_half {report.l_half / l_half - 1:+.2%}, k {report.k / k - 1:+.2%}")
+    print(f"solved in {time.time() - start:.1f} s")
+    print(table(found))
 
-    # landings of the strike
-    for landing in report.landings:
-        carried = ", ".join(f"{count} {name} for {landing.needs[name]:.2f} A"
-                            for name, count in landing.counts.items())
-        print(f"landing {landing.name}: {carried}")
+    # hold the drawing to the lumped coil
+    report = found.report
+    l_miss = report.l_half / lumped["l_half"] - 1
+    k_miss = report.k / lumped["k_coil"] - 1
+    print(f"against {args.coil.name} (l_half {lumped['l_half'] * 1e9:.4f} nH, k "
+          f"{lumped['k_coil']:.4f}): l_half {l_miss:+.2%}, k {k_miss:+.2%} by Greenhouse's sum")
+    for name, miss in found.ladder_errors.items():
+        if max(miss.values()) > netlist.LADDER_TOLERANCE:
+            sys.exit(f"coil: the {name.upper()} half's ladder misses the solve by "
+                     f"{max(miss.values()):.2%} in the band")
 
-    layout = geometry.build(spec)
-    path = draw.write(layout, args.gds)
-    print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    # write the figures, the netlist and the drawing
+    args.out.mkdir(parents=True, exist_ok=True)
+    figures_path = args.out / "tcoil.json"
+    figures_path.write_text(json.dumps(found.figures(), indent=2) + "\n")
+    netlist_path = netlist.write(args.out / "tcoil_drawn.sp", found.values)
+    gds_path = draw.write(found.layout, args.out / "tcoil.gds")
+    for path in (figures_path, netlist_path, gds_path):
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    if abs(l_miss) > MATCH or abs(k_miss) > MATCH:
+        sys.exit(f"coil: the drawn spiral misses the lumped coil by more than {MATCH:.0%}")
 
 
 if __name__ == "__main__":

@@ -10,10 +10,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from coil import search
-
 from . import network as nw
-from .coilfile import SpiceFileError
+from .coilfile import DRAWN, SpiceFileError, read_drawn
 from .predict import blocks_at, bond_values, coil_values, fit_blocks, resample, response
 from .runs import CENTRE, CHECKED, FITTED, TEMPS, RunError, run_blocks, run_pad
 
@@ -100,13 +98,10 @@ def main():
     # sweep -40 to 125 C
     sweep = response(freq, SWEEP, coil, bond, **blocks_at(fitted, SWEEP))
 
-    # take the drawn coil's Q estimate in place of the lumped Q
-    spec, drawn = search.match(coil["l_half"], coil["k_coil"])
-    r_drawn = 2 * np.pi * coil["f_q"] * coil["l_half"] / drawn.q_estimate
-    print(f"drawn coil: {spec.metal}, {spec.turns} turns of {spec.width:g} um, "
-          f"{spec.outer:g} um outside, Q estimate {drawn.q_estimate:.2f}")
-    with_drawn = response(freq, [temp], coil_values(r_half=r_drawn), bond,
-                          **blocks_at(fitted, [temp]))
+    # put the drawn coil's solved netlist in place of the lumped coil
+    drawn = read_drawn()
+    print(f"drawn coil from {DRAWN.relative_to(DRAWN.parent.parent)}")
+    with_drawn = response(freq, [temp], coil, bond, drawn=drawn, **blocks_at(fitted, [temp]))
 
     # write the sweep and both Touchstone files
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,9 +131,8 @@ def main():
         "il_85c_err_db": abs(from_fit["loss_db"][0, centre] - from_run["loss_db"][0, centre]),
         "nf_model_db": model["nf_db"][0, centre],
         "available_loss_db": -10 * np.log10(nw.available_gain(model["s"][0, centre])),
-        "coil_q_estimate": drawn.q_estimate,
-        "il_drawn_q_db": with_drawn["loss_db"][0, centre],
-        "s11_drawn_q_max_db": nw.db(with_drawn["s11"][0][band]).max(),
+        "il_drawn_db": with_drawn["loss_db"][0, centre],
+        "s11_drawn_max_db": nw.db(with_drawn["s11"][0][band]).max(),
         "core_drift": blocks["drift"],
         "r_half_ohm": nw.heated(coil["r_half"], coil["tc_al"], temp),
     }
@@ -150,5 +144,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, SpiceFileError, search.SearchError, OSError, ValueError) as error:
+    except (RunError, SpiceFileError, OSError, ValueError) as error:
         sys.exit(f"model: {error}")

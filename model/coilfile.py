@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "ip" / "tcoil.sp"
+DRAWN = ROOT / "ip" / "tcoil_drawn.sp"
 TOP = ROOT / "ip" / "daupad.sp"
 
 COIL_PARAMS = ("l_half", "k_coil", "r_half", "tc_al", "c_wind", "c_sub", "q_coil", "f_q",
@@ -131,6 +132,33 @@ def read_coil(path=COIL):
     for name in ("c_wind", "c_sub", "c_lead"):
         if coil[name] < 0:
             raise SpiceFileError(f"{path}: {name} = {coil[name]:g} is negative")
+    return coil
+
+
+def drawn_names():
+    names = ["tc_al", "k_ladder", "c_wind", "lead_r", "lead_l", "lead_c"]
+    for half in ("pad", "rfo"):
+        names += [f"{half}_{part}" for part in ("r0", "l0", "r1", "l1")]
+    for node in ("pad", "tap", "rfo"):
+        names += [f"sub_{node}_{part}" for part in ("cox", "rsi", "csi")]
+    return names
+
+
+def read_drawn(path=DRAWN):
+    """The drawn coil's ladder, coupling, substrate and tap lead, each present and finite."""
+    params = read_params(path)
+    coil = {}
+    for name in drawn_names():
+        if name not in params:
+            raise SpiceFileError(f"{path}: no .param {name}")
+        value = params[name]
+        if not math.isfinite(value):
+            raise SpiceFileError(f"{path}: {name} is not finite")
+        if name != "tc_al" and value <= 0:
+            raise SpiceFileError(f"{path}: {name} = {value:g} is not positive")
+        coil[name] = value
+    if not coil["k_ladder"] < 1:
+        raise SpiceFileError(f"{path}: k_ladder = {coil['k_ladder']:g} is not below 1")
     return coil
 
 

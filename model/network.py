@@ -76,6 +76,57 @@ def tcoil(freq, l_half, k_coil, r_half, c_wind, c_sub, c_lead=0.0):
     return y + to_ground(sub / 4, sub / 2 + lead, sub / 4)
 
 
+def drawn_tcoil(freq, coil, temp):
+    """The drawn coil's 3 x 3 on PAD, CT and RFO: ladders, substrate and tap lead.
+
+    Nodes beyond the pins are the tap landing, the ladders' inner nodes, the
+    lead's middle and the three substrate nodes; they are reduced away. Every
+    resistor but the silicon's follows tc_al."""
+    freq = np.asarray(freq, dtype=float)
+    w = omega(freq) * np.ones(np.shape(temp) + (1,) * freq.ndim)
+    heat = 1 + coil["tc_al"] * (np.asarray(temp, dtype=float)[..., None] - TNOM)
+    names = ["PAD", "CT", "RFO", "tap", "pad1", "pad2", "rfo1", "rfo2", "lead1",
+             "sub_pad", "sub_tap", "sub_rfo"]
+    node = {name: index for index, name in enumerate(names)}
+    y = np.zeros(w.shape + (len(names), len(names)), dtype=complex)
+
+    def add(first, second, admittance):
+        y[...] += between(admittance * np.ones(w.shape), node[first], node[second], len(names))
+
+    def ground(name, admittance):
+        y[..., node[name], node[name]] += admittance * np.ones(w.shape)
+
+    # ladders
+    for half, outer, series, inner in (("pad", "PAD", ("pad1", "pad2"), "pad2"),
+                                       ("rfo", "RFO", ("rfo1", "rfo2"), "rfo2")):
+        add(outer, series[0], 1 / (coil[f"{half}_r0"] * heat))
+        add(inner, "tap", 1 / (coil[f"{half}_r1"] * heat) + 1 / (1j * w * coil[f"{half}_l1"]))
+
+    # coupled series inductors, pad1 to pad2 and rfo2 to rfo1, aiding
+    l_pad, l_rfo = coil["pad_l0"], coil["rfo_l0"]
+    mutual = coil["k_ladder"] * np.sqrt(l_pad * l_rfo)
+    det = 1j * w * (l_pad * l_rfo - mutual * mutual)
+    y_pad, y_rfo, y_mutual = l_rfo / det, l_pad / det, -mutual / det
+    ends = ((node["pad1"], node["pad2"]), (node["rfo2"], node["rfo1"]))
+    for (a, b), (c, d), value in (((ends[0]), (ends[0]), y_pad), ((ends[1]), (ends[1]), y_rfo),
+                                  ((ends[0]), (ends[1]), y_mutual),
+                                  ((ends[1]), (ends[0]), y_mutual)):
+        y[..., a, c] += value
+        y[..., b, d] += value
+        y[..., a, d] -= value
+        y[..., b, c] -= value
+
+    # winding, substrate and lead
+    add("PAD", "RFO", 1j * w * coil["c_wind"])
+    for name, pin in (("pad", "PAD"), ("tap", "tap"), ("rfo", "RFO")):
+        add(pin, f"sub_{name}", 1j * w * coil[f"sub_{name}_cox"])
+        ground(f"sub_{name}", 1 / coil[f"sub_{name}_rsi"] + 1j * w * coil[f"sub_{name}_csi"])
+    add("tap", "lead1", 1 / (coil["lead_r"] * heat))
+    add("lead1", "CT", 1 / (1j * w * coil["lead_l"]))
+    ground("CT", 1j * w * coil["lead_c"])
+    return reduce(y, (node["PAD"], node["CT"], node["RFO"]))
+
+
 def heated(r_half, tc_al, temp):
     """Winding resistance at temp (C), linear about the simulator's 27 C."""
     return np.asarray(r_half) * (1 + np.asarray(tc_al) * (np.asarray(temp) - TNOM))

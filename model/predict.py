@@ -46,19 +46,23 @@ def blocks_at(fitted, temps):
     return {name: nw.at_temperature(coeffs, temps) for name, coeffs in fitted.items()}
 
 
-def response(freq, temps, coil, bond, y_core, y_port, y_bank, bridge=0.0):
+def response(freq, temps, coil, bond, y_core, y_port, y_bank, bridge=0.0, drawn=None):
     """S11 and loss as the rf bench takes them, and the pad alone as a two-port.
 
     Admittances carry a leading temperature axis matching temps and a
     frequency axis after it; coil values and bridge may broadcast against both.
+    With drawn, the drawn coil's values from its netlist stand in for the lumped coil.
     """
     temps = np.asarray(temps, dtype=float)
     freq = np.asarray(freq, dtype=float)
 
     # heat the winding
-    r_half = nw.heated(coil["r_half"], coil["tc_al"], temps[:, None])
-    y_coil = nw.tcoil(freq, coil["l_half"], coil["k_coil"], r_half,
-                      coil["c_wind"], coil["c_sub"], coil["c_lead"])
+    if drawn is None:
+        r_half = nw.heated(coil["r_half"], coil["tc_al"], temps[:, None])
+        y_coil = nw.tcoil(freq, coil["l_half"], coil["k_coil"], r_half,
+                          coil["c_wind"], coil["c_sub"], coil["c_lead"])
+    else:
+        y_coil = nw.drawn_tcoil(freq, drawn, temps)
 
     # load RFO with the far port
     y_pad = nw.pad(freq, y_coil, y_core, bond["PAD"], bond["RFO"], bridge)

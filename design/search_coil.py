@@ -1,0 +1,194 @@
+"""Drawn T-coil search on the extracted core."""
+
+import argparse
+import csv
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+
+import numpy as np
+
+import kit
+import tune_tcoil
+
+sys.path.insert(0, str(kit.ROOT))
+
+from coil import drawn, figures as coil_figures, geometry, netlist, search  # noqa: E402
+from model import network as nw  # noqa: E402
+from model.predict import bond_values, coil_values, response  # noqa: E402
+
+ROOT = kit.ROOT
+TABLE = ROOT / "coil" / "q_table.csv"
+SOLVES = 2000
+NEAR = 0.05
+RANKED = 8
+TABLE_SOLVES = 2
+TABLE_L = (0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9, 1.0e-9, 1.1e-9)
+TABLE_K = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+
+
+class Budget:
+    """Solves counted against the search's limit."""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.used = 0
+
+    def take(self, count):
+        if self.used + count > self.limit:
+            raise RuntimeError(f"the search would pass {self.limit} solves")
+        self.used += count
+
+
+def worst(corners, measured, lumped, bond, params):
+    """Worst in-band S11 (dB) and loss at 2.45 GHz over the corners with a drawn coil."""
+    s11 = loss = -np.inf
+    for name, corner in corners.items():
+        freq, loads = measured[name]
+        out = response(freq, [corner["temp"]], lumped, bond, loads["y_core"], loads["y_port"],
+                       loads["y_bank"], drawn=params)
+        band = (freq >= drawn.BAND[0] * (1 - 1e-9)) & (freq <= drawn.BAND[1] * (1 + 1e-9))
+        centre = int(np.argmin(np.abs(freq - drawn.F_Q)))
+        s11 = max(s11, float(nw.db(out["s11"][0][band]).max()))
+        loss = max(loss, float(out["loss_db"][0, centre]))
+    return s11, loss
+
+
+def near(l_half, k, tolerance=NEAR):
+    return [row[0] for row in search.table(float(l_half))
+            if search.error(row[1], l_half) <= tolerance and search.error(row[2], k) <= tolerance]
+
+
+def solved(spec, frequencies):
+    found = drawn.solve(spec, frequencies=frequencies)
+    return found.values, found.figures()
+
+
+def solve_all(specs, frequencies, budget, jobs):
+    budget.take(len(specs))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(solved, specs, [frequencies] * len(specs)))
+
+
+def name(spec):
+    return (f"{spec.metal} {spec.turns} x {spec.width:g} um at {spec.spacing:g}, "
+            f"{spec.outer:g} um")
+
+
+def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
+    """The spiral near l_half and k with the least worst-corner pad loss, after a solve."""
+    specs = near(l_half, k)
+    if not specs:
+        raise RuntimeError(f"no drawable spiral within {NEAR:.0%} of {l_half * 1e9:.3f} nH "
+                           f"and k {k:.3f}")
+
+    # rank on DC resistance with the winding and substrate networks in place
+    print(f"{len(specs)} spirals within {NEAR:.0%}; ranking on DC resistance", flush=True)
+    ranked = []
+    for spec in specs:
+        params, report = drawn.dc_params(spec)
+        ranked.append((worst(corners, measured, lumped, bond, params)[1], spec, report))
+    ranked.sort(key=lambda row: row[0])
+    for loss, spec, report in ranked[:RANKED]:
+        print(f"  {name(spec):38s} R_dc {report.r_dc_27:.3f} ohm, c_ox "
+              f"{report.c_sub * 1e15:5.1f} fF, loss at DC resistance {loss:.3f} dB")
+
+    # solve the best few and keep the least loss
+    print(f"solving the best {min(RANKED, len(ranked))}", flush=True)
+    picks = [spec for _, spec, _ in ranked[:RANKED]]
+    results = solve_all(picks, drawn.FREQUENCIES, budget, jobs)
+    best = None
+    for spec, (values, figures) in zip(picks, results):
+        s11, loss = worst(corners, measured, lumped, bond, netlist.params(values))
+        print(f"  {name(spec):38s} Q {figures['q_metal']:.2f} metal, "
+              f"{figures['q_substrate_worst']:.2f} with substrate; worst S11 {s11:.2f} dB, "
+              f"worst loss {loss:.3f} dB", flush=True)
+        if best is None or loss < best[0]:
+            best = (loss, s11, spec, figures)
+    return best
+
+
+def q_table(budget, jobs):
+    """Solved Q of the lowest-resistance spirals at each half inductance and coupling."""
+    rows = []
+    for l_half in TABLE_L:
+        for k in TABLE_K:
+            specs = near(l_half, k)
+            if not specs:
+                rows.append((l_half, k, None, None))
+                continue
+            reports = sorted((coil_figures.report(geometry.build(spec)) for spec in specs),
+                             key=lambda report: report.r_dc_27 / report.l_half)
+            picks = [report.spec for report in reports[:TABLE_SOLVES]]
+            results = solve_all(picks, drawn.QUICK, budget, jobs)
+            best = max(zip(picks, results), key=lambda item: item[1][1]["q_substrate_worst"])
+            rows.append((l_half, k, best[0], best[1][1]))
+            print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: {name(best[0]):38s} Q "
+                  f"{best[1][1]['q_metal']:.2f} metal, {best[1][1]['q_substrate_worst']:.2f} "
+                  f"with substrate ({budget.used} solves)", flush=True)
+    return rows
+
+
+def write_table(rows):
+    with open(TABLE, "w", newline="") as handle:
+        handle.write("# Written by make coil-search (design/search_coil.py); do not edit.\n")
+        handle.write("# Solved Q at 2.45 GHz and 27 C of the best of the lowest-resistance "
+                     "drawable spirals\n")
+        writer = csv.writer(handle)
+        writer.writerow(["l_half_nh", "k", "q_metal", "q_substrate", "metal", "turns", "width",
+                         "spacing", "outer"])
+        for l_half, k, spec, figures in rows:
+            if spec is None:
+                writer.writerow([f"{l_half * 1e9:.3f}", f"{k:.3f}", "", "", "none", "", "", "",
+                                 ""])
+                continue
+            writer.writerow([f"{l_half * 1e9:.3f}", f"{k:.3f}", f"{figures['q_metal']:.3f}",
+                             f"{figures['q_substrate_worst']:.3f}", spec.metal, spec.turns,
+                             f"{spec.width:g}", f"{spec.spacing:g}", f"{spec.outer:g}"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=str(tune_tcoil.NETLIST),
+                        help="extracted core (signoff extract signoff/daupad_core.toml daupad_core)")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", 4)))
+    parser.add_argument("--no-table", action="store_true", help="choose the spiral alone")
+    args = parser.parse_args()
+    started = time.time()
+    budget = Budget(SOLVES)
+    corners = kit.corners()
+    lumped = coil_values()
+    bond = bond_values()
+    l_half, k = lumped["l_half"], lumped["k_coil"]
+
+    # run the extracted core and the far port at every corner
+    print(f"running the core ({args.netlist}) and the far port at every corner", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {corner: pool.submit(tune_tcoil.measure, corner, values, args.netlist)
+                for corner, values in corners.items()}
+        measured = {corner: job.result() for corner, job in jobs.items()}
+
+    # choose the spiral for the lumped coil's halves and coupling
+    print(f"choosing a spiral for l_half {l_half * 1e9:.4f} nH and k {k:.4f}")
+    loss, s11, spec, figures = choose(l_half, k, corners, measured, lumped, bond, budget,
+                                      args.jobs)
+    header = [f"# Least worst-corner pad loss through the model among the solved spirals "
+              f"within {NEAR:.0%}",
+              f"# of l_half {l_half * 1e9:.4f} nH and k {k:.4f}: {loss:.3f} dB, worst S11 "
+              f"{s11:.2f} dB, Q {figures['q_metal']:.2f} metal and "
+              f"{figures['q_substrate_worst']:.2f} with substrate at 2.45 GHz"]
+    drawn.CHOSEN.write_text(drawn.chosen_text(spec, header))
+    print(f"chose {name(spec)}; wrote {drawn.CHOSEN.relative_to(ROOT)}")
+
+    # tabulate the solved Q over half inductance and coupling
+    if not args.no_table:
+        print(f"solving the Q table over {len(TABLE_L)} inductances and {len(TABLE_K)} couplings",
+              flush=True)
+        write_table(q_table(budget, args.jobs))
+        print(f"wrote {TABLE.relative_to(ROOT)}")
+    print(f"{budget.used} solves in {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

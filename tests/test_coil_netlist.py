@@ -1,0 +1,146 @@
+"""Drawn coil ladder and netlist."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from coil import netlist  # noqa: E402
+from model import network as nw  # noqa: E402
+from model.coilfile import SpiceFileError, read_drawn  # noqa: E402
+from model.runs import ngspice, read_table  # noqa: E402
+
+F_Q = 2.45e9
+
+# unequal halves, so a swapped pair shows
+VALUES = {
+    "title": "unequal halves with values typed in",
+    "tc_al": 3.9e-3, "frequency": F_Q,
+    "ladders": {"pad": {"r0": 1.2, "l0": 0.78e-9, "r1": 2.5, "l1": 0.05e-9},
+                "rfo": {"r0": 1.5, "l0": 0.9e-9, "r1": 3.1, "l1": 0.04e-9}},
+    "mutual": 0.55e-9, "c_wind": 35e-15,
+    "substrate": {"rho_ohm_cm": 6.0, "range": (1, 20),
+                  "nodes": {"pad": (60e-15, 900.0, 8e-15), "tap": (120e-15, 450.0, 16e-15),
+                            "rfo": (70e-15, 800.0, 9e-15)}},
+    "lead": {"r": 0.2, "l": 0.06e-9, "c": 40e-15},
+}
+
+
+# ladder fit
+
+def test_ladder_recovers_a_known_ladder():
+    known = {"r0": 2.1, "l0": 0.80e-9, "r1": 1.7, "l1": 0.053e-9}
+    z = netlist.ladder_impedance(known, F_Q)
+    omega = 2 * math.pi * F_Q
+    fitted = netlist.fit_ladder(known["r0"], known["l0"] + known["l1"], z.real, z.imag / omega,
+                                F_Q)
+    print("fitted:", {name: f"{value:.5g}" for name, value in fitted.items()})
+    for name in known:
+        assert fitted[name] == pytest.approx(known[name], rel=1e-9)
+
+
+def test_ladder_exact_at_dc_and_at_the_fit():
+    r_dc, l_dc, r_f, l_f = 2.0, 0.85e-9, 2.6, 0.83e-9
+    ladder = netlist.fit_ladder(r_dc, l_dc, r_f, l_f, F_Q)
+    z_dc = netlist.ladder_impedance(ladder, 1.0)
+    z_f = netlist.ladder_impedance(ladder, F_Q)
+    assert z_dc.real == pytest.approx(r_dc, rel=1e-6)
+    assert z_dc.imag / (2 * math.pi) == pytest.approx(l_dc, rel=1e-6)
+    assert z_f.real == pytest.approx(r_f, rel=1e-12)
+    assert z_f.imag / (2 * math.pi * F_Q) == pytest.approx(l_f, rel=1e-12)
+
+
+def test_ladder_error_sees_a_factor_of_two():
+    ladder = netlist.fit_ladder(2.0, 0.85e-9, 2.6, 0.83e-9, F_Q)
+    freq = np.array([2.3e9, 2.45e9, 2.5e9])
+    z = netlist.ladder_impedance(ladder, freq)
+    r, l = z.real, z.imag / (2 * np.pi * freq)
+    assert max(netlist.ladder_error(ladder, freq, r, l)) < 1e-12
+    r_miss, l_miss = netlist.ladder_error(ladder, freq, 2 * r, l)
+    assert r_miss == pytest.approx(0.5) and l_miss < 1e-12
+
+
+@pytest.mark.parametrize("r_f, l_f", [(1.9, 0.83e-9), (2.6, 0.86e-9), (float("nan"), 0.8e-9)])
+def test_ladder_refuses_what_it_cannot_follow(r_f, l_f):
+    with pytest.raises(netlist.LadderError) as caught:
+        netlist.fit_ladder(2.0, 0.85e-9, r_f, l_f, F_Q)
+    print(caught.value)
+
+
+def test_coupling_above_one_fails():
+    ladders = [{"l0": 0.5e-9}, {"l0": 0.5e-9}]
+    with pytest.raises(netlist.LadderError):
+        netlist.coupling(0.6e-9, ladders)
+
+
+# netlist against the model's network
+
+def simulated(tmp_path, path, temp):
+    """Admittance matrix on PAD, CT and RFO from an ngspice AC run, VSS grounded."""
+    pins = ("pad", "ct", "rfo")
+    lines = ["* drawn coil admittances", f".include {path}", f".temp {temp}"]
+    for driven in pins:
+        for pin in pins:
+            lines.append(f"v_{driven}_{pin} {driven}_{pin} 0 dc 0 ac {1 if pin == driven else 0}")
+        lines.append(f"x_{driven} " + " ".join(f"{driven}_{pin}" for pin in pins)
+                     + " 0 tcoil_drawn")
+    vectors = [f"i(v_{driven}_{pin})" for driven in pins for pin in pins]
+    lines += [".ac lin 3 2.3g 2.5g", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {tmp_path / 'y.txt'} {' '.join(vectors)}", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", tmp_path / f"run_{temp}")
+    table = read_table(tmp_path / "y.txt", vectors)
+    y = np.zeros((3, 3, 3), dtype=complex)
+    for row, driven in enumerate(pins):
+        for column, pin in enumerate(pins):
+            # the source's current flows into its positive pin
+            y[:, column, row] = -table[f"i(v_{driven}_{pin})"]
+    return table["freq"], y
+
+
+@pytest.mark.parametrize("temp", [27, 125])
+def test_model_matches_the_netlist(tmp_path, temp):
+    path = netlist.write(tmp_path / "tcoil_drawn.sp", VALUES)
+    freq, y_spice = simulated(tmp_path, path, temp)
+    y_model = nw.drawn_tcoil(freq, read_drawn(path), [temp])[0]
+    error = np.abs(y_model - y_spice).max() / np.abs(y_spice).max()
+    print(f"{temp} C: largest difference {error:.2e} of the largest admittance")
+    assert error < 1e-4
+
+
+def test_swapped_halves_exchange_s11_and_s22(tmp_path):
+    freq = np.array([F_Q])
+    coil = read_drawn(netlist.write(tmp_path / "tcoil_drawn.sp", VALUES))
+    swapped = dict(coil)
+    for part in ("r0", "l0", "r1", "l1"):
+        swapped[f"pad_{part}"], swapped[f"rfo_{part}"] = coil[f"rfo_{part}"], coil[f"pad_{part}"]
+    for part in ("cox", "rsi", "csi"):
+        swapped[f"sub_pad_{part}"], swapped[f"sub_rfo_{part}"] = (coil[f"sub_rfo_{part}"],
+                                                                  coil[f"sub_pad_{part}"])
+    s = nw.s_from_y(nw.two_port(nw.drawn_tcoil(freq, coil, [27])))[0, 0]
+    s_swapped = nw.s_from_y(nw.two_port(nw.drawn_tcoil(freq, swapped, [27])))[0, 0]
+    print(f"S11 {s[0, 0]:.4f}, S22 {s[1, 1]:.4f}; swapped S11 {s_swapped[0, 0]:.4f}")
+    assert abs(s[0, 0] - s[1, 1]) > 1e-3
+    assert s_swapped[0, 0] == pytest.approx(s[1, 1], abs=1e-9)
+    assert s_swapped[1, 1] == pytest.approx(s[0, 0], abs=1e-9)
+
+
+# garbled files
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".param lead_r = 0.2 ", ".param "), "lead_r"),
+    (lambda text: text.replace("pad_r0 = 1.2", "pad_r0 = -1.2"), "pad_r0"),
+    (lambda text: text.replace("k_ladder = ", "k_ladder = 1"), "k_ladder"),
+    (lambda text: text.replace("lead_c = 4e-14", "lead_c = 4x"), "lead_c"),
+])
+def test_garbled_drawn_file_fails(tmp_path, change, message):
+    path = tmp_path / "tcoil_drawn.sp"
+    path.write_text(change(netlist.text(VALUES)))
+    with pytest.raises(SpiceFileError) as caught:
+        read_drawn(path)
+    print(caught.value)
+    assert message in str(caught.value)
