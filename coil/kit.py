@@ -22,6 +22,7 @@ class KitError(RuntimeError):
 @dataclass(frozen=True)
 class Metal:
     name: str
+    height: float         # um, bottom above the substrate
     thickness: float      # um
     sheet: float          # ohm a square
     min_width: float      # um
@@ -104,7 +105,7 @@ def magic_extract(path):
         if not nominal:
             continue
         if head == "height" and words[1] in MAGIC_METAL:
-            values["height"][MAGIC_METAL[words[1]]] = float(words[3])
+            values["height"][MAGIC_METAL[words[1]]] = (float(words[2]), float(words[3]))
         elif head == "resist":
             match = re.match(r"\((\w+)\)/\w+", words[1])
             if match and match.group(1) in MAGIC_METAL:
@@ -203,8 +204,9 @@ def load():
         if name not in drawn or name not in label:
             raise KitError(f"{mapping}: no GDS layer for {name}")
         sidewall, offset = extract["sidewall"][name]
+        height, thickness = extract["height"][name]
         metals[name] = Metal(
-            name=name, thickness=extract["height"][name], sheet=extract["resist"][name],
+            name=name, height=height, thickness=thickness, sheet=extract["resist"][name],
             min_width=lef_value(layers, name, "WIDTH", lef),
             min_spacing=lef_spacing(layers, name, lef),
             area_cap=extract["area"][name], fringe_cap=extract["perimeter"][name],
