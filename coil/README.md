@@ -91,6 +91,46 @@ each jog and its rows with the column below, by the square of the difference of 
 places along the winding. `c_sub` takes the area and fringe rows of the winding's
 lowest metal, and the area row of the transition metal where it lies below the winding.
 
+## Filament solve
+
+`coil.filaments` solves the drawn current paths of `geometry.build` as partial
+inductances (Ruehli, Inductance calculations in a complex integrated circuit
+environment, IBM Journal of Research and Development, 1972). Every piece of every metal
+is a bar, split across width and thickness with cells that shrink towards the sides to at
+most half a skin depth at the highest frequency asked. Each filament pair along one axis
+takes Neumann's integral at the exact geometric mean distance of the two sections.
+Stacked metals are stitched at both ends of each piece with half its cuts, and a landing
+joins the stacks through its cut array. One solve holds at most 3,000 filaments.
+
+You run it on a spiral's Symsq parameters:
+
+```
+build/venv/bin/python -m coil.filaments 161.3 8 3 4 17.76 --metal met4+met5 \
+    --transition-metal met3 --tap-width 17.76
+```
+
+From Python, `filaments.solve(layout, kit, frequencies)` returns each half's R and L
+(PAD or RFO to the tap landing), their coupling k, positive for current from PAD through
+the landing to RFO, and the tap lead's own R and L, solved apart so that its resistance
+never enters the halves' two-port. DC is the limit f -> 0.
+
+| the spiral above, 2.45 GHz | filament solve | generator's figures |
+|---|---|---|
+| L PAD half, RFO half | 0.798, 0.797 nH | 0.815, 0.815 nH |
+| k | 0.680 | 0.666 |
+| R PAD half, RFO half | 2.52, 2.63 ohm | 3.00, 3.04 ohm |
+| Q PAD half, RFO half | 4.87, 4.67 | 4.18, 4.13 |
+
+The DC inductance comes within 1.5% of Greenhouse's sum, which takes the met4+met5
+stack as one solid bar and so ignores the gap between the metals. The DC resistance is
+9% (PAD) and 13% (RFO) above the generator's. A bar runs to the middle of each corner
+and counts the corner square as one square where the generator counts 0.56, which adds
+0.12 ohm to a half, and a half that passes under a crossing runs on met3 at the winding
+width to the middle of the column, where the generator takes the wider column. With an
+even count of turns the RFO half passes under one more crossing than PAD, which costs
+it about 0.1 ohm. Bars are not split along their length, so crowding at the corners is
+not modelled.
+
 ## Strike width rule
 
 The 1.5 A, 100 ns strike must see at most 0.1 A/um^2 of metal cross-section on its path
