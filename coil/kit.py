@@ -13,6 +13,8 @@ PULSE_DENSITY = 0.1  # A/um^2 during the 1.5 A, 100 ns strike, metal and cuts al
 # Magic's names in the extract section
 MAGIC_METAL = {"allm3": "met3", "allm4": "met4", "allm5": "met5"}
 MAGIC_CUT = {"via3": "via3", "via4": "via4"}
+MAGIC_SHIELD = {"allpolynonres": "poly", "allm1": "met1"}
+SHIELDS = ("poly", "met1")
 
 
 class KitError(RuntimeError):
@@ -32,6 +34,16 @@ class Metal:
     sidewall_offset: float
     layer: tuple          # GDS (layer, datatype) drawn
     label: tuple          # GDS (layer, texttype) for pins
+    elevation: float      # um, bottom above the substrate surface
+
+
+@dataclass(frozen=True)
+class Shield:
+    """A layer that a ground shield under the coil could be drawn in."""
+    name: str
+    sheet: float          # ohm a square
+    overlap: dict         # metal above -> F/um^2 to this layer
+    fringe: dict          # metal above -> F/um of edge to this layer
 
 
 @dataclass(frozen=True)
@@ -55,6 +67,7 @@ class Kit:
     cuts: dict
     overlap: dict         # (upper, lower) -> F/um^2
     sources: dict         # what each group of values was read from
+    shields: dict         # name -> Shield
 
     def cut_between(self, lower, upper):
         for cut in self.cuts.values():
@@ -85,8 +98,9 @@ def words_of(path):
 
 def magic_extract(path):
     """Nominal heights, resistances and capacitances from Magic's extract section."""
-    values = {"height": {}, "resist": {}, "contact": {}, "sidewall": {}, "area": {},
-              "perimeter": {}, "overlap": {}}
+    values = {"height": {}, "elevation": {}, "resist": {}, "contact": {}, "sidewall": {},
+              "area": {}, "perimeter": {}, "overlap": {}, "shield_resist": {},
+              "shield_overlap": {}, "shield_fringe": {}}
     inside = False
     nominal = True
     for words in words_of(path):
@@ -105,10 +119,13 @@ def magic_extract(path):
             continue
         if head == "height" and words[1] in MAGIC_METAL:
             values["height"][MAGIC_METAL[words[1]]] = float(words[3])
+            values["elevation"][MAGIC_METAL[words[1]]] = float(words[2])
         elif head == "resist":
             match = re.match(r"\((\w+)\)/\w+", words[1])
             if match and match.group(1) in MAGIC_METAL:
                 values["resist"][MAGIC_METAL[match.group(1)]] = float(words[2]) * 1e-3
+            elif match and match.group(1) in MAGIC_SHIELD:
+                values["shield_resist"][MAGIC_SHIELD[match.group(1)]] = float(words[2]) * 1e-3
         elif head == "contact" and words[1] in MAGIC_CUT:
             values["contact"][words[1]] = float(words[2]) * 1e-3
         elif head == "defaultsidewall" and words[1] in MAGIC_METAL:
@@ -122,6 +139,11 @@ def magic_extract(path):
               and words[3] in MAGIC_METAL):
             pair = (MAGIC_METAL[words[1]], MAGIC_METAL[words[3]])
             values["overlap"][pair] = float(words[5]) * 1e-18
+        elif (head in ("defaultoverlap", "defaultsideoverlap") and words[1] in MAGIC_METAL
+              and words[3] in MAGIC_SHIELD):
+            group = "shield_overlap" if head == "defaultoverlap" else "shield_fringe"
+            pair = (MAGIC_METAL[words[1]], MAGIC_SHIELD[words[3]])
+            values[group][pair] = float(words[5]) * 1e-18
     if not inside:
         raise KitError(f"{path}: no extract section")
     return values
@@ -197,7 +219,7 @@ def load():
 
     metals = {}
     for name in METALS:
-        for group in ("height", "resist", "sidewall", "area", "perimeter"):
+        for group in ("height", "elevation", "resist", "sidewall", "area", "perimeter"):
             if name not in extract[group]:
                 raise KitError(f"{magic}: no {group} row for {name}")
         if name not in drawn or name not in label:
@@ -209,7 +231,7 @@ def load():
             min_spacing=lef_spacing(layers, name, lef),
             area_cap=extract["area"][name], fringe_cap=extract["perimeter"][name],
             sidewall_cap=sidewall, sidewall_offset=offset,
-            layer=drawn[name], label=label[name])
+            layer=drawn[name], label=label[name], elevation=extract["elevation"][name])
 
     cuts = {}
     for name, (below, above) in {"via3": ("met3", "met4"), "via4": ("met4", "met5")}.items():
@@ -245,5 +267,22 @@ def load():
             raise KitError(f"{magic}: no overlap row for {pair[0]} over {pair[1]}")
         overlap[pair] = extract["overlap"][pair]
 
+    # read the layers a ground shield could be drawn in, and the coil metals' rows to them
+    shields = {}
+    for name in SHIELDS:
+        if name not in extract["shield_resist"]:
+            raise KitError(f"{magic}: no resist row for {name}")
+        rows = {}
+        for group in ("shield_overlap", "shield_fringe"):
+            rows[group] = {}
+            for metal in METALS:
+                if (metal, name) not in extract[group]:
+                    kind = "overlap" if group == "shield_overlap" else "sideoverlap"
+                    raise KitError(f"{magic}: no {kind} row for {metal} over {name}")
+                rows[group][metal] = extract[group][(metal, name)]
+        shields[name] = Shield(name=name, sheet=extract["shield_resist"][name],
+                               overlap=rows["shield_overlap"], fringe=rows["shield_fringe"])
+
     sources = {"magic": magic, "lef": lef, "map": mapping}
-    return Kit(root=root, metals=metals, cuts=cuts, overlap=overlap, sources=sources)
+    return Kit(root=root, metals=metals, cuts=cuts, overlap=overlap, sources=sources,
+               shields=shields)

@@ -91,6 +91,67 @@ each jog and its rows with the column below, by the square of the difference of 
 places along the winding. `c_sub` takes the area and fringe rows of the winding's
 lowest metal, and the area row of the transition metal where it lies below the winding.
 
+## Substrate
+
+`coil.substrate` estimates what the silicon under the winding costs the pad. The kit
+gives no substrate resistivity, so you take each figure over 1 to 20 ohm cm and keep
+the worst.
+
+The shunt network follows Yue and Wong (Physical modeling of spiral inductors on
+silicon, IEEE Transactions on Electron Devices, 2000). The oxide capacitance `c_sub` is
+in series with the silicon's R_si and C_si in parallel, and the network is split a
+quarter to PAD, a half to CT and a quarter to RFO, as `tcoil` splits `c_sub`. R_si is
+the spreading resistance of the footprint into a half-space, taken as that of a disc of
+equal area, rho / (4 a). Because R_si C_si = rho eps_si for any homogeneous geometry,
+that choice sets only the resistivity at which the loss peaks. The worst resistivity is
+the one with the largest shunt conductance summed over the three nodes at 2.45 GHz,
+found on a 60-point log grid and refined around the grid's best point. The tap lead's
+`c_tap` is not part of the network and stays a plain capacitance.
+
+The eddy loss is sigma omega^2 / 2 times the integral of |A|^2 over the silicon, with A
+from the centre-line pieces of the winding, closed from RFO's foot back to PAD's. The
+field of the eddy currents is ignored, which holds because the skin depth (1 mm at
+1 ohm cm) is more than three times the coil. Far off, A falls as a dipole's, so the
+integral outside a box of size R falls as 1/R. The estimate therefore takes a box four
+outer dimensions wide and deep and adds the tail from the half-size box, which counts
+the whole half-space and errs high. Doubling the box moves the result by less than 0.1%.
+
+A patterned ground shield (Yue and Wong, On-chip spiral inductors with patterned ground
+shields for Si-based RF ICs, IEEE Journal of Solid-State Circuits, 1998) replaces the
+network by the winding's capacitance to the shield, from Magic's `defaultoverlap` and
+`defaultsideoverlap` rows to poly or met1, in series with the strips' resistance to a
+ground ring round the footprint. The strips are 2 um wide with 0.5 um slots by default.
+The shield is not drawn.
+
+Q of a half is Im(Z) / Re(Z) of the half driven at PAD with CT grounded and the PAD
+branch on the driven end, as Yue and Wong define it. It never exceeds omega L / R.
+
+```python
+from coil import substrate
+figures = substrate.summary(report)
+network = substrate.worst(report.c_sub, outer ** 2, 4 * outer)
+network.elements()                       # c_ox, r_si, c_si at PAD, CT and RFO
+network.admittance(2.45e9)               # Y to ground of each node, S
+```
+
+For the drawn spiral (4 turns of 8 um met4 and met5, 161.3 um outside, `r_dc_27` 2.148
+ohm, `l_half` 0.815 nH) the estimate gives the following.
+
+| figure | value |
+|---|---|
+| worst resistivity | 7.43 ohm cm |
+| PAD and RFO branch | 70.1 fF, 817 ohm, 9.43 fF |
+| CT branch | 140.2 fF, 408 ohm, 18.9 fF |
+| shunt conductance at 2.45 GHz | 1.90 mS at worst, 0.50 mS at 1 ohm cm, 1.24 mS at 20 ohm cm |
+| eddy resistance, PAD to RFO | 7.1 mohm at worst, 52.6 mohm at 1 ohm cm |
+| Q of a half, metal only and with the substrate | 5.84 and 5.59 |
+| poly shield, PAD and RFO branch | 78.4 fF, 5.68 ohm |
+| poly shield, CT branch, and tap lead | 156.9 fF, 2.84 ohm, and 46.6 fF |
+| poly shield conductance and Q of a half | 33 uS and 5.75 |
+| met1 shield, PAD and RFO branch, and tap lead | 107.5 fF, 0.015 ohm, and 90.6 fF |
+
+Either shield adds capacitance over `c_sub`, which the tuner must absorb.
+
 ## Strike width rule
 
 The 1.5 A, 100 ns strike must see at most 0.1 A/um^2 of metal cross-section on its path
