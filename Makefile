@@ -49,7 +49,7 @@ picture: doc/layout.png
 COIL_BUILT := build/coil/tcoil.gds build/coil/tcoil.json build/coil/tcoil_drawn.sp
 
 $(COIL_BUILT) &: $(VENV)/done coil/tcoil.toml ip/tcoil.sp $(wildcard coil/*.py)
-	$(PY) -m coil
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m coil
 
 coil: $(COIL_BUILT)
 

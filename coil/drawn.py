@@ -101,7 +101,8 @@ class Drawn:
         dc, rf = self.at(0.0), self.at(F_Q)
         solution = self.solution
         omega = 2 * math.pi * F_Q
-        r_rf = solution.r_halves[rf] + self.eddy.r_half
+        r_rf = (solution.r_halves[rf] + self.eddy.r_half
+                + solution.halves.resistance[rf, 0, 1])
         l_rf = solution.l_halves[rf]
         q_metal = omega * l_rf / r_rf
         q_substrate = [substrate.half_q(r, l, self.network, F_Q) for r, l in zip(r_rf, l_rf)]
@@ -177,8 +178,10 @@ def solve(spec, kit=None, frequencies=FREQUENCIES, log=None):
     dc = int(np.flatnonzero(freq == 0.0)[0])
     rf = int(np.flatnonzero(np.isclose(freq, F_Q, rtol=0, atol=1.0))[0])
 
-    # the eddy loss grows as the square of frequency and joins each half's resistance
-    extra = eddy.r_half * (freq / F_Q) ** 2
+    # The eddy loss grows as the square of frequency and joins each half's resistance,
+    # and so does the halves' mutual resistance, which the through current from PAD to
+    # RFO sees in both halves and a coupling element can't carry.
+    extra = eddy.r_half * (freq / F_Q) ** 2 + solution.halves.resistance[:, 0, 1]
     ladders, errors = {}, {}
     band = (freq >= BAND[0] - 1) & (freq <= BAND[1] + 1)
     for index, name in enumerate(netlist.HALVES):
