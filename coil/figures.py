@@ -80,9 +80,10 @@ def resistances(layout, kit):
     spec = layout.spec
     w, s, t = spec.width, spec.spacing, spec.transition
     winding = geometry.sheet(kit, layout.winding)
+    over = geometry.sheet(kit, layout.over)
     transition = geometry.sheet(kit, layout.transition)
-    both = 1 / (1 / winding + 1 / transition)
-    joint = kit.cut_between(layout.transition[-1], layout.winding[0])
+    both = 1 / (1 / over + 1 / transition)
+    joint = kit.cut_between(layout.transition[-1], layout.over[0])
 
     squares = path_length(layout.pad_path) / w - CORNER_SAVING * corners(layout.pad_path)
     base = winding * squares
@@ -103,6 +104,14 @@ def resistances(layout, kit):
         for length in lengths:
             metal[below] -= (winding - both) * length / w
 
+    # a three-metal winding runs on met4 and met5 alone where its met3 is cut, landings aside
+    if layout.over != layout.winding:
+        boxes = [landing.box for landing in layout.landings if landing.name != "PAD entry"]
+        for index, half in enumerate(layout.halves):
+            length = sum(bare_length(piece, boxes) for piece in half
+                         if isinstance(piece, geometry.Piece) and piece.stack == layout.over)
+            metal[index] += (over - winding) * length / w
+
     # both halves share the landing at the tap, and the tap branch carries its cuts
     shared = layout.ct_landing / 2
     for half in (0, 1):
@@ -111,6 +120,23 @@ def resistances(layout, kit):
     lead = (inner - w / 2 + spec.outer / 2 + geometry.LEAD) / spec.tap
     tap = transition * lead + joint.resistance / landings["centre tap"].counts[joint.name]
     return metal, cuts, tap
+
+
+def bare_length(piece, boxes):
+    """Length of a piece's centre line that lies over none of the boxes."""
+    low, high = sorted((piece.start, piece.end))
+    covered = []
+    for x0, y0, x1, y1 in boxes:
+        across, along = ((y0, y1), (x0, x1)) if piece.axis == 0 else ((x0, x1), (y0, y1))
+        if across[0] < piece.offset < across[1]:
+            start, end = max(along[0], low), min(along[1], high)
+            if end > start:
+                covered.append((start, end))
+    length, at = 0.0, low
+    for start, end in sorted(covered):
+        length += max(0.0, start - at)
+        at = max(at, end)
+    return length + max(0.0, high - at)
 
 
 def crowding(spec, kit, frequency):
@@ -144,6 +170,7 @@ def capacitances(layout, kit):
     spec = layout.spec
     w, s = spec.width, spec.spacing
     bottom = kit.metals[layout.winding[0]]
+    footprint = layout.over[0]
     lowest = kit.metals[layout.transition[0]]
     rows, start, end = positions(layout)
 
@@ -168,7 +195,7 @@ def capacitances(layout, kit):
             c_wind += per_um * np.trapezoid((place_a - place_b) ** 2, x)
 
     # the half above each crossing over the column of the half below
-    overlap = kit.overlap[(layout.winding[0], layout.transition[-1])]
+    overlap = kit.overlap[(layout.over[0], layout.transition[-1])]
     gap = spec.transition / 2
     area = w * s + 2 * w * (gap + w / 2)
     jogs = [(0.5 * (start[index] + end[index])) for index, row in enumerate(rows)
@@ -176,9 +203,11 @@ def capacitances(layout, kit):
     for place in jogs[:len(jogs) // 2]:
         c_wind += overlap * area * (1 - 2 * place) ** 2
 
-    # substrate: the winding's lowest metal, and the transition where it lies lower still
+    # Substrate: the winding's lowest metal, and the transition where it lies lower still.
+    # A three-metal winding is taken as met3 over all of met4's area, because where
+    # its own met3 is cut the transition's met3 mostly lies below.
     winding_area = sum((x1 - x0) * (y1 - y0) for name, x0, y0, x1, y1 in layout.rects
-                       if name == bottom.name)
+                       if name == footprint)
     length = float(np.abs(rows[:, 3] - rows[:, 2]).sum())
     c_sub = bottom.area_cap * winding_area + bottom.fringe_cap * 2 * length
     tap_area = tap_length = 0.0

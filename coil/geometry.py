@@ -6,9 +6,15 @@ from dataclasses import dataclass, field
 from . import kit as kitfile
 
 # winding stacks and the transitions one level below each
-WINDINGS = {"met5": ("met5",), "met4+met5": ("met4", "met5")}
+WINDINGS = {"met5": ("met5",), "met4+met5": ("met4", "met5"),
+            "met3+met4+met5": ("met3", "met4", "met5")}
 TRANSITIONS = {"met5": {"met4": ("met4",), "met3+met4": ("met3", "met4")},
-               "met4+met5": {"met3": ("met3",)}}
+               "met4+met5": {"met3": ("met3",)},
+               "met3+met4+met5": {"met3": ("met3",)}}
+
+# winding metals left over the transition metal, where a three-metal winding gives up met3
+OVER = {"met5": ("met5",), "met4+met5": ("met4", "met5"),
+        "met3+met4+met5": ("met4", "met5")}
 
 GRID = 0.005
 PARAMETER_GRID = 0.01
@@ -95,10 +101,12 @@ class Layout:
     spec: Spec
     winding: tuple
     transition: tuple
+    over: tuple = ()
     rects: list = field(default_factory=list)       # (metal, x0, y0, x1, y1)
     cuts: list = field(default_factory=list)        # (cut, x0, y0, x1, y1) filled with cuts
     labels: list = field(default_factory=list)      # (metal, text, x, y)
     landings: list = field(default_factory=list)
+    rejoins: list = field(default_factory=list)     # via3 beside each cut in the winding's met3
     pad_path: list = field(default_factory=list)    # centre-line, PAD to CT
     crossings: list = field(default_factory=list)   # (index, side, landing lengths)
     ct_landing: float = 0.0
@@ -220,6 +228,12 @@ def width_rule(spec, kit):
     under = min(spec.transition, 2 * spec.width + spec.spacing)
     pieces = [
         ("winding", "width", spec.width, t_winding, "+".join(winding)),
+    ]
+    over = OVER[spec.metal]
+    if over != winding:
+        pieces.append((f"winding over a {transition[-1]} cut", "width", spec.width,
+                       thickness(kit, over), "+".join(over)))
+    pieces += [
         ("crossing underpass",
          "transition" if spec.transition <= 2 * spec.width + spec.spacing else "width",
          under, t_transition, "+".join(transition)),
@@ -244,17 +258,17 @@ def width_rule(spec, kit):
 
 def landing_needs(spec, kit):
     """Current each cut of a winding-to-transition landing must carry."""
-    winding = WINDINGS[spec.metal]
+    above = OVER[spec.metal]
     transition = TRANSITIONS[spec.metal][spec.transition_metal]
-    joint = kit.cut_between(transition[-1], winding[0])
+    joint = kit.cut_between(transition[-1], above[0])
     needs = {joint.name: PULSE}
 
     # In a stacked winding the met5 share reaches met4 through the landing's via4s,
     # and in a stacked underpass the met3 share leaves met4 through its via3s.
-    if len(winding) == 2:
-        upper = kit.metals[winding[1]].sheet
-        lower = kit.metals[winding[0]].sheet
-        needs[kit.cut_between(*winding).name] = PULSE * lower / (upper + lower)
+    if len(above) == 2:
+        upper = kit.metals[above[1]].sheet
+        lower = kit.metals[above[0]].sheet
+        needs[kit.cut_between(*above).name] = PULSE * lower / (upper + lower)
     if len(transition) == 2:
         upper = kit.metals[transition[1]].sheet
         lower = kit.metals[transition[0]].sheet
@@ -268,6 +282,30 @@ def landing_length(kit, needs, low, high):
                 math.ceil(current / kit.cuts[name].rating - 1e-9))
                for name, current in needs.items()]
     return max(lengths)
+
+
+def share(kit, stack, metal):
+    """Part of the strike a metal of a stack carries, by sheet conductance."""
+    return PULSE / kit.metals[metal].sheet * sheet(kit, stack)
+
+
+def carve(box, keepouts):
+    """What is left of a box once the keepouts are taken out, each part with the
+    names of the keepouts that cut it."""
+    parts = [(box, frozenset())]
+    for name, (k0, l0, k1, l1) in keepouts:
+        kept = []
+        for (x0, y0, x1, y1), names in parts:
+            if k0 >= x1 or k1 <= x0 or l0 >= y1 or l1 <= y0:
+                kept.append(((x0, y0, x1, y1), names))
+                continue
+            middle = (max(x0, k0), min(x1, k1))
+            pieces = [(x0, y0, k0, y1), (k1, y0, x1, y1),
+                      (middle[0], y0, middle[1], l0), (middle[0], l1, middle[1], y1)]
+            kept += [(piece, names | {name}) for piece in pieces
+                     if piece[2] - piece[0] > 1e-9 and piece[3] - piece[1] > 1e-9]
+        parts = kept
+    return parts
 
 
 # ---------------------------------------------------------------- drawing
@@ -296,7 +334,7 @@ def drawn_half(layout, kit, over_even, mirror):
     over_even is set (or odd and not), and otherwise dives through the column."""
     spec = layout.spec
     winding, transition = layout.winding, layout.transition
-    joint = kit.cut_between(transition[-1], winding[0]).name
+    joint = kit.cut_between(transition[-1], layout.over[0]).name
     landings = {landing.name: landing for landing in layout.landings}
     w, half = spec.width, spec.width / 2
     stub = half + spec.spacing
@@ -354,12 +392,53 @@ def drawn_half(layout, kit, over_even, mirror):
 def drawn_lead(layout, kit):
     """The tap lead as drawn, from the tap landing out to the CT pin."""
     spec = layout.spec
-    joint = kit.cut_between(layout.transition[-1], layout.winding[0]).name
+    joint = kit.cut_between(layout.transition[-1], layout.over[0]).name
     landing = next(item for item in layout.landings if item.name == "centre tap")
     row = spec.tap_side * spec.ring(spec.turns - 1)
     return [Joint({joint: landing.counts[joint]}),
             Piece(layout.transition, 1, 0.0, row, 0.0, spec.tap),
             Piece(layout.transition, 0, 0.0, 0.0, spec.outer / 2 + LEAD, spec.tap)]
+
+
+def split(items, stack, over, boxes):
+    """Pieces on stack broken where none of boxes lies under their centre line,
+    the uncovered stretches on over."""
+    result = []
+    for item in items:
+        if not isinstance(item, Piece) or item.stack != stack:
+            result.append(item)
+            continue
+        low, high = sorted((item.start, item.end))
+        covered = []
+        for x0, y0, x1, y1 in boxes:
+            across, along = ((y0, y1), (x0, x1)) if item.axis == 0 else ((x0, x1), (y0, y1))
+            if across[0] < item.offset < across[1] and along[0] < high and along[1] > low:
+                covered.append((max(along[0], low), min(along[1], high)))
+
+        # merge what covers the centre line, then fill the gaps with over
+        merged = []
+        for start, end in sorted(covered):
+            if merged and start <= merged[-1][1] + 1e-9:
+                merged[-1][1] = max(merged[-1][1], end)
+            else:
+                merged.append([start, end])
+        stretches, at = [], low
+        for start, end in merged:
+            if start > at + 1e-9:
+                stretches.append((at, start, over))
+                at = start
+            stretches.append((at, end, stack))
+            at = end
+        if high > at + 1e-9:
+            stretches.append((at, high, over))
+        elif stretches:
+            stretches[-1] = (stretches[-1][0], high, stretches[-1][2])
+        if item.end < item.start:
+            stretches = [(end, start, metals) for start, end, metals in reversed(stretches)]
+        result += [Piece(metals, item.axis, item.offset, round(start, 6) + 0.0,
+                         round(end, 6) + 0.0, item.width)
+                   for start, end, metals in stretches]
+    return result
 
 
 def build(spec, kit=None):
@@ -369,24 +448,37 @@ def build(spec, kit=None):
     width_rule(spec, kit)
     winding = WINDINGS[spec.metal]
     transition = TRANSITIONS[spec.metal][spec.transition_metal]
-    layout = Layout(spec=spec, winding=winding, transition=transition)
+    over = OVER[spec.metal]
+    layout = Layout(spec=spec, winding=winding, transition=transition, over=over)
     w, s, t = spec.width, spec.spacing, spec.transition
     half = w / 2
     stub = half + s
     gap = t / 2
     needs = landing_needs(spec, kit)
 
-    def metal(stack, x0, y0, x1, y1):
+    # A three-metal winding draws met3 last, cut back from every transition box.
+    bare = winding[:len(winding) - len(over)]
+    plain = []          # (ring, box) of the winding's own met3
+    keepouts = []       # (name, box) of the transition metal, widened by met3's spacing
+
+    def metal(stack, x0, y0, x1, y1, ring=None, name=None):
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        for name in stack:
-            layout.rects.append((name, *box))
+        if stack == winding and bare:
+            plain.append((ring, box))
+            stack = over
+        if stack == transition and bare:
+            space = kit.metals[transition[-1]].min_spacing
+            keepouts.append((name, (snap(box[0] - space), snap(box[1] - space),
+                                    snap(box[2] + space), snap(box[3] + space))))
+        for metal_name in stack:
+            layout.rects.append((metal_name, *box))
         for lower, upper in zip(stack[:-1], stack[1:]):
             layout.cuts.append((kit.cut_between(lower, upper).name, *box))
         return box
 
-    def landing(name, x0, y0, x1, y1):
+    def landing(name, x0, y0, x1, y1, place):
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        metal(transition, *box)
+        metal(transition, *box, name=place)
         record = Landing(name, box, dict(needs))
         for cut in needs:
             layout.cuts.append((cut, *box))
@@ -422,14 +514,14 @@ def build(spec, kit=None):
             sign = -1 if left else 1
             top = end(ring, 1, left)
             bottom = end(ring, -1, left)
-            metal(winding, sign * (a + half), a - half, top, a + half)
-            metal(winding, sign * (a + half), -a - half, bottom, -a + half)
-            metal(winding, sign * (a - half), -a + half, sign * (a + half), a - half)
+            metal(winding, sign * (a + half), a - half, top, a + half, ring)
+            metal(winding, sign * (a + half), -a - half, bottom, -a + half, ring)
+            metal(winding, sign * (a - half), -a + half, sign * (a + half), a - half, ring)
 
     # draw the ports below the outer ring
     for sign, name in ((-1, "PAD"), (1, "RFO")):
         x0, x1 = sign * gap, sign * (gap + w)
-        metal(winding, x0, -spec.outer / 2 - LEAD, x1, -spec.outer / 2)
+        metal(winding, x0, -spec.outer / 2 - LEAD, x1, -spec.outer / 2, 0)
         layout.labels.append((winding[-1], name, snap((x0 + x1) / 2),
                               snap(-spec.outer / 2 - LEAD / 2)))
 
@@ -438,12 +530,13 @@ def build(spec, kit=None):
         side = spec.crossing_side(index)
         outer_row = side * spec.ring(index)
         inner_row = side * spec.ring(index + 1)
-        metal(winding, -half, inner_row + side * half, half, outer_row - side * half)
+        column = f"crossing {index + 1}"
+        metal(winding, -half, inner_row + side * half, half, outer_row - side * half, index)
         low, high = sorted((inner_row - side * half, outer_row + side * half))
-        metal(transition, -gap, low, gap, high)
+        metal(transition, -gap, low, gap, high, name=column)
         if stub > gap:
-            metal(transition, -stub, inner_row - half, -gap, inner_row + half)
-            metal(transition, gap, outer_row - half, stub, outer_row + half)
+            metal(transition, -stub, inner_row - half, -gap, inner_row + half, name=column)
+            metal(transition, gap, outer_row - half, stub, outer_row + half, name=column)
         lengths = []
         for row, sign, ring in ((inner_row, -1, index + 1), (outer_row, 1, index)):
             length, cut, count = landing_length(kit, needs, row - half, row + half)
@@ -454,7 +547,7 @@ def build(spec, kit=None):
                                     f"{available:.2f} um; raise outer or width",
                                     piece="via array")
             landing(f"crossing {index + 1}, ring {ring + 1}", sign * stub, row - half,
-                    sign * (stub + length), row + half)
+                    sign * (stub + length), row + half, column)
             lengths.append(length)
         layout.crossings.append((index, side, tuple(lengths)))
 
@@ -468,33 +561,63 @@ def build(spec, kit=None):
                             f"{length:.2f} um along the innermost ring, which has "
                             f"{available:.2f} um; raise outer or width", piece="via array")
     reach = max(length / 2, spec.tap / 2)
-    metal(transition, -reach, row - half, reach, row + half)
-    landing("centre tap", -length / 2, row - half, length / 2, row + half)
+    metal(transition, -reach, row - half, reach, row + half, name="the centre tap")
+    landing("centre tap", -length / 2, row - half, length / 2, row + half, "the centre tap")
     tap = spec.tap / 2
-    metal(transition, -tap, -spec.tap_side * tap, tap, row - spec.tap_side * half)
-    metal(transition, tap, -tap, spec.outer / 2 + LEAD, tap)
+    metal(transition, -tap, -spec.tap_side * tap, tap, row - spec.tap_side * half,
+          name="the tap lead")
+    metal(transition, tap, -tap, spec.outer / 2 + LEAD, tap, name="the tap lead")
     layout.labels.append((transition[-1], "CT", snap(spec.outer / 2 + LEAD / 2), 0.0))
     layout.ct_landing = length
 
-    # check that PAD's entry on met5 can send met4's share down the stitching
-    if len(winding) == 2:
-        stitch = kit.cut_between(*winding)
-        share = PULSE - needs[stitch.name]
+    # cut the winding's met3 back from the transition metal and stitch what is left
+    cut = kit.cut_between(*winding[:2]) if bare else None
+    kept = []
+    for ring, box in plain:
+        for part, names in carve(box, keepouts):
+            kept.append(part)
+            layout.rects.append((bare[0], *part))
+            layout.cuts.append((cut.name, *part))
+            if not names:
+                continue
+
+            # met3's share leaves and rejoins through the via3 beside each cut
+            current = share(kit, winding, bare[0])
+            count = cut_count(part, cut)
+            where = (f"{cut.name} beside the met3 cut at {' and '.join(sorted(names))} "
+                     f"in ring {ring + 1}")
+            layout.rejoins.append(Landing(where, part, {cut.name: current}, {cut.name: count}))
+            if count * cut.rating < current - 1e-12:
+                raise GeometryError("outer", f"{where}: {count} {cut.name} carry "
+                                    f"{count * cut.rating:.3f} A, below {current:.3f} A; "
+                                    "raise outer or width", piece=f"{cut.name} array")
+
+    # check that PAD's entry on met5 can send the lower metals' shares down the stitching
+    if len(winding) > 1:
         a = spec.ring(0)
         boxes = [(-gap - w, -spec.outer / 2 - LEAD, -gap, -spec.outer / 2),
                  (-(a + half), -a - half, -gap, -a + half)]
-        count = sum(cut_count(tuple(snap(v) for v in box), stitch) for box in boxes)
-        record = Landing("PAD entry", boxes[1], {stitch.name: share}, {stitch.name: count})
+        record = Landing("PAD entry", boxes[1], {})
+        for level, (lower, upper) in enumerate(zip(winding[:-1], winding[1:])):
+            stitch = kit.cut_between(lower, upper)
+            current = sum(share(kit, winding, name) for name in winding[:level + 1])
+            count = sum(cut_count(tuple(snap(v) for v in box), stitch) for box in boxes)
+            record.needs[stitch.name] = current
+            record.counts[stitch.name] = count
+            if count * stitch.rating < current - 1e-12:
+                raise GeometryError("width", f"{stitch.name} array at PAD entry: {count} "
+                                    f"{stitch.name} carry {count * stitch.rating:.3f} A, "
+                                    f"below {current:.3f} A; raise width or outer",
+                                    piece=f"{stitch.name} array")
         layout.landings.append(record)
-        if count * stitch.rating < share - 1e-12:
-            raise GeometryError("width", f"{stitch.name} array at PAD entry: {count} "
-                                f"{stitch.name} carry {count * stitch.rating:.3f} A, below "
-                                f"{share:.3f} A; raise width or outer",
-                                piece=f"{stitch.name} array")
 
     layout.pad_path = centre_line(spec)
     layout.halves = (drawn_half(layout, kit, True, 1), drawn_half(layout, kit, False, -1))
     layout.lead = drawn_lead(layout, kit)
+
+    # where the winding lost its met3, its pieces run on the metals over the cut
+    if bare:
+        layout.halves = tuple(split(half, winding, over, kept) for half in layout.halves)
 
     xs = [box[1] for box in layout.rects] + [box[3] for box in layout.rects]
     ys = [box[2] for box in layout.rects] + [box[4] for box in layout.rects]

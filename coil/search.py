@@ -10,7 +10,8 @@ from . import geometry
 from . import greenhouse
 from . import kit as kitfile
 
-STACKS = (("met5", "met4"), ("met5", "met3+met4"), ("met4+met5", "met3"))
+STACKS = (("met5", "met4"), ("met5", "met3+met4"), ("met4+met5", "met3"),
+          ("met3+met4+met5", "met3"))
 TURNS = range(1, 7)
 WIDEST = 30.0
 WIDTH_STEP = 1.0

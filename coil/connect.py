@@ -1,0 +1,269 @@
+"""Coil connectivity from the GDS."""
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+import numpy as np
+
+from . import draw
+from . import geometry
+from . import kit as kitfile
+
+PINS = ("PAD", "RFO", "CT")
+FIELDS = {"outer": float, "width": float, "spacing": float, "turns": int,
+          "transition": float, "metal": str, "transition_metal": str, "tap_width": float}
+INSET = 0.001       # um, keeps a cut's sample points off the edges it shares with metal
+TOLERANCE = 1e-6
+
+
+class ConnectError(RuntimeError):
+    """A coil drawing or spiral file that can't be checked."""
+
+
+@dataclass
+class Shape:
+    metal: str
+    polygon: gdstk.Polygon
+
+    def describe(self):
+        (x0, y0), (x1, y1) = self.polygon.bounding_box()
+        return f"{self.metal} ({x0:g}, {y0:g}) to ({x1:g}, {y1:g})"
+
+
+@dataclass
+class Nets:
+    shapes: list
+    net: list               # net index of each shape
+    pins: dict              # label text -> net index
+    removed: dict           # cut name -> count taken out
+
+    def members(self, index):
+        return [shape for shape, net in zip(self.shapes, self.net) if net == index]
+
+    def labelled(self, index):
+        return [text for text, net in self.pins.items() if net == index]
+
+    @property
+    def count(self):
+        return len(set(self.net))
+
+
+def read_spec(path):
+    """The [spiral] table of a TOML file as a geometry.Spec."""
+    path = Path(path)
+    if not path.is_file():
+        raise ConnectError(f"spiral file {path} is not there")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ConnectError(f"spiral file {path} is not TOML: {error}") from None
+    table = data.get("spiral")
+    if not isinstance(table, dict):
+        raise ConnectError(f"spiral file {path} has no [spiral] table")
+
+    values = {}
+    for name, kind in FIELDS.items():
+        if name not in table:
+            raise ConnectError(f"spiral file {path}: [spiral] has no {name}")
+        value = table[name]
+        allowed = (int, float) if kind is float else kind
+        if not isinstance(value, allowed) or isinstance(value, bool):
+            raise ConnectError(f"spiral file {path}: [spiral] {name} = {value!r} is not "
+                               f"{'a number' if kind is float else 'an ' + kind.__name__}")
+        values[name] = float(value) if kind is float else value
+    return geometry.Spec(**values)
+
+
+def read_cell(path, kit):
+    """Merged polygons of each metal, cut boxes of each cut and the pin labels of the coil cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise ConnectError(f"GDS {path} is not there")
+    try:
+        library = gdstk.read_gds(str(path))
+    except (RuntimeError, OSError, ValueError) as error:
+        raise ConnectError(f"GDS {path} can't be read: {error}") from None
+    cells = {cell.name: cell for cell in library.cells}
+    if draw.CELL not in cells:
+        raise ConnectError(f"GDS {path} has no cell {draw.CELL}")
+    cell = cells[draw.CELL]
+
+    # metals merged, one shape a polygon
+    shapes = []
+    for name, metal in kit.metals.items():
+        layer, datatype = metal.layer
+        drawn = cell.get_polygons(layer=layer, datatype=datatype)
+        shapes += [Shape(name, polygon) for polygon in gdstk.boolean(drawn, [], "or")]
+
+    # cuts as boxes
+    cuts = {}
+    for name, cut in kit.cuts.items():
+        layer, datatype = cut.layer
+        boxes = [np.ravel(polygon.bounding_box())
+                 for polygon in cell.get_polygons(layer=layer, datatype=datatype)]
+        cuts[name] = np.array(boxes, dtype=float).reshape(-1, 4)
+
+    # pins on the metals' label layers
+    labels = {text: [] for text in PINS}
+    for name, metal in kit.metals.items():
+        layer, texttype = metal.label
+        for label in cell.get_labels(layer=layer, texttype=texttype):
+            if label.text in labels:
+                labels[label.text].append((name, tuple(label.origin)))
+    return shapes, cuts, labels
+
+
+def touching(shapes, boxes):
+    """For each shape, the indices of the boxes that overlap it."""
+    e = INSET
+    x0, y0, x1, y1 = boxes.T
+    points = np.stack([np.stack([x0 + e, y0 + e], 1), np.stack([x1 - e, y0 + e], 1),
+                       np.stack([x0 + e, y1 - e], 1), np.stack([x1 - e, y1 - e], 1),
+                       np.stack([(x0 + x1) / 2 + 0.7 * e, (y0 + y1) / 2 + 0.3 * e], 1)], 1)
+    points = points.reshape(-1, 2)
+    found = []
+    for shape in shapes:
+        (low_x, low_y), (high_x, high_y) = shape.polygon.bounding_box()
+        near = np.flatnonzero((points[:, 0] >= low_x) & (points[:, 0] <= high_x)
+                              & (points[:, 1] >= low_y) & (points[:, 1] <= high_y))
+        if len(near) == 0:
+            found.append(near)
+            continue
+        inside = np.array(gdstk.inside(points[near], [shape.polygon]), dtype=bool)
+        found.append(np.unique(near[inside] // 5))
+    return found
+
+
+def nets(shapes, cuts, labels, kit, opened=None):
+    """Shapes joined by the cuts that overlap them, with the cuts inside opened taken out."""
+    parent = list(range(len(shapes)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    # join through each kind of cut
+    removed = {}
+    for name, boxes in cuts.items():
+        if opened is not None:
+            x0, y0, x1, y1 = opened
+            inside = ((boxes[:, 0] >= x0 - TOLERANCE) & (boxes[:, 1] >= y0 - TOLERANCE)
+                      & (boxes[:, 2] <= x1 + TOLERANCE) & (boxes[:, 3] <= y1 + TOLERANCE))
+            removed[name] = int(inside.sum())
+            boxes = boxes[~inside]
+        cut = kit.cuts[name]
+        anchor = np.full(len(boxes), -1)
+        members = [index for index, shape in enumerate(shapes)
+                   if shape.metal in (cut.below, cut.above)]
+        for index, hits in zip(members, touching([shapes[i] for i in members], boxes)):
+            fresh = hits[anchor[hits] < 0]
+            anchor[fresh] = index
+            for other in np.unique(anchor[hits]):
+                parent[find(int(other))] = find(index)
+
+    # number the nets in shape order, then place the pins
+    roots = [find(index) for index in range(len(shapes))]
+    order = {root: number for number, root in enumerate(dict.fromkeys(roots))}
+    net = [order[root] for root in roots]
+    pins = {}
+    for text, places in labels.items():
+        if not places:
+            raise ConnectError(f"no {text} label on {', '.join(kit.metals)}")
+        if len(places) > 1:
+            raise ConnectError(f"{len(places)} {text} labels, one expected")
+        metal, point = places[0]
+        for index, shape in enumerate(shapes):
+            if shape.metal == metal and gdstk.inside([point], [shape.polygon])[0]:
+                pins[text] = net[index]
+                break
+        else:
+            raise ConnectError(f"{text} label at ({point[0]:g}, {point[1]:g}) lies on no {metal}")
+    return Nets(shapes, net, pins, removed)
+
+
+def counted(count, noun):
+    return f"{count} {noun}" + ("" if count == 1 else "s")
+
+
+def describe(found, out):
+    for index in sorted(set(found.net)):
+        names = ", ".join(found.labelled(index)) or "no label"
+        out(f"  net {index + 1}: {names} ({counted(len(found.members(index)), 'shape')})")
+
+
+def check(gds, spec_path, kit=None, out=print):
+    """Failures of the coil cell's connectivity; found nets are printed through out."""
+    kit = kit or kitfile.load()
+    spec = read_spec(spec_path)
+    try:
+        layout = geometry.build(spec, kit)
+    except geometry.GeometryError as error:
+        raise ConnectError(f"spiral file {spec_path} doesn't draw: {error}") from None
+    landing = next(item for item in layout.landings if item.name == "centre tap")
+    shapes, cuts, labels = read_cell(gds, kit)
+    out(f"{gds}: {len(shapes)} metal shapes, "
+        + ", ".join(f"{len(boxes)} {name}" for name, boxes in cuts.items()))
+    out(f"spiral: {spec.turns} turns of {spec.width:g} um {spec.metal} at {spec.spacing:g} um, "
+        f"{spec.outer:g} um outside, transition {spec.transition_metal}")
+    failures = []
+
+    # as drawn, every pin on one net
+    whole = nets(shapes, cuts, labels, kit)
+    out(f"as drawn: {counted(whole.count, 'net')}")
+    describe(whole, out)
+    if len(set(whole.pins.values())) != 1:
+        failures.append("as drawn, PAD, RFO and CT are not one net")
+
+    # with the tap landing's cuts taken out, the lead stands alone
+    found = nets(shapes, cuts, labels, kit, opened=landing.box)
+    x0, y0, x1, y1 = landing.box
+    taken = " and ".join(f"{count} {name}" for name, count in found.removed.items() if count)
+    out(f"tap landing ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}) opened, {taken or 'no cut'} "
+        f"taken out: {counted(found.count, 'net')}")
+    describe(found, out)
+    if not taken:
+        failures.append("no cut lies inside the tap landing's box")
+    if found.pins["PAD"] != found.pins["RFO"]:
+        failures.append("PAD and RFO are not one net")
+    lead = found.pins["CT"]
+    if lead in (found.pins["PAD"], found.pins["RFO"]):
+        failures.append("with the tap landing opened, CT is still on the winding's net")
+    out("  CT net: " + "; ".join(shape.describe() for shape in found.members(lead)))
+    strays = sorted({shape.metal for shape in found.members(lead)}
+                    - set(layout.transition))
+    if strays:
+        failures.append(f"the CT net holds {', '.join(strays)}, which the tap lead is not on")
+
+    # every shape belongs to a pin's net
+    for state, result in (("as drawn", whole), ("with the tap landing opened", found)):
+        loose = [shape for shape, net in zip(result.shapes, result.net)
+                 if net not in result.pins.values()]
+        if loose:
+            failures.append(f"{state}, {counted(len(loose), 'shape')} on no pin's net, "
+                            f"first {loose[0].describe()}")
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--spec", type=Path, required=True, help="TOML file with [spiral]")
+    args = parser.parse_args()
+    try:
+        failures = check(args.gds, args.spec)
+    except (ConnectError, kitfile.KitError) as error:
+        sys.exit(f"coil connect: {error}")
+    if failures:
+        sys.exit("coil connect: FAIL\n" + "\n".join(f"  {failure}" for failure in failures))
+    print("coil connect: PAD and RFO one net, CT alone with the tap landing opened, "
+          "all one net as drawn")
+
+
+if __name__ == "__main__":
+    main()
