@@ -8,7 +8,7 @@ CONFIG := signoff/daupad.toml
 BENCHES := rf tone esd_pos esd_neg ramp leak idd esd_dc model
 JOBS ?= 4
 
-.PHONY: all venv gmid esd gds picture coil coil-picture coil-drc tune sizes results crossings touchstone datasheet test pytest signoff clean
+.PHONY: all venv gmid esd gds picture coil coil-picture coil-drc coil-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
 
 all: gds picture coil-picture results
 
@@ -45,7 +45,7 @@ doc/layout.png: build/gds/daupad_core.gds layout/picture.py
 
 picture: doc/layout.png
 
-# T-coil spiral from ip/tcoil.sp, its picture and its DRC
+# T-coil spiral from ip/tcoil.sp, its picture, its DRC and its connectivity
 
 coil: $(VENV)/done
 	$(PY) -m coil --gds build/coil/tcoil.gds
@@ -60,6 +60,9 @@ coil-picture: doc/coil.png
 
 coil-drc: coil
 	$(PY) -m coil.drc build/coil/tcoil.gds build/coil/drc
+
+coil-connect: build/coil/tcoil.gds
+	$(PY) -m coil.connect build/coil/tcoil.gds --spec coil/tcoil.toml
 
 # sizes printed from the tables
 sizes: gmid

@@ -5,7 +5,8 @@ import pytest
 
 from coil import draw, drc, geometry
 
-# one small coil of each stack, the narrowest underpass each allows
+# one small coil of each stack, the narrowest underpass each allows, and a
+# three-metal coil of 3 and of 4 turns
 STACKS = [
     {"outer": 400, "width": 20, "spacing": 2, "turns": 3, "transition": 24,
      "metal": "met5", "transition_metal": "met4", "tap_width": 17.76},
@@ -13,11 +14,15 @@ STACKS = [
      "metal": "met5", "transition_metal": "met3+met4", "tap_width": 8.88},
     {"outer": 340, "width": 10, "spacing": 6, "turns": 2, "transition": 22,
      "metal": "met4+met5", "transition_metal": "met3", "tap_width": 17.76},
+    {"outer": 200, "width": 12, "spacing": 3, "turns": 3, "transition": 18,
+     "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 17.76},
+    {"outer": 180, "width": 8, "spacing": 2, "turns": 4, "transition": 17.76,
+     "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 17.76},
 ]
 
 
 @pytest.mark.parametrize("values", STACKS, ids=lambda values: values["metal"] + "/"
-                         + values["transition_metal"])
+                         + values["transition_metal"] + f"/{values['turns']}")
 def test_drawn_coil_is_clean(tmp_path, values):
     layout = geometry.build(geometry.Spec(**values))
     gds = draw.write(layout, tmp_path / "tcoil.gds")

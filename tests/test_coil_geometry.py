@@ -212,10 +212,11 @@ def ends(piece):
     return (piece.offset, piece.start), (piece.offset, piece.end)
 
 
+@pytest.mark.parametrize("metal", ["met4+met5", "met3+met4+met5"])
 @pytest.mark.parametrize("turns", [2, 3, 4])
-def test_halves_run_unbroken_from_pin_to_landing(turns):
+def test_halves_run_unbroken_from_pin_to_landing(turns, metal):
     spec = geometry.Spec(outer=250, width=10, spacing=3, turns=turns, transition=17.76,
-                         metal="met4+met5", transition_metal="met3")
+                         metal=metal, transition_metal="met3")
     layout = geometry.build(spec)
     landing = (0.0, spec.tap_side * spec.ring(turns - 1))
     for name, half, pin_x in zip(("PAD", "RFO"), layout.halves, (-1, 1)):
@@ -231,9 +232,10 @@ def test_halves_run_unbroken_from_pin_to_landing(turns):
         assert length == pytest.approx(figures.path_length(layout.pad_path))
 
 
-def test_each_half_dives_at_alternate_crossings():
+@pytest.mark.parametrize("metal", ["met4+met5", "met3+met4+met5"])
+def test_each_half_dives_at_alternate_crossings(metal):
     spec = geometry.Spec(outer=250, width=10, spacing=3, turns=4, transition=17.76,
-                         metal="met4+met5", transition_metal="met3")
+                         metal=metal, transition_metal="met3")
     layout = geometry.build(spec)
     for half, dives in zip(layout.halves, (1, 2)):
         joints = [item for item in half if isinstance(item, geometry.Joint)]
@@ -241,3 +243,70 @@ def test_each_half_dives_at_alternate_crossings():
         assert all(set(joint.cuts) == {"via3"} for joint in joints)
     lead = layout.lead
     assert isinstance(lead[0], geometry.Joint) and lead[-1].stack == ("met3",)
+
+
+# three-metal winding, met3 cut back from the transition
+
+THREE = {"outer": 200, "width": 12, "spacing": 3, "turns": 3, "transition": 18,
+         "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 17.76}
+
+
+@pytest.mark.parametrize("width, piece", [(5.0, "winding"), (7.12, "winding over a met3 cut")])
+def test_three_metal_rule(width, piece):
+    # 5.09 um of all three metals, 7.13 um of met4 and met5 over a cut
+    error = rejected("width", **dict(THREE, width=width, spacing=3.6, transition=17.76))
+    assert error.piece == piece
+    spiral(**dict(THREE, width=7.13, spacing=3.5, transition=17.76), **FIGURES)
+
+
+def test_met3_share_worked_figure():
+    # 1.5 A x (1 / 47 mohm) / (2 / 47 mohm + 1 / 29 mohm) = 0.4143 A, 104 via3 of 4 mA
+    layout = geometry.build(geometry.Spec(**THREE))
+    assert layout.rejoins
+    for rejoin in layout.rejoins:
+        assert rejoin.needs["via3"] == pytest.approx(0.4143, rel=1e-3)
+        assert rejoin.counts["via3"] >= 104
+    least = min(layout.rejoins, key=lambda rejoin: rejoin.counts["via3"])
+    print(f"{len(layout.rejoins)} via3 arrays beside the cuts, least {least.counts['via3']} "
+          f"({least.name})")
+
+
+def test_rejoin_rule():
+    # the innermost turn's stretch beside the lead is too short for 104 via3
+    error = rejected("outer", **dict(THREE, outer=75.96, width=8.1, spacing=1.6,
+                                     transition=17.76))
+    assert error.piece == "via3 array" and "tap lead" in str(error)
+    spiral(**dict(THREE, outer=80, width=8.1, spacing=1.6, transition=17.76), **FIGURES)
+
+
+def test_pieces_over_the_cuts():
+    # PAD half: over crossing 1's column 9.4 + 15 + 9.4 um, over the lead 18.56 um,
+    # into crossing 2's landings 3.6 + 3.6 um and up to the tap 9.28 um.
+    # RFO half: the lead twice, crossing 1's landings, crossing 2's column and the tap.
+    layout = geometry.build(geometry.Spec(**THREE))
+    for half, by_hand in zip(layout.halves, (68.84, 87.4)):
+        pieces = [item for item in half if isinstance(item, geometry.Piece)]
+        over = sum(abs(piece.end - piece.start) for piece in pieces
+                   if piece.stack == ("met4", "met5"))
+        print(f"{over:.2f} um on met4 and met5 alone, {by_hand} um by hand")
+        assert over == pytest.approx(by_hand, abs=1e-6)
+        assert {piece.stack for piece in pieces} == {("met3", "met4", "met5"), ("met4", "met5"),
+                                                     ("met3",)}
+
+
+def test_three_metal_one_turn_resistance():
+    # PAD half: 11 + 29 + 88 + 44 = 172 um of 12 um less 3 corners, 13.013 squares at
+    # 12.98 mohm, and 6.08 um from the tap landing's edge to the met3 cut on met4 and
+    # met5 alone at 17.93 mohm. The RFO half adds the lead's 18.56 um cut.
+    report = spiral(**dict(THREE, outer=100, turns=1), **FIGURES)
+    pad, rfo = report.r_dc_halves_27
+    print(f"PAD half {pad:.4f} ohm, RFO half {rfo:.4f} ohm")
+    assert pad == pytest.approx(0.1714, rel=1e-3)
+    assert rfo == pytest.approx(0.1791, rel=1e-3)
+
+
+def test_three_metal_beats_two():
+    three = spiral(**THREE, **FIGURES)
+    two = spiral(**dict(THREE, metal="met4+met5"), **FIGURES)
+    print(f"R a half {three.r_dc_27:.4f} ohm on three metals, {two.r_dc_27:.4f} on two")
+    assert 0.72 < three.r_dc_27 / two.r_dc_27 < 0.80

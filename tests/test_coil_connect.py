@@ -1,0 +1,180 @@
+"""Coil cell connectivity against drawn and planted faults."""
+
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from coil import connect, draw, geometry, kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FAULT = ROOT / "tests" / "faults" / "coil_lead_merge.patch"
+THREE = CASES / "coil_spiral_three.toml"
+
+# one spiral of each stack
+STACKS = [
+    {"outer": 200, "width": 12, "spacing": 3, "turns": 3, "transition": 18,
+     "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 17.76},
+    {"outer": 400, "width": 20, "spacing": 2, "turns": 3, "transition": 24,
+     "metal": "met5", "transition_metal": "met4", "tap_width": 17.76},
+    {"outer": 420, "width": 12, "spacing": 2, "turns": 3, "transition": 16,
+     "metal": "met5", "transition_metal": "met3+met4", "tap_width": 8.88},
+    {"outer": 340, "width": 10, "spacing": 6, "turns": 2, "transition": 22,
+     "metal": "met4+met5", "transition_metal": "met3", "tap_width": 17.76},
+]
+
+
+def spec_file(path, values):
+    lines = ["[spiral]"] + [f"{name} = {value!r}".replace("'", '"')
+                            for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def drawn(folder, values):
+    return draw.write(geometry.build(geometry.Spec(**values)), folder / "tcoil.gds")
+
+
+def run(gds, spec):
+    result = subprocess.run([sys.executable, "-m", "coil.connect", str(gds), "--spec", str(spec)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def three():
+    return tomllib.loads(THREE.read_text())["spiral"]
+
+
+# good spirals
+
+@pytest.mark.parametrize("values", STACKS, ids=lambda values: values["metal"] + "/"
+                         + values["transition_metal"])
+def test_good_spiral_passes(tmp_path, values):
+    gds = drawn(tmp_path, values)
+    spec = spec_file(tmp_path / "spiral.toml", values)
+    lines = []
+    assert connect.check(gds, spec, out=lines.append) == []
+    print("\n".join(lines))
+
+    # known answer: one net whole, two opened, the landing's own cuts taken out
+    kit_values = kit.load()
+    layout = geometry.build(geometry.Spec(**values))
+    landing = next(item for item in layout.landings if item.name == "centre tap")
+    shapes, cuts, labels = connect.read_cell(gds, kit_values)
+    assert connect.nets(shapes, cuts, labels, kit_values).count == 1
+    found = connect.nets(shapes, cuts, labels, kit_values, opened=landing.box)
+    assert found.count == 2
+    assert {name: count for name, count in found.removed.items() if count} == landing.counts
+    lead = {shape.metal for shape in found.members(found.pins["CT"])}
+    assert lead == set(layout.transition)
+
+
+def test_command_passes(tmp_path):
+    result = run(drawn(tmp_path, three()), THREE)
+    assert result.returncode == 0
+    assert "net 2: CT (1 shape)" in result.stdout
+
+
+# the planted fault, drawn from a patched copy
+
+def test_lead_merge_fault_is_caught(tmp_path):
+    shutil.copytree(ROOT / "coil", tmp_path / "coil", ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    print(patched.stdout + patched.stderr)
+    assert patched.returncode == 0
+
+    # draw the same spiral from the copy
+    script = ("import sys, tomllib\n"
+              "from coil import draw, geometry\n"
+              "values = tomllib.load(open(sys.argv[1], 'rb'))['spiral']\n"
+              "draw.write(geometry.build(geometry.Spec(**values)), sys.argv[2])\n")
+    bad = tmp_path / "bad.gds"
+    result = subprocess.run([sys.executable, "-c", script, str(THREE), str(bad)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    failed = run(bad, THREE)
+    assert failed.returncode != 0
+    assert "CT is still on the winding's net" in failed.stderr
+    good = run(drawn(tmp_path, three()), THREE)
+    assert good.returncode == 0
+
+
+# broken inputs
+
+def test_missing_gds_fails(tmp_path):
+    result = run(tmp_path / "none.gds", THREE)
+    assert result.returncode != 0
+    assert "none.gds is not there" in result.stderr
+
+
+def test_garbled_gds_fails(tmp_path):
+    gds = tmp_path / "tcoil.gds"
+    gds.write_bytes(drawn(tmp_path, three()).read_bytes()[:3000])
+    result = run(gds, THREE)
+    assert result.returncode != 0
+    assert "tcoil.gds can't be read" in result.stderr
+
+
+def test_missing_ct_label_fails(tmp_path):
+    gds = drawn(tmp_path, three())
+    library = gdstk.read_gds(str(gds))
+    cell = library[draw.CELL]
+    cell.remove(*[label for label in cell.labels if label.text == "CT"])
+    library.write_gds(str(gds))
+    result = run(gds, THREE)
+    assert result.returncode != 0
+    assert "no CT label" in result.stderr
+
+
+def test_doubled_label_fails(tmp_path):
+    gds = drawn(tmp_path, three())
+    library = gdstk.read_gds(str(gds))
+    cell = library[draw.CELL]
+    pad = next(label for label in cell.labels if label.text == "PAD")
+    cell.add(gdstk.Label("PAD", (pad.origin[0], pad.origin[1] + 1), layer=pad.layer,
+                         texttype=pad.texttype))
+    library.write_gds(str(gds))
+    result = run(gds, THREE)
+    assert result.returncode != 0
+    assert "2 PAD labels" in result.stderr
+
+
+def test_garbled_spec_fails(tmp_path):
+    result = run(drawn(tmp_path, three()), CASES / "coil_spiral_garbled.toml")
+    assert result.returncode != 0
+    assert "coil_spiral_garbled.toml is not TOML" in result.stderr
+
+
+@pytest.mark.parametrize("change, word", [({"turns": 3.0}, "turns"),
+                                          ({"width": "12"}, "width"),
+                                          ({"tap_width": None}, "tap_width")])
+def test_bad_spec_value_fails(tmp_path, change, word):
+    values = dict(three(), **change)
+    values = {name: value for name, value in values.items() if value is not None}
+    with pytest.raises(connect.ConnectError) as caught:
+        connect.read_spec(spec_file(tmp_path / "spiral.toml", values))
+    print(caught.value)
+    assert word in str(caught.value)
+
+
+def test_spec_that_does_not_draw_fails(tmp_path):
+    gds = drawn(tmp_path, three())
+    result = run(gds, spec_file(tmp_path / "spiral.toml", dict(three(), width=7.0)))
+    assert result.returncode != 0
+    assert "doesn't draw" in result.stderr and "winding over a met3 cut" in result.stderr
+
+
+def test_another_spirals_drawing_fails(tmp_path):
+    # the landing box of a larger spiral lies off this drawing's tap landing
+    gds = drawn(tmp_path, three())
+    result = run(gds, spec_file(tmp_path / "spiral.toml", dict(three(), outer=220)))
+    assert result.returncode != 0
+    assert "FAIL" in result.stderr

@@ -11,8 +11,8 @@ checks it, works out its figures and draws it in GDS as cell `tcoil`.
 | `spacing` | edge-to-edge spacing between turns, um |
 | `turns` | integer turns, at least 1 |
 | `transition` | transition space, more than width plus spacing, um |
-| `metal` | winding: `met5`, or `met4+met5` stacked and stitched by via4 |
-| `transition_metal` | crossings one level down: `met4` or `met3+met4` under met5, `met3` under met4+met5 |
+| `metal` | winding: `met5`, `met4+met5` stitched by via4, or `met3+met4+met5` stitched by via3 and via4 |
+| `transition_metal` | crossings one level down: `met4` or `met3+met4` under met5, `met3` under met4+met5 and under met3+met4+met5 |
 | `tap_width` | width of the tap lead, by default the narrowest the strike allows |
 
 Lengths are on a 0.01 um grid. A geometry that can't be drawn raises `GeometryError`,
@@ -37,12 +37,31 @@ the transition metal into the opening and out under the right-hand sides.
 Every cut sits on one lattice centred on the spiral, so overlapping boxes never place
 two cuts too close.
 
+### Three-metal winding
+
+A `met3+met4+met5` winding adds met3 under the stack, which lowers its sheet resistance
+from 17.9 to 13.0 mohm a square (about 28%). Its transition metal is met3 as well, so
+wherever the transition metal runs under the winding the winding gives up its own met3
+there. Its met3 is cut back by met3's spacing (0.4 um) around every transition box: the
+crossing columns and stubs, the crossing landings, the tap landing, and the tap lead where
+it passes under the right-hand side of each turn. Over a cut the winding continues on
+met4 and met5 alone, and its met3 rejoins met4 through the via3 stitching on both sides.
+
+The landings are cut too. The transition metal then joins the winding only through each
+landing's via3 array into met4, exactly as under a `met4+met5` winding, and the tap
+landing stays one array of cuts that `coil.connect` can take out.
+
+The drawn current path (`Layout.halves`) follows this. A run is split at the edges of
+each cut, and the stretch over the cut is a piece on met4 and met5, while the rest of the
+run is on all three metals. The via3 arrays beside each cut are kept in `Layout.rejoins`.
+
 ## Use
 
 `make coil` reads `l_half` and `k_coil` from `ip/tcoil.sp`, searches for the geometry,
 prints its figures and writes `build/coil/tcoil.gds`. `make coil-picture` draws
 `doc/coil.png` from that GDS, and `make coil-drc` runs the kit's KLayout deck on it and
-fails on any violation or tool error.
+fails on any violation or tool error. `make coil-connect` checks the GDS's connectivity
+against the spiral kept in `coil/tcoil.toml`.
 
 From Python:
 
@@ -75,8 +94,9 @@ are equal.
 
 Resistance uses Magic's nominal sheet and contact values from the kit's technology
 file, with corners counted as 0.56 squares, the crossing column counted as its own
-squares, and the landings counted in parallel with the winding above them. Every part,
-cuts included, follows `tc_al` from `ip/tcoil.sp`.
+squares, and the landings counted in parallel with the winding above them. In a
+three-metal winding the stretches over a met3 cut, landings aside, are counted on met4
+and met5 alone. Every part, cuts included, follows `tc_al` from `ip/tcoil.sp`.
 
 Current crowding follows Kuhn and Ibrahim (Analysis of current crowding effects in
 multiturn spiral inductors, IEEE Transactions on Microwave Theory and Techniques,
@@ -90,6 +110,8 @@ thick, so no skin effect is added.
 each jog and its rows with the column below, by the square of the difference of their
 places along the winding. `c_sub` takes the area and fringe rows of the winding's
 lowest metal, and the area row of the transition metal where it lies below the winding.
+A three-metal winding is taken as met3 under its whole area, because the transition's
+met3 fills most of its cuts.
 
 ## Strike width rule
 
@@ -99,11 +121,13 @@ from PAD through the winding to the tap lead. Thicknesses are Magic's (met3 and 
 
 | piece | cross-section | least |
 |---|---|---|
-| winding | width | 11.91 um met5, 7.13 um met4+met5 |
+| winding | width | 11.91 um met5, 7.13 um met4+met5, 5.09 um met3+met4+met5 |
+| three-metal winding over a met3 cut | width | 7.13 um, so 7.13 um sets the rule for this winding |
 | crossing column | the smaller of the transition space and 2 width + spacing | 17.76 um met4 or met3, 8.88 um met3+met4 |
 | arm between column and stub, where transition < width + 2 spacing | width | as the column |
 | tap lead | tap width | as the column |
 | cut arrays at each landing | count times the cut's rating | see below |
+| via3 beside each met3 cut | count times the cut's rating | met3's share, 0.41 A or 104 via3 |
 
 The kit states only an average-current rating for its cuts (`DCCURRENTDENSITY AVERAGE`
 in the nominal technology LEF of sky130_fd_sc_hd, 0.48 mA a via3 and 2.49 mA a via4 at a
@@ -114,9 +138,13 @@ generator therefore holds each cut to the same 0.1 A/um^2 as the metal, over the
 own area: 64 mA a via4 (0.8 um) and 4 mA a via3 (0.2 um), so a landing carries the whole
 strike with 24 via4 or 375 via3. This is a design rule of this coil, like the core's
 metal rule, and not a rating from the kit. In a stacked winding the landing's via4s also
-carry met5's share, and PAD's entry on met5 sends met4's share down the stitching; in a
-stacked underpass the via3s carry met3's share. The generator sizes each landing along
-its ring and rejects the geometry when the ring is too short.
+carry met5's share, and PAD's entry on met5 sends the lower metals' shares down the
+stitching; in a stacked underpass the via3s carry met3's share. The shares follow the
+sheet conductances, so met3 carries 0.41 A of the strike in a three-metal winding. The
+generator sizes each landing along its ring and rejects the geometry when the ring is too
+short. It also rejects a three-metal winding whose met3 beside a cut holds too few via3,
+which happens on the innermost turn of a compact spiral, beside the tap lead. Raise
+`outer` by a few microns to clear it.
 
 ## Search
 
@@ -134,8 +162,41 @@ outside the run.
 
 ## Checks
 
+### Connectivity
+
+`coil.connect` reads the coil cell alone and builds its nets. Each metal's polygons are
+merged, every via3 and via4 joins the metal polygons it overlaps, and the PAD, RFO and CT
+labels are placed on the polygons under them on their own metals. The spiral comes from
+the `[spiral]` table of a TOML file, with the parameters above as keys and `tap_width`
+given.
+
+```
+build/venv/bin/python -m coil.connect build/coil/tcoil.gds --spec coil/tcoil.toml
+```
+
+The check builds the nets twice: as drawn, and with the tap landing opened, which takes
+out every cut inside the box of the landing named `centre tap` in `geometry.build`. It
+prints the nets, the pins on each and the shapes on the CT net, and passes when:
+
+| state | condition |
+|---|---|
+| as drawn | PAD, RFO and CT are one net |
+| tap landing opened | at least one cut was taken out |
+| tap landing opened | PAD and RFO are one net, CT is on another |
+| tap landing opened | the CT net holds only the transition metals |
+| both | every shape is on the net of a pin |
+
+It exits non-zero with a plain message on any failure, and also on a missing or
+unreadable GDS or spiral file, a missing or doubled label, or a spiral that doesn't
+draw. A GDS drawn from a spiral whose tap landing lies elsewhere fails too.
+`tests/faults/coil_lead_merge.patch` leaves the outermost turn's met3 uncut over the tap
+lead, and the check must catch it.
+
+### DRC
+
 The kit's KLayout deck, run by `make coil-drc` and by `tests/test_coil_drc.py`, checks
-front end, back end, grid and floating metal on one thread. A trial signoff
-configuration of the cell, not kept, was clean in signoff's DRC, but signoff can't run
-LVS or extraction on a cell with no device, so the coil has no signoff configuration
-and stands in `signoff/pending` as a tool row.
+front end, back end, grid and floating metal on one thread. The tests draw a small
+spiral of each stack, and three-metal spirals of 3 and 4 turns, and each must be clean.
+A trial signoff configuration of the cell, not kept, was clean in signoff's DRC, but
+signoff can't run LVS or extraction on a cell with no device, so the coil has no signoff
+configuration and stands in `signoff/pending` as a tool row.
