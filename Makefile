@@ -8,7 +8,7 @@ CONFIG := signoff/daupad.toml
 BENCHES := rf tone esd_pos esd_neg ramp leak idd esd_dc model
 JOBS ?= 4
 
-.PHONY: all venv gmid esd gds picture coil coil-search coil-picture coil-drc tune sizes results crossings touchstone datasheet test pytest signoff clean
+.PHONY: all venv gmid esd gds picture coil coil-search coil-picture coil-drc coil-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
 
 all: gds picture coil-picture results
 
@@ -45,7 +45,8 @@ doc/layout.png: build/gds/daupad_core.gds layout/picture.py
 
 picture: doc/layout.png
 
-# chosen T-coil spiral: drawn, solved, its figures and netlist, its picture and its DRC
+# chosen T-coil spiral: drawn, solved, its figures and netlist, its picture, its DRC and
+# its connectivity
 COIL_BUILT := build/coil/tcoil.gds build/coil/tcoil.json build/coil/tcoil_drawn.sp
 
 $(COIL_BUILT) &: $(VENV)/done coil/tcoil.toml ip/tcoil.sp $(wildcard coil/*.py)
@@ -65,6 +66,9 @@ coil-picture: doc/coil.png
 
 coil-drc: coil
 	$(PY) -m coil.drc build/coil/tcoil.gds build/coil/drc
+
+coil-connect: build/coil/tcoil.gds
+	$(PY) -m coil.connect build/coil/tcoil.gds --spec coil/tcoil.toml
 
 # sizes printed from the tables
 sizes: gmid
@@ -127,7 +131,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: gmid esd gds coil pytest signoff
+test: gmid esd gds coil coil-connect pytest signoff
 
 clean:
 	rm -rf build
