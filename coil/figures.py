@@ -6,11 +6,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import filaments
 from . import geometry
 from . import greenhouse
 from . import kit as kitfile
 
-MU0 = 4e-7 * math.pi
 HOT = 125.0
 ROOM = 27.0
 CORNER_SAVING = 1 - geometry.CORNER   # squares a right-angle bend takes off the centre-line count
@@ -30,12 +30,7 @@ class Report:
     r_dc_125: float
     r_dc_halves_27: tuple
     r_dc_halves_125: tuple
-    r_ac: float
-    r_ac_halves: tuple
-    q_estimate: float
     q_dc: float
-    crowding: float
-    f_crit: float
     frequency: float
     r_tap_27: float
     c_wind: float
@@ -45,8 +40,7 @@ class Report:
     landings: list = field(default_factory=list)
 
     def as_dict(self):
-        names = ("area", "l_half", "k", "r_dc_27", "r_dc_125", "r_ac", "q_estimate", "c_wind",
-                 "c_sub")
+        names = ("area", "l_half", "k", "r_dc_27", "r_dc_125", "q_dc", "c_wind", "c_sub")
         return {name: getattr(self, name) for name in names}
 
 
@@ -139,20 +133,6 @@ def bare_length(piece, boxes):
     return length + max(0.0, high - at)
 
 
-def crowding(spec, kit, frequency):
-    """Kuhn and Ibrahim's first-order rise of the trace resistance from current crowding.
-
-    R = R_dc (1 + (omega / omega_crit)^2 / 10), omega_crit = 3.1 (W + S) R_sheet / (mu0 W^2),
-    from Analysis of current crowding effects in multiturn spiral inductors (IEEE
-    Transactions on Microwave Theory and Techniques, 2001). The rise is applied to every
-    turn, which overstates it for the outer turns."""
-    sheet = geometry.sheet(kit, geometry.WINDINGS[spec.metal])
-    w = spec.width * 1e-6
-    omega_crit = 3.1 * (w + spec.spacing * 1e-6) * sheet / (MU0 * w * w)
-    ratio = 2 * math.pi * frequency / omega_crit
-    return 1 + ratio * ratio / 10, omega_crit / (2 * math.pi)
-
-
 def positions(layout):
     """Every centre-line piece of the whole winding with its place, PAD 0 to RFO 1."""
     pad = np.asarray(layout.pad_path)
@@ -237,10 +217,8 @@ def report(layout, kit=None, tc=None, frequency=None):
     spec = layout.spec
     l_pad, l_rfo, mutual = inductances(layout, kit)
     metal, cuts, tap = resistances(layout, kit)
-    factor, f_crit = crowding(spec, kit, frequency)
     hot = 1 + tc * (HOT - ROOM)
     dc = tuple(m + c for m, c in zip(metal, cuts))
-    ac = tuple(factor * m + c for m, c in zip(metal, cuts))
     l_half = 0.5 * (l_pad + l_rfo)
     omega = 2 * math.pi * frequency
     c_wind, c_sub, c_tap = capacitances(layout, kit)
@@ -251,11 +229,21 @@ def report(layout, kit=None, tc=None, frequency=None):
         k=mutual / math.sqrt(l_pad * l_rfo),
         r_dc_27=sum(dc) / 2, r_dc_125=sum(dc) / 2 * hot,
         r_dc_halves_27=dc, r_dc_halves_125=tuple(value * hot for value in dc),
-        r_ac=sum(ac) / 2, r_ac_halves=ac,
-        q_estimate=omega * l_half / (sum(ac) / 2), q_dc=omega * l_half / (sum(dc) / 2),
-        crowding=factor, f_crit=f_crit, frequency=frequency, r_tap_27=tap,
+        q_dc=omega * l_half / (sum(dc) / 2), frequency=frequency, r_tap_27=tap,
         c_wind=c_wind, c_sub=c_sub, c_tap=c_tap,
         winding_length=path_length(layout.pad_path) * 2, landings=layout.landings)
+
+
+def q_solved(layout, kit=None, frequency=None):
+    """Q of each half at frequency from the filament solve, PAD half first.
+
+    The halves' mutual resistance is added to each, because the through current from
+    PAD to RFO flows in both halves."""
+    kit = kit or kitfile.load()
+    frequency = frequency or coil_values()[1]
+    solution = filaments.solve(layout, kit, frequencies=(0.0, frequency))
+    resistance = solution.r_halves[-1] + solution.halves.resistance[-1, 0, 1]
+    return tuple(2 * math.pi * frequency * solution.l_halves[-1] / resistance)
 
 
 def spiral(outer, width, spacing, turns, transition, metal="met5", transition_metal="met4",

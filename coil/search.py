@@ -168,12 +168,14 @@ def error(value, target):
 
 
 def pick(reports):
-    """The report with the highest Q estimate."""
-    return max(reports, key=lambda report: report.q_estimate)
+    """The report with the least DC resistance for its inductance.
+
+    This is the search's fast filter; design/search_coil.py solves the few best."""
+    return max(reports, key=lambda report: report.q_dc)
 
 
 def match(l_half, k, tc=None, frequency=None):
-    """The drawable geometry with the highest Q estimate whose half inductance and coupling
+    """The drawable geometry with the highest DC Q whose half inductance and coupling
     are within 5% of l_half and k, or within 10% where none comes within 5%."""
     rows = table(float(l_half))
     kit = kitfile.load()

@@ -12,7 +12,7 @@ import kit
 
 sys.path.insert(0, str(kit.ROOT))
 
-from coil import search  # noqa: E402
+from coil import qtable, search  # noqa: E402
 from model import network as nw  # noqa: E402
 from model.predict import bond_values, coil_values, resample, response  # noqa: E402
 from model.runs import run_blocks, run_pad  # noqa: E402
@@ -116,7 +116,7 @@ def per_corner(corners, measured, lumped, bond, q=None):
 
 
 def drawn_table(corners, measured, lumped, bond, l_grid, couplings):
-    """For each fixed k, the best halves at Q 8 and the loss with the drawn spiral's Q."""
+    """For each fixed k, the best halves at Q 8 and the loss with the solved Q of the table."""
     print(f"  {'k':>5s} {'L nH':>6s} {'S11 Q8':>7s} {'loss Q8':>8s}  {'drawn spiral':28s} "
           f"{'Q':>5s} {'S11':>7s} {'loss':>6s}")
     for k in couplings:
@@ -130,10 +130,11 @@ def drawn_table(corners, measured, lumped, bond, l_grid, couplings):
             coil = settled
         coil = dict(coil, l_half=l_half, k_coil=k)
         coil["r_half"] = 2 * np.pi * coil["f_q"] * l_half / coil["q_coil"]
-        drawn = per_corner(corners, measured, coil, bond, q=report.q_estimate)
+        q = qtable.q_at(l_half, k)
+        drawn = per_corner(corners, measured, coil, bond, q=q)
         name = f"{spec.metal}, {spec.turns} x {spec.width:g} um, {spec.outer:g} um"
         print(f"  {k:5.2f} {l_half * 1e9:6.3f} {s11:7.2f} {loss:8.3f}  {name:28s} "
-              f"{report.q_estimate:5.2f} {max(v[0] for v in drawn.values()):7.2f} "
+              f"{q:5.2f} {max(v[0] for v in drawn.values()):7.2f} "
               f"{max(v[1] for v in drawn.values()):6.3f}", flush=True)
 
 
@@ -183,7 +184,7 @@ def main():
     parser.add_argument("--bridge-table", action="store_true",
                         help="print the coil as written with -60 to 60 fF added across the bridge and stop")
     parser.add_argument("--drawn-table", type=float, nargs="*", metavar="K",
-                        help="print the best halves and the drawn spiral's loss at each k and stop")
+                        help="print the best halves and the loss with the table's solved Q at each k and stop")
     args = parser.parse_args()
     corners = kit.corners()
     lumped = coil_values()
@@ -210,7 +211,7 @@ def main():
         bridge_table(corners, measured, lumped, bond, np.arange(-60, 61, 20) * 1e-15)
         return
     if args.drawn_table:
-        print("worst over the corners at Q 8 and with the drawn spiral's Q estimate")
+        print("worst over the corners at Q 8 and with the table's solved Q")
         drawn_table(corners, measured, lumped, bond, l_grid, args.drawn_table)
         return
 
@@ -237,8 +238,9 @@ def main():
     lumped = dict(lumped, l_half=l_half, k_coil=k)
     lumped["r_half"] = 2 * np.pi * lumped["f_q"] * l_half / lumped["q_coil"]
     show(f"tuned coil, Q {lumped['q_coil']:g}", per_corner(corners, measured, lumped, bond))
-    show(f"tuned coil with the drawn winding's Q estimate {report.q_estimate:.2f}",
-         per_corner(corners, measured, lumped, bond, q=report.q_estimate))
+    q = qtable.q_at(l_half, k)
+    show(f"tuned coil with the solved Q of the table, {q:.2f}",
+         per_corner(corners, measured, lumped, bond, q=q))
     values = {"l_half": l_half, "k_coil": k, "c_wind": report.c_wind, "c_sub": report.c_sub,
               "c_lead": report.c_tap}
     for name, value in values.items():

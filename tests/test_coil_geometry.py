@@ -1,4 +1,4 @@
-"""Coil geometry checks, resistance and crowding."""
+"""Coil geometry checks, resistance and solved Q."""
 
 import dataclasses
 import math
@@ -26,7 +26,7 @@ def rejected(parameter, **change):
 
 def test_good_coil_draws():
     report = spiral(**GOOD, **FIGURES)
-    print(f"L {report.l_half * 1e9:.3f} nH, k {report.k:.3f}, Q {report.q_estimate:.2f}")
+    print(f"L {report.l_half * 1e9:.3f} nH, k {report.k:.3f}, DC Q {report.q_dc:.2f}")
     assert report.l_half > 0 and 0 < report.k < 1
 
 
@@ -152,7 +152,7 @@ def test_landings_carry_the_strike():
     assert len(report.landings) == 2 * (GOOD["turns"] - 1) + 1
 
 
-# resistance and crowding against figures worked by hand
+# resistance against figures worked by hand, and the solved Q
 
 def test_one_turn_resistance():
     # PAD half centre-line: 15 + 168 + 380 + 190 = 753 um of 20 um met5 at 29 mohm
@@ -169,20 +169,12 @@ def test_hot_resistance_follows_tc():
         assert hot / cold == pytest.approx(1 + 3.9e-3 * 98, rel=1e-9)
 
 
-def test_crowding_worked_figure():
-    # omega_crit = 3.1 (20 + 2) um 29 mohm / (mu0 (20 um)^2): 626.2 MHz, 2.531 at 2.45 GHz
-    spec = geometry.Spec(**GOOD)
-    factor, f_crit = figures.crowding(spec, kit.load(), 2.45e9)
-    print(f"onset {f_crit / 1e6:.1f} MHz, rise {factor:.3f}")
-    assert f_crit == pytest.approx(626.2e6, rel=1e-3)
-    assert factor == pytest.approx(2.531, rel=1e-3)
-
-
-def test_q_from_ac_resistance():
-    report = spiral(**GOOD, **FIGURES)
-    omega = 2 * math.pi * 2.45e9
-    assert report.q_estimate == pytest.approx(omega * report.l_half / report.r_ac, rel=1e-9)
-    assert report.r_ac > report.r_dc_27
+def test_solved_q_below_dc_q():
+    layout = geometry.build(geometry.Spec(**GOOD))
+    report = figures.report(layout, **FIGURES)
+    solved = figures.q_solved(layout, frequency=2.45e9)
+    print(f"Q solved {solved[0]:.2f} and {solved[1]:.2f}, DC {report.q_dc:.2f}")
+    assert all(0.5 * report.q_dc < q < report.q_dc for q in solved)
 
 
 def test_wider_spacing_lowers_bridge_capacitance():

@@ -1,5 +1,7 @@
 """Coil geometry search against the lumped coil file."""
 
+import json
+import os
 import re
 import subprocess
 import sys
@@ -13,17 +15,13 @@ from model.coilfile import COIL, read_coil
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+CHOSEN = ROOT / "coil" / "tcoil.toml"
 
 
-def generator(coil_file, gds):
-    return subprocess.run([sys.executable, "-m", "coil", "--coil", str(coil_file),
-                           "--gds", str(gds)], cwd=ROOT, capture_output=True, text=True)
-
-
-def printed(text, name):
-    match = re.search(rf"^{name}\s+(\S+)", text, re.M)
-    assert match, f"no {name} line in:\n{text}"
-    return float(match.group(1))
+def generator(spec_file, coil_file, out):
+    return subprocess.run([sys.executable, "-m", "coil", "--spec", str(spec_file), "--coil",
+                           str(coil_file), "--out", str(out)], cwd=ROOT, capture_output=True,
+                          text=True, env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
 
 
 def test_search_reproduces_the_coil_file():
@@ -31,7 +29,7 @@ def test_search_reproduces_the_coil_file():
     spec, report = search.match(lumped["l_half"], lumped["k_coil"])
     print(f"{COIL.name}: {lumped['l_half'] * 1e9:.4f} nH, k {lumped['k_coil']:.4f}")
     print(f"found {spec}: {report.l_half * 1e9:.4f} nH, k {report.k:.4f}, "
-          f"Q {report.q_estimate:.2f}")
+          f"DC Q {report.q_dc:.2f}")
     assert report.l_half == pytest.approx(lumped["l_half"], rel=0.10)
     assert report.k == pytest.approx(lumped["k_coil"], rel=0.10)
 
@@ -50,7 +48,7 @@ def test_every_k_in_the_range_draws():
     low, high = search.k_range(lumped["l_half"])
     for k in (low, (2 * low + high) / 3, (low + 2 * high) / 3, high):
         _, report = search.match(lumped["l_half"], k)
-        print(f"k {k:.3f}: drawn {report.k:.3f}, Q {report.q_estimate:.2f}")
+        print(f"k {k:.3f}: drawn {report.k:.3f}, DC Q {report.q_dc:.2f}")
         assert report.k == pytest.approx(k, rel=0.05)
         assert report.l_half == pytest.approx(lumped["l_half"], rel=0.05)
 
@@ -65,34 +63,44 @@ def test_coupling_out_of_reach_is_refused():
 
 
 @pytest.mark.parametrize("order", [(4.0, 6.0), (6.0, 4.0)])
-def test_pick_takes_the_highest_q(order):
-    reports = [SimpleNamespace(q_estimate=q, name=f"q{q:g}") for q in order]
+def test_pick_takes_the_highest_dc_q(order):
+    reports = [SimpleNamespace(q_dc=q, name=f"q{q:g}") for q in order]
     assert search.pick(reports).name == "q6"
 
 
-# the generator as make runs it, on a coil file of the tests' own
+# the generator as make runs it
 
-def test_generator_follows_the_file(tmp_path):
-    coil_file = CASES / "coil_retuned.sp"
-    lumped = read_coil(coil_file)
-    result = generator(coil_file, tmp_path / "tcoil.gds")
+def test_generator_reproduces_the_coil_file(tmp_path):
+    result = generator(CHOSEN, COIL, tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "tcoil.gds").stat().st_size > 0
-    l_pad = printed(result.stdout, "L PAD half") * 1e-9
-    l_rfo = printed(result.stdout, "L RFO half") * 1e-9
-    k = printed(result.stdout, "k")
-    assert l_pad == pytest.approx(lumped["l_half"], rel=0.10)
-    assert l_rfo == pytest.approx(lumped["l_half"], rel=0.10)
-    assert k == pytest.approx(lumped["k_coil"], rel=0.10)
+    for name in ("tcoil.gds", "tcoil.json", "tcoil_drawn.sp"):
+        assert (tmp_path / name).stat().st_size > 0
+    match = re.search(r"l_half ([-+][\d.]+)%, k ([-+][\d.]+)% by Greenhouse", result.stdout)
+    assert match, "no comparison line"
+    l_miss, k_miss = (float(value) / 100 for value in match.groups())
+    assert abs(l_miss) <= 0.10 and abs(k_miss) <= 0.10
+
+    # the figures file carries every key
+    figures = json.loads((tmp_path / "tcoil.json").read_text())
+    for key in ("spec", "metals", "l_half_nh", "r_half_ohm", "k", "q_metal",
+                "q_substrate_worst", "lead_r_ohm", "lead_c_ff"):
+        assert key in figures
+    assert figures["q_substrate_worst"] <= figures["q_metal"]
 
 
-@pytest.mark.parametrize("name, word", [("coil_garbled.sp", "l_half"),
-                                        ("coil_no_k.sp", "k_coil"),
-                                        ("coil_missing.sp", "coil_missing")])
-def test_generator_refuses_a_bad_file(tmp_path, name, word):
-    result = generator(CASES / name, tmp_path / "tcoil.gds")
+@pytest.mark.parametrize("spec_name, coil_name, word", [
+    ("tcoil.toml", "coil_garbled.sp", "l_half"),
+    ("tcoil.toml", "coil_no_k.sp", "k_coil"),
+    ("tcoil.toml", "coil_missing.sp", "coil_missing"),
+    ("coil_spiral_garbled.toml", "tcoil.sp", "spiral"),
+    ("nothing.toml", "tcoil.sp", "nothing.toml"),
+])
+def test_generator_refuses_a_bad_file(tmp_path, spec_name, coil_name, word):
+    spec_file = CHOSEN if spec_name == "tcoil.toml" else CASES / spec_name
+    coil_file = COIL if coil_name == "tcoil.sp" else CASES / coil_name
+    result = generator(spec_file, coil_file, tmp_path)
     print(result.stderr)
     assert result.returncode != 0
     assert word in result.stderr
-    assert not (tmp_path / "tcoil.gds").exists()
+    assert not (tmp_path / "tcoil_drawn.sp").exists()
