@@ -45,12 +45,10 @@ def table(found):
         ("k", pair("k", "")),
         ("Greenhouse", f"L {report.l_half * 1e9:.4f} nH, k {report.k:.4f}, R at DC "
                        f"{report.r_dc_27:.3f} ohm (sheet sum)"),
-        ("eddy loss", f"{found.eddy.r_half:.4f} ohm a half at 2.45 GHz, "
-                      f"{found.network.rho:.2f} ohm cm"),
+        ("eddy loss", f"{found.eddy.r_half:.4f} ohm a half at 2.45 GHz, silicon at "
+                      f"{found.eddy.rho:.2f} ohm cm"),
         ("Q metal", f"{values['q_metal']:.2f} at 2.45 GHz and 27 C, lower half"),
-        ("Q with substrate", f"{values['q_substrate_worst']:.2f}, worst of "
-                             f"{substrate.RHO_RANGE[0]:g} to {substrate.RHO_RANGE[1]:g} ohm cm "
-                             f"(at {found.network.rho:.2f})"),
+        ("Q with ground", f"{values['q_substrate_worst']:.2f} over {values['ground']}"),
         ("c_wind", f"{found.report.c_wind * 1e15:.1f} fF"),
         ("c_ox", f"{found.report.c_sub * 1e15:.1f} fF under the winding"),
         ("tap lead", f"{pair('lead_r_ohm', 'ohm')}; "

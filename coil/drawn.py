@@ -1,5 +1,6 @@
 """Solved figures and netlist values of one drawn spiral."""
 
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -22,7 +23,9 @@ FREQUENCIES = (0.0, 0.5e9, 1e9, 1.5e9, 2e9, 2.3e9, 2.4e9, 2.45e9, 2.5e9, 3e9, 4e
 QUICK = (0.0, F_Q)
 SPEC_KEYS = ("outer", "width", "spacing", "turns", "transition", "metal", "transition_metal",
              "tap_width")
+OPTIONAL_KEYS = ("shield",)
 NODES = ("pad", "tap", "rfo")
+SHIELD_SILICON = 1e-18     # F, the shield's own capacitance to the silicon, left out
 
 
 class ChosenError(ValueError):
@@ -42,18 +45,25 @@ def read_chosen(path=CHOSEN):
     if not isinstance(table, dict):
         raise ChosenError(f"{path}: no [spiral] table")
     missing = [key for key in SPEC_KEYS if key not in table]
-    extra = [key for key in table if key not in SPEC_KEYS]
+    extra = [key for key in table if key not in SPEC_KEYS + OPTIONAL_KEYS]
     if missing or extra:
         raise ChosenError(f"{path}: [spiral] lacks {', '.join(missing) or 'nothing'} and has "
                           f"unknown {', '.join(extra) or 'nothing'}")
-    return geometry.Spec(**{key: table[key] for key in SPEC_KEYS})
+    try:
+        return geometry.Spec(**table)
+    except TypeError as error:
+        raise ChosenError(f"{path}: [spiral] {error}") from None
+
+
+def spec_keys(spec):
+    return SPEC_KEYS + tuple(key for key in OPTIONAL_KEYS if getattr(spec, key, None))
 
 
 def chosen_text(spec, lines):
     """A chosen-spiral file: a comment header, then the [spiral] table."""
     body = ["# Written by make coil-search (design/search_coil.py); do not edit.", *lines, "",
             "[spiral]"]
-    for key in SPEC_KEYS:
+    for key in spec_keys(spec):
         value = getattr(spec, key)
         body.append(f"{key} = {value!r}" if not isinstance(value, str) else f'{key} = "{value}"')
     return "\n".join(body) + "\n"
@@ -65,8 +75,8 @@ def describe(spec):
             f"{spec.transition_metal} ({spec.transition:g} and {spec.tap:g} um)")
 
 
-def lead_capacitance(layout, report, kit):
-    """The tap lead's capacitance, to the substrate and under each turn it passes.
+def lead_capacitance(layout, report, kit, guard=None):
+    """The tap lead's capacitance, to the substrate or the shield and under each turn it passes.
 
     The overlap with the turns is put to ground, which overstates its load on CT a little
     because the turns it passes carry part of the signal."""
@@ -74,7 +84,42 @@ def lead_capacitance(layout, report, kit):
     lowest = kit.metals[layout.winding[0]]
     above = lowest.name if lowest.name != layout.transition[-1] else layout.winding[1]
     overlap = kit.overlap[(above, layout.transition[-1])]
-    return report.c_tap + overlap * spec.tap * spec.width * spec.turns
+    below = report.c_tap if guard is None else guard.c_lead
+    return below + overlap * spec.tap * spec.width * spec.turns
+
+
+def shielded(spec):
+    return getattr(spec, "shield", None)
+
+
+def ground(layout, report, kit):
+    """The network under the winding: the silicon at its worst resistivity, or the shield."""
+    outer = report.spec.outer
+    if shielded(layout.spec):
+        return substrate.shield(layout, layout.spec.shield, kit)
+    return substrate.worst(report.c_sub, outer * outer, 4 * outer)
+
+
+def substrate_values(network):
+    """Per-node elements for the netlist, silicon or shield."""
+    if isinstance(network, substrate.Shield):
+        # The shield's own capacitance to the silicon sits across strips of a few ohms,
+        # so it is left out.
+        nodes = {node: (c, r, SHIELD_SILICON) for node, c, r in
+                 zip(NODES, network.c_ox, network.r_strip)}
+        return {"kind": f"{network.layer} shield", "nodes": nodes}
+    nodes = {node: (c, r, s) for node, c, r, s in
+             zip(NODES, network.c_ox, network.r_si, network.c_si)}
+    return {"kind": "silicon", "rho_ohm_cm": network.rho, "range": substrate.RHO_RANGE,
+            "nodes": nodes}
+
+
+def describe_ground(network):
+    if isinstance(network, substrate.Shield):
+        return (f"{network.layer} shield, {network.strip:g} um strips at {network.slot:g} um "
+                "slots")
+    return (f"silicon at {network.rho:.2f} ohm cm, the worst of {substrate.RHO_RANGE[0]:g} to "
+            f"{substrate.RHO_RANGE[1]:g} ohm cm")
 
 
 @dataclass
@@ -83,7 +128,7 @@ class Drawn:
     layout: geometry.Layout
     report: figures.Report
     solution: filaments.CoilSolution
-    network: substrate.Shunt
+    network: object
     eddy: substrate.Eddy
     ladders: dict
     ladder_errors: dict
@@ -101,13 +146,13 @@ class Drawn:
         dc, rf = self.at(0.0), self.at(F_Q)
         solution = self.solution
         omega = 2 * math.pi * F_Q
-        r_rf = (solution.r_halves[rf] + self.eddy.r_half
-                + solution.halves.resistance[rf, 0, 1])
+        r_rf = np.array([netlist.ladder_impedance(self.ladders[name], F_Q).real
+                         for name in netlist.HALVES])
         l_rf = solution.l_halves[rf]
         q_metal = omega * l_rf / r_rf
-        q_substrate = [substrate.half_q(r, l, self.network, F_Q) for r, l in zip(r_rf, l_rf)]
+        q_ground = [substrate.half_q(r, l, self.network, F_Q) for r, l in zip(r_rf, l_rf)]
         return {
-            "spec": {key: getattr(self.spec, key) for key in SPEC_KEYS},
+            "spec": {key: getattr(self.spec, key) for key in spec_keys(self.spec)},
             "metals": {"winding": list(self.layout.winding),
                        "transition": list(self.layout.transition)},
             "area_um2": self.report.area,
@@ -115,8 +160,8 @@ class Drawn:
             "r_half_ohm": {"dc": list(solution.r_halves[dc]), "f_q": list(r_rf)},
             "k": {"dc": float(solution.k[dc]), "f_q": float(solution.k[rf])},
             "q_metal": float(min(q_metal)),
-            "q_substrate_worst": float(min(q_substrate)),
-            "substrate_rho_ohm_cm": self.network.rho,
+            "q_substrate_worst": float(min(q_ground)),
+            "ground": describe_ground(self.network),
             "eddy_r_half_ohm": self.eddy.r_half,
             "lead_r_ohm": {"dc": float(solution.r_lead[dc]), "f_q": float(solution.r_lead[rf])},
             "lead_l_nh": {"dc": float(solution.l_lead[dc] * 1e9),
@@ -129,12 +174,6 @@ class Drawn:
         }
 
 
-def shunt(report):
-    """The substrate's worst network under the winding over the stated resistivities."""
-    outer = report.spec.outer
-    return substrate.worst(report.c_sub, outer * outer, 4 * outer)
-
-
 def values(spec, report, layout, kit, ladders, mutual, network, lead_r, lead_l):
     return {
         "title": describe(spec),
@@ -143,10 +182,11 @@ def values(spec, report, layout, kit, ladders, mutual, network, lead_r, lead_l):
         "ladders": ladders,
         "mutual": mutual,
         "c_wind": report.c_wind,
-        "substrate": {"rho_ohm_cm": network.rho, "range": substrate.RHO_RANGE,
-                      "nodes": {node: (c, r, s) for node, c, r, s in
-                                zip(NODES, network.c_ox, network.r_si, network.c_si)}},
-        "lead": {"r": lead_r, "l": lead_l, "c": lead_capacitance(layout, report, kit)},
+        "substrate": substrate_values(network),
+        "ground": describe_ground(network),
+        "lead": {"r": lead_r, "l": lead_l,
+                 "c": lead_capacitance(layout, report, kit,
+                                       network if shielded(spec) else None)},
     }
 
 
@@ -157,12 +197,11 @@ def dc_params(spec, kit=None):
     kit = kit or kitfile.load()
     layout = geometry.build(spec, kit)
     report = figures.report(layout, kit)
-    network = shunt(report)
+    network = ground(layout, report, kit)
     ladders = {name: {"r0": r, "l0": l * (1 - 1e-9), "r1": 1.0, "l1": l * 1e-9}
                for name, r, l in zip(netlist.HALVES, report.r_dc_halves_27, report.l_halves)}
     found = values(spec, report, layout, kit, ladders, report.mutual, network,
-                   report.r_tap_27, 0.0)
-    found["lead"]["l"] = 1e-15
+                   report.r_tap_27, 1e-15)
     return netlist.params(found), report
 
 
@@ -172,8 +211,24 @@ def solve(spec, kit=None, frequencies=FREQUENCIES, log=None):
     layout = geometry.build(spec, kit)
     report = figures.report(layout, kit)
     solution = filaments.solve(layout, kit, frequencies=tuple(frequencies), log=log)
-    network = shunt(report)
-    eddy = substrate.eddy(layout, network.rho, kit)
+    return fitted(spec, layout, report, solution, kit)
+
+
+def reground(found, shield, kit=None):
+    """The same solved winding over another ground: None for the silicon, or a shield layer."""
+    kit = kit or kitfile.load()
+    spec = dataclasses.replace(found.spec, shield=shield)
+    layout = geometry.build(spec, kit)
+    return fitted(spec, layout, figures.report(layout, kit), found.solution, kit)
+
+
+def fitted(spec, layout, report, solution, kit):
+    network = ground(layout, report, kit)
+
+    # Take the eddy loss at the silicon's own worst network, or at the lowest resistivity
+    # under a shield, which screens the electric field but not the magnetic one.
+    rho = substrate.RHO_RANGE[0] if shielded(spec) else network.rho
+    eddy = substrate.eddy(layout, rho, kit)
     freq = solution.frequencies
     dc = int(np.flatnonzero(freq == 0.0)[0])
     rf = int(np.flatnonzero(np.isclose(freq, F_Q, rtol=0, atol=1.0))[0])

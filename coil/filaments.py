@@ -493,12 +493,41 @@ def joint(network, kit, item, before, after, where):
                             f"{'+'.join(stack_after)}")
 
 
+def corner_ends(items):
+    """Right-angle bends at the start and end of each piece, between equal widths."""
+    ends = {}
+    for number, item in enumerate(items):
+        if not isinstance(item, geometry.Piece):
+            continue
+        bends = 0
+        for neighbour in (number - 1, number + 1):
+            other = items[neighbour] if 0 <= neighbour < len(items) else None
+            if (isinstance(other, geometry.Piece) and other.axis != item.axis
+                    and abs(other.width - item.width) < 1e-9):
+                bends += 1
+        ends[number] = bends
+    return ends
+
+
+def corner_factor(piece, bends):
+    """Scale on a bar's sheet resistance for the corner squares at its ends.
+
+    Centre-line bars meeting at a bend count the corner square as one square, where
+    current crowding round the inner corner makes it about 0.56 of a square, so each
+    bar gives back half of the difference at each bend. The inductance keeps the
+    centre-line length, as Greenhouse's sum does."""
+    length = abs(piece.end - piece.start)
+    saving = 0.5 * (1 - geometry.CORNER) * bends * piece.width
+    return max(1 - saving / length, 0.5)
+
+
 def chain(network, kit, items, name, before=None):
     """Bars, stitches and joints of one drawn path; the nodes at its two ends.
 
     before is the stack and nodes the path starts from when it begins with a Joint."""
     if not items:
         raise FilamentError(f"{name}: no pieces")
+    bends = corner_ends(items)
     first = last = None
     pending = None
     for number, item in enumerate(items):
@@ -536,11 +565,12 @@ def chain(network, kit, items, name, before=None):
         end = {metal: network.node() for metal in item.stack}
 
         # add one bar a metal and stitch the stack at both ends
+        factor = corner_factor(item, bends[number])
         for metal_name in item.stack:
             metal = kit.metals[metal_name]
             network.add_bar(Bar(axis=item.axis, centre=item.offset, height=metal.height,
                                 width=item.width, thickness=metal.thickness, start=item.start,
-                                end=item.end, sheet=metal.sheet),
+                                end=item.end, sheet=metal.sheet * factor),
                             start[metal_name], end[metal_name])
         stitch(network, kit, item.stack, start, box(item))
         stitch(network, kit, item.stack, end, box(item))

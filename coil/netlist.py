@@ -87,8 +87,6 @@ def params(values):
 def text(values):
     """The drawn coil's SPICE file from its solved values."""
     named = {name: number(value) for name, value in params(values).items()}
-    substrate = values["substrate"]
-
     def line(*names):
         return ".param " + " ".join(f"{name} = {named[name]}" for name in names)
 
@@ -111,8 +109,7 @@ def text(values):
         line("k_ladder"),
         line("c_wind"),
         "",
-        f"* substrate at {number(substrate['rho_ohm_cm'])} ohm cm, the worst of "
-        f"{substrate['range'][0]:g} to {substrate['range'][1]:g} ohm cm",
+        f"* ground under the winding: {values['ground']}",
     ]
     for node in SUBSTRATE_NODES:
         lines.append(line(*(f"sub_{node}_{part}" for part in ("cox", "rsi", "csi"))))
@@ -139,7 +136,8 @@ def text(values):
         "k_halves l_pad0 l_rfo0 {k_ladder}",
         "c_wind PAD RFO {c_wind}",
         "",
-        "* substrate under the winding",
+        "* ground under the winding, each node's oxide or shield capacitance in series with",
+        "* the silicon's or the shield's resistance and the silicon's capacitance",
     ]
     for node, pin in zip(SUBSTRATE_NODES, ("PAD", "tap", "RFO")):
         lines += [f"c_{node}_ox {pin} sub_{node} {{sub_{node}_cox}}",

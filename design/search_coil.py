@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import dataclasses
 import os
 import sys
 import time
@@ -26,6 +27,8 @@ RANKED = 8
 TABLE_SOLVES = 2
 TABLE_L = (0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9, 1.0e-9, 1.1e-9)
 TABLE_K = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+GROUNDS = (None, "poly") if "shield" in {field.name for field in
+                                         dataclasses.fields(geometry.Spec)} else (None,)
 
 
 class Budget:
@@ -60,20 +63,36 @@ def near(l_half, k, tolerance=NEAR):
             if search.error(row[1], l_half) <= tolerance and search.error(row[2], k) <= tolerance]
 
 
-def solved(spec, frequencies):
+def solved(spec, frequencies, grounds=GROUNDS):
+    """Netlist values and figures of one geometry over each ground, from one solve."""
     found = drawn.solve(spec, frequencies=frequencies)
-    return found.values, found.figures()
+    results = {}
+    for shield in grounds:
+        each = drawn.reground(found, shield) if shield != drawn.shielded(spec) else found
+        results[shield] = (each.values, each.figures())
+    return results
 
 
-def solve_all(specs, frequencies, budget, jobs):
+def grounded(spec, shield):
+    if shield is None and drawn.shielded(spec) is None:
+        return spec
+    return dataclasses.replace(spec, shield=shield)
+
+
+def solve_all(specs, frequencies, budget, jobs, grounds=GROUNDS):
     budget.take(len(specs))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(solved, specs, [frequencies] * len(specs)))
+        return list(pool.map(solved, specs, [frequencies] * len(specs),
+                             [grounds] * len(specs)))
 
 
 def name(spec):
     return (f"{spec.metal} {spec.turns} x {spec.width:g} um at {spec.spacing:g}, "
             f"{spec.outer:g} um")
+
+
+def ground_name(shield):
+    return f"{shield} shield" if shield else "silicon"
 
 
 def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
@@ -83,33 +102,38 @@ def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
         raise RuntimeError(f"no drawable spiral within {NEAR:.0%} of {l_half * 1e9:.3f} nH "
                            f"and k {k:.3f}")
 
-    # rank on DC resistance with the winding and substrate networks in place
-    print(f"{len(specs)} spirals within {NEAR:.0%}; ranking on DC resistance", flush=True)
+    # rank on DC resistance with the winding and ground networks in place
+    print(f"{len(specs)} spirals within {NEAR:.0%}; ranking on DC resistance over "
+          f"{', '.join(ground_name(shield) for shield in GROUNDS)}", flush=True)
     ranked = []
     for spec in specs:
-        params, report = drawn.dc_params(spec)
-        ranked.append((worst(corners, measured, lumped, bond, params)[1], spec, report))
+        losses = []
+        for shield in GROUNDS:
+            params, report = drawn.dc_params(grounded(spec, shield))
+            losses.append(worst(corners, measured, lumped, bond, params)[1])
+        ranked.append((min(losses), spec, report))
     ranked.sort(key=lambda row: row[0])
     for loss, spec, report in ranked[:RANKED]:
         print(f"  {name(spec):38s} R_dc {report.r_dc_27:.3f} ohm, c_ox "
               f"{report.c_sub * 1e15:5.1f} fF, loss at DC resistance {loss:.3f} dB")
 
-    # solve the best few and keep the least loss
+    # solve the best few and keep the least loss over either ground
     print(f"solving the best {min(RANKED, len(ranked))}", flush=True)
     picks = [spec for _, spec, _ in ranked[:RANKED]]
     results = solve_all(picks, drawn.FREQUENCIES, budget, jobs)
     best = None
-    for spec, (values, figures) in zip(picks, results):
-        s11, loss = worst(corners, measured, lumped, bond, netlist.params(values))
-        print(f"  {name(spec):38s} Q {figures['q_metal']:.2f} metal, "
-              f"{figures['q_substrate_worst']:.2f} with substrate; worst S11 {s11:.2f} dB, "
-              f"worst loss {loss:.3f} dB", flush=True)
-        if best is None or loss < best[0]:
-            best = (loss, s11, spec, figures)
+    for spec, by_ground in zip(picks, results):
+        for shield, (values, figures) in by_ground.items():
+            s11, loss = worst(corners, measured, lumped, bond, netlist.params(values))
+            print(f"  {name(spec):38s} {ground_name(shield):12s} Q {figures['q_metal']:.2f} "
+                  f"metal, {figures['q_substrate_worst']:.2f} with ground; worst S11 "
+                  f"{s11:.2f} dB, worst loss {loss:.3f} dB", flush=True)
+            if best is None or loss < best[0]:
+                best = (loss, s11, grounded(spec, shield), figures)
     return best
 
 
-def q_table(budget, jobs):
+def q_table(budget, jobs, shield):
     """Solved Q of the lowest-resistance spirals at each half inductance and coupling."""
     rows = []
     for l_half in TABLE_L:
@@ -120,21 +144,23 @@ def q_table(budget, jobs):
                 continue
             reports = sorted((coil_figures.report(geometry.build(spec)) for spec in specs),
                              key=lambda report: report.r_dc_27 / report.l_half)
-            picks = [report.spec for report in reports[:TABLE_SOLVES]]
-            results = solve_all(picks, drawn.QUICK, budget, jobs)
-            best = max(zip(picks, results), key=lambda item: item[1][1]["q_substrate_worst"])
-            rows.append((l_half, k, best[0], best[1][1]))
-            print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: {name(best[0]):38s} Q "
-                  f"{best[1][1]['q_metal']:.2f} metal, {best[1][1]['q_substrate_worst']:.2f} "
-                  f"with substrate ({budget.used} solves)", flush=True)
+            picks = [grounded(report.spec, shield) for report in reports[:TABLE_SOLVES]]
+            results = solve_all(picks, drawn.QUICK, budget, jobs, grounds=(shield,))
+            figures = [result[shield][1] for result in results]
+            index = max(range(len(picks)), key=lambda i: figures[i]["q_substrate_worst"])
+            rows.append((l_half, k, picks[index], figures[index]))
+            print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: {name(picks[index]):38s} Q "
+                  f"{figures[index]['q_metal']:.2f} metal, "
+                  f"{figures[index]['q_substrate_worst']:.2f} with ground "
+                  f"({budget.used} solves)", flush=True)
     return rows
 
 
-def write_table(rows):
+def write_table(rows, ground):
     with open(TABLE, "w", newline="") as handle:
         handle.write("# Written by make coil-search (design/search_coil.py); do not edit.\n")
         handle.write("# Solved Q at 2.45 GHz and 27 C of the best of the lowest-resistance "
-                     "drawable spirals\n")
+                     f"drawable spirals, over {ground}\n")
         writer = csv.writer(handle)
         writer.writerow(["l_half_nh", "k", "q_metal", "q_substrate", "metal", "turns", "width",
                          "spacing", "outer"])
@@ -177,7 +203,7 @@ def main():
               f"within {NEAR:.0%}",
               f"# of l_half {l_half * 1e9:.4f} nH and k {k:.4f}: {loss:.3f} dB, worst S11 "
               f"{s11:.2f} dB, Q {figures['q_metal']:.2f} metal and "
-              f"{figures['q_substrate_worst']:.2f} with substrate at 2.45 GHz"]
+              f"{figures['q_substrate_worst']:.2f} over {figures['ground']} at 2.45 GHz"]
     drawn.CHOSEN.write_text(drawn.chosen_text(spec, header))
     print(f"chose {name(spec)}; wrote {drawn.CHOSEN.relative_to(ROOT)}")
 
@@ -185,7 +211,8 @@ def main():
     if not args.no_table:
         print(f"solving the Q table over {len(TABLE_L)} inductances and {len(TABLE_K)} couplings",
               flush=True)
-        write_table(q_table(budget, args.jobs))
+        shield = drawn.shielded(spec)
+        write_table(q_table(budget, args.jobs, shield), ground_name(shield))
         print(f"wrote {TABLE.relative_to(ROOT)}")
     print(f"{budget.used} solves in {time.time() - started:.0f} s")
 

@@ -230,12 +230,12 @@ def test_the_extra_dive_sets_the_halves_apart(kit, pick):
     w, pitch, t = PICK.width, PICK.pitch, PICK.transition
 
     # weigh one dive (met3 row ends, column and two via3 arrays) against the winding's
-    # row ends and jog, since RFO dives at two crossings and PAD at one
+    # row ends and jog with its two bends, since RFO dives at two crossings and PAD at one
     landing = next(item for item in layout.landings if item.name.startswith("crossing"))
     reach = w / 2 + PICK.spacing + (landing.box[2] - landing.box[0]) / 2
     below = (m3.sheet * (2 * reach / w + pitch / t)
              + 2 * kit.cuts["via3"].resistance / landing.counts["via3"])
-    above = winding * (2 * reach + pitch) / w
+    above = winding * ((2 * reach + pitch) / w - 2 * (1 - geometry.CORNER))
     difference = found.r_halves[0, 1] - found.r_halves[0, 0]
     print(f"RFO less PAD at DC: {difference * 1e3:.1f} mohm, one dive by hand "
           f"{(below - above) * 1e3:.1f} mohm")
@@ -246,7 +246,7 @@ def test_lead_is_solved_apart(kit, pick):
     layout, found = pick
     m3 = kit.metals["met3"]
     inner = PICK.ring(PICK.turns - 1)
-    squares = (inner + PICK.outer / 2 + geometry.LEAD) / PICK.tap
+    squares = (inner + PICK.outer / 2 + geometry.LEAD) / PICK.tap - (1 - geometry.CORNER)
     landing = next(item for item in layout.landings if item.name == "centre tap")
     expected = m3.sheet * squares + kit.cuts["via3"].resistance / landing.counts["via3"]
     print(f"lead: R {found.r_lead[0]:.4f} ohm at DC (by hand {expected:.4f}), "
