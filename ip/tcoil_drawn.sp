@@ -1,0 +1,57 @@
+* tcoil_drawn drawn T-coil
+* Written by make coil (python -m coil) from coil/tcoil.toml; do not edit.
+* signoff holds this file equal to build/coil/tcoil_drawn.sp.
+* met4+met5 winding, 4 turns of 9 um at 1.6 um, 162.4 um outside, crossings and tap lead on met3 (17.76 and 17.76 um)
+
+.param tc_al = 0.0039
+
+* each half as R0 + L0 + (R1 || L1), the solve's R and L at DC and 2.45 GHz
+.param pad_r0 = 1.9835 pad_l0 = 7.5201e-10 pad_r1 = 1.738 pad_l1 = 5.242e-11
+.param rfo_r0 = 2.0929 rfo_l0 = 7.521e-10 rfo_r1 = 1.7083 rfo_l1 = 5.2054e-11
+* series inductors' coupling for the solved mutual inductance at 2.45 GHz
+.param k_ladder = 0.75531
+.param c_wind = 5.4848e-14
+
+* ground under the winding: silicon at 7.04 ohm cm, the worst of 1 to 20 ohm cm
+.param sub_pad_cox = 7.5e-14 sub_pad_rsi = 768.84 sub_pad_csi = 9.4917e-15
+.param sub_tap_cox = 1.5e-13 sub_tap_rsi = 384.42 sub_tap_csi = 1.8983e-14
+.param sub_rfo_cox = 7.5e-14 sub_rfo_rsi = 768.84 sub_rfo_csi = 9.4917e-15
+
+* tap lead from the landing to CT, solved apart
+.param lead_r = 0.34506 lead_l = 6.7548e-11 lead_c = 9.1917e-14
+
+.subckt tcoil_drawn PAD CT RFO VSS
+
+* PAD half, PAD to the tap landing
+r_pad0 PAD pad1 {pad_r0} tc1={tc_al}
+l_pad0 pad1 pad2 {pad_l0}
+r_pad1 pad2 tap {pad_r1} tc1={tc_al}
+l_pad1 pad2 tap {pad_l1}
+
+* RFO half, the tap landing to RFO
+r_rfo1 tap rfo2 {rfo_r1} tc1={tc_al}
+l_rfo1 tap rfo2 {rfo_l1}
+l_rfo0 rfo2 rfo1 {rfo_l0}
+r_rfo0 rfo1 RFO {rfo_r0} tc1={tc_al}
+
+* halves aid for current from PAD to RFO
+k_halves l_pad0 l_rfo0 {k_ladder}
+c_wind PAD RFO {c_wind}
+
+* ground under the winding, each node's oxide or shield capacitance in series with
+* the silicon's or the shield's resistance and the silicon's capacitance
+c_pad_ox PAD sub_pad {sub_pad_cox}
+r_pad_si sub_pad VSS {sub_pad_rsi}
+c_pad_si sub_pad VSS {sub_pad_csi}
+c_tap_ox tap sub_tap {sub_tap_cox}
+r_tap_si sub_tap VSS {sub_tap_rsi}
+c_tap_si sub_tap VSS {sub_tap_csi}
+c_rfo_ox RFO sub_rfo {sub_rfo_cox}
+r_rfo_si sub_rfo VSS {sub_rfo_rsi}
+c_rfo_si sub_rfo VSS {sub_rfo_csi}
+
+* tap lead
+r_lead tap lead1 {lead_r} tc1={tc_al}
+l_lead lead1 CT {lead_l}
+c_lead CT VSS {lead_c}
+.ends tcoil_drawn

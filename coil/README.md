@@ -57,18 +57,29 @@ run is on all three metals. The via3 arrays beside each cut are kept in `Layout.
 
 ## Use
 
-`make coil` reads `l_half` and `k_coil` from `ip/tcoil.sp`, searches for the geometry,
-prints its figures and writes `build/coil/tcoil.gds`. `make coil-picture` draws
-`doc/coil.png` from that GDS, and `make coil-drc` runs the kit's KLayout deck on it and
-fails on any violation or tool error. `make coil-connect` checks the GDS's connectivity
-against the spiral kept in `coil/tcoil.toml`.
+`make coil` draws the spiral kept in `coil/tcoil.toml`, solves it and writes three files
+under `build/coil/`: the GDS (`tcoil.gds`), its figures (`tcoil.json`) and its netlist
+(`tcoil_drawn.sp`, committed as `ip/tcoil_drawn.sp`). It prints the area, each half's L
+and R and their coupling at DC and at 2.45 GHz, the Q of a half with the metal alone and
+over its ground, the tap lead's R, L and C, and how closely the ladders follow the
+solve. It fails when Greenhouse's sum of the drawn spiral misses `l_half` or `k_coil` of
+`ip/tcoil.sp` by more than 10%, or when a ladder misses the solve by more than 2% from
+2.3 to 2.5 GHz. It takes about 15 s on one thread.
+
+`make coil-search` chooses the spiral and writes `coil/tcoil.toml` and the table of
+solved Q, `coil/q_table.csv` (section Search). It runs outside CI. `make coil-picture`
+draws `doc/coil.png` from the GDS, `make coil-drc` runs the kit's KLayout deck on it and
+fails on any violation or tool error, and `make coil-connect` checks its connectivity
+against `coil/tcoil.toml`.
 
 From Python:
 
 ```python
 import coil
+from coil import drawn, filaments, geometry
 report = coil.spiral(400, 20, 2, 3, 24, "met5", "met4")
-spec, report = coil.search.match(l_half, k)
+found = drawn.solve(drawn.read_chosen())            # solve, ground network and ladders
+spec, report = coil.search.match(l_half, k)         # the fast filter: highest DC Q
 low, high = coil.search.k_range(l_half)
 ```
 
@@ -77,11 +88,12 @@ low, high = coil.search.k_range(l_half)
 | `l_half`, `l_halves` | inductance of each half by Greenhouse's sum, H |
 | `k` | coupling of the halves |
 | `r_dc_27`, `r_dc_125` | DC resistance of a half, PAD or RFO to the tap landing, ohm |
-| `r_ac` | resistance of a half at the Q frequency with current crowding, 27 C |
-| `q_estimate` | omega `l_half` / `r_ac` |
-| `c_wind`, `c_sub` | bridge and substrate capacitance for the lumped model, F |
+| `q_dc` | omega `l_half` / `r_dc_27` at the Q frequency |
+| `c_wind`, `c_sub` | bridge capacitance, and the winding's capacitance through the oxide, F |
 | `c_tap`, `r_tap_27` | the tap lead's capacitance to substrate and the tap branch's resistance |
 | `area` | drawn bounding box, um^2 |
+
+`coil.figures.q_solved(layout)` gives each half's Q at 2.45 GHz from the filament solve.
 
 ## Figures
 
@@ -98,13 +110,10 @@ squares, and the landings counted in parallel with the winding above them. In a
 three-metal winding the stretches over a met3 cut, landings aside, are counted on met4
 and met5 alone. Every part, cuts included, follows `tc_al` from `ip/tcoil.sp`.
 
-Current crowding follows Kuhn and Ibrahim (Analysis of current crowding effects in
-multiturn spiral inductors, IEEE Transactions on Microwave Theory and Techniques,
-2001): R = R_dc (1 + (omega / omega_crit)^2 / 10) with omega_crit =
-3.1 (W + S) R_sheet / (mu0 W^2). It is applied to all the metal of a half, which
-overstates the loss of the outer turns, and far above omega_crit it is an extrapolation.
-At 2.45 GHz the skin depth in the kit's aluminium is about 1.9 um, more than met5 is
-thick, so no skin effect is added.
+These DC figures are the search's fast filter. The Q at 2.45 GHz comes from the
+filament solve below, because a current-crowding rule applied to every turn grows with
+the square of the width and ranks narrow windings first (failure note "Crowding rule
+ranked narrow windings first").
 
 `c_wind` weights the sidewall capacitance between neighbouring turns, and the overlap of
 each jog and its rows with the column below, by the square of the difference of their
@@ -136,22 +145,23 @@ From Python, `filaments.solve(layout, kit, frequencies)` returns each half's R a
 the landing to RFO, and the tap lead's own R and L, solved apart so that its resistance
 never enters the halves' two-port. DC is the limit f -> 0.
 
-| the spiral above, 2.45 GHz | filament solve | generator's figures |
+| the spiral above | filament solve | generator's figures |
 |---|---|---|
-| L PAD half, RFO half | 0.798, 0.797 nH | 0.815, 0.815 nH |
-| k | 0.680 | 0.666 |
-| R PAD half, RFO half | 2.52, 2.63 ohm | 3.00, 3.04 ohm |
-| Q PAD half, RFO half | 4.87, 4.67 | 4.18, 4.13 |
+| L PAD half, RFO half at DC | 0.803, 0.803 nH | 0.815, 0.815 nH |
+| k at DC | 0.678 | 0.666 |
+| R PAD half, RFO half at DC | 2.23, 2.35 ohm | 2.13, 2.16 ohm |
+| Q PAD half, RFO half at 2.45 GHz | 5.01, 4.77 | 5.84 at DC resistance |
 
-The DC inductance comes within 1.5% of Greenhouse's sum, which takes the met4+met5
-stack as one solid bar and so ignores the gap between the metals. The DC resistance is
-9% (PAD) and 13% (RFO) above the generator's. A bar runs to the middle of each corner
-and counts the corner square as one square where the generator counts 0.56, which adds
-0.12 ohm to a half, and a half that passes under a crossing runs on met3 at the winding
-width to the middle of the column, where the generator takes the wider column. With an
-even count of turns the RFO half passes under one more crossing than PAD, which costs
-it about 0.1 ohm. Bars are not split along their length, so crowding at the corners is
-not modelled.
+The Q includes the halves' mutual resistance, which the through current from PAD to
+RFO sees in both. The DC inductance comes within 1.5% of Greenhouse's sum, which takes
+the met4+met5 stack as one solid bar and so ignores the gap between the metals. Bars run
+along the centre line and meet at the middle of each bend, so each bar's sheet
+resistance is scaled to count a bend between equal widths as 0.56 of a square, as the
+generator does, while its length stays whole for the inductance. A half that passes
+under a crossing runs on met3 at the winding's width to the middle of the column, and
+with an even count of turns the RFO half passes under one more crossing than PAD, which
+costs it about 0.12 ohm. Bars are not split along their length, so the crowding of
+current round each bend is not solved.
 
 ## Substrate
 
@@ -247,14 +257,44 @@ short. It also rejects a three-metal winding whose met3 beside a cut holds too f
 which happens on the innermost turn of a compact spiral, beside the tap lead. Raise
 `outer` by a few microns to clear it.
 
+## Drawn netlist
+
+`make coil` writes the solved spiral as `tcoil_drawn` (pins PAD, CT, RFO and VSS), the
+netlist that the model reads for its drawn-coil figures. Each half is a ladder
+R0 + L0 + (R1 || L1). R0 and L0 + L1 are the solve's DC resistance and inductance, and
+R1 and L1 follow from the solve's impedance at 2.45 GHz exactly:
+
+    A = Z(f) - R_dc - j omega L_dc,   1/A = (R1 + j omega L1) / (omega L1)^2
+
+The resistance fitted includes the halves' mutual resistance and the eddy estimate, so
+R1 carries them. The ladder then follows the solve within 0.2% in R and L from 2.3 to
+2.5 GHz, and `make coil` fails beyond 2%. The series inductors L0 carry the solve's
+mutual inductance at 2.45 GHz, so their coupling is a little above the solve's k. The
+winding's capacitance bridges PAD and RFO, the ground network hangs on PAD, the tap
+landing and RFO (a quarter, a half and a quarter), and the tap lead is its own R-L
+branch from the landing to CT with its capacitance on CT. Every resistor but the
+silicon's takes `tc_al`, which overstates the hot AC resistance a little, because the
+skin depth grows with resistivity.
+
 ## Search
 
-The search tries each stack with 1 to 6 turns, widths from the rule's least to 30 um,
-and spacings from 1.6 to 8 um, with the smallest transition space that keeps the column
-under both stubs. For each it solves the outer dimension for `l_half`, rounds it up to
-0.1 um and keeps it if it draws. `match` takes those within 5% of both `l_half` and `k`,
-or within 10% where none comes within 5%, and returns the one with the highest Q
-estimate.
+`make coil-search` (design/search_coil.py) runs the extracted core and the far port at
+every corner, takes every drawable geometry whose Greenhouse `l_half` and `k` lie within
+5% of `ip/tcoil.sp`, and ranks them by the worst-corner pad loss through the model with
+their DC resistance, winding capacitance and ground network in place, over the silicon
+and over a poly shield. It solves the best eight and keeps the one with the least
+worst-corner loss, and writes it to `coil/tcoil.toml`. It then solves the two spirals with
+the least DC resistance for their inductance at each point of a grid of `l_half` (0.6
+to 1.1 nH) and `k` (0.45 to 0.70), over the chosen ground, and writes the better Q to
+`coil/q_table.csv`, which the tuner reads (`coil.qtable.q_at`) so that it never solves
+inside its sweep. The search stops before 2,000 solves and prints its count.
+
+The generator's own search tries each stack with 1 to 6 turns, widths from the rule's
+least to 30 um, and spacings from 1.6 to 8 um, with the smallest transition space that
+keeps the column under both stubs. For each it solves the outer dimension for `l_half`,
+rounds it up to 0.1 um and keeps it if it draws. `match` takes those within 5% of both
+`l_half` and `k`, or within 10% where none comes within 5%, and returns the one with the
+highest DC Q.
 
 `k_range` gives the widest run of these couplings in which no two neighbours lie more
 than 5% apart, so a tuner that takes k from inside it always finds a drawable geometry
