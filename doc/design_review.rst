@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before design work, its layout plan once more
 before the core was drawn (cases L1 to L5), and its model and generator plan
-before those were built (cases M1 to M5), each time by reviewers who were given
+before those were built (cases M1 to M5), and its drawn coil and whole pad plan
+before the coil was solved (cases C1 to C6), each time by reviewers who were given
 only the specification and the plan. The table keeps every case that held,
 with the fix that the design carries and the test or run that shows it. A case
 whose part is not built yet names the part, and the part stands in
@@ -256,6 +257,71 @@ where it only narrows a margin or can hide a failure.
      - ``benches/noise_figure.py`` refers the added noise to a 290 K source.
      - ``tests/test_noise_figure.py`` (580 K and 145 K cases), and ``rf``
        beside the model's ``nf_model_db`` at every corner.
+   * - C1
+     - The tap lead carries the whole strike, and no strike figure counts it.
+       Between the coil's tap and the core's CT lie the generator's tap branch
+       and the top cell's lead, about 0.42 ohm at -40 C, which takes the
+       coil's tap to 4.58 V at +1.5 A and -3.09 V at -1.5 A.
+     - fails
+     - The tap lead gets a budget of 0.3 ohm on the core path's footing and is
+       solved apart from the winding (``make coil`` prints its R, L and C).
+       Its R-L branch in ``ip/tcoil.sp`` and its drop in ``esd_pos`` and
+       ``esd_neg`` are not built yet (``tap_lead_strike`` in
+       ``signoff/pending``).
+     - The tap lead's figures in ``make coil`` and ``build/coil/tcoil.json``.
+       ``ct_peak`` and ``ct_min`` with the lead's drop once built.
+   * - C2
+     - A tap lead inside the solved two-port puts its 0.34 ohm in both halves,
+       and its inductance moves the halves 8.7% and k 19% from Greenhouse's sum
+       at the landing, so every candidate fails the 2% check.
+     - fails
+     - The winding is solved with its CT port at the tap landing, and the lead
+       is solved apart and written as its own R-L branch in
+       ``ip/tcoil_drawn.sp``.
+     - ``tests/test_coil_filaments.py`` (the solve's DC limit against
+       Greenhouse's sum within 2%, and the lead solved apart against its hand
+       figure). The rebuilt check on ``ip/tcoil_drawn.sp``.
+   * - C3
+     - Solving inside the tuner's sweep would take about 190,000 solves a
+       round, days of CPU.
+     - fails
+     - ``make coil-search`` runs outside CI, ranks the drawable spirals on DC
+       resistance with their ground and winding capacitances, solves only the
+       best few, stops before 2,000 solves, and writes ``coil/tcoil.toml`` and
+       the table of solved Q, ``coil/q_table.csv``. The tuner reads Q from the
+       table (``coil.qtable``). ``make coil`` in CI solves the chosen spiral
+       alone.
+     - The search's printed solve count. ``tests/test_coil_qtable.py``. CI's
+       time in ``make coil``.
+   * - C4
+     - In a met3, met4 and met5 winding the tap lead on met3 merges with every
+       turn it passes, and nothing that checks the coil sees it.
+     - fails
+     - The winding gives up its met3 wherever the transition metal runs under
+       it and rejoins it through via3 arrays sized for met3's share of the
+       strike. ``coil/connect.py`` reads the coil cell's GDS net by net with
+       the tap landing opened and requires CT to stand alone.
+     - ``make coil-connect`` in CI on the chosen spiral, and
+       ``tests/test_coil_connect.py``, which applies
+       ``tests/faults/coil_lead_merge.patch`` to a copy of the generator and
+       sees the check fail.
+   * - C5
+     - One Q floor can't serve every L and k: at ss_hot the model's loss goes
+       as 0.090 + 3.61/Q dB at k 0.70 and 0.097 + 4.57/Q at k 0.50.
+     - risk
+     - The budget is the pad's loss with the drawn coil (aim 0.65 dB), and the
+       Q it needs is stated for each k (6.5, 7.3 and 8.3). The coil's retune
+       on the drawn coil and the drawn rows are not built yet (``tcoil_retune``
+       and ``rf_drawn`` in ``signoff/pending``).
+     - The model bench's ``loss_drawn_coil`` at every corner (reported) until
+       ``rf_drawn``'s loss row lands.
+   * - C6
+     - A kohm slip on the drawn ladder's parallel branch lowers the loss, so a
+       fault planted there would go uncaught.
+     - risk
+     - The fault is planted on the series resistor. It is not built yet
+       (``fault_drawn_ladder`` in ``signoff/pending``).
+     - The fault entry on ``rf_drawn``'s loss row, once built.
 
 Checked and not a fault
 -----------------------
