@@ -14,8 +14,11 @@ from . import geometry
 from . import kit as kitfile
 
 PINS = ("PAD", "RFO", "CT")
+GROUND = "VSS"
 FIELDS = {"outer": float, "width": float, "spacing": float, "turns": int,
           "transition": float, "metal": str, "transition_metal": str, "tap_width": float}
+OPTIONAL = {"shield": str}
+KINDS = {float: "a number", int: "an integer", str: "a string"}
 INSET = 0.001       # um, keeps a cut's sample points off the edges it shares with metal
 TOLERANCE = 1e-6
 
@@ -66,20 +69,22 @@ def read_spec(path):
         raise ConnectError(f"spiral file {path} has no [spiral] table")
 
     values = {}
-    for name, kind in FIELDS.items():
+    for name, kind in {**FIELDS, **OPTIONAL}.items():
         if name not in table:
+            if name in OPTIONAL:
+                continue
             raise ConnectError(f"spiral file {path}: [spiral] has no {name}")
         value = table[name]
         allowed = (int, float) if kind is float else kind
         if not isinstance(value, allowed) or isinstance(value, bool):
             raise ConnectError(f"spiral file {path}: [spiral] {name} = {value!r} is not "
-                               f"{'a number' if kind is float else 'an ' + kind.__name__}")
+                               f"{KINDS[kind]}")
         values[name] = float(value) if kind is float else value
     return geometry.Spec(**values)
 
 
-def read_cell(path, kit):
-    """Merged polygons of each metal, cut boxes of each cut and the pin labels of the coil cell."""
+def open_cell(path):
+    """The coil cell of a GDS file."""
     path = Path(path)
     if not path.is_file():
         raise ConnectError(f"GDS {path} is not there")
@@ -90,30 +95,50 @@ def read_cell(path, kit):
     cells = {cell.name: cell for cell in library.cells}
     if draw.CELL not in cells:
         raise ConnectError(f"GDS {path} has no cell {draw.CELL}")
-    cell = cells[draw.CELL]
+    return cells[draw.CELL]
+
+
+def read_labels(cell, kit, texts, layers):
+    """Places of each text on the label layers of layers, as (layer, point)."""
+    labels = {text: [] for text in texts}
+    for name in layers:
+        layer, texttype = kit.text(name)
+        for label in cell.get_labels(layer=layer, texttype=texttype):
+            if label.text in labels:
+                labels[label.text].append((name, tuple(label.origin)))
+    return labels
+
+
+def shield_layers(kit):
+    """The layers from poly up to met2 that carry a net."""
+    return [name for name, layer in kit.layers.items() if layer.label is not None]
+
+
+def read_cell(path, kit, shield=False):
+    """Merged polygons of each metal, cut boxes of each cut and the pin labels of the coil cell.
+
+    With shield, the layers from poly up to met2, their contacts and VSS are read too."""
+    cell = open_cell(path)
+    layers = list(kit.metals) + (shield_layers(kit) if shield else [])
+    cut_names = list(kit.cuts) + (list(kit.contacts) if shield else [])
 
     # metals merged, one shape a polygon
     shapes = []
-    for name, metal in kit.metals.items():
-        layer, datatype = metal.layer
+    for name in layers:
+        layer, datatype = kit.gds(name)
         drawn = cell.get_polygons(layer=layer, datatype=datatype)
         shapes += [Shape(name, polygon) for polygon in gdstk.boolean(drawn, [], "or")]
 
     # cuts as boxes
     cuts = {}
-    for name, cut in kit.cuts.items():
-        layer, datatype = cut.layer
+    for name in cut_names:
+        layer, datatype = kit.gds(name)
         boxes = [np.ravel(polygon.bounding_box())
                  for polygon in cell.get_polygons(layer=layer, datatype=datatype)]
         cuts[name] = np.array(boxes, dtype=float).reshape(-1, 4)
 
-    # pins on the metals' label layers
-    labels = {text: [] for text in PINS}
-    for name, metal in kit.metals.items():
-        layer, texttype = metal.label
-        for label in cell.get_labels(layer=layer, texttype=texttype):
-            if label.text in labels:
-                labels[label.text].append((name, tuple(label.origin)))
+    # pins on the label layers
+    labels = read_labels(cell, kit, PINS + ((GROUND,) if shield else ()), layers)
     return shapes, cuts, labels
 
 
@@ -157,7 +182,7 @@ def nets(shapes, cuts, labels, kit, opened=None):
                       & (boxes[:, 2] <= x1 + TOLERANCE) & (boxes[:, 3] <= y1 + TOLERANCE))
             removed[name] = int(inside.sum())
             boxes = boxes[~inside]
-        cut = kit.cuts[name]
+        cut = kit.cut(name)
         anchor = np.full(len(boxes), -1)
         members = [index for index, shape in enumerate(shapes)
                    if shape.metal in (cut.below, cut.above)]
@@ -174,7 +199,7 @@ def nets(shapes, cuts, labels, kit, opened=None):
     pins = {}
     for text, places in labels.items():
         if not places:
-            raise ConnectError(f"no {text} label on {', '.join(kit.metals)}")
+            raise ConnectError(f"no {text} label on any label layer read")
         if len(places) > 1:
             raise ConnectError(f"{len(places)} {text} labels, one expected")
         metal, point = places[0]
@@ -206,18 +231,27 @@ def check(gds, spec_path, kit=None, out=print):
     except geometry.GeometryError as error:
         raise ConnectError(f"spiral file {spec_path} doesn't draw: {error}") from None
     landing = next(item for item in layout.landings if item.name == "centre tap")
-    shapes, cuts, labels = read_cell(gds, kit)
-    out(f"{gds}: {len(shapes)} metal shapes, "
+    shielded = spec.shield is not None
+    shapes, cuts, labels = read_cell(gds, kit, shielded)
+    out(f"{gds}: {len(shapes)} shapes, "
         + ", ".join(f"{len(boxes)} {name}" for name, boxes in cuts.items()))
     out(f"spiral: {spec.turns} turns of {spec.width:g} um {spec.metal} at {spec.spacing:g} um, "
-        f"{spec.outer:g} um outside, transition {spec.transition_metal}")
+        f"{spec.outer:g} um outside, transition {spec.transition_metal}, "
+        + (f"{spec.shield} shield" if shielded else "no shield"))
     failures = []
 
-    # as drawn, every pin on one net
+    # refuse a VSS pin on a spiral without a shield
+    if not shielded:
+        layers = list(kit.metals) + shield_layers(kit)
+        stray = read_labels(open_cell(gds), kit, (GROUND,), layers)[GROUND]
+        if stray:
+            failures.append(f"a {GROUND} label on {stray[0][0]}, but the spiral has no shield")
+
+    # as drawn, every coil pin on one net
     whole = nets(shapes, cuts, labels, kit)
     out(f"as drawn: {counted(whole.count, 'net')}")
     describe(whole, out)
-    if len(set(whole.pins.values())) != 1:
+    if len({whole.pins[pin] for pin in PINS}) != 1:
         failures.append("as drawn, PAD, RFO and CT are not one net")
 
     # with the tap landing's cuts taken out, the lead stands alone
@@ -240,8 +274,25 @@ def check(gds, spec_path, kit=None, out=print):
     if strays:
         failures.append(f"the CT net holds {', '.join(strays)}, which the tap lead is not on")
 
+    # keep the shield's ring and strips on VSS alone
+    states = (("as drawn", whole), ("with the tap landing opened", found))
+    if shielded:
+        for state, result in states:
+            ground = result.pins[GROUND]
+            joined = [pin for pin in PINS if result.pins[pin] == ground]
+            if joined:
+                failures.append(f"{state}, the shield's {GROUND} net holds "
+                                f"{', '.join(joined)}")
+            off = [shape for shape, net in zip(result.shapes, result.net)
+                   if shape.metal in geometry.RING_LAYERS and net != ground]
+            if off:
+                failures.append(f"{state}, {counted(len(off), 'shape')} of the shield off the "
+                                f"{GROUND} net, first {off[0].describe()}")
+        out(f"  {GROUND} net: {counted(len(found.members(found.pins[GROUND])), 'shape')} on "
+            + ", ".join(sorted({shape.metal for shape in found.members(found.pins[GROUND])})))
+
     # every shape belongs to a pin's net
-    for state, result in (("as drawn", whole), ("with the tap landing opened", found)):
+    for state, result in states:
         loose = [shape for shape, net in zip(result.shapes, result.net)
                  if net not in result.pins.values()]
         if loose:
@@ -257,12 +308,13 @@ def main():
     args = parser.parse_args()
     try:
         failures = check(args.gds, args.spec)
+        shielded = read_spec(args.spec).shield is not None
     except (ConnectError, kitfile.KitError) as error:
         sys.exit(f"coil connect: {error}")
     if failures:
         sys.exit("coil connect: FAIL\n" + "\n".join(f"  {failure}" for failure in failures))
     print("coil connect: PAD and RFO one net, CT alone with the tap landing opened, "
-          "all one net as drawn")
+          "all one net as drawn" + (f", the shield alone on {GROUND}" if shielded else ""))
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ def cut_centres(layout, kit):
     """Every cut centre of each kind, shared lattice, boxes that overlap drawn once."""
     centres = {}
     for name, x0, y0, x1, y1 in layout.cuts:
-        cut = kit.cuts[name]
+        cut = kit.cut(name)
         points = centres.setdefault(name, set())
         xs = geometry.lattice(x0, x1, cut)
         ys = geometry.lattice(y0, y1, cut)
@@ -26,9 +26,9 @@ def cell(layout, kit=None):
     kit = kit or kitfile.load()
     top = gdstk.Cell(CELL)
 
-    # metal boxes, merged on each layer
+    # boxes, merged on each layer
     for name in sorted({rect[0] for rect in layout.rects}):
-        layer, datatype = kit.metals[name].layer
+        layer, datatype = kit.gds(name)
         boxes = [gdstk.rectangle((x0, y0), (x1, y1))
                  for metal, x0, y0, x1, y1 in layout.rects if metal == name]
         for polygon in gdstk.boolean(boxes, [], "or", layer=layer, datatype=datatype):
@@ -36,7 +36,7 @@ def cell(layout, kit=None):
 
     # cuts on their lattice
     for name, points in sorted(cut_centres(layout, kit).items()):
-        cut = kit.cuts[name]
+        cut = kit.cut(name)
         layer, datatype = cut.layer
         half = cut.size / 2
         for x, y in sorted(points):
@@ -46,7 +46,7 @@ def cell(layout, kit=None):
 
     # pins
     for metal, text, x, y in layout.labels:
-        layer, texttype = kit.metals[metal].label
+        layer, texttype = kit.text(metal)
         top.add(gdstk.Label(text, (x, y), layer=layer, texttype=texttype))
     return top
 

@@ -23,6 +23,14 @@ PULSE = 1.5         # A, the strike
 DENSITY = kitfile.PULSE_DENSITY  # A/um^2 of metal cross-section during the strike
 CORNER = 0.56       # squares in a right-angle corner square
 
+# patterned ground shield
+SHIELDS = (None, "poly")
+STRIP = 2.0         # um, strip width
+SLOT = 0.5          # um, slot between strips, and the ring's cut
+RING = 5.0          # um, ground ring width
+RING_LAYERS = ("poly", "li1", "met1")
+RING_CONTACTS = ("licon", "mcon")
+
 
 class GeometryError(ValueError):
     """A coil that can't be drawn or breaks the strike's width rule."""
@@ -43,6 +51,7 @@ class Spec:
     metal: str = "met5"
     transition_metal: str = "met4"
     tap_width: float = None
+    shield: str = None
 
     @property
     def pitch(self):
@@ -97,6 +106,20 @@ class Landing:
 
 
 @dataclass
+class Pattern:
+    """The patterned ground shield as drawn."""
+    layer: str
+    strip: float
+    slot: float
+    inner: float        # half-size of the square the strips cover, um
+    margin: float       # um from the winding's outer edge to the ring
+    ring: float         # ring width, um
+    gap: tuple          # box of the ring's cut
+    pin: tuple          # VSS label
+    strips: list = field(default_factory=list)     # (triangle, box)
+
+
+@dataclass
 class Layout:
     spec: Spec
     winding: tuple
@@ -112,6 +135,7 @@ class Layout:
     ct_landing: float = 0.0
     halves: tuple = ()      # PAD and RFO halves as drawn, pin to tap landing
     lead: list = field(default_factory=list)        # tap landing to the CT pin
+    shield: Pattern = None
     bbox: tuple = None
 
 
@@ -171,6 +195,9 @@ def validate(spec, kit):
         raise GeometryError("turns", f"turns {spec.turns!r} is not an integer")
     if spec.turns < 1:
         raise GeometryError("turns", f"turns {spec.turns} is below 1")
+    if spec.shield not in SHIELDS:
+        raise GeometryError("shield", f"shield {spec.shield!r} is not one of "
+                            f"{', '.join(repr(name) for name in SHIELDS)}")
     for name in ("outer", "width", "spacing", "transition", "tap_width"):
         value = getattr(spec, name)
         if value is None and name == "tap_width":
@@ -309,6 +336,82 @@ def carve(box, keepouts):
 
 
 # ---------------------------------------------------------------- drawing
+
+def shield_square(spec):
+    """Half-size of the square a shield covers: the winding, its crossings and both leads."""
+    return snap(spec.outer / 2 + LEAD)
+
+
+def shield_rules(kit, layer):
+    """Reject a strip, slot or ring that the kit's rules don't allow."""
+    if STRIP < kit.layers[layer].min_width:
+        raise GeometryError("shield", f"strip {STRIP} um is below {layer}'s minimum "
+                            f"width of {kit.layers[layer].min_width} um")
+
+    # check the slot parts every ring layer, since the ring's cut continues it
+    for name in RING_LAYERS:
+        if SLOT < kit.layers[name].min_spacing:
+            raise GeometryError("shield", f"slot {SLOT} um is below {name}'s minimum "
+                                f"spacing of {kit.layers[name].min_spacing} um")
+    npc = kit.layers["npc"]
+    cover = max(kit.contacts[name].cover for name in RING_CONTACTS)
+    if SLOT - 2 * cover < npc.min_spacing - 1e-9:
+        raise GeometryError("shield", f"slot {SLOT} um leaves npc {SLOT - 2 * cover:.3f} um "
+                            f"apart across the ring's cut, below {npc.min_spacing} um")
+    for name in RING_CONTACTS:
+        contact = kit.contacts[name]
+        if len(lattice(0.0, RING, contact)) == 0:
+            raise GeometryError("shield", f"ring {RING} um holds no row of {name}")
+
+
+def draw_shield(layout, kit):
+    """Poly strips in four triangles under the footprint, joined only at the outer edge by a
+    ground ring of poly, li1 and met1 that is cut once, on the right-hand side."""
+    spec = layout.spec
+    shield_rules(kit, spec.shield)
+    inner = shield_square(spec)
+    outer = snap(inner + RING)
+    pitch = STRIP + SLOT
+    gap = SLOT / 2
+    pattern = Pattern(layer=spec.shield, strip=STRIP, slot=SLOT, inner=inner,
+                      margin=snap(inner - spec.outer / 2), ring=RING,
+                      gap=(inner, -gap, outer, gap), pin=(snap(-(inner + RING / 2)), 0.0))
+
+    # Strips sit between slots centred on k pitch, so a slot runs along each centre line.
+    # Each stops slot / sqrt(2) short of the diagonals, which keeps the strips of
+    # neighbouring triangles a whole slot apart.
+    clear = math.ceil(SLOT / math.sqrt(2) / GRID - 1e-9) * GRID
+    count = math.ceil(inner / pitch)
+    for k in range(-count, count):
+        low, high = snap(k * pitch + gap), snap((k + 1) * pitch - gap)
+        length = snap(inner - max(abs(low), abs(high)) - clear)
+        if length < STRIP:
+            continue
+        for triangle, box in (("bottom", (low, -inner, high, -inner + length)),
+                              ("top", (low, inner - length, high, inner)),
+                              ("left", (-inner, low, -inner + length, high)),
+                              ("right", (inner - length, low, inner, high))):
+            box = tuple(snap(value) for value in box)
+            pattern.strips.append((triangle, box))
+            layout.rects.append((spec.shield, *box))
+
+    # draw the ring round the strips, cut where the right-hand centre slot runs out
+    bands = [(-outer, -outer, outer, -inner), (-outer, inner, outer, outer),
+             (-outer, -outer, -inner, outer), (inner, -outer, outer, -gap),
+             (inner, gap, outer, outer)]
+    cover = max(kit.contacts[name].cover for name in RING_CONTACTS)
+    for band in bands:
+        band = tuple(snap(value) for value in band)
+        for name in RING_LAYERS:
+            layout.rects.append((name, *band))
+        for name in RING_CONTACTS:
+            layout.cuts.append((name, *band))
+        x0, y0, x1, y1 = band
+        layout.rects.append(("npc", snap(x0 - cover), snap(y0 - cover), snap(x1 + cover),
+                             snap(y1 + cover)))
+    layout.labels.append((RING_LAYERS[-1], "VSS", *pattern.pin))
+    layout.shield = pattern
+
 
 def centre_line(spec):
     """The PAD half's centre-line from the PAD pin to the tap, both jogs at x = 0."""
@@ -618,6 +721,9 @@ def build(spec, kit=None):
     # where the winding lost its met3, its pieces run on the metals over the cut
     if bare:
         layout.halves = tuple(split(half, winding, over, kept) for half in layout.halves)
+
+    if spec.shield:
+        draw_shield(layout, kit)
 
     xs = [box[1] for box in layout.rects] + [box[3] for box in layout.rects]
     ys = [box[2] for box in layout.rects] + [box[4] for box in layout.rects]

@@ -22,8 +22,8 @@ ELONGATION = 2.0                # largest P^2 / (4 pi A) the disc equivalent is 
 SKIN_MARGIN = 3.0               # least skin depth over coil size for the eddy estimate
 EXTENT = 4.0                    # eddy box, outer dimensions wide and deep
 STEP = 4.0                      # um, eddy quadrature panels over the winding
-STRIP = 2.0                     # um, shield strip width
-SLOT = 0.5                      # um, slot between shield strips
+STRIP = geometry.STRIP          # um, shield strip width
+SLOT = geometry.SLOT            # um, slot between shield strips
 
 
 class SubstrateError(ValueError):
@@ -297,41 +297,65 @@ class Shield:
     c_ox: tuple           # F, winding to shield
     r_strip: tuple        # ohm, through the strips to the ground ring
     c_lead: float         # F, tap lead to shield
+    r_ring: tuple = (0.0, 0.0, 0.0)     # ohm, along the ring to its VSS pin
+    footprint: float = 0.0              # um, side of the square the strips cover
+    drawn: bool = False                 # taken from a drawn shield
 
     def admittance(self, freq=FREQUENCY):
-        return series_shunt(freq, self.c_ox, self.r_strip, (0.0, 0.0, 0.0))
+        resistance = tuple(strip + ring for strip, ring in zip(self.r_strip, self.r_ring))
+        return series_shunt(freq, self.c_ox, resistance, (0.0, 0.0, 0.0))
 
     def conductance(self, freq=FREQUENCY):
         return np.real(self.admittance(freq)).sum(axis=-1)
 
     def elements(self):
-        return {node: {"c_ox": c, "r_strip": r}
-                for node, c, r in zip(NODES, self.c_ox, self.r_strip)}
+        return {node: {"c_ox": c, "r_strip": r, "r_ring": g}
+                for node, c, r, g in zip(NODES, self.c_ox, self.r_strip, self.r_ring)}
 
 
-def strip_resistance(sheet, outer, band, strip=STRIP, slot=SLOT):
+def strip_resistance(sheet, outer, band, strip=STRIP, slot=SLOT, margin=0.0):
     """Resistance (ohm) of the shield's strips to a ground ring round the footprint.
 
-    Strips run from the outer edge in to the diagonals in four triangles, with the slots
-    across the winding. A strip of length l = outer / 2 - |u| at u along its side takes
-    current evenly over its first a = min(band, l) um, band being the winding's depth
-    from the outer edge, so it dissipates as sheet a / (3 strip) would. The strips share
-    the current in proportion to a, which gives a triangle
-    sheet (strip + slot) / (3 strip) times int a^3 / (int a)^2, or
-    band (outer - 1.5 band) / (outer - band)^2. The four triangles are in parallel."""
+    Strips run from the ring in to the diagonals in four triangles, with the slots across
+    the winding. The ring lies margin um outside the winding's outer edge, and a strip at
+    u along its side passes under the winding for a = min(band, outer / 2 - |u|) um, band
+    being the winding's depth. It takes current evenly over those a um, so it dissipates
+    as sheet (margin + a / 3) / strip would. The strips share the current in proportion
+    to a, which gives a triangle sheet (strip + slot) / strip times
+    (margin int a^2 + int a^3 / 3) / (int a)^2, or
+    (band (outer - 1.5 band) / 3 + margin (outer - 4 band / 3)) / (outer - band)^2.
+    The four triangles are in parallel."""
     sheet, outer = positive("sheet", sheet), positive("outer", outer)
     band, strip, slot = positive("band", band), positive("strip", strip), positive("slot", slot)
+    margin = float(margin)
+    if not math.isfinite(margin) or margin < 0:
+        raise SubstrateError("margin", f"margin must be zero or more, not {margin!r}")
     band = min(band, outer / 2)
-    triangle = sheet * (strip + slot) * band * (outer - 1.5 * band) \
-        / (3 * strip * (outer - band) ** 2)
+    triangle = sheet * (strip + slot) / strip \
+        * (band * (outer - 1.5 * band) / 3 + margin * (outer - 4 * band / 3)) \
+        / (outer - band) ** 2
     return triangle / 4
 
 
-def shield(layout, layer="poly", kit=None, strip=STRIP, slot=SLOT):
-    """The shunt network if a ground shield of layer strips were drawn under the winding.
+def ring_resistance(sheets, inner, width, gap):
+    """Resistance (ohm) of the ground ring from its pin, opposite the cut, to the strips.
 
-    The capacitance takes the kit's area and fringe rows of the winding's lowest metal
-    to the shield, and of the transition metal where it lies lower still, as
+    The ring's layers are taken in parallel, and the strips feed it evenly along its
+    centre line, so each half from the pin to the cut counts a third of its own
+    resistance, and the halves are in parallel."""
+    sheet = 1 / sum(1 / positive("sheet", value) for value in sheets)
+    inner, width = positive("inner", inner), positive("width", width)
+    length = 8 * (inner + width / 2) - positive("gap", gap)
+    return sheet * length / (12 * width)
+
+
+def shield(layout, layer="poly", kit=None, strip=None, slot=None):
+    """The shunt network of a ground shield of layer strips under the winding.
+
+    A drawn shield gives its own strip, slot, footprint and ring. Without one the
+    network is that of the shield geometry.build would draw, with strip and slot as
+    given. The capacitance takes the kit's area and fringe rows of the winding's lowest
+    metal to the shield, and of the transition metal where it lies lower still, as
     figures.capacitances does to the substrate. The slots are narrow against the
     winding's height over the shield, so the area rows are taken over the whole
     footprint of the metal. Field through the slots into the silicon is not counted."""
@@ -340,6 +364,21 @@ def shield(layout, layer="poly", kit=None, strip=STRIP, slot=SLOT):
         raise SubstrateError("layer", f"no shield layer {layer!r}, only {sorted(kit.shields)}")
     plate = kit.shields[layer]
     spec = layout.spec
+    drawn = layout.shield
+    if drawn is not None:
+        if layer != drawn.layer:
+            raise SubstrateError("layer", f"the layout's shield is drawn in {drawn.layer}, "
+                                          f"not {layer}")
+        for name, value in (("strip", strip), ("slot", slot)):
+            if value is not None and abs(value - getattr(drawn, name)) > 1e-9:
+                raise SubstrateError(name, f"{name} {value} um is not the drawn shield's "
+                                           f"{getattr(drawn, name)} um")
+        strip, slot, inner, width = drawn.strip, drawn.slot, drawn.inner, drawn.ring
+        gap = drawn.gap[3] - drawn.gap[1]
+    else:
+        strip = STRIP if strip is None else strip
+        slot = SLOT if slot is None else slot
+        inner, width, gap = geometry.shield_square(spec), geometry.RING, slot
     bottom, lowest = layout.winding[0], layout.transition[0]
     rows, _, _ = figures.positions(layout)
 
@@ -350,19 +389,25 @@ def shield(layout, layer="poly", kit=None, strip=STRIP, slot=SLOT):
     c_wind = plate.overlap[bottom] * winding_area + plate.fringe[bottom] * 2 * length
 
     # add the transition metal below the winding, less the tap lead
-    inner = spec.ring(spec.turns - 1)
-    tap_length = inner - spec.width / 2 + spec.outer / 2 + geometry.LEAD
+    inner_ring = spec.ring(spec.turns - 1)
+    tap_length = inner_ring - spec.width / 2 + spec.outer / 2 + geometry.LEAD
     tap_area = tap_length * spec.tap
     under = sum((x1 - x0) * (y1 - y0) for name, x0, y0, x1, y1 in layout.rects
                 if name == lowest)
     c_wind += (plate.overlap[lowest] - plate.overlap[bottom]) * max(under - tap_area, 0.0)
     c_lead = plate.overlap[lowest] * tap_area + plate.fringe[lowest] * 2 * tap_length
 
+    # add the strips to the ring, then the ring to its pin
     band = (spec.outer - spec.opening) / 2
-    resistance = strip_resistance(plate.sheet, spec.outer, band, strip, slot)
+    resistance = strip_resistance(plate.sheet, spec.outer, band, strip, slot,
+                                  inner - spec.outer / 2)
+    sheets = [kit.layers[name].sheet for name in geometry.RING_LAYERS]
+    ring = ring_resistance(sheets, inner, width, gap)
     return Shield(layer=layer, strip=strip, slot=slot,
                   c_ox=tuple(c_wind * share for share in SHARES),
-                  r_strip=tuple(resistance / share for share in SHARES), c_lead=c_lead)
+                  r_strip=tuple(resistance / share for share in SHARES), c_lead=c_lead,
+                  r_ring=tuple(ring / share for share in SHARES), footprint=2 * inner,
+                  drawn=drawn is not None)
 
 
 # Q of a half

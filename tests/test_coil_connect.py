@@ -178,3 +178,92 @@ def test_another_spirals_drawing_fails(tmp_path):
     result = run(gds, spec_file(tmp_path / "spiral.toml", dict(three(), outer=220)))
     assert result.returncode != 0
     assert "FAIL" in result.stderr
+
+
+# patterned ground shield
+
+SHIELDED = {"outer": 162.4, "width": 9.0, "spacing": 1.6, "turns": 4, "transition": 17.76,
+            "metal": "met4+met5", "transition_metal": "met3", "tap_width": 17.76,
+            "shield": "poly"}
+UNSHIELDED = {name: value for name, value in SHIELDED.items() if name != "shield"}
+
+
+def test_shielded_spiral_passes(tmp_path):
+    gds = drawn(tmp_path, SHIELDED)
+    spec = spec_file(tmp_path / "spiral.toml", SHIELDED)
+    result = run(gds, spec)
+    assert result.returncode == 0
+    assert "the shield alone on VSS" in result.stdout
+
+    # known answer: the winding on one net, the shield's poly, li1 and met1 on another
+    kit_values = kit.load()
+    shapes, cuts, labels = connect.read_cell(gds, kit_values, shield=True)
+    found = connect.nets(shapes, cuts, labels, kit_values)
+    assert found.count == 2
+    ground = found.pins["VSS"]
+    assert {found.pins[pin] for pin in connect.PINS} == {1 - ground}
+    assert {shape.metal for shape in found.members(ground)} == {"poly", "li1", "met1"}
+    assert len(cuts["licon"]) > 25000 and len(cuts["mcon"]) > 25000
+
+
+def test_shielded_spiral_without_vss_fails(tmp_path):
+    gds = drawn(tmp_path, SHIELDED)
+    library = gdstk.read_gds(str(gds))
+    cell = library[draw.CELL]
+    cell.remove(*[label for label in cell.labels if label.text == "VSS"])
+    library.write_gds(str(gds))
+    result = run(gds, spec_file(tmp_path / "spiral.toml", SHIELDED))
+    assert result.returncode != 0
+    assert "no VSS label" in result.stderr
+
+
+def test_shield_joined_to_the_tap_lead_fails(tmp_path):
+    # a met1 strap from the ring in under the tap lead's end, up to its met3 through via,
+    # met2 and via2
+    gds = drawn(tmp_path, SHIELDED)
+    library = gdstk.read_gds(str(gds))
+    cell = library[draw.CELL]
+    for (x0, y0, x1, y1), (layer, datatype) in (((80.0, 2.0, 90.0, 6.0), (68, 20)),
+                                                 ((81.0, 3.0, 81.15, 3.15), (68, 44)),
+                                                 ((80.5, 2.5, 82.5, 4.5), (69, 20)),
+                                                 ((81.5, 3.5, 81.7, 3.7), (69, 44))):
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    library.write_gds(str(gds))
+    result = run(gds, spec_file(tmp_path / "spiral.toml", SHIELDED))
+    assert result.returncode != 0
+    assert "as drawn, the shield's VSS net holds PAD, RFO, CT" in result.stderr
+    assert "opened, the shield's VSS net holds CT" in result.stderr
+
+
+def test_loose_poly_fails(tmp_path):
+    # a poly square in the open middle, where no strip reaches
+    gds = drawn(tmp_path, SHIELDED)
+    library = gdstk.read_gds(str(gds))
+    cell = library[draw.CELL]
+    cell.add(gdstk.rectangle((-1.0, -1.0), (1.0, 1.0), layer=66, datatype=20))
+    library.write_gds(str(gds))
+    result = run(gds, spec_file(tmp_path / "spiral.toml", SHIELDED))
+    assert result.returncode != 0
+    assert "of the shield off the VSS net, first poly (-1, -1) to (1, 1)" in result.stderr
+
+
+def test_shield_drawing_against_a_spiral_without_one_fails(tmp_path):
+    gds = drawn(tmp_path, SHIELDED)
+    result = run(gds, spec_file(tmp_path / "spiral.toml", UNSHIELDED))
+    assert result.returncode != 0
+    assert "a VSS label on met1, but the spiral has no shield" in result.stderr
+
+    print("and a drawing without a shield against a shielded spiral")
+    plain = draw.write(geometry.build(geometry.Spec(**UNSHIELDED)), tmp_path / "plain.gds")
+    result = run(plain, spec_file(tmp_path / "shielded.toml", SHIELDED))
+    assert result.returncode != 0
+    assert "no VSS label" in result.stderr
+
+
+@pytest.mark.parametrize("shield, word", [(1, "shield = 1 is not a string"),
+                                          ("met1", "shield 'met1' is not one of")])
+def test_bad_shield_value_fails(tmp_path, shield, word):
+    gds = drawn(tmp_path, UNSHIELDED)
+    result = run(gds, spec_file(tmp_path / "spiral.toml", dict(UNSHIELDED, shield=shield)))
+    assert result.returncode != 0
+    assert word in result.stderr

@@ -5,8 +5,8 @@ import pytest
 
 from coil import draw, drc, geometry
 
-# one small coil of each stack, the narrowest underpass each allows, and a
-# three-metal coil of 3 and of 4 turns
+# one small coil of each stack, the narrowest underpass each allows, a three-metal
+# coil of 3 and of 4 turns, and two over a poly shield
 STACKS = [
     {"outer": 400, "width": 20, "spacing": 2, "turns": 3, "transition": 24,
      "metal": "met5", "transition_metal": "met4", "tap_width": 17.76},
@@ -18,11 +18,17 @@ STACKS = [
      "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 17.76},
     {"outer": 180, "width": 8, "spacing": 2, "turns": 4, "transition": 17.76,
      "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 17.76},
+    {"outer": 162.4, "width": 9, "spacing": 1.6, "turns": 4, "transition": 17.76,
+     "metal": "met4+met5", "transition_metal": "met3", "tap_width": 17.76, "shield": "poly"},
+    {"outer": 198.4, "width": 14, "spacing": 1.6, "turns": 4, "transition": 17.76,
+     "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 17.76,
+     "shield": "poly"},
 ]
 
 
 @pytest.mark.parametrize("values", STACKS, ids=lambda values: values["metal"] + "/"
-                         + values["transition_metal"] + f"/{values['turns']}")
+                         + values["transition_metal"] + f"/{values['turns']}"
+                         + ("/shield" if values.get("shield") else ""))
 def test_drawn_coil_is_clean(tmp_path, values):
     layout = geometry.build(geometry.Spec(**values))
     gds = draw.write(layout, tmp_path / "tcoil.gds")
@@ -39,6 +45,17 @@ def test_dirty_layout_is_caught(tmp_path):
     counts = drc.run(tmp_path / "tcoil.gds", tmp_path / "drc")
     print(dict(counts))
     assert counts["m5.1"] == 1
+
+
+def test_narrow_poly_slot_is_caught(tmp_path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(draw.CELL)
+    cell.add(gdstk.rectangle((0, 0), (2, 10), layer=66, datatype=20))
+    cell.add(gdstk.rectangle((2.15, 0), (4, 10), layer=66, datatype=20))
+    library.write_gds(tmp_path / "tcoil.gds")
+    counts = drc.run(tmp_path / "tcoil.gds", tmp_path / "drc")
+    print(dict(counts))
+    assert counts == {"poly.2": 1}
 
 
 def test_missing_layout_fails(tmp_path):

@@ -3,9 +3,10 @@
 import dataclasses
 import math
 
+import numpy as np
 import pytest
 
-from coil import GeometryError, figures, geometry, kit, spiral
+from coil import GeometryError, draw, figures, geometry, kit, spiral
 
 FIGURES = {"tc": 3.9e-3, "frequency": 2.45e9}
 
@@ -310,3 +311,182 @@ def test_three_metal_beats_two():
     two = spiral(**dict(THREE, metal="met4+met5"), **FIGURES)
     print(f"R a half {three.r_dc_27:.4f} ohm on three metals, {two.r_dc_27:.4f} on two")
     assert 0.72 < three.r_dc_27 / two.r_dc_27 < 0.80
+
+
+# patterned ground shield
+
+SHIELDED = {"outer": 162.4, "width": 9, "spacing": 1.6, "turns": 4, "transition": 17.76,
+            "metal": "met4+met5", "transition_metal": "met3", "tap_width": 17.76}
+
+
+def shielded(values=SHIELDED):
+    return geometry.build(geometry.Spec(**values, shield="poly"))
+
+
+def test_shield_layers_from_the_kit():
+    values = kit.load()
+    poly, npc = values.layers["poly"], values.layers["npc"]
+    licon, mcon = values.contacts["licon"], values.contacts["mcon"]
+    print(f"poly {poly.min_width}/{poly.min_spacing} um on {poly.layer}, licon {licon.size} um "
+          f"at {licon.spacing} um in {licon.margin} um, npc {licon.cover} um round it")
+    assert (poly.min_width, poly.min_spacing, poly.layer) == (0.15, 0.21, (66, 20))
+    assert (licon.size, licon.spacing, licon.margin, licon.cover) == (0.17, 0.17, 0.08, 0.1)
+    assert licon.layer == (66, 44) and npc.layer == (95, 20) and npc.min_spacing == 0.27
+    assert (mcon.size, mcon.spacing, mcon.margin, mcon.layer) == (0.17, 0.19, 0.06, (67, 44))
+    assert values.layers["met1"].label == (68, 5) and values.layers["met1"].min_spacing == 0.28
+    assert values.layers["li1"].sheet == pytest.approx(12.8)
+
+
+def test_magic_rules_read_and_missing(tmp_path):
+    tech = tmp_path / "small.tech"
+    tech.write_text("drc\n style drc variants (fast)\n scalefactor 10\n"
+                    " width allpoly,polyfill 150 \"poly width < %d (poly.1a)\"\n"
+                    " surround pc/a *poly,mrp1 50 absence_illegal \\\n"
+                    "\t\"poly overlap of poly contact < %d (licon.8)\"\n"
+                    " surround pc/a *poly,mrp1 80 directional \\\n"
+                    "\t\"poly overlap of poly contact < %d in one direction (licon.8a)\"\n"
+                    "end\n")
+    rows, unit = kit.magic_drc(tech, 0.01)
+    assert unit == pytest.approx(0.001)
+    assert kit.magic_rule(rows, unit, "width", "allpoly") == pytest.approx(0.15)
+    assert kit.magic_rule(rows, unit, "surround", "pc/a", "*poly") == pytest.approx(0.08)
+    with pytest.raises(kit.KitError) as caught:
+        kit.magic_rule(rows, unit, "spacing", "allpoly", "allpoly", path=tech)
+    print(caught.value)
+    assert "spacing rule for allpoly" in str(caught.value)
+    with pytest.raises(kit.KitError) as caught:
+        kit.magic_cif(tech)
+    assert "no cifoutput section" in str(caught.value)
+
+
+def test_unknown_shield():
+    with pytest.raises(GeometryError) as caught:
+        geometry.build(geometry.Spec(**SHIELDED, shield="met1"))
+    print(caught.value)
+    assert caught.value.parameter == "shield" and "met1" in str(caught.value)
+
+
+def test_no_shield_by_default():
+    layout = geometry.build(geometry.Spec(**SHIELDED))
+    assert layout.shield is None
+    assert {rect[0] for rect in layout.rects} == {"met3", "met4", "met5"}
+    assert {label[1] for label in layout.labels} == {"PAD", "RFO", "CT"}
+
+
+def test_shield_leaves_the_coil_as_it_was():
+    plain = geometry.build(geometry.Spec(**SHIELDED))
+    layout = shielded()
+    print(f"{len(layout.rects) - len(plain.rects)} shield boxes added")
+    assert layout.halves == plain.halves and layout.lead == plain.lead
+    assert layout.pad_path == plain.pad_path
+    coil = [rect for rect in layout.rects if rect[0] in geometry.WINDINGS["met3+met4+met5"]]
+    assert coil == plain.rects
+    assert [cut for cut in layout.cuts if cut[0] in kit.load().cuts] == plain.cuts
+
+
+def test_strips_by_hand():
+    # 172.4 um square: strip k from 0.25 + 2.5 k to 2.25 + 2.5 k stops 0.355 um short of
+    # the diagonal and is kept while at least 2 um long, k = -33 to 32 on each side
+    layout = shielded()
+    pattern = layout.shield
+    assert (pattern.inner, pattern.margin, pattern.strip, pattern.slot) == (86.2, 5.0, 2.0, 0.5)
+    for triangle in ("bottom", "top", "left", "right"):
+        boxes = [box for name, box in pattern.strips if name == triangle]
+        assert len(boxes) == 66
+        across = 0 if triangle in ("bottom", "top") else 1
+        along = 1 - across
+        boxes.sort(key=lambda box: box[across])
+        for first, second in zip(boxes[:-1], boxes[1:]):
+            assert second[across] - first[across + 2] == pytest.approx(0.5)
+            assert first[across + 2] - first[across] == pytest.approx(2.0)
+        longest = max(box[along + 2] - box[along] for box in boxes)
+        assert longest == pytest.approx(86.2 - 2.25 - 0.355)
+
+        # each strip starts at the ring's inner edge
+        edge = {"bottom": -86.2, "left": -86.2, "top": 86.2, "right": 86.2}[triangle]
+        assert all(edge in (box[along], box[along + 2]) for box in boxes)
+
+
+def test_triangles_meet_only_through_the_ring():
+    pattern = shielded().shield
+    boxes = np.array([box for _, box in pattern.strips])
+    names = np.array([name for name, _ in pattern.strips])
+    dx = np.maximum(np.maximum(boxes[:, None, 0] - boxes[None, :, 2],
+                               boxes[None, :, 0] - boxes[:, None, 2]), 0)
+    dy = np.maximum(np.maximum(boxes[:, None, 1] - boxes[None, :, 3],
+                               boxes[None, :, 1] - boxes[:, None, 3]), 0)
+    distance = np.hypot(dx, dy)
+    other = names[:, None] != names[None, :]
+    print(f"least distance between triangles {distance[other].min():.4f} um")
+    assert distance[other].min() >= 0.5 - 1e-9
+    same = ~other & ~np.eye(len(boxes), dtype=bool)
+    assert distance[same].min() == pytest.approx(0.5)
+
+
+def test_ring_cut_once_and_no_loop_round_the_coil():
+    layout = shielded()
+    pattern = layout.shield
+    outer = pattern.inner + pattern.ring
+
+    # no box of the shield crosses the line from the centre out through the cut
+    ray = (0.0, 0.0, outer + 1, 0.0)
+    crossing = [rect for rect in layout.rects if rect[0] in geometry.RING_LAYERS
+                and rect[1] < ray[2] and rect[3] > ray[0] and rect[2] < 0 < rect[4]]
+    assert crossing == []
+    assert pattern.gap == (86.2, -0.25, 91.2, 0.25)
+
+    # the ring reaches round every other side, and VSS sits opposite the cut
+    for x, y in ((-88.7, 0.0), (0.0, 88.7), (0.0, -88.7), (88.7, 50.0), (88.7, -50.0)):
+        for name in geometry.RING_LAYERS:
+            assert any(rect[0] == name and rect[1] <= x <= rect[3] and rect[2] <= y <= rect[4]
+                       for rect in layout.rects), (name, x, y)
+    assert ("met1", "VSS", -88.7, 0.0) in layout.labels
+
+
+def test_shield_covers_the_coil():
+    layout = shielded(dict(SHIELDED, metal="met3+met4+met5", width=14, outer=198.4))
+    inner = layout.shield.inner
+    coil = [rect for rect in layout.rects if rect[0].startswith("met") and rect[0] != "met1"]
+    assert max(max(abs(value) for value in rect[1:]) for rect in coil) == pytest.approx(inner)
+    # the ring's 5 um and npc's 0.1 um beyond it
+    assert layout.bbox == pytest.approx((-inner - 5.1, -inner - 5.1, inner + 5.1, inner + 5.1))
+
+
+def test_ring_contacts_on_the_kit_rules():
+    values = kit.load()
+    layout = shielded()
+    centres = draw.cut_centres(layout, values)
+    bands = {name: [rect[1:] for rect in layout.rects if rect[0] == name]
+             for name in geometry.RING_LAYERS + ("npc",)}
+
+    def inside(point, boxes, margin):
+        x, y = point
+        return any(x0 + margin <= x <= x1 - margin and y0 + margin <= y <= y1 - margin
+                   for x0, y0, x1, y1 in boxes)
+
+    for name in geometry.RING_CONTACTS:
+        contact = values.contacts[name]
+        half = contact.size / 2
+        print(f"{len(centres[name])} {name}")
+        assert len(centres[name]) > 25000
+        for point in centres[name]:
+            for layer in (contact.below, contact.above):
+                assert inside(point, bands[layer], half + contact.margin - 1e-9)
+            if contact.cover:
+                assert inside(point, bands["npc"], half + contact.cover - 1e-9)
+
+
+@pytest.mark.parametrize("layer, change, word", [
+    ("poly", {"min_spacing": 0.6}, "slot 0.5 um is below poly's minimum spacing"),
+    ("poly", {"min_width": 2.5}, "strip 2.0 um is below poly's minimum width"),
+    ("npc", {"min_spacing": 0.35}, "leaves npc 0.300 um apart"),
+    ("met1", {"min_spacing": 0.55}, "below met1's minimum spacing"),
+])
+def test_shield_against_a_stricter_kit(layer, change, word):
+    base = kit.load()
+    strict = dataclasses.replace(base, layers=dict(
+        base.layers, **{layer: dataclasses.replace(base.layers[layer], **change)}))
+    with pytest.raises(GeometryError) as caught:
+        geometry.build(geometry.Spec(**SHIELDED, shield="poly"), strict)
+    print(caught.value)
+    assert caught.value.parameter == "shield" and word in str(caught.value)

@@ -218,6 +218,93 @@ def test_strip_resistance_against_a_strip_sum():
     assert whole == pytest.approx(sheet * pitch / (6 * strip) / 4, rel=1e-12)
 
 
+def strip_sum(sheet, strip, margin, covered):
+    """Four triangles of strips sharing current by covered length, each strip carrying its
+    share over margin and taking it in evenly over its covered length."""
+    shares = covered / covered.sum()
+    return np.sum(shares ** 2 * sheet * (margin + covered / 3) / strip) / 4
+
+
+def test_strip_resistance_with_a_margin_against_a_strip_sum():
+    sheet, outer, band, strip, slot, margin = 48.2, 160.0, 40.0, 2.0, 0.5, 5.0
+    places = np.arange(-outer / 2 + (strip + slot) / 2, outer / 2, strip + slot)
+    covered = np.minimum(band, outer / 2 - np.abs(places))
+    found = substrate.strip_resistance(sheet, outer, band, strip, slot, margin)
+    by_sum = strip_sum(sheet, strip, margin, covered)
+    print(f"shield {found:.4f} ohm, {by_sum:.4f} ohm by the strip sum")
+    assert found == pytest.approx(by_sum, rel=0.02)
+
+    # the margin alone: sheet (strip + slot) / strip margin (outer - 4 band / 3) / (outer - band)^2
+    without = substrate.strip_resistance(sheet, outer, band, strip, slot)
+    by_hand = 48.2 * 1.25 * 5.0 * (160 - 160 / 3) / 120 ** 2 / 4
+    assert found - without == pytest.approx(by_hand, rel=1e-12)
+    with pytest.raises(SubstrateError) as caught:
+        substrate.strip_resistance(sheet, outer, band, strip, slot, -1.0)
+    assert caught.value.parameter == "margin"
+
+
+def test_strip_resistance_against_the_drawn_strips():
+    spec = geometry.Spec(outer=162.4, width=9, spacing=1.6, turns=4, transition=17.76,
+                         metal="met4+met5", transition_metal="met3", tap_width=17.76,
+                         shield="poly")
+    layout = geometry.build(spec)
+    pattern = layout.shield
+    band = (spec.outer - spec.opening) / 2
+
+    # covered length of each bottom strip: under the winding's band, to the strip's end
+    covered = []
+    for triangle, (x0, y0, x1, y1) in pattern.strips:
+        if triangle == "bottom":
+            under = min(y1, -spec.outer / 2 + band) - (-spec.outer / 2)
+            covered.append(max(min(under, band), 0.0))
+    covered = np.array(covered)
+    by_sum = strip_sum(48.2, pattern.strip, pattern.margin, covered[covered > 0])
+    found = substrate.strip_resistance(48.2, spec.outer, band, margin=pattern.margin)
+    print(f"{len(covered)} strips a triangle, {found:.4f} ohm, {by_sum:.4f} ohm over the "
+          f"drawn strips")
+    assert found == pytest.approx(by_sum, rel=0.03)
+
+
+def test_ring_resistance_by_hand():
+    # met1 alone, 8 (100 + 2.5) - 0.5 um round the middle of a 5 um ring:
+    # 0.125 x 819.5 / 5 / 12 = 1.7073 ohm
+    assert substrate.ring_resistance([0.125], 100.0, 5.0, 0.5) == pytest.approx(1.70729, rel=1e-4)
+    both = substrate.ring_resistance([0.125, 0.125], 100.0, 5.0, 0.5)
+    assert both == pytest.approx(1.70729 / 2, rel=1e-4)
+    with pytest.raises(SubstrateError) as caught:
+        substrate.ring_resistance([0.125], 100.0, 0.0, 0.5)
+    assert caught.value.parameter == "width"
+
+
+def test_drawn_shield_network():
+    values = dict(outer=162.4, width=9, spacing=1.6, turns=4, transition=17.76,
+                  metal="met4+met5", transition_metal="met3", tap_width=17.76)
+    plain = geometry.build(geometry.Spec(**values))
+    layout = geometry.build(geometry.Spec(**values, shield="poly"))
+    drawn_network = substrate.shield(layout)
+    estimate = substrate.shield(plain)
+    print(f"drawn: {drawn_network.elements()}")
+    assert drawn_network.drawn and not estimate.drawn
+    assert drawn_network.footprint == pytest.approx(2 * layout.shield.inner)
+    assert (drawn_network.strip, drawn_network.slot) == (2.0, 0.5)
+    assert drawn_network.r_strip == pytest.approx(estimate.r_strip, rel=1e-12)
+    assert drawn_network.r_ring == pytest.approx(estimate.r_ring, rel=1e-12)
+    assert drawn_network.c_ox == pytest.approx(estimate.c_ox, rel=1e-12)
+    assert drawn_network.r_ring[1] == pytest.approx(drawn_network.r_ring[0] / 2, rel=1e-12)
+
+    # a strip or layer other than the drawn one
+    with pytest.raises(SubstrateError) as caught:
+        substrate.shield(layout, strip=3.0)
+    assert caught.value.parameter == "strip"
+    with pytest.raises(SubstrateError) as caught:
+        substrate.shield(layout, "met1")
+    assert caught.value.parameter == "layer"
+
+    # a wider strip lowers the estimate for a spiral drawn without one
+    wide = substrate.shield(plain, strip=4.0)
+    assert wide.r_strip[0] < estimate.r_strip[0]
+
+
 def test_shield_cuts_the_loss(drawn):
     report, layout = drawn
     outer = report.spec.outer

@@ -14,6 +14,7 @@ checks it, works out its figures and draws it in GDS as cell `tcoil`.
 | `metal` | winding: `met5`, `met4+met5` stitched by via4, or `met3+met4+met5` stitched by via3 and via4 |
 | `transition_metal` | crossings one level down: `met4` or `met3+met4` under met5, `met3` under met4+met5 and under met3+met4+met5 |
 | `tap_width` | width of the tap lead, by default the narrowest the strike allows |
+| `shield` | `poly` for a patterned ground shield under the coil, by default none |
 
 Lengths are on a 0.01 um grid. A geometry that can't be drawn raises `GeometryError`,
 whose `parameter` names the parameter at fault.
@@ -33,6 +34,7 @@ the transition metal into the opening and out under the right-hand sides.
 | PAD | met5 | foot of the left port lead |
 | RFO | met5 | foot of the right port lead |
 | CT | transition metal (top layer) | end of the tap lead, right of the spiral |
+| VSS | met1 | middle of the shield's ring on the left, with `shield` only |
 
 Every cut sits on one lattice centred on the spiral, so overlapping boxes never place
 two cuts too close.
@@ -54,6 +56,32 @@ landing stays one array of cuts that `coil.connect` can take out.
 The drawn current path (`Layout.halves`) follows this. A run is split at the edges of
 each cut, and the stretch over the cut is a piece on met4 and met5, while the rest of the
 run is on all three metals. The via3 arrays beside each cut are kept in `Layout.rejoins`.
+
+### Shield
+
+With `shield = "poly"` the generator draws a patterned ground shield (Yue and Wong,
+On-chip spiral inductors with patterned ground shields for Si-based RF ICs, IEEE Journal
+of Solid-State Circuits, 1998) under the coil. The shield covers a square that reaches
+5 um beyond the winding on every side, so it lies under the crossings, the tap lead and
+the port leads as well. The diagonals split it into four triangles of poly strips, 2 um
+wide with 0.5 um slots. Each strip runs from the outer edge towards the centre, across
+the winding above it, so the slots lie across the winding's current. A slot runs along
+each centre line, and each strip stops 0.355 um short of the diagonals, so the strips of
+neighbouring triangles are at least a slot apart.
+
+The strips join only at the outer edge, where a 5 um ground ring of poly, li1 and met1
+runs round the square. The ring is filled with licon (under npc, 0.1 um round each cut)
+and mcon on the shared lattice, so its resistance is that of its met1. It is cut once, by
+a continuation of the slot on the right-hand centre line under the tap lead, so neither
+the ring nor the strips close a loop round the coil. The VSS pin sits on the ring's met1
+in the middle of the left-hand side, opposite the cut.
+
+The shield's layers and rules are read from the kit: poly, licon and npc from Magic's
+technology file (poly 0.15 um wide and 0.21 um apart, licon 0.17 um at 0.17 um, enclosed
+by 0.08 um), li1, mcon and met1 from the nominal technology LEF. The coil draws nothing
+else on these layers. The shield is kept in `Layout.shield`, and it does not enter
+`Layout.halves` or `Layout.lead`, so the figures and the filament solve are those of the
+coil without it.
 
 ## Use
 
@@ -178,12 +206,13 @@ integral outside a box of size R falls as 1/R. The estimate therefore takes a bo
 outer dimensions wide and deep and adds the tail from the half-size box, which counts
 the whole half-space and errs high. Doubling the box moves the result by less than 0.1%.
 
-A patterned ground shield (Yue and Wong, On-chip spiral inductors with patterned ground
-shields for Si-based RF ICs, IEEE Journal of Solid-State Circuits, 1998) replaces the
-network by the winding's capacitance to the shield, from Magic's `defaultoverlap` and
-`defaultsideoverlap` rows to poly or met1, in series with the strips' resistance to a
-ground ring round the footprint. The strips are 2 um wide with 0.5 um slots by default.
-The shield is not drawn.
+A patterned ground shield replaces the network by the winding's capacitance to the shield, from Magic's `defaultoverlap` and
+`defaultsideoverlap` rows to poly or met1, in series with the strips' resistance to the
+ground ring and the ring's resistance to its VSS pin. `substrate.shield` takes the strip,
+slot, footprint and ring from `Layout.shield` when the shield is drawn, and otherwise
+from what `geometry.build` would draw. A strip carries its whole share of the current
+from the ring to the winding's outer edge, and takes it in evenly under the winding.
+The strips feed the ring evenly along its length, with poly, li1 and met1 in parallel.
 
 Q of a half is Im(Z) / Re(Z) of the half driven at PAD with CT grounded and the PAD
 branch on the driven end, as Yue and Wong define it. It never exceeds omega L / R.
@@ -207,10 +236,10 @@ ohm, `l_half` 0.815 nH) the estimate gives the following.
 | shunt conductance at 2.45 GHz | 1.90 mS at worst, 0.50 mS at 1 ohm cm, 1.24 mS at 20 ohm cm |
 | eddy resistance, PAD to RFO | 7.1 mohm at worst, 52.6 mohm at 1 ohm cm |
 | Q of a half, metal only and with the substrate | 5.84 and 5.59 |
-| poly shield, PAD and RFO branch | 78.4 fF, 5.68 ohm |
-| poly shield, CT branch, and tap lead | 156.9 fF, 2.84 ohm, and 46.6 fF |
-| poly shield conductance and Q of a half | 33 uS and 5.75 |
-| met1 shield, PAD and RFO branch, and tap lead | 107.5 fF, 0.015 ohm, and 90.6 fF |
+| poly shield, PAD and RFO branch | 78.4 fF, 7.90 ohm of strips and 5.80 ohm of ring |
+| poly shield, CT branch, and tap lead | 156.9 fF, 3.95 and 2.90 ohm, and 46.6 fF |
+| poly shield conductance and Q of a half | 80 uS and 5.74 |
+| met1 shield, PAD and RFO branch, and tap lead | 107.5 fF, 0.020 and 5.80 ohm, and 90.6 fF |
 
 Either shield adds capacitance over `c_sub`, which the tuner must absorb.
 
@@ -269,7 +298,7 @@ outside the run.
 merged, every via3 and via4 joins the metal polygons it overlaps, and the PAD, RFO and CT
 labels are placed on the polygons under them on their own metals. The spiral comes from
 the `[spiral]` table of a TOML file, with the parameters above as keys and `tap_width`
-given.
+given. `shield` may be left out, which means no shield.
 
 ```
 build/venv/bin/python -m coil.connect build/coil/tcoil.gds --spec coil/tcoil.toml
@@ -287,6 +316,13 @@ prints the nets, the pins on each and the shapes on the CT net, and passes when:
 | tap landing opened | the CT net holds only the transition metals |
 | both | every shape is on the net of a pin |
 
+With a shield the check also reads poly, li1, met1 and met2 with licon, mcon, via and
+via2, so that any path from the shield up to the coil's metals is seen, and places the
+VSS label on met1. It then passes only when, in both states, the VSS net holds none of
+PAD, RFO and CT, and every poly, li1 and met1 shape is on the VSS net. A drawing with a
+VSS label fails against a spiral without a shield, and one without a VSS label fails
+against a spiral with one.
+
 It exits non-zero with a plain message on any failure, and also on a missing or
 unreadable GDS or spiral file, a missing or doubled label, or a spiral that doesn't
 draw. A GDS drawn from a spiral whose tap landing lies elsewhere fails too.
@@ -297,7 +333,9 @@ lead, and the check must catch it.
 
 The kit's KLayout deck, run by `make coil-drc` and by `tests/test_coil_drc.py`, checks
 front end, back end, grid and floating metal on one thread. The tests draw a small
-spiral of each stack, and three-metal spirals of 3 and 4 turns, and each must be clean.
+spiral of each stack, three-metal spirals of 3 and 4 turns, and two spirals over a poly
+shield, and each must be clean. The deck has no density rule, because the kit keeps its
+density checks in a separate deck for the whole chip, which is not run on the cell.
 A trial signoff configuration of the cell, not kept, was clean in signoff's DRC, but
 signoff can't run LVS or extraction on a cell with no device, so the coil has no signoff
 configuration and stands in `signoff/pending` as a tool row.
