@@ -105,8 +105,8 @@ def substrate_values(network):
     if isinstance(network, substrate.Shield):
         # The shield's own capacitance to the silicon sits across strips of a few ohms,
         # so it is left out.
-        nodes = {node: (c, r, SHIELD_SILICON) for node, c, r in
-                 zip(NODES, network.c_ox, network.r_strip)}
+        nodes = {node: (c, strip + ring, SHIELD_SILICON) for node, c, strip, ring in
+                 zip(NODES, network.c_ox, network.r_strip, network.r_ring)}
         return {"kind": f"{network.layer} shield", "nodes": nodes}
     nodes = {node: (c, r, s) for node, c, r, s in
              zip(NODES, network.c_ox, network.r_si, network.c_si)}
