@@ -19,7 +19,7 @@ SHARES = (0.25, 0.5, 0.25)      # PAD, CT, RFO, as the lumped model splits c_sub
 NODES = ("PAD", "CT", "RFO")
 GRID = 60
 ELONGATION = 2.0                # largest P^2 / (4 pi A) the disc equivalent is used for
-SKIN_MARGIN = 3.0               # least skin depth over coil size for the eddy estimate
+SKIN_MARGIN = 1.0               # least skin depth over coil size for the eddy estimate
 EXTENT = 4.0                    # eddy box, outer dimensions wide and deep
 STEP = 4.0                      # um, eddy quadrature panels over the winding
 STRIP = geometry.STRIP          # um, shield strip width
@@ -262,6 +262,8 @@ def eddy(layout, rho, kit=None, extent=EXTENT, freq=FREQUENCY, step=STEP):
     integral less the half-size box's, which gives the whole half-space. It counts
     silicon beyond a skin depth too, so it errs high."""
     kit = kit or kitfile.load()
+    # The eddy currents' own field, left out, opposes the coil's, so from a third of a
+    # skin depth up to one the estimate errs high; beyond that it is refused.
     outer = layout.spec.outer
     depth = skin_depth(rho, freq)
     if depth < SKIN_MARGIN * outer * UM:

@@ -64,12 +64,18 @@ def near(l_half, k, tolerance=NEAR):
 
 
 def solved(spec, frequencies, grounds=GROUNDS):
-    """Netlist values and figures of one geometry over each ground, from one solve."""
-    found = drawn.solve(spec, frequencies=frequencies)
-    results = {}
-    for shield in grounds:
-        each = drawn.reground(found, shield) if shield != drawn.shielded(spec) else found
-        results[shield] = (each.values, each.figures())
+    """Netlist values and figures of one geometry over each ground, from one solve.
+
+    A spiral that the solve or the estimates refuse comes back as its reason, because
+    the coil's exceptions do not cross a process boundary."""
+    try:
+        found = drawn.solve(spec, frequencies=frequencies)
+        results = {}
+        for shield in grounds:
+            each = drawn.reground(found, shield) if shield != drawn.shielded(spec) else found
+            results[shield] = (each.values, each.figures())
+    except (ValueError, RuntimeError) as error:
+        return f"{type(error).__name__}: {error}"
     return results
 
 
@@ -123,6 +129,9 @@ def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
     results = solve_all(picks, drawn.FREQUENCIES, budget, jobs)
     best = None
     for spec, by_ground in zip(picks, results):
+        if isinstance(by_ground, str):
+            print(f"  {name(spec):38s} refused: {by_ground}")
+            continue
         for shield, (values, figures) in by_ground.items():
             s11, loss = worst(corners, measured, lumped, bond, netlist.params(values))
             print(f"  {name(spec):38s} {ground_name(shield):12s} Q {figures['q_metal']:.2f} "
@@ -130,29 +139,44 @@ def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
                   f"{s11:.2f} dB, worst loss {loss:.3f} dB", flush=True)
             if best is None or loss < best[0]:
                 best = (loss, s11, grounded(spec, shield), figures)
+    if best is None:
+        raise RuntimeError("every solved spiral was refused")
     return best
 
 
 def q_table(budget, jobs, shield):
     """Solved Q of the lowest-resistance spirals at each half inductance and coupling."""
+    cells = [(l_half, k) for l_half in TABLE_L for k in TABLE_K]
+    picks = {}
+    for l_half, k in cells:
+        reports = sorted((coil_figures.report(geometry.build(spec))
+                          for spec in near(l_half, k)),
+                         key=lambda report: report.r_dc_27 / report.l_half)
+        picks[l_half, k] = [grounded(report.spec, shield)
+                            for report in reports[:TABLE_SOLVES]]
+
+    # solve every cell's picks in one pool
+    specs = [spec for cell in cells for spec in picks[cell]]
+    print(f"{len(specs)} solves for {len(cells)} cells", flush=True)
+    results = iter(solve_all(specs, drawn.QUICK, budget, jobs, grounds=(shield,)))
     rows = []
-    for l_half in TABLE_L:
-        for k in TABLE_K:
-            specs = near(l_half, k)
-            if not specs:
-                rows.append((l_half, k, None, None))
-                continue
-            reports = sorted((coil_figures.report(geometry.build(spec)) for spec in specs),
-                             key=lambda report: report.r_dc_27 / report.l_half)
-            picks = [grounded(report.spec, shield) for report in reports[:TABLE_SOLVES]]
-            results = solve_all(picks, drawn.QUICK, budget, jobs, grounds=(shield,))
-            figures = [result[shield][1] for result in results]
-            index = max(range(len(picks)), key=lambda i: figures[i]["q_substrate_worst"])
-            rows.append((l_half, k, picks[index], figures[index]))
-            print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: {name(picks[index]):38s} Q "
-                  f"{figures[index]['q_metal']:.2f} metal, "
-                  f"{figures[index]['q_substrate_worst']:.2f} with ground "
-                  f"({budget.used} solves)", flush=True)
+    for l_half, k in cells:
+        kept = []
+        for spec in picks[l_half, k]:
+            result = next(results)
+            if isinstance(result, str):
+                print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: {name(spec)} refused: {result}")
+            else:
+                kept.append((spec, result[shield][1]))
+        if not kept:
+            print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: no spiral")
+            rows.append((l_half, k, None, None))
+            continue
+        spec, figures = max(kept, key=lambda item: item[1]["q_substrate_worst"])
+        rows.append((l_half, k, spec, figures))
+        print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: {name(spec):38s} Q "
+              f"{figures['q_metal']:.2f} metal, {figures['q_substrate_worst']:.2f} with "
+              f"ground", flush=True)
     return rows
 
 
@@ -180,6 +204,8 @@ def main():
                         help="extracted core (signoff extract signoff/daupad_core.toml daupad_core)")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", 4)))
     parser.add_argument("--no-table", action="store_true", help="choose the spiral alone")
+    parser.add_argument("--table-only", action="store_true",
+                        help="tabulate Q over the ground of the spiral in coil/tcoil.toml")
     args = parser.parse_args()
     started = time.time()
     budget = Budget(SOLVES)
@@ -188,24 +214,27 @@ def main():
     bond = bond_values()
     l_half, k = lumped["l_half"], lumped["k_coil"]
 
-    # run the extracted core and the far port at every corner
-    print(f"running the core ({args.netlist}) and the far port at every corner", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {corner: pool.submit(tune_tcoil.measure, corner, values, args.netlist)
-                for corner, values in corners.items()}
-        measured = {corner: job.result() for corner, job in jobs.items()}
+    if args.table_only:
+        spec = drawn.read_chosen()
+    else:
+        # run the extracted core and the far port at every corner
+        print(f"running the core ({args.netlist}) and the far port at every corner", flush=True)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {corner: pool.submit(tune_tcoil.measure, corner, values, args.netlist)
+                    for corner, values in corners.items()}
+            measured = {corner: job.result() for corner, job in jobs.items()}
 
-    # choose the spiral for the lumped coil's halves and coupling
-    print(f"choosing a spiral for l_half {l_half * 1e9:.4f} nH and k {k:.4f}")
-    loss, s11, spec, figures = choose(l_half, k, corners, measured, lumped, bond, budget,
-                                      args.jobs)
-    header = [f"# Least worst-corner pad loss through the model among the solved spirals "
-              f"within {NEAR:.0%}",
-              f"# of l_half {l_half * 1e9:.4f} nH and k {k:.4f}: {loss:.3f} dB, worst S11 "
-              f"{s11:.2f} dB, Q {figures['q_metal']:.2f} metal and "
-              f"{figures['q_substrate_worst']:.2f} over {figures['ground']} at 2.45 GHz"]
-    drawn.CHOSEN.write_text(drawn.chosen_text(spec, header))
-    print(f"chose {name(spec)}; wrote {drawn.CHOSEN.relative_to(ROOT)}")
+        # choose the spiral for the lumped coil's halves and coupling
+        print(f"choosing a spiral for l_half {l_half * 1e9:.4f} nH and k {k:.4f}")
+        loss, s11, spec, figures = choose(l_half, k, corners, measured, lumped, bond, budget,
+                                          args.jobs)
+        header = [f"# Least worst-corner pad loss through the model among the solved spirals "
+                  f"within {NEAR:.0%}",
+                  f"# of l_half {l_half * 1e9:.4f} nH and k {k:.4f}: {loss:.3f} dB, worst S11 "
+                  f"{s11:.2f} dB, Q {figures['q_metal']:.2f} metal and "
+                  f"{figures['q_substrate_worst']:.2f} over {figures['ground']} at 2.45 GHz"]
+        drawn.CHOSEN.write_text(drawn.chosen_text(spec, header))
+        print(f"chose {name(spec)}; wrote {drawn.CHOSEN.relative_to(ROOT)}")
 
     # tabulate the solved Q over half inductance and coupling
     if not args.no_table:

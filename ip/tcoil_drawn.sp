@@ -1,24 +1,24 @@
 * tcoil_drawn drawn T-coil
 * Written by make coil (python -m coil) from coil/tcoil.toml; do not edit.
 * signoff holds this file equal to build/coil/tcoil_drawn.sp.
-* met4+met5 winding, 4 turns of 9 um at 1.6 um, 162.4 um outside, crossings and tap lead on met3 (17.76 and 17.76 um)
+* met3+met4+met5 winding, 4 turns of 9 um at 1.6 um, 163.8 um outside, crossings and tap lead on met3 (17.76 and 17.76 um)
 
 .param tc_al = 0.0039
 
 * each half as R0 + L0 + (R1 || L1), the solve's R and L at DC and 2.45 GHz
-.param pad_r0 = 1.9835 pad_l0 = 7.5201e-10 pad_r1 = 1.738 pad_l1 = 5.242e-11
-.param rfo_r0 = 2.0929 rfo_l0 = 7.521e-10 rfo_r1 = 1.7083 rfo_l1 = 5.2054e-11
+.param pad_r0 = 1.57 pad_l0 = 7.3545e-10 pad_r1 = 1.9803 pad_l1 = 6.3918e-11
+.param rfo_r0 = 1.7024 rfo_l0 = 7.3614e-10 rfo_r1 = 1.9571 rfo_l1 = 6.3503e-11
 * series inductors' coupling for the solved mutual inductance at 2.45 GHz
-.param k_ladder = 0.75531
-.param c_wind = 5.4848e-14
+.param k_ladder = 0.78163
+.param c_wind = 6.8296e-14
 
-* ground under the winding: silicon at 7.04 ohm cm, the worst of 1 to 20 ohm cm
-.param sub_pad_cox = 7.5e-14 sub_pad_rsi = 768.84 sub_pad_csi = 9.4917e-15
-.param sub_tap_cox = 1.5e-13 sub_tap_rsi = 384.42 sub_tap_csi = 1.8983e-14
-.param sub_rfo_cox = 7.5e-14 sub_rfo_rsi = 768.84 sub_rfo_csi = 9.4917e-15
+* ground under the winding: poly shield, 2 um strips at 0.5 um slots
+.param sub_pad_cox = 1.2234e-13 sub_pad_rsi = 13.618 sub_pad_csi = 1e-18
+.param sub_tap_cox = 2.4469e-13 sub_tap_rsi = 6.8092 sub_tap_csi = 1e-18
+.param sub_rfo_cox = 1.2234e-13 sub_rfo_rsi = 13.618 sub_rfo_csi = 1e-18
 
 * tap lead from the landing to CT, solved apart
-.param lead_r = 0.34506 lead_l = 6.7548e-11 lead_c = 9.1917e-14
+.param lead_r = 0.34976 lead_l = 6.8499e-11 lead_c = 1.0138e-13
 
 .subckt tcoil_drawn PAD CT RFO VSS
 

@@ -10,23 +10,12 @@ import gdstk
 import pytest
 
 from coil import connect, draw, geometry, kit
+from coil_cases import STACKS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FAULT = ROOT / "tests" / "faults" / "coil_lead_merge.patch"
 THREE = CASES / "coil_spiral_three.toml"
-
-# one spiral of each stack
-STACKS = [
-    {"outer": 200, "width": 12, "spacing": 3, "turns": 3, "transition": 18,
-     "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 17.76},
-    {"outer": 400, "width": 20, "spacing": 2, "turns": 3, "transition": 24,
-     "metal": "met5", "transition_metal": "met4", "tap_width": 17.76},
-    {"outer": 420, "width": 12, "spacing": 2, "turns": 3, "transition": 16,
-     "metal": "met5", "transition_metal": "met3+met4", "tap_width": 8.88},
-    {"outer": 340, "width": 10, "spacing": 6, "turns": 2, "transition": 22,
-     "metal": "met4+met5", "transition_metal": "met3", "tap_width": 17.76},
-]
 
 
 def spec_file(path, values):

@@ -210,8 +210,10 @@ found on a 60-point log grid and refined around the grid's best point. The tap l
 
 The eddy loss is sigma omega^2 / 2 times the integral of |A|^2 over the silicon, with A
 from the centre-line pieces of the winding, closed from RFO's foot back to PAD's. The
-field of the eddy currents is ignored, which holds because the skin depth (1 mm at
-1 ohm cm) is more than three times the coil. Far off, A falls as a dipole's, so the
+field of the eddy currents is ignored. That holds while the skin depth (1 mm at
+1 ohm cm) is large against the coil, and since that field opposes the coil's, the
+estimate errs high as the coil grows towards a skin depth. A coil wider than one skin
+depth at the lowest resistivity is refused. Far off, A falls as a dipole's, so the
 integral outside a box of size R falls as 1/R. The estimate therefore takes a box four
 outer dimensions wide and deep and adds the tail from the half-size box, which counts
 the whole half-space and errs high. Doubling the box moves the result by less than 0.1%.
