@@ -2,12 +2,12 @@
 
 import dataclasses
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import connect
 from . import figures
 from . import filaments
 from . import geometry
@@ -34,25 +34,10 @@ class ChosenError(ValueError):
 
 def read_chosen(path=CHOSEN):
     """The spiral in a TOML file's [spiral] table."""
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ChosenError(f"{path} is not there; make coil-search writes it") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ChosenError(f"{path}: {error}") from None
-    table = data.get("spiral")
-    if not isinstance(table, dict):
-        raise ChosenError(f"{path}: no [spiral] table")
-    missing = [key for key in SPEC_KEYS if key not in table]
-    extra = [key for key in table if key not in SPEC_KEYS + OPTIONAL_KEYS]
-    if missing or extra:
-        raise ChosenError(f"{path}: [spiral] lacks {', '.join(missing) or 'nothing'} and has "
-                          f"unknown {', '.join(extra) or 'nothing'}")
-    try:
-        return geometry.Spec(**table)
-    except TypeError as error:
-        raise ChosenError(f"{path}: [spiral] {error}") from None
+        return connect.read_spec(path)
+    except connect.ConnectError as error:
+        raise ChosenError(str(error)) from None
 
 
 def spec_keys(spec):

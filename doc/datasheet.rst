@@ -8,7 +8,7 @@ junctions. A cap_mim_m3_1 bridges the coil, and an RC-triggered rail clamp retur
 positive strike from VDD to VSS. The coil turns the diodes' capacitance into part of
 a 50 ohm match from 2.3 to 2.5 GHz, so the LNA behind the pad sees at most 0.8 dB of
 loss at every corner from -40 to 125 C with the lumped coil's Q of 8 (see Coil for
-what a drawn spiral gives).
+what the drawn spiral gives).
 
 Pins
 ----
@@ -325,51 +325,78 @@ Coil
 
    * - Figure
      - Lumped coil (``ip/tcoil.sp``)
-     - Drawn spiral (``make coil``)
+     - Drawn spiral (``make coil``, filament solve)
    * - inductance of each half
      - 0.815 nH
-     - 0.815 nH
+     - 0.799 and 0.800 nH at DC, 0.787 nH at 2.45 GHz (0.815 nH by Greenhouse's sum)
    * - coupling
      - 0.700
-     - 0.666
-   * - Q at 2.45 GHz
-     - 8 (the specification's)
-     - 4.16 (estimate)
+     - 0.726 at DC, 0.731 at 2.45 GHz (0.715 by Greenhouse's sum)
    * - series resistance of a half at 27 C
      - 1.57 ohm
-     - 2.13 ohm at DC, 3.02 ohm at 2.45 GHz
-   * - winding, substrate and tap lead capacitance
-     - 36.9, 280.4 and 37.8 fF
-     - the same
+     - 1.57 and 1.70 ohm at DC, 1.96 and 2.09 ohm at 2.45 GHz
+   * - Q of a half at 2.45 GHz and 27 C
+     - 8 (the specification's)
+     - 5.79 with the metal alone, 5.63 over its ground (the lower half)
+   * - winding capacitance
+     - 36.9 fF
+     - 68.3 fF
+   * - ground under the winding
+     - 280.4 fF to the substrate, lossless
+     - poly shield: 489 fF to the shield, in series with 13.6, 6.8 and 13.6 ohm of
+       strips and ring at PAD, the tap and RFO
+   * - tap lead
+     - 37.8 fF on CT
+     - 0.339 ohm at DC, 68.5 pH, 101 fF on CT
    * - geometry
      -
-     - 4 turns of 8 um met4 and met5 at 3 um spacing, 161.3 um outside,
-       met3 crossings and tap lead
+     - met3, met4 and met5 stacked, 4 turns of 9 um at 1.6 um, 163.8 um outside and
+       184.0 x 184.0 um with the shield's ring, met3 crossings and tap lead
 
 The halves and coupling were tuned on the extracted core at every corner for the least
 worst-corner loss with S11 at most -18 dB (``make tune``), with k inside what the
-generator can draw. Before the retune, the coil tuned for the schematic's 666 fF tap
+generator can draw. Before that retune, the coil tuned for the schematic's 666 fF tap
 gave a worst S11 of -17.1 dB and a worst loss of 0.669 dB at ss_hot on the drawn tap
 (``signoff sim signoff/daupad.toml rf``). After it, the figures are -18.3 dB and
-0.541 dB (table above). The drawn spiral reproduces the halves within 0.01% and the
-coupling within 4.9%.
+0.541 dB (table above).
+
+The drawn column is from ``make coil`` on the spiral in ``coil/tcoil.toml``. Its
+inductance and coupling come from a partial-inductance solve of the winding as drawn
+(Ruehli, Inductance calculations in a complex integrated circuit environment, IBM
+Journal of Research and Development, 1972): each piece of each metal split into
+filaments, finer towards the edges, with the crossings, the via arrays and the port
+leads in the solve and the tap lead solved apart. Its resistance at 2.45 GHz carries the
+skin and proximity effects, the mutual resistance of the halves and an estimate of the
+eddy loss in the silicon. The kit gives no substrate resistivity, so the silicon under
+the winding is taken over 1 to 20 ohm cm (Yue and Wong, Physical modeling of spiral
+inductors on silicon, IEEE Transactions on Electron Devices, 2000), at whichever value
+costs most. At its worst the silicon cost the pad about 0.37 dB, so the spiral is drawn over a
+patterned ground shield of poly strips (Yue and Wong, On-chip spiral inductors with
+patterned ground shields for Si-based RF ICs, IEEE Journal of Solid-State Circuits,
+1998), which took the pad's worst loss with the drawn coil from 1.206 to 0.827 dB in
+the search (``make coil-search``) although it adds capacitance. ``make coil`` writes the
+solved spiral as ``ip/tcoil_drawn.sp``, whose ladders follow the solve within 0.31% in R
+and 0.03% in L from 2.3 to 2.5 GHz, and the model reads it.
+
+The drawn spiral's Q falls short of what the drawn coil needs. At ss_hot the model's
+loss goes about as 0.09 + 3.6/Q dB at k 0.70, so a Q of about 6.5 leaves 0.65 dB, and
+about 7.3 is needed at k 0.60 and 8.3 at k 0.50. The spiral that draws the lumped coil's
+0.815 nH and k 0.70 reaches 5.63, and the pad with it, on the halves, coupling and bridge
+tuned for the lumped coil, loses DRAWN_LOSS_MAX at DRAWN_LOSS_CORNER and reaches
+DRAWN_S11_MAX of S11 (model bench, rows ``loss_drawn_coil`` and ``s11_drawn_coil``,
+reported). You should expect this drawn coil to miss the 0.8 dB limit until the coil is
+retuned for it. The table of solved Q that the search writes (``coil/q_table.csv``,
+over the poly shield) shows where a retune can go: at k 0.70 the Q passes 6.5 from about
+0.8 nH (6.73), and at k 0.60 and 0.50 the best spirals reach 8.3 to 9.6.
 
 The coil's width is set by the strike. Every piece of its path carries 1.5 A for
-100 ns at no more than 0.1 A/um\ :sup:`2` of cross-section: the winding (7.2 um of
-met4 and met5 stacked, or 11.9 um of met5 alone), each crossing's underpass (17.8 um of
-met3), the tap lead (17.8 um of met3) and every via3 and via4 array, each cut held to
-the same density over its own area. The kit states only average-current ratings for
-its cuts, which a 100 ns pulse does not approach, so this is a design rule of the
-coil and not a rating from the kit. Above that floor, the generator picks the stack,
-turns and width with the highest Q.
-
-The binding rows use the specification's Q of 8. The drawn spiral's Q is estimated at
-4.16 from its DC resistance and the current crowding of Kuhn and Ibrahim (Analysis of
-current crowding effects in multiturn spiral inductors, IEEE Transactions on
-Microwave Theory and Techniques, 2001), without substrate loss. With that Q the model
-gives 0.958 dB of loss at ss_hot and 0.918 dB at ff_hot, so you should expect a drawn
-coil to miss the 0.8 dB limit at the hot corners by up to 0.16 dB. Other couplings
-give the same drawn loss, because the strike's width rule sets the winding.
+100 ns at no more than 0.1 A/um\ :sup:`2` of cross-section: the winding (7.13 um of
+met4 and met5 stacked, which also holds over each met3 cut of a three-metal winding, or
+11.9 um of met5 alone), each crossing's underpass (17.8 um of met3), the tap lead
+(17.8 um of met3) and every via3 and via4 array, each cut held to the same density over
+its own area. The kit states only average-current ratings for its cuts, which a 100 ns
+pulse does not approach, so this is a design rule of the coil and not a rating from the
+kit.
 
 Noise figure
 ------------

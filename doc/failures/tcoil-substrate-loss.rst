@@ -1,14 +1,15 @@
-Silicon under the winding cost 0.38 dB
+Silicon under the winding cost 0.37 dB
 =======================================
 
 The first drawn-coil netlist put the substrate estimate under the winding: the oxide
 capacitance in series with the silicon's resistance and capacitance, at the
 resistivity between 1 and 20 ohm cm that draws the most power at 2.45 GHz. On the
 chosen spiral (three-metal winding, four turns of 9 um at 1.6 um, 163.8 um outside) the
-pad's worst-corner loss with the drawn coil was 1.206 dB, where the same spiral over a
-lossless ground gives about 0.83 dB (``make coil-search``, the model on the extracted
-core's runs at all five corners, with the halves, coupling and bridge of
-``ip/tcoil.sp``).
+pad's worst-corner loss with the drawn coil was 1.206 dB (``make coil-search``, the
+model on the extracted core's runs at all five corners, with the halves, coupling and
+bridge of ``ip/tcoil.sp``). A met4 and met5 spiral of four turns of 9 um, 162.4 um
+outside, gave 1.200 dB over the silicon and 0.829 dB with the silicon's resistance
+shorted, so the silicon alone cost it 0.37 dB (the same model, run once by hand).
 
 Cause
 -----

@@ -44,7 +44,8 @@ lead-in loads stay SPICE.
 
 | block | file | contents |
 |---|---|---|
-| tcoil | ip/tcoil.sp, coil/ | lumped coil, two 0.815 nH halves with k = 0.70, Q 8 at 2.45 GHz with aluminium's temperature coefficient, winding, substrate and tap lead capacitance; drawn by the coil generator as 4 turns of 8 um met4 and met5, 161.3 um outside |
+| tcoil | ip/tcoil.sp, coil/ | lumped coil, two 0.815 nH halves with k = 0.70, Q 8 at 2.45 GHz with aluminium's temperature coefficient, winding, substrate and tap lead capacitance |
+| tcoil_drawn | ip/tcoil_drawn.sp, coil/ | the drawn spiral (4 turns of 9 um met3, met4 and met5, 163.8 um outside, over a poly ground shield) as solved by the coil generator: R-L ladder halves, coupling, winding capacitance, shield network and tap lead (written by `make coil`) |
 | esd_dual | ip/esd_dual.sp | 515 pfet fingers of 2/0.25 um and 167 nfet fingers of 1/0.15 um, one finger an instance (written by design/esd_netlist.py) |
 | rc_clamp | ip/rc_clamp.sp | 394 kohm res_high_po and 1.8 pF cap_mim_m3_1 timer, three inverters, 3000 um nfet_01v8 clamp |
 | daupad_core | ip/daupad_core.sp, layout/core.py | esd_dual, rc_clamp and the 7.5 x 7.5 um bridge MIM, drawn, 196.7 x 120.0 um |
@@ -54,8 +55,9 @@ lead-in loads stay SPICE.
 
 The sizes come from the scripts in design/, which read the gm/ID tables that
 design/gmid.py writes to build/gmid/ and print the sizes that the SPICE files
-carry (`make sizes`). ip/esd_dual.sp is generated, and `signoff run` holds it equal
-to the copy that `make esd` writes to build/esd/.
+carry (`make sizes`). ip/esd_dual.sp and ip/tcoil_drawn.sp are generated, and
+`signoff run` holds them equal to the copies that `make esd` and `make coil` write to
+build/esd/ and build/coil/.
 
 ## Layout
 
@@ -69,8 +71,15 @@ the floorplan and the strike path report. The core is clean in KLayout's deck an
 Magic's full rules and matches its schematic in netgen (`signoff run
 signoff/daupad_core.toml`).
 
-The coil is drawn apart from the core by `coil/` (`make coil`), and its tap lead lands
-on the core's CT strap. coil/README.md describes the generator.
+The coil is drawn apart from the core by `coil/` (`make coil`), over a patterned ground
+shield of poly strips with its own VSS pin, and its tap lead lands on the core's CT
+strap. `make coil` also solves the drawn winding as partial inductances, with the
+silicon or the shield under it, and writes the result as ip/tcoil_drawn.sp. The spiral
+is chosen, and a table of solved Q over half inductance and coupling written, by
+`make coil-search`, outside CI. The coil cell is clean in the kit's KLayout deck
+(`make coil-drc`), and `make coil-connect` reads its GDS net by net to show that PAD,
+RFO, the tap lead and the shield join only where drawn. coil/README.md describes the
+generator.
 
 ![tcoil](doc/coil.png)
 
@@ -125,8 +134,10 @@ The crossings of the specification's ranges were run once on the schematic
 ```
 make            # venv, gm/ID tables, the drawn core and coil pictures, every bench at tt
 make gds        # build/gds/daupad_core.gds and the strike path include
-make coil       # the spiral for ip/tcoil.sp, its figures and build/coil/tcoil.gds
+make coil       # the spiral in coil/tcoil.toml drawn and solved: build/coil/ and ip/tcoil_drawn.sp's copy
 make coil-drc   # the kit's KLayout deck on the spiral
+make coil-connect # the coil cell's nets from its GDS
+make coil-search  # the spiral and the table of solved Q, outside CI (about 10 min on 7 cores)
 make tune       # the coil tuned on the extracted core (WRITE=--write sets ip/tcoil.sp)
 make touchstone # the pad's .s2p at every corner from the model, and at tt from the netlist
 make datasheet  # the datasheet's curves, from signoff sim runs
