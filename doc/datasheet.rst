@@ -213,20 +213,20 @@ max are over the five corners, and typ is tt.
      - 0.541 dB (ss)
      - 0.8 dB
      - model
-   * - loss with the drawn spiral's Q 4.16
+   * - loss with the drawn coil's netlist (``ip/tcoil_drawn.sp``)
      - model
-     - 0.528 dB
-     - 0.672 dB
-     - 0.958 dB (ss_hot)
+     - 0.481 dB
+     - 0.591 dB
+     - 0.827 dB (ss_hot)
      - reported
+     - model and drawn coil's solve
+   * - worst S11 with the drawn coil's netlist
      - model
-   * - worst S11 with the drawn spiral's Q 4.16
-     - model
-     - -27.9 dB
-     - -27.1 dB
-     - -17.5 dB (ss_hot)
+     - -27.4 dB
+     - -20.2 dB
+     - -14.97 dB (ss_hot)
      - reported
-     - model
+     - model and drawn coil's solve
    * - tap capacitance, CT at half supply
      - tap
      -
@@ -382,10 +382,10 @@ The drawn spiral's Q falls short of what the drawn coil needs. At ss_hot the mod
 loss goes about as 0.09 + 3.6/Q dB at k 0.70, so a Q of about 6.5 leaves 0.65 dB, and
 about 7.3 is needed at k 0.60 and 8.3 at k 0.50. The spiral that draws the lumped coil's
 0.815 nH and k 0.70 reaches 5.63, and the pad with it, on the halves, coupling and bridge
-tuned for the lumped coil, loses DRAWN_LOSS_MAX at DRAWN_LOSS_CORNER and reaches
-DRAWN_S11_MAX of S11 (model bench, rows ``loss_drawn_coil`` and ``s11_drawn_coil``,
-reported). You should expect this drawn coil to miss the 0.8 dB limit until the coil is
-retuned for it. The table of solved Q that the search writes (``coil/q_table.csv``,
+tuned for the lumped coil, loses 0.827 dB at ss_hot and reaches -14.97 dB of S11 there
+(model bench, rows ``loss_drawn_coil`` and ``s11_drawn_coil``, reported). You should
+expect this drawn coil to miss the 0.8 dB limit at ss_hot by about 0.03 dB until the coil
+is retuned for it, and to meet it at the other four corners (0.481 to 0.693 dB). The table of solved Q that the search writes (``coil/q_table.csv``,
 over the poly shield) shows where a retune can go: at k 0.70 the Q passes 6.5 from about
 0.8 nH (6.73), and at k 0.60 and 0.50 the best spirals reach 8.3 to 9.6.
 

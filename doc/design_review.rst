@@ -257,6 +257,18 @@ where it only narrows a margin or can hide a failure.
      - ``benches/noise_figure.py`` refers the added noise to a 290 K source.
      - ``tests/test_noise_figure.py`` (580 K and 145 K cases), and ``rf``
        beside the model's ``nf_model_db`` at every corner.
+   * - D6
+     - The silicon under the drawn winding, at its worst resistivity between 1
+       and 20 ohm cm, draws about 2 mS at 2.45 GHz and takes the pad's worst
+       loss with the drawn coil from about 0.83 to 1.21 dB.
+     - fails
+     - The coil is drawn over a patterned ground shield of poly strips with
+       its own VSS pin, chosen because the pad's loss with it is lower for
+       every solved spiral once its capacitance is counted (failure note
+       "Silicon under the winding cost 0.37 dB").
+     - The search's record in the coil guide (both grounds for each solved
+       spiral). ``make coil-drc`` and ``make coil-connect`` on the shielded
+       spiral, and ``tests/test_coil_substrate.py``.
    * - C1
      - The tap lead carries the whole strike, and no strike figure counts it.
        Between the coil's tap and the core's CT lie the generator's tap branch

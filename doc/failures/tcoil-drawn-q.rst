@@ -71,3 +71,9 @@ model bench prints the loss and S11 with the drawn spiral's Q at every corner
 states them. You should expect a drawn coil to miss the loss limit at the hot
 corners by about 0.16 dB. The estimate leaves out substrate loss, which can only
 lower the Q further, and applies crowding to every turn, which overstates it.
+
+The estimate itself was wrong in kind. It gave way to a filament solve of the drawn
+winding with its substrate, and a shielded three-metal spiral then reaches a solved Q of
+5.63 at these halves and coupling, with 0.827 dB of loss at ss_hot (failure notes
+"Crowding rule ranked narrow windings first" and "Silicon under the winding cost
+0.37 dB", and the datasheet, section Coil).

@@ -114,7 +114,8 @@ The model's figures come from the same run (bench `model`, model and extracted c
 | model minus netlist, complex S11 at 2.45 GHz | 5.9e-10 | | 0.05, at tt |
 | model minus netlist, loss at 2.45 GHz | 1.1e-10 dB | | 0.3 dB, at tt |
 | model's worst loss from -40 to 125 C | 0.494 dB | 0.541 dB (ss) | 0.8 dB |
-| loss with the drawn spiral's Q of 4.16 | 0.672 dB | 0.958 dB (ss_hot) | reported |
+| loss with the drawn coil's solved netlist | 0.591 dB | 0.827 dB (ss_hot) | reported |
+| worst S11 with the drawn coil's solved netlist | -20.2 dB | -14.97 dB (ss_hot) | reported |
 
 The strike figures are BSIM estimates of high-current behaviour, with the drawn
 path's resistance (0.31 ohm positive, 0.32 ohm negative) times the peak pad current
@@ -122,9 +123,10 @@ added to the tap's extremes. The tap misses its row because the wiring that join
 fully contacted drains adds 222 fF to the diodes' 616 fF; three recorded attempts
 are in doc/failures/, the row is held out of reach, and the coil is tuned for the
 drawn tap. The binding rows use the specification's Q of 8 for the coil. The drawn
-spiral reaches an estimated Q of 4.16, and with it the loss reaches 0.958 dB at
-ss_hot, so a drawn coil would miss the loss limit at the hot corners (datasheet,
-section Coil).
+spiral, solved with its shield, reaches a Q of 5.63, and on the halves and coupling
+tuned for the lumped coil its loss reaches 0.827 dB at ss_hot, so today's drawn coil
+misses the loss limit at that corner by about 0.03 dB until the coil is retuned for it
+(datasheet, section Coil).
 
 The crossings of the specification's ranges were run once on the schematic
 (`make crossings`), and doc/crossings.rst lists their figures.
@@ -151,7 +153,10 @@ make test       # pytest, then signoff run on each configuration in signoff/
 the `signoff` command, a sign-off tool that the project needs but does not contain. `signoff run`
 prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. Until
 every part is built and every row met, the verdict is `SIGNOFF OPEN`, and the
-open items are printed from `signoff/pending`.
+open items are printed from `signoff/pending`. That list also names the parts of the
+drawn coil and the whole pad that are not built yet, under keys without a colon.
+signoff does not judge those, so a `SIGNOFF PASS` on signoff/daupad.toml covers only
+what is built.
 
 With only the out-of-reach tap row and the coil's tool row left in
 `signoff/pending`, the release bars were run once outside CI, on the committed

@@ -320,6 +320,26 @@ to 1.1 nH) and `k` (0.45 to 0.70), over the chosen ground, and writes the better
 `coil/q_table.csv`, which the tuner reads (`coil.qtable.q_at`) so that it never solves
 inside its sweep. The search stops before 2,000 solves and prints its count.
 
+The last run of `make coil-search` (80 solves, 8 min 22 s on 7 cores) found 36 spirals
+within 5% of 0.815 nH and k 0.70 and solved these eight, each over both grounds. The
+loss and S11 are the worst of the five corners, with the halves, coupling and bridge of
+`ip/tcoil.sp`, and Q is the lower half's at 2.45 GHz over the ground.
+
+| spiral | Q, silicon | loss, silicon | Q, poly shield | loss, poly shield | S11, poly shield |
+|---|---|---|---|---|---|
+| met3+met4+met5, 4 x 9 um at 1.6 um, 163.8 um (chosen) | 5.52 | 1.206 dB | 5.63 | 0.827 dB | -14.97 dB |
+| met3+met4+met5, 4 x 10 um at 1.6 um, 171.0 um | 5.78 | 1.234 dB | 5.91 | 0.834 dB | -14.38 dB |
+| met3+met4+met5, 4 x 11 um at 1.6 um, 178.0 um | 6.00 | 1.268 dB | 6.16 | 0.849 dB | -13.82 dB |
+| met3+met4+met5, 4 x 9 um at 2 um, 165.7 um | 5.55 | 1.208 dB | 5.66 | 0.833 dB | -14.72 dB |
+| met3+met4+met5, 4 x 10 um at 2 um, 172.8 um | 5.81 | 1.236 dB | 5.94 | 0.841 dB | -14.14 dB |
+| met3+met4+met5, 4 x 8 um at 2 um, 158.4 um | 5.27 | 1.187 dB | 5.36 | 0.835 dB | -15.32 dB |
+| met4+met5, 4 x 12 um at 1.6 um, 183.6 um | 5.57 | 1.214 dB | 5.68 | 0.832 dB | -14.85 dB |
+| met3+met4+met5, 5 x 9 um at 1.6 um, 149.8 um | 5.41 | 1.248 dB | 5.53 | 0.868 dB | -14.86 dB |
+
+The shield wins for every spiral, by 0.35 to 0.42 dB. A wider winding raises Q but adds
+capacitance that the coil is not tuned for, so on these halves and coupling the
+narrowest of the good windings wins. The table of solved Q then took 72 solves.
+
 The generator's own search tries each stack with 1 to 6 turns, widths from the rule's
 least to 30 um, and spacings from 1.6 to 8 um, with the smallest transition space that
 keeps the column under both stubs. For each it solves the outer dimension for `l_half`,
