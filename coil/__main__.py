@@ -10,6 +10,7 @@ from model.coilfile import COIL, SpiceFileError, read_coil
 
 from . import draw
 from . import drawn
+from . import figures
 from . import filaments
 from . import geometry
 from . import netlist
@@ -53,6 +54,8 @@ def table(found):
         ("c_ox", f"{found.report.c_sub * 1e15:.1f} fF under the winding"),
         ("tap lead", f"{pair('lead_r_ohm', 'ohm')}; "
                      f"{values['lead_l_nh']['f_q'] * 1e3:.1f} pH, {lead['c'] * 1e15:.1f} fF"),
+        ("tap lead, strike", f"{values['lead_r_footing_ohm']:.3f} ohm at the kit's high "
+                             f"resistance and 125 C, budget {figures.LEAD_BUDGET:g} ohm"),
     ]
     for name, miss in found.ladder_errors.items():
         rows.append((f"ladder, {name.upper()} half",
@@ -106,6 +109,8 @@ def main():
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     if abs(l_miss) > MATCH or abs(k_miss) > MATCH:
         sys.exit(f"coil: the drawn spiral misses the lumped coil by more than {MATCH:.0%}")
+    if found.figures()["lead_r_footing_ohm"] > figures.LEAD_BUDGET:
+        sys.exit(f"coil: the tap lead takes more than {figures.LEAD_BUDGET:g} ohm of the strike")
 
 
 if __name__ == "__main__":

@@ -152,6 +152,7 @@ class Drawn:
             "lead_l_nh": {"dc": float(solution.l_lead[dc] * 1e9),
                           "f_q": float(solution.l_lead[rf] * 1e9)},
             "lead_c_ff": self.values["lead"]["c"] * 1e15,
+            "lead_r_footing_ohm": figures.lead_resistance(self.layout),
             "greenhouse": {"l_half_nh": self.report.l_half * 1e9, "k": self.report.k,
                            "r_dc_27_ohm": self.report.r_dc_27},
             "ladder_error": self.ladder_errors,

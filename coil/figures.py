@@ -14,6 +14,7 @@ from . import kit as kitfile
 HOT = 125.0
 ROOM = 27.0
 CORNER_SAVING = 1 - geometry.CORNER   # squares a right-angle bend takes off the centre-line count
+LEAD_BUDGET = 0.3   # ohm, tap landing to CT on the core path's footing
 
 
 @dataclass
@@ -232,6 +233,25 @@ def report(layout, kit=None, tc=None, frequency=None):
         q_dc=omega * l_half / (sum(dc) / 2), frequency=frequency, r_tap_27=tap,
         c_wind=c_wind, c_sub=c_sub, c_tap=c_tap,
         winding_length=path_length(layout.pad_path) * 2, landings=layout.landings)
+
+
+def lead_resistance(layout, kit=None, tc=None):
+    """The tap lead from its landing to the CT pin on the core path's footing.
+
+    That is the kit's high-resistance sheet and cut values with the metal at 125 C, as
+    the core's path report takes them, so one figure serves every corner."""
+    kit = kit or kitfile.load()
+    tc = coil_values()[0] if tc is None else tc
+    pieces = [item for item in layout.lead if isinstance(item, geometry.Piece)]
+    if not pieces:
+        raise ValueError("the layout records no tap lead")
+    sheet = 1 / sum(1 / kit.metals[name].sheet_high for name in layout.transition)
+    bends = sum(first.axis != second.axis for first, second in zip(pieces[:-1], pieces[1:]))
+    squares = sum(abs(piece.end - piece.start) / piece.width for piece in pieces) \
+        - CORNER_SAVING * bends
+    cuts = sum(kit.cuts[name].resistance_high / count for item in layout.lead
+               if isinstance(item, geometry.Joint) for name, count in item.cuts.items())
+    return sheet * (1 + tc * (HOT - ROOM)) * squares + cuts
 
 
 def q_solved(layout, kit=None, frequency=None):

@@ -45,6 +45,7 @@ class Metal:
     sidewall_offset: float
     layer: tuple          # GDS (layer, datatype) drawn
     label: tuple          # GDS (layer, texttype) for pins
+    sheet_high: float     # ohm a square, the kit's high-resistance value
 
 
 @dataclass(frozen=True)
@@ -92,6 +93,7 @@ class Cut:
     rating: float         # A a cut during the strike
     dc_rating: float      # A a cut, the kit's average-current limit
     layer: tuple
+    resistance_high: float    # ohm a cut, the kit's high-resistance value
 
 
 @dataclass(frozen=True)
@@ -373,9 +375,11 @@ def load():
     root = pdk_root()
     magic = root / "libs.tech" / "magic" / "sky130A.tech"
     lef = root / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+    high = lef.with_name("sky130_fd_sc_hd__max.tlef")
     mapping = root / "libs.tech" / "klayout" / "tech" / "sky130A.map"
     extract = magic_extract(magic)
     layers = lef_layers(lef)
+    high_layers = lef_layers(high)
     drawn, label = gds_layers(mapping)
 
     metals = {}
@@ -393,7 +397,8 @@ def load():
             min_spacing=lef_spacing(layers, name, lef),
             area_cap=extract["area"][name], fringe_cap=extract["perimeter"][name],
             sidewall_cap=sidewall, sidewall_offset=offset,
-            layer=drawn[name], label=label[name])
+            layer=drawn[name], label=label[name],
+            sheet_high=lef_value(high_layers, name, "RESISTANCE", high))
 
     cuts = {}
     for name, (below, above) in {"via3": ("met3", "met4"), "via4": ("met4", "met5")}.items():
@@ -413,7 +418,8 @@ def load():
             spacing=lef_value(layers, name, "SPACING", lef),
             margin=lef_enclosure(layers, name, lef),
             resistance=extract["contact"][name], rating=rating, dc_rating=dc_rating,
-            layer=drawn[name])
+            layer=drawn[name],
+            resistance_high=lef_value(high_layers, name, "RESISTANCE", high))
 
     overlap = {}
     for pair in (("met5", "met4"), ("met5", "met3"), ("met4", "met3")):
@@ -481,6 +487,6 @@ def load():
             spacing=lef_value(layers, name, "SPACING", lef),
             margin=lef_enclosure(layers, name, lef), cover=0.0, layer=drawn[name])
 
-    sources = {"magic": magic, "lef": lef, "map": mapping}
+    sources = {"magic": magic, "lef": lef, "high": high, "map": mapping}
     return Kit(root=root, metals=metals, cuts=cuts, overlap=overlap, sources=sources,
                shields=shields, layers=shield_layers, contacts=contacts)

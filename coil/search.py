@@ -1,5 +1,6 @@
 """Geometry search for a given half inductance and coupling."""
 
+import dataclasses
 import functools
 import math
 
@@ -141,6 +142,27 @@ def table(l_half):
                 continue
             rows.append((spec, float(inductance[index]), float(coupling[index]), layout))
     return rows
+
+
+def lead_width(spec, kit=None, budget=None):
+    """The narrowest tap lead, on the strike's floor or wider, within the lead's budget.
+
+    The lead's resistance goes as a / width + b, since its length and its landing do
+    not move with its width, so two drawings fix the width that meets the budget."""
+    kit = kit or kitfile.load()
+    budget = figures.LEAD_BUDGET if budget is None else budget
+    floor = geometry.least_width(kit, geometry.TRANSITIONS[spec.metal][spec.transition_metal])
+    wide = dataclasses.replace(spec, tap_width=2 * floor, shield=None)
+    resistance = {width: figures.lead_resistance(
+        geometry.build(dataclasses.replace(wide, tap_width=width), kit), kit)
+        for width in (floor, 2 * floor)}
+    slope = (resistance[floor] - resistance[2 * floor]) / (1 / floor - 1 / (2 * floor))
+    rest = resistance[floor] - slope / floor
+    if budget <= max(rest, 0.0):
+        raise SearchError(f"no tap lead width meets a budget of {budget:g} ohm (its landing "
+                          f"and bend give {rest:.3f} ohm)")
+    width = max(floor, round_up(slope / (budget - rest), geometry.PARAMETER_GRID))
+    return round(width, 2)
 
 
 def k_range(l_half):

@@ -27,6 +27,7 @@ RANKED = 8
 TABLE_SOLVES = 2
 TABLE_L = (0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9, 1.0e-9, 1.1e-9)
 TABLE_K = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+LEAD_STEPS = (0.0, 2.0, 4.0, 6.0, 8.0, 12.0, 16.0)
 GROUNDS = (None, "poly") if "shield" in {field.name for field in
                                          dataclasses.fields(geometry.Spec)} else (None,)
 
@@ -61,6 +62,16 @@ def worst(corners, measured, lumped, bond, params):
 def near(l_half, k, tolerance=NEAR):
     return [row[0] for row in search.table(float(l_half))
             if search.error(row[1], l_half) <= tolerance and search.error(row[2], k) <= tolerance]
+
+
+def with_lead(spec):
+    """The spiral with the narrowest tap lead within its budget, or None where none draws."""
+    try:
+        wide = dataclasses.replace(spec, tap_width=search.lead_width(spec))
+        geometry.build(wide)
+    except (search.SearchError, geometry.GeometryError):
+        return None
+    return wide
 
 
 def solved(spec, frequencies, grounds=GROUNDS):
@@ -103,10 +114,13 @@ def ground_name(shield):
 
 def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
     """The spiral near l_half and k with the least worst-corner pad loss, after a solve."""
-    specs = near(l_half, k)
+    found = near(l_half, k)
+    specs = [spec for spec in map(with_lead, found) if spec is not None]
     if not specs:
         raise RuntimeError(f"no drawable spiral within {NEAR:.0%} of {l_half * 1e9:.3f} nH "
-                           f"and k {k:.3f}")
+                           f"and k {k:.3f} holds its tap lead within "
+                           f"{coil_figures.LEAD_BUDGET:g} ohm")
+    print(f"{len(found) - len(specs)} of {len(found)} dropped for a tap lead that does not fit")
 
     # rank on DC resistance with the winding and ground networks in place
     print(f"{len(specs)} spirals within {NEAR:.0%}; ranking on DC resistance over "
@@ -144,13 +158,34 @@ def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
     return best
 
 
+def widen(chosen, corners, measured, lumped, bond, budget, jobs):
+    """The chosen spiral's tap lead widened past its budget's width, kept at least loss."""
+    loss, s11, spec, figures = chosen
+    widths = [round(spec.tap + step, 2) for step in LEAD_STEPS]
+    specs = [dataclasses.replace(spec, tap_width=width) for width in widths]
+    print(f"widening the tap lead from {spec.tap:g} um", flush=True)
+    results = solve_all(specs, drawn.FREQUENCIES, budget, jobs,
+                        grounds=(drawn.shielded(spec),))
+    for each, result in zip(specs, results):
+        if isinstance(result, str):
+            print(f"  {each.tap:6.2f} um refused: {result}")
+            continue
+        values, found = result[drawn.shielded(spec)]
+        each_s11, each_loss = worst(corners, measured, lumped, bond, netlist.params(values))
+        print(f"  {each.tap:6.2f} um: {found['lead_c_ff']:5.1f} fF on CT, worst S11 "
+              f"{each_s11:.2f} dB, worst loss {each_loss:.3f} dB", flush=True)
+        if each_loss < loss:
+            loss, s11, spec, figures = each_loss, each_s11, each, found
+    return loss, s11, spec, figures
+
+
 def q_table(budget, jobs, shield):
     """Solved Q of the lowest-resistance spirals at each half inductance and coupling."""
     cells = [(l_half, k) for l_half in TABLE_L for k in TABLE_K]
     picks = {}
     for l_half, k in cells:
-        reports = sorted((coil_figures.report(geometry.build(spec))
-                          for spec in near(l_half, k)),
+        specs = [spec for spec in map(with_lead, near(l_half, k)) if spec is not None]
+        reports = sorted((coil_figures.report(geometry.build(spec)) for spec in specs),
                          key=lambda report: report.r_dc_27 / report.l_half)
         picks[l_half, k] = [grounded(report.spec, shield)
                             for report in reports[:TABLE_SOLVES]]
@@ -226,8 +261,9 @@ def main():
 
         # choose the spiral for the lumped coil's halves and coupling
         print(f"choosing a spiral for l_half {l_half * 1e9:.4f} nH and k {k:.4f}")
-        loss, s11, spec, figures = choose(l_half, k, corners, measured, lumped, bond, budget,
-                                          args.jobs)
+        chosen = choose(l_half, k, corners, measured, lumped, bond, budget, args.jobs)
+        loss, s11, spec, figures = widen(chosen, corners, measured, lumped, bond, budget,
+                                         args.jobs)
         header = [f"# Least worst-corner pad loss through the model among the solved spirals "
                   f"within {NEAR:.0%}",
                   f"# of l_half {l_half * 1e9:.4f} nH and k {k:.4f}: {loss:.3f} dB, worst S11 "

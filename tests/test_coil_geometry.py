@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from coil import GeometryError, draw, figures, geometry, kit, spiral
+from coil import GeometryError, draw, figures, geometry, kit, search, spiral
 
 FIGURES = {"tc": 3.9e-3, "frequency": 2.45e9}
 
@@ -482,3 +482,39 @@ def test_shield_against_a_stricter_kit(layer, change, word):
         geometry.build(geometry.Spec(**SHIELDED, shield="poly"), strict)
     print(caught.value)
     assert caught.value.parameter == "shield" and word in str(caught.value)
+
+
+# tap lead on the core path's footing
+
+def test_lead_resistance_by_hand():
+    spec = geometry.Spec(outer=163.8, width=9, spacing=1.6, turns=4, transition=17.76,
+                         metal="met3+met4+met5", transition_metal="met3", tap_width=30)
+    layout = geometry.build(spec)
+    inner = spec.ring(spec.turns - 1)
+    landing = next(item for item in layout.landings if item.name == "centre tap")
+
+    # met3 at 56 mohm a square and 125 C, one bend, and the landing's via3 at 8 ohm a cut
+    squares = (inner + spec.outer / 2 + geometry.LEAD) / 30 - (1 - geometry.CORNER)
+    by_hand = 0.056 * (1 + 3.9e-3 * 98) * squares + 8.0 / landing.counts["via3"]
+    found = figures.lead_resistance(layout, tc=3.9e-3)
+    print(f"tap lead {found:.4f} ohm, {by_hand:.4f} by hand")
+    assert found == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_lead_width_meets_its_budget():
+    spec = geometry.Spec(outer=163.8, width=9, spacing=1.6, turns=4, transition=17.76,
+                         metal="met3+met4+met5", transition_metal="met3", tap_width=17.76)
+    width = search.lead_width(spec)
+    at = figures.lead_resistance(geometry.build(dataclasses.replace(spec, tap_width=width)))
+    below = figures.lead_resistance(geometry.build(
+        dataclasses.replace(spec, tap_width=round(width - 0.01, 2))))
+    print(f"{width} um: {at:.4f} ohm, {width - 0.01:.2f} um: {below:.4f} ohm")
+    assert at <= figures.LEAD_BUDGET < below
+
+
+def test_lead_budget_out_of_reach_fails():
+    spec = geometry.Spec(outer=163.8, width=9, spacing=1.6, turns=4, transition=17.76,
+                         metal="met3+met4+met5", transition_metal="met3", tap_width=17.76)
+    with pytest.raises(search.SearchError) as caught:
+        search.lead_width(spec, budget=0.0)
+    print(caught.value)
