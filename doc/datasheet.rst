@@ -215,16 +215,16 @@ max are over the five corners, and typ is tt.
      - model
    * - loss with the drawn coil's netlist (``ip/tcoil_drawn.sp``)
      - model
-     - 0.481 dB
-     - 0.591 dB
-     - 0.827 dB (ss_hot)
+     - 0.483 dB
+     - 0.616 dB
+     - 0.875 dB (ss_hot)
      - reported
      - model and drawn coil's solve
    * - worst S11 with the drawn coil's netlist
      - model
-     - -27.4 dB
-     - -20.2 dB
-     - -14.97 dB (ss_hot)
+     - -25.7 dB
+     - -18.9 dB
+     - -14.27 dB (ss_hot)
      - reported
      - model and drawn coil's solve
    * - tap capacitance, CT at half supply
@@ -328,30 +328,31 @@ Coil
      - Drawn spiral (``make coil``, filament solve)
    * - inductance of each half
      - 0.815 nH
-     - 0.799 and 0.800 nH at DC, 0.787 nH at 2.45 GHz (0.815 nH by Greenhouse's sum)
+     - 0.806 and 0.806 nH at DC, 0.792 nH at 2.45 GHz (0.815 nH by Greenhouse's sum)
    * - coupling
      - 0.700
-     - 0.726 at DC, 0.731 at 2.45 GHz (0.715 by Greenhouse's sum)
+     - 0.692 at DC, 0.698 at 2.45 GHz (0.682 by Greenhouse's sum)
    * - series resistance of a half at 27 C
      - 1.57 ohm
-     - 1.57 and 1.70 ohm at DC, 1.96 and 2.09 ohm at 2.45 GHz
+     - 1.71 and 1.81 ohm at DC, 2.08 and 2.19 ohm at 2.45 GHz
    * - Q of a half at 2.45 GHz and 27 C
      - 8 (the specification's)
-     - 5.79 with the metal alone, 5.63 over its ground (the lower half)
+     - 5.58 with the metal alone, 5.46 over its ground (the lower half)
    * - winding capacitance
      - 36.9 fF
-     - 68.3 fF
+     - 59.8 fF
    * - ground under the winding
      - 280.4 fF to the substrate, lossless
-     - poly shield: 489 fF to the shield, in series with 13.6, 6.8 and 13.6 ohm of
+     - poly shield: 398 fF to the shield, in series with 14.6, 7.3 and 14.6 ohm of
        strips and ring at PAD, the tap and RFO
    * - tap lead
      - 37.8 fF on CT
-     - 0.339 ohm at DC, 68.5 pH, 101 fF on CT
+     - 33.96 um of met3: 0.179 ohm at DC and 27 C, 0.300 ohm on the core path's footing
+       (budget 0.3 ohm), 57.2 pH, 210 fF on CT
    * - geometry
      -
-     - met3, met4 and met5 stacked, 4 turns of 9 um at 1.6 um, 163.8 um outside and
-       184.0 x 184.0 um with the shield's ring, met3 crossings and tap lead
+     - met4 and met5 stacked, 4 turns of 11 um at 1.6 um, 176.7 um outside and
+       196.9 x 196.9 um with the shield's ring, met3 crossings and tap lead
 
 The halves and coupling were tuned on the extracted core at every corner for the least
 worst-corner loss with S11 at most -18 dB (``make tune``), with k inside what the
@@ -370,31 +371,38 @@ skin and proximity effects, the mutual resistance of the halves and an estimate 
 eddy loss in the silicon. The kit gives no substrate resistivity, so the silicon under
 the winding is taken over 1 to 20 ohm cm (Yue and Wong, Physical modeling of spiral
 inductors on silicon, IEEE Transactions on Electron Devices, 2000), at whichever value
-costs most. At its worst the silicon cost the pad about 0.37 dB, so the spiral is drawn over a
-patterned ground shield of poly strips (Yue and Wong, On-chip spiral inductors with
+costs most. At its worst the silicon cost the pad about 0.34 dB, so the spiral is drawn
+over a patterned ground shield of poly strips (Yue and Wong, On-chip spiral inductors with
 patterned ground shields for Si-based RF ICs, IEEE Journal of Solid-State Circuits,
-1998), which took the pad's worst loss with the drawn coil from 1.206 to 0.827 dB in
+1998), which took the pad's worst loss with the drawn coil from 1.214 to 0.875 dB in
 the search (``make coil-search``) although it adds capacitance. ``make coil`` writes the
-solved spiral as ``ip/tcoil_drawn.sp``, whose ladders follow the solve within 0.31% in R
-and 0.03% in L from 2.3 to 2.5 GHz, and the model reads it.
+solved spiral as ``ip/tcoil_drawn.sp``, whose ladders follow the solve within 0.26% in R
+and 0.04% in L from 2.3 to 2.5 GHz, and the model reads it.
 
 The drawn spiral's Q falls short of what the drawn coil needs. At ss_hot the model's
 loss goes about as 0.09 + 3.6/Q dB at k 0.70, so a Q of about 6.5 leaves 0.65 dB, and
 about 7.3 is needed at k 0.60 and 8.3 at k 0.50. The spiral that draws the lumped coil's
-0.815 nH and k 0.70 reaches 5.63, and the pad with it, on the halves, coupling and bridge
-tuned for the lumped coil, loses 0.827 dB at ss_hot and reaches -14.97 dB of S11 there
-(model bench, rows ``loss_drawn_coil`` and ``s11_drawn_coil``, reported). You should
-expect this drawn coil to miss the 0.8 dB limit at ss_hot by about 0.03 dB until the coil
-is retuned for it, and to meet it at the other four corners (0.481 to 0.693 dB). The table of solved Q that the search writes (``coil/q_table.csv``,
-over the poly shield) shows where a retune can go: at k 0.70 the Q passes 6.5 from about
-0.8 nH (6.73), and at k 0.60 and 0.50 the best spirals reach 8.3 to 9.6.
+0.815 nH and k 0.70 with its tap lead held to 0.3 ohm reaches 5.46, and the pad with it,
+on the halves, coupling and bridge tuned for the lumped coil, loses 0.875 dB at ss_hot
+and reaches -14.27 dB of S11 there (model bench, rows ``loss_drawn_coil`` and
+``s11_drawn_coil``, reported; ``signoff sim signoff/daupad.toml model`` at each corner).
+You should expect this drawn coil to miss the 0.8 dB limit at ss_hot by about 0.08 dB
+until the coil is retuned for it, and to meet it at the other four corners (0.483 to
+0.720 dB). Holding the tap lead to its 0.3 ohm made it 33.96 um wide and put 210 fF on
+CT; before the lead was held to its budget, with every lead at the 17.76 um that the
+strike alone allows, the search's best spiral lost 0.827 dB. The table of solved Q that
+the search writes (``coil/q_table.csv``, over the poly shield, ``make coil-search``)
+shows where a retune can go: at k 0.70 the Q passes 6.5 from about 0.8 nH (6.67), at k
+0.60 the best spirals reach 6.7 to 8.3, and at k 0.50 they reach 8.5 to 9.3. Those
+spirals are wider than the one drawn and carry more capacitance, which the retune must
+count as well.
 
 The coil's width is set by the strike. Every piece of its path carries 1.5 A for
 100 ns at no more than 0.1 A/um\ :sup:`2` of cross-section: the winding (7.13 um of
 met4 and met5 stacked, which also holds over each met3 cut of a three-metal winding, or
 11.9 um of met5 alone), each crossing's underpass (17.8 um of met3), the tap lead
-(17.8 um of met3) and every via3 and via4 array, each cut held to the same density over
-its own area. The kit states only average-current ratings for its cuts, which a 100 ns
+(at least 17.8 um of met3, drawn wider to hold its 0.3 ohm) and every via3 and via4
+array, each cut held to the same density over its own area. The kit states only average-current ratings for its cuts, which a 100 ns
 pulse does not approach, so this is a design rule of the coil and not a rating from the
 kit.
 

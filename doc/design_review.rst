@@ -276,12 +276,15 @@ where it only narrows a margin or can hide a failure.
        coil's tap to 4.58 V at +1.5 A and -3.09 V at -1.5 A.
      - fails
      - The tap lead gets a budget of 0.3 ohm on the core path's footing and is
-       solved apart from the winding (``make coil`` prints its R, L and C).
-       Its R-L branch in ``ip/tcoil.sp`` and its drop in ``esd_pos`` and
-       ``esd_neg`` are not built yet (``tap_lead_strike`` in
-       ``signoff/pending``).
-     - The tap lead's figures in ``make coil`` and ``build/coil/tcoil.json``.
-       ``ct_peak`` and ``ct_min`` with the lead's drop once built.
+       solved apart from the winding (``make coil`` prints its R, L and C). The
+       search draws each spiral with the narrowest lead within the budget, and
+       ``make coil`` fails beyond it; the drawn lead is 33.96 um and 0.300 ohm
+       (failure note "Coil's tap lead over its resistance budget"). Its R-L
+       branch in ``ip/tcoil.sp`` and its drop in ``esd_pos`` and ``esd_neg``
+       are not built yet (``tap_lead_strike`` in ``signoff/pending``).
+     - The tap lead's figures in ``make coil`` and ``build/coil/tcoil.json``,
+       and the lead tests in ``tests/test_coil_geometry.py``. ``ct_peak`` and
+       ``ct_min`` with the lead's drop once built.
    * - C2
      - A tap lead inside the solved two-port puts its 0.34 ohm in both halves,
        and its inductance moves the halves 8.7% and k 19% from Greenhouse's sum

@@ -1,24 +1,24 @@
 * tcoil_drawn drawn T-coil
 * Written by make coil (python -m coil) from coil/tcoil.toml; do not edit.
 * signoff holds this file equal to build/coil/tcoil_drawn.sp.
-* met3+met4+met5 winding, 4 turns of 9 um at 1.6 um, 163.8 um outside, crossings and tap lead on met3 (17.76 and 17.76 um)
+* met4+met5 winding, 4 turns of 11 um at 1.6 um, 176.7 um outside, crossings and tap lead on met3 (17.76 and 33.96 um)
 
 .param tc_al = 0.0039
 
 * each half as R0 + L0 + (R1 || L1), the solve's R and L at DC and 2.45 GHz
-.param pad_r0 = 1.57 pad_l0 = 7.3545e-10 pad_r1 = 1.9803 pad_l1 = 6.3918e-11
-.param rfo_r0 = 1.7024 rfo_l0 = 7.3614e-10 rfo_r1 = 1.9571 rfo_l1 = 6.3503e-11
+.param pad_r0 = 1.7083 pad_l0 = 7.4944e-10 pad_r1 = 1.5421 pad_l1 = 5.6781e-11
+.param rfo_r0 = 1.8118 rfo_l0 = 7.4948e-10 rfo_r1 = 1.5231 rfo_l1 = 5.6555e-11
 * series inductors' coupling for the solved mutual inductance at 2.45 GHz
-.param k_ladder = 0.78163
-.param c_wind = 6.8296e-14
+.param k_ladder = 0.7383
+.param c_wind = 5.9824e-14
 
 * ground under the winding: poly shield, 2 um strips at 0.5 um slots
-.param sub_pad_cox = 1.2234e-13 sub_pad_rsi = 13.618 sub_pad_csi = 1e-18
-.param sub_tap_cox = 2.4469e-13 sub_tap_rsi = 6.8092 sub_tap_csi = 1e-18
-.param sub_rfo_cox = 1.2234e-13 sub_rfo_rsi = 13.618 sub_rfo_csi = 1e-18
+.param sub_pad_cox = 9.9486e-14 sub_pad_rsi = 14.565 sub_pad_csi = 1e-18
+.param sub_tap_cox = 1.9897e-13 sub_tap_rsi = 7.2823 sub_tap_csi = 1e-18
+.param sub_rfo_cox = 9.9486e-14 sub_rfo_rsi = 14.565 sub_rfo_csi = 1e-18
 
 * tap lead from the landing to CT, solved apart
-.param lead_r = 0.34976 lead_l = 6.8499e-11 lead_c = 1.0138e-13
+.param lead_r = 0.19317 lead_l = 5.7178e-11 lead_c = 2.0961e-13
 
 .subckt tcoil_drawn PAD CT RFO VSS
 

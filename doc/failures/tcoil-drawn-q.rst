@@ -77,3 +77,7 @@ winding with its substrate, and a shielded three-metal spiral then reaches a sol
 5.63 at these halves and coupling, with 0.827 dB of loss at ss_hot (failure notes
 "Crowding rule ranked narrow windings first" and "Silicon under the winding cost
 0.37 dB", and the datasheet, section Coil).
+
+Holding the tap lead to its 0.3 ohm then moved the search's choice to a met4 and met5
+spiral of four turns of 11 um, whose solved Q over the shield is 5.46, with 0.875 dB of
+loss at ss_hot (failure note "Coil's tap lead over its resistance budget").

@@ -37,3 +37,8 @@ for every solved spiral, and the shield won on each.
 The shield's first estimate left out the ring and the 5 um of strip beyond the winding,
 and gave 33 uS where the drawn shield's own estimate gives 80 to 92 uS. Both are now
 counted, checked against a strip-by-strip sum of the drawn strips.
+
+In the search's last run, with every tap lead held to its 0.3 ohm, the shield again won
+on each of the eight solved spirals, by 0.33 to 0.38 dB; the chosen met4 and met5
+spiral of four turns of 11 um loses 1.214 dB over the silicon and 0.875 dB over the
+shield (``make coil-search``, model on the extracted core at five corners).

@@ -45,7 +45,7 @@ lead-in loads stay SPICE.
 | block | file | contents |
 |---|---|---|
 | tcoil | ip/tcoil.sp, coil/ | lumped coil, two 0.815 nH halves with k = 0.70, Q 8 at 2.45 GHz with aluminium's temperature coefficient, winding, substrate and tap lead capacitance |
-| tcoil_drawn | ip/tcoil_drawn.sp, coil/ | the drawn spiral (4 turns of 9 um met3, met4 and met5, 163.8 um outside, over a poly ground shield) as solved by the coil generator: R-L ladder halves, coupling, winding capacitance, shield network and tap lead (written by `make coil`) |
+| tcoil_drawn | ip/tcoil_drawn.sp, coil/ | the drawn spiral (4 turns of 11 um met4 and met5, 176.7 um outside, over a poly ground shield, tap lead 33.96 um of met3) as solved by the coil generator: R-L ladder halves, coupling, winding capacitance, shield network and tap lead (written by `make coil`) |
 | esd_dual | ip/esd_dual.sp | 515 pfet fingers of 2/0.25 um and 167 nfet fingers of 1/0.15 um, one finger an instance (written by design/esd_netlist.py) |
 | rc_clamp | ip/rc_clamp.sp | 394 kohm res_high_po and 1.8 pF cap_mim_m3_1 timer, three inverters, 3000 um nfet_01v8 clamp |
 | daupad_core | ip/daupad_core.sp, layout/core.py | esd_dual, rc_clamp and the 7.5 x 7.5 um bridge MIM, drawn, 196.7 x 120.0 um |
@@ -114,8 +114,8 @@ The model's figures come from the same run (bench `model`, model and extracted c
 | model minus netlist, complex S11 at 2.45 GHz | 5.9e-10 | | 0.05, at tt |
 | model minus netlist, loss at 2.45 GHz | 1.1e-10 dB | | 0.3 dB, at tt |
 | model's worst loss from -40 to 125 C | 0.494 dB | 0.541 dB (ss) | 0.8 dB |
-| loss with the drawn coil's solved netlist | 0.591 dB | 0.827 dB (ss_hot) | reported |
-| worst S11 with the drawn coil's solved netlist | -20.2 dB | -14.97 dB (ss_hot) | reported |
+| loss with the drawn coil's solved netlist | 0.616 dB | 0.875 dB (ss_hot) | reported |
+| worst S11 with the drawn coil's solved netlist | -18.9 dB | -14.27 dB (ss_hot) | reported |
 
 The strike figures are BSIM estimates of high-current behaviour, with the drawn
 path's resistance (0.31 ohm positive, 0.32 ohm negative) times the peak pad current
@@ -123,10 +123,10 @@ added to the tap's extremes. The tap misses its row because the wiring that join
 fully contacted drains adds 222 fF to the diodes' 616 fF; three recorded attempts
 are in doc/failures/, the row is held out of reach, and the coil is tuned for the
 drawn tap. The binding rows use the specification's Q of 8 for the coil. The drawn
-spiral, solved with its shield, reaches a Q of 5.63, and on the halves and coupling
-tuned for the lumped coil its loss reaches 0.827 dB at ss_hot, so today's drawn coil
-misses the loss limit at that corner by about 0.03 dB until the coil is retuned for it
-(datasheet, section Coil).
+spiral, solved with its shield and its tap lead held to 0.3 ohm, reaches a Q of 5.46,
+and on the halves and coupling tuned for the lumped coil its loss reaches 0.875 dB at
+ss_hot, so today's drawn coil misses the loss limit at that corner by about 0.08 dB
+until the coil is retuned for it (datasheet, section Coil).
 
 The crossings of the specification's ranges were run once on the schematic
 (`make crossings`), and doc/crossings.rst lists their figures.
@@ -139,7 +139,7 @@ make gds        # build/gds/daupad_core.gds and the strike path include
 make coil       # the spiral in coil/tcoil.toml drawn and solved: build/coil/ and ip/tcoil_drawn.sp's copy
 make coil-drc   # the kit's KLayout deck on the spiral
 make coil-connect # the coil cell's nets from its GDS
-make coil-search  # the spiral and the table of solved Q, outside CI (about 10 min on 7 cores)
+make coil-search  # the spiral and the table of solved Q, outside CI (about 9 min with JOBS=6)
 make tune       # the coil tuned on the extracted core (WRITE=--write sets ip/tcoil.sp)
 make touchstone # the pad's .s2p at every corner from the model, and at tt from the netlist
 make datasheet  # the datasheet's curves, from signoff sim runs

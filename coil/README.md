@@ -91,8 +91,9 @@ under `build/coil/`: the GDS (`tcoil.gds`), its figures (`tcoil.json`) and its n
 and R and their coupling at DC and at 2.45 GHz, the Q of a half with the metal alone and
 over its ground, the tap lead's R, L and C, and how closely the ladders follow the
 solve. It fails when Greenhouse's sum of the drawn spiral misses `l_half` or `k_coil` of
-`ip/tcoil.sp` by more than 10%, or when a ladder misses the solve by more than 2% from
-2.3 to 2.5 GHz. It takes about 15 s on one thread.
+`ip/tcoil.sp` by more than 10%, when a ladder misses the solve by more than 2% from
+2.3 to 2.5 GHz, or when the tap lead is over its 0.3 ohm (section Tap lead). It takes
+about 15 s on one thread.
 
 `make coil-search` chooses the spiral and writes `coil/tcoil.toml` and the table of
 solved Q, `coil/q_table.csv` (section Search). It runs outside CI. `make coil-picture`
@@ -237,21 +238,23 @@ network.elements()                       # c_ox, r_si, c_si at PAD, CT and RFO
 network.admittance(2.45e9)               # Y to ground of each node, S
 ```
 
-For the drawn spiral (4 turns of 8 um met4 and met5, 161.3 um outside, `r_dc_27` 2.148
-ohm, `l_half` 0.815 nH) the estimate gives the following.
+For the drawn spiral (4 turns of 11 um met4 and met5 at 1.6 um, 176.7 um outside, tap
+lead 33.96 um, `r_dc_27` 1.671 ohm, `l_half` 0.815 nH by Greenhouse's sum) the estimate
+gives the following (`coil.substrate.summary` on `coil/tcoil.toml`; Q here is
+omega L / R at DC, not the solve's).
 
 | figure | value |
 |---|---|
-| worst resistivity | 7.43 ohm cm |
-| PAD and RFO branch | 70.1 fF, 817 ohm, 9.43 fF |
-| CT branch | 140.2 fF, 408 ohm, 18.9 fF |
-| shunt conductance at 2.45 GHz | 1.90 mS at worst, 0.50 mS at 1 ohm cm, 1.24 mS at 20 ohm cm |
-| eddy resistance, PAD to RFO | 7.1 mohm at worst, 52.6 mohm at 1 ohm cm |
-| Q of a half, metal only and with the substrate | 5.84 and 5.59 |
-| poly shield, PAD and RFO branch | 78.4 fF, 7.90 ohm of strips and 5.80 ohm of ring |
-| poly shield, CT branch, and tap lead | 156.9 fF, 3.95 and 2.90 ohm, and 46.6 fF |
-| poly shield conductance and Q of a half | 80 uS and 5.74 |
-| met1 shield, PAD and RFO branch, and tap lead | 107.5 fF, 0.020 and 5.80 ohm, and 90.6 fF |
+| worst resistivity | 6.59 ohm cm |
+| PAD and RFO branch | 88.0 fF, 661 ohm, 10.3 fF |
+| CT branch | 175.9 fF, 330 ohm, 20.7 fF |
+| shunt conductance at 2.45 GHz | 2.42 mS at worst, 0.72 mS at 1 ohm cm, 1.44 mS at 20 ohm cm |
+| eddy resistance, PAD to RFO | 9.7 mohm at worst, 64.0 mohm at 1 ohm cm |
+| Q of a half, metal only and with the substrate | 7.51 and 7.03 |
+| poly shield, PAD and RFO branch | 99.5 fF, 8.26 ohm of strips and 6.31 ohm of ring |
+| poly shield, CT branch, and tap lead | 199.0 fF, 4.13 and 3.15 ohm, and 84.1 fF |
+| poly shield conductance and Q of a half | 137 uS and 7.34 |
+| met1 shield, PAD and RFO branch, and tap lead | 139.4 fF, 0.021 and 6.31 ohm, and 170.5 fF |
 
 Either shield adds capacitance over `c_sub`, which the tuner must absorb.
 
@@ -288,6 +291,19 @@ short. It also rejects a three-metal winding whose met3 beside a cut holds too f
 which happens on the innermost turn of a compact spiral, beside the tap lead. Raise
 `outer` by a few microns to clear it.
 
+### Tap lead
+
+The tap lead carries the whole strike from the coil's tap to the core, and the LNA
+follows the coil's tap, so the lead is held to 0.3 ohm from its landing to the CT pin.
+`coil.figures.lead_resistance` counts it on the core path's footing: the kit's
+high-resistance values (the maximum technology LEF of sky130_fd_sc_hd, 56 mohm a square
+of met3 and 8 ohm a via3) with the metal at 125 C, a bend at 0.56 of a square, and the
+landing's cuts in parallel. `coil.search.lead_width` gives the narrowest lead that meets
+the budget, which is far above the strike's 17.76 um floor, and the search widens it
+further where that lowers the pad's worst loss, because a wider lead puts more
+capacitance on CT. `make coil` fails when the lead is over its budget. The lead from the
+CT pin on to the core's CT strap is not part of the coil cell.
+
 ## Drawn netlist
 
 `make coil` writes the solved spiral as `tcoil_drawn` (pins PAD, CT, RFO and VSS), the
@@ -313,32 +329,42 @@ skin depth grows with resistivity.
 every corner, takes every drawable geometry whose Greenhouse `l_half` and `k` lie within
 5% of `ip/tcoil.sp`, and ranks them by the worst-corner pad loss through the model with
 their DC resistance, winding capacitance and ground network in place, over the silicon
-and over a poly shield. It solves the best eight and keeps the one with the least
-worst-corner loss, and writes it to `coil/tcoil.toml`. It then solves the two spirals with
+and over a poly shield, each with the narrowest tap lead within its budget. It solves
+the best eight and keeps the one with the least worst-corner loss, widens its tap lead
+in steps of up to 16 um and keeps the width with the least worst-corner loss, and writes
+it to `coil/tcoil.toml`. It then solves the two spirals with
 the least DC resistance for their inductance at each point of a grid of `l_half` (0.6
 to 1.1 nH) and `k` (0.45 to 0.70), over the chosen ground, and writes the better Q to
 `coil/q_table.csv`, which the tuner reads (`coil.qtable.q_at`) so that it never solves
 inside its sweep. The search stops before 2,000 solves and prints its count.
 
-The last run of `make coil-search` (80 solves, 8 min 22 s on 7 cores) found 36 spirals
-within 5% of 0.815 nH and k 0.70 and solved these eight, each over both grounds. The
-loss and S11 are the worst of the five corners, with the halves, coupling and bridge of
-`ip/tcoil.sp`, and Q is the lower half's at 2.45 GHz over the ground.
+The last run of `make coil-search JOBS=6` (87 solves, 9 min 16 s) found 36 spirals
+within 5% of 0.815 nH and k 0.70, dropped 3 whose tap lead can't meet its budget, and
+solved these eight, each over both grounds with its tap lead at the narrowest width that
+meets the budget. The loss and S11 are the worst of the five corners through the model,
+with the halves, coupling and bridge of `ip/tcoil.sp`, and Q is the lower half's at
+2.45 GHz over the ground.
 
 | spiral | Q, silicon | loss, silicon | Q, poly shield | loss, poly shield | S11, poly shield |
 |---|---|---|---|---|---|
-| met3+met4+met5, 4 x 9 um at 1.6 um, 163.8 um (chosen) | 5.52 | 1.206 dB | 5.63 | 0.827 dB | -14.97 dB |
-| met3+met4+met5, 4 x 10 um at 1.6 um, 171.0 um | 5.78 | 1.234 dB | 5.91 | 0.834 dB | -14.38 dB |
-| met3+met4+met5, 4 x 11 um at 1.6 um, 178.0 um | 6.00 | 1.268 dB | 6.16 | 0.849 dB | -13.82 dB |
-| met3+met4+met5, 4 x 9 um at 2 um, 165.7 um | 5.55 | 1.208 dB | 5.66 | 0.833 dB | -14.72 dB |
-| met3+met4+met5, 4 x 10 um at 2 um, 172.8 um | 5.81 | 1.236 dB | 5.94 | 0.841 dB | -14.14 dB |
-| met3+met4+met5, 4 x 8 um at 2 um, 158.4 um | 5.27 | 1.187 dB | 5.36 | 0.835 dB | -15.32 dB |
-| met4+met5, 4 x 12 um at 1.6 um, 183.6 um | 5.57 | 1.214 dB | 5.68 | 0.832 dB | -14.85 dB |
-| met3+met4+met5, 5 x 9 um at 1.6 um, 149.8 um | 5.41 | 1.248 dB | 5.53 | 0.868 dB | -14.86 dB |
+| met4+met5, 4 x 11 um at 1.6 um, 176.7 um (chosen) | 5.36 | 1.214 dB | 5.46 | 0.875 dB | -14.27 dB |
+| met3+met4+met5, 4 x 9 um at 1.6 um, 163.8 um | 5.49 | 1.220 dB | 5.58 | 0.881 dB | -13.99 dB |
+| met3+met4+met5, 4 x 8 um at 2 um, 158.4 um | 5.24 | 1.201 dB | 5.31 | 0.883 dB | -14.40 dB |
+| met3+met4+met5, 4 x 9 um at 2 um, 165.7 um | 5.51 | 1.225 dB | 5.61 | 0.891 dB | -13.75 dB |
+| met3+met4+met5, 4 x 10 um at 1.6 um, 171.0 um | 5.74 | 1.252 dB | 5.86 | 0.897 dB | -13.35 dB |
+| met3+met4+met5, 5 x 9 um at 1.6 um, 149.8 um | 5.38 | 1.259 dB | 5.49 | 0.900 dB | -14.28 dB |
+| met3+met4+met5, 5 x 8 um at 2 um, 144.1 um | 5.14 | 1.239 dB | 5.23 | 0.903 dB | -14.68 dB |
+| met3+met4+met5, 5 x 10 um at 1.6 um, 157.6 um | 5.60 | 1.293 dB | 5.74 | 0.917 dB | -13.61 dB |
 
-The shield wins for every spiral, by 0.35 to 0.42 dB. A wider winding raises Q but adds
-capacitance that the coil is not tuned for, so on these halves and coupling the
-narrowest of the good windings wins. The table of solved Q then took 72 solves.
+The shield wins for every spiral, by 0.33 to 0.38 dB. A wider winding raises Q but adds
+capacitance that the coil is not tuned for, so on these halves and coupling a narrow
+winding wins. The chosen spiral's tap lead then went from 33.96 um (its budget's width)
+to 49.96 um in steps; every step lost, from 0.875 dB at 33.96 um (209.6 fF on CT) to
+0.932 dB at 49.96 um (302.9 fF), so the lead stays at 33.96 um. Before the lead was held
+to its budget the same search, with every lead at the strike's 17.76 um, chose the
+three-metal 4 x 9 um spiral at 0.827 dB; that lead was 0.564 ohm on the core path's
+footing (failure note "Coil's tap lead over its resistance budget"). The table of
+solved Q then took 72 solves.
 
 The generator's own search tries each stack with 1 to 6 turns, widths from the rule's
 least to 30 um, and spacings from 1.6 to 8 um, with the smallest transition space that
