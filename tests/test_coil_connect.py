@@ -29,6 +29,19 @@ def drawn(folder, values):
     return draw.write(geometry.build(geometry.Spec(**values)), folder / "tcoil.gds")
 
 
+def edited(folder, values, edit):
+    """The spiral drawn, its cell changed by edit, and written back."""
+    gds = drawn(folder, values)
+    library = gdstk.read_gds(str(gds))
+    edit(library[draw.CELL])
+    library.write_gds(str(gds))
+    return gds
+
+
+def without_label(text):
+    return lambda cell: cell.remove(*[label for label in cell.labels if label.text == text])
+
+
 def run(gds, spec):
     result = subprocess.run([sys.executable, "-m", "coil.connect", str(gds), "--spec", str(spec)],
                             cwd=ROOT, capture_output=True, text=True)
@@ -113,25 +126,18 @@ def test_garbled_gds_fails(tmp_path):
 
 
 def test_missing_ct_label_fails(tmp_path):
-    gds = drawn(tmp_path, three())
-    library = gdstk.read_gds(str(gds))
-    cell = library[draw.CELL]
-    cell.remove(*[label for label in cell.labels if label.text == "CT"])
-    library.write_gds(str(gds))
-    result = run(gds, THREE)
+    result = run(edited(tmp_path, three(), without_label("CT")), THREE)
     assert result.returncode != 0
     assert "no CT label" in result.stderr
 
 
 def test_doubled_label_fails(tmp_path):
-    gds = drawn(tmp_path, three())
-    library = gdstk.read_gds(str(gds))
-    cell = library[draw.CELL]
-    pad = next(label for label in cell.labels if label.text == "PAD")
-    cell.add(gdstk.Label("PAD", (pad.origin[0], pad.origin[1] + 1), layer=pad.layer,
-                         texttype=pad.texttype))
-    library.write_gds(str(gds))
-    result = run(gds, THREE)
+    def double(cell):
+        pad = next(label for label in cell.labels if label.text == "PAD")
+        cell.add(gdstk.Label("PAD", (pad.origin[0], pad.origin[1] + 1), layer=pad.layer,
+                             texttype=pad.texttype))
+
+    result = run(edited(tmp_path, three(), double), THREE)
     assert result.returncode != 0
     assert "2 PAD labels" in result.stderr
 
@@ -196,11 +202,7 @@ def test_shielded_spiral_passes(tmp_path):
 
 
 def test_shielded_spiral_without_vss_fails(tmp_path):
-    gds = drawn(tmp_path, SHIELDED)
-    library = gdstk.read_gds(str(gds))
-    cell = library[draw.CELL]
-    cell.remove(*[label for label in cell.labels if label.text == "VSS"])
-    library.write_gds(str(gds))
+    gds = edited(tmp_path, SHIELDED, without_label("VSS"))
     result = run(gds, spec_file(tmp_path / "spiral.toml", SHIELDED))
     assert result.returncode != 0
     assert "no VSS label" in result.stderr
@@ -209,15 +211,14 @@ def test_shielded_spiral_without_vss_fails(tmp_path):
 def test_shield_joined_to_the_tap_lead_fails(tmp_path):
     # a met1 strap from the ring in under the tap lead's end, up to its met3 through via,
     # met2 and via2
-    gds = drawn(tmp_path, SHIELDED)
-    library = gdstk.read_gds(str(gds))
-    cell = library[draw.CELL]
-    for (x0, y0, x1, y1), (layer, datatype) in (((80.0, 2.0, 90.0, 6.0), (68, 20)),
-                                                 ((81.0, 3.0, 81.15, 3.15), (68, 44)),
-                                                 ((80.5, 2.5, 82.5, 4.5), (69, 20)),
-                                                 ((81.5, 3.5, 81.7, 3.7), (69, 44))):
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-    library.write_gds(str(gds))
+    def strap(cell):
+        for (x0, y0, x1, y1), (layer, datatype) in (((80.0, 2.0, 90.0, 6.0), (68, 20)),
+                                                     ((81.0, 3.0, 81.15, 3.15), (68, 44)),
+                                                     ((80.5, 2.5, 82.5, 4.5), (69, 20)),
+                                                     ((81.5, 3.5, 81.7, 3.7), (69, 44))):
+            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    gds = edited(tmp_path, SHIELDED, strap)
     result = run(gds, spec_file(tmp_path / "spiral.toml", SHIELDED))
     assert result.returncode != 0
     assert "as drawn, the shield's VSS net holds PAD, RFO, CT" in result.stderr
@@ -226,11 +227,8 @@ def test_shield_joined_to_the_tap_lead_fails(tmp_path):
 
 def test_loose_poly_fails(tmp_path):
     # a poly square in the open middle, where no strip reaches
-    gds = drawn(tmp_path, SHIELDED)
-    library = gdstk.read_gds(str(gds))
-    cell = library[draw.CELL]
-    cell.add(gdstk.rectangle((-1.0, -1.0), (1.0, 1.0), layer=66, datatype=20))
-    library.write_gds(str(gds))
+    gds = edited(tmp_path, SHIELDED, lambda cell: cell.add(
+        gdstk.rectangle((-1.0, -1.0), (1.0, 1.0), layer=66, datatype=20)))
     result = run(gds, spec_file(tmp_path / "spiral.toml", SHIELDED))
     assert result.returncode != 0
     assert "of the shield off the VSS net, first poly (-1, -1) to (1, 1)" in result.stderr
