@@ -158,9 +158,8 @@ drawn coil and the whole pad that are not built yet, under keys without a colon.
 signoff does not judge those, so a `SIGNOFF PASS` on signoff/daupad.toml covers only
 what is built.
 
-With only the out-of-reach tap row and the coil's tool row left in
-`signoff/pending`, the release bars were run once outside CI, on the committed
-design. Their last lines were:
+The release bars were run once outside CI, on the committed design with the drawn
+coil's netlist from the met4 and met5 spiral in place. Their last lines were:
 
 ```
 signoff run signoff/daupad.toml --release
@@ -170,8 +169,9 @@ signoff run signoff/daupad_core.toml --release
 SIGNOFF OPEN daupad_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 ```
 
-The core stays open on its tap row, which is held out of reach, so the pad as a
-whole is not signed off.
+The core stays open on its tap row, which is held out of reach, and the parts of the
+drawn coil and the whole pad that `signoff/pending` lists are not built, so the pad as
+a whole is not signed off.
 
 Design notes are in doc/: the review table in doc/design_review.rst and a note
 for each design failure in doc/failures/.
