@@ -18,6 +18,8 @@ from . import substrate
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "coil"
+# The search keeps spirals within 5% of the lumped coil, so a spiral 10% off belongs to
+# another coil.
 MATCH = 0.10
 
 

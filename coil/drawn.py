@@ -19,8 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CHOSEN = ROOT / "coil" / "tcoil.toml"
 F_Q = 2.45e9
 BAND = netlist.BAND
+# DC to 6 GHz, denser over the band where the ladders are checked
 FREQUENCIES = (0.0, 0.5e9, 1e9, 1.5e9, 2e9, 2.3e9, 2.4e9, 2.45e9, 2.5e9, 3e9, 4e9, 5e9, 6e9)
-QUICK = (0.0, F_Q)
+QUICK = (0.0, F_Q)  # what a ladder is fitted from, for the Q table
 SPEC_KEYS = ("outer", "width", "spacing", "turns", "transition", "metal", "transition_metal",
              "tap_width")
 OPTIONAL_KEYS = ("shield",)

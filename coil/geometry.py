@@ -25,8 +25,15 @@ CORNER = 0.56       # squares in a right-angle corner square
 
 # patterned ground shield
 SHIELDS = (None, "poly")
+# A strip's own eddy loss goes as its width squared, and 2 um keeps 80% of the square
+# in poly, so the strips' resistance to the ring stays a few ohms.
 STRIP = 2.0         # um, strip width
+# A slot, and the ring's cut, must clear met1's 0.28 um and leave npc 0.27 um apart
+# across the cut past licon's 0.1 um cover, and stay small against the 2.4 um or more
+# from the winding down to the poly, so that the field ends on the strips.
 SLOT = 0.5          # um, slot between strips, and the ring's cut
+# room for rows of licon and mcon, and met1 enough to keep the ring's part of the
+# shield's resistance below the strips'
 RING = 5.0          # um, ground ring width
 RING_LAYERS = ("poly", "li1", "met1")
 RING_CONTACTS = ("licon", "mcon")

@@ -9,7 +9,7 @@ BAND = (2.3e9, 2.5e9)
 LADDER_TOLERANCE = 0.02
 HALVES = ("pad", "rfo")
 SUBSTRATE_NODES = ("pad", "tap", "rfo")
-DIGITS = 5
+DIGITS = 5          # significant digits, which hold the ladders to the solve within 0.01%
 
 
 class LadderError(ValueError):
@@ -111,6 +111,10 @@ def text(values):
         "",
         f"* ground under the winding: {values['ground']}",
     ]
+    if values["substrate"]["kind"].endswith("shield"):
+        stand_in = number(values["substrate"]["nodes"]["pad"][2])
+        lines.append(f"* rsi is the shield's strips and ring to VSS; csi ({stand_in} F) stands "
+                     "in for the silicon branch that a shield does not have")
     for node in SUBSTRATE_NODES:
         lines.append(line(*(f"sub_{node}_{part}" for part in ("cox", "rsi", "csi"))))
     lines += [

@@ -17,11 +17,13 @@ FREQUENCY = 2.45e9
 RHO_RANGE = (1.0, 20.0)         # ohm cm, the kit gives no substrate resistivity
 SHARES = (0.25, 0.5, 0.25)      # PAD, CT, RFO, as the lumped model splits c_sub
 NODES = ("PAD", "CT", "RFO")
-GRID = 60
+GRID = 60                       # log points over the range before the refinement
 ELONGATION = 2.0                # largest P^2 / (4 pi A) the disc equivalent is used for
 SKIN_MARGIN = 1.0               # least skin depth over coil size for the eddy estimate
-EXTENT = 4.0                    # eddy box, outer dimensions wide and deep
-STEP = 4.0                      # um, eddy quadrature panels over the winding
+EXTENT = 4.0                    # eddy box, outer dimensions wide and deep; doubled, the
+                                # loss with its tail moves under 1%
+STEP = 4.0                      # um, eddy panels of four Gauss points, about the winding's
+                                # 2.8 to 5.4 um over the silicon, its field's finest scale
 STRIP = geometry.STRIP          # um, shield strip width
 SLOT = geometry.SLOT            # um, slot between shield strips
 

@@ -21,12 +21,14 @@ from model.predict import bond_values, coil_values, response  # noqa: E402
 
 ROOT = kit.ROOT
 TABLE = ROOT / "coil" / "q_table.csv"
-SOLVES = 2000
-NEAR = 0.05
-RANKED = 8
-TABLE_SOLVES = 2
+SOLVES = 2000       # the search's limit on filament solves
+NEAR = 0.05         # Greenhouse L and k within 5% of the asked values
+RANKED = 8          # solved after the DC ranking; its eighth lay 0.017 dB behind its first
+TABLE_SOLVES = 2    # lowest-resistance spirals solved at each point of the Q table
+# the Q table's grid spans the halves and couplings that the tuner may reach
 TABLE_L = (0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9, 1.0e-9, 1.1e-9)
 TABLE_K = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+# um added to the tap lead's budget width; each step adds about 6 fF on CT a um
 LEAD_STEPS = (0.0, 2.0, 4.0, 6.0, 8.0, 12.0, 16.0)
 GROUNDS = (None, "poly") if "shield" in {field.name for field in
                                          dataclasses.fields(geometry.Spec)} else (None,)
@@ -43,6 +45,13 @@ class Budget:
         if self.used + count > self.limit:
             raise RuntimeError(f"the search would pass {self.limit} solves")
         self.used += count
+
+
+def least(candidates):
+    """The candidate with the least loss, the first of equals; each is (loss, ...)."""
+    if not candidates:
+        raise RuntimeError("no candidate to choose from")
+    return min(candidates, key=lambda candidate: candidate[0])
 
 
 def worst(corners, measured, lumped, bond, params):
@@ -141,7 +150,7 @@ def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
     print(f"solving the best {min(RANKED, len(ranked))}", flush=True)
     picks = [spec for _, spec, _ in ranked[:RANKED]]
     results = solve_all(picks, drawn.FREQUENCIES, budget, jobs)
-    best = None
+    candidates = []
     for spec, by_ground in zip(picks, results):
         if isinstance(by_ground, str):
             print(f"  {name(spec):38s} refused: {by_ground}")
@@ -151,16 +160,16 @@ def choose(l_half, k, corners, measured, lumped, bond, budget, jobs):
             print(f"  {name(spec):38s} {ground_name(shield):12s} Q {figures['q_metal']:.2f} "
                   f"metal, {figures['q_substrate_worst']:.2f} with ground; worst S11 "
                   f"{s11:.2f} dB, worst loss {loss:.3f} dB", flush=True)
-            if best is None or loss < best[0]:
-                best = (loss, s11, grounded(spec, shield), figures)
-    if best is None:
+            candidates.append((loss, s11, grounded(spec, shield), figures))
+    if not candidates:
         raise RuntimeError("every solved spiral was refused")
-    return best
+    return least(candidates)
 
 
 def widen(chosen, corners, measured, lumped, bond, budget, jobs):
     """The chosen spiral's tap lead widened past its budget's width, kept at least loss."""
-    loss, s11, spec, figures = chosen
+    spec = chosen[2]
+    candidates = [chosen]
     widths = [round(spec.tap + step, 2) for step in LEAD_STEPS]
     specs = [dataclasses.replace(spec, tap_width=width) for width in widths]
     print(f"widening the tap lead from {spec.tap:g} um", flush=True)
@@ -174,9 +183,8 @@ def widen(chosen, corners, measured, lumped, bond, budget, jobs):
         each_s11, each_loss = worst(corners, measured, lumped, bond, netlist.params(values))
         print(f"  {each.tap:6.2f} um: {found['lead_c_ff']:5.1f} fF on CT, worst S11 "
               f"{each_s11:.2f} dB, worst loss {each_loss:.3f} dB", flush=True)
-        if each_loss < loss:
-            loss, s11, spec, figures = each_loss, each_s11, each, found
-    return loss, s11, spec, figures
+        candidates.append((each_loss, each_s11, each, found))
+    return least(candidates)
 
 
 def q_table(budget, jobs, shield):

@@ -306,8 +306,10 @@ where it only narrows a margin or can hide a failure.
        the table of solved Q, ``coil/q_table.csv``. The tuner reads Q from the
        table (``coil.qtable``). ``make coil`` in CI solves the chosen spiral
        alone.
-     - The search's printed solve count. ``tests/test_coil_qtable.py``. CI's
-       time in ``make coil``.
+     - The search's printed solve count (87 in its last run).
+       ``tests/test_search_coil.py`` (the solve limit, the worst corner and the
+       least-loss choice) and ``tests/test_coil_qtable.py``. CI's time in
+       ``make coil``.
    * - C4
      - In a met3, met4 and met5 winding the tap lead on met3 merges with every
        turn it passes, and nothing that checks the coil sees it.

@@ -13,6 +13,7 @@
 .param c_wind = 5.9824e-14
 
 * ground under the winding: poly shield, 2 um strips at 0.5 um slots
+* rsi is the shield's strips and ring to VSS; csi (1e-18 F) stands in for the silicon branch that a shield does not have
 .param sub_pad_cox = 9.9486e-14 sub_pad_rsi = 14.565 sub_pad_csi = 1e-18
 .param sub_tap_cox = 1.9897e-13 sub_tap_rsi = 7.2823 sub_tap_csi = 1e-18
 .param sub_rfo_cox = 9.9486e-14 sub_rfo_rsi = 14.565 sub_rfo_csi = 1e-18

@@ -518,3 +518,20 @@ def test_lead_budget_out_of_reach_fails():
     with pytest.raises(search.SearchError) as caught:
         search.lead_width(spec, budget=0.0)
     print(caught.value)
+
+
+# stretch of a piece over no landing, as the three-metal resistance counts it
+
+@pytest.mark.parametrize("start, end", [(0.0, 10.0), (10.0, 0.0)])
+def test_bare_length_by_hand(start, end):
+    boxes = [(2.0, -1.0, 4.0, 1.0), (3.0, -1.0, 6.0, 1.0),     # overlap: 2 to 6 covered
+             (8.0, 2.0, 9.0, 3.0),                             # beside the line, not over it
+             (-5.0, -1.0, 1.0, 1.0)]                           # past the start: 0 to 1
+    along_x = geometry.Piece(("met4", "met5"), 0, 0.0, start, end, 9.0)
+    assert figures.bare_length(along_x, boxes) == pytest.approx(5.0, abs=1e-12)
+
+    # the same along y, with the boxes turned
+    turned = [(y0, x0, y1, x1) for x0, y0, x1, y1 in boxes]
+    along_y = geometry.Piece(("met4", "met5"), 1, 0.0, start, end, 9.0)
+    assert figures.bare_length(along_y, turned) == pytest.approx(5.0, abs=1e-12)
+    assert figures.bare_length(along_y, []) == pytest.approx(10.0, abs=1e-12)

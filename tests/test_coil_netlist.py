@@ -130,6 +130,18 @@ def test_swapped_halves_exchange_s11_and_s22(tmp_path):
     assert s_swapped[1, 1] == pytest.approx(s[0, 0], abs=1e-9)
 
 
+def test_shield_stand_in_is_said_only_under_a_shield(tmp_path):
+    shielded = dict(VALUES, substrate={
+        "kind": "poly shield",
+        "nodes": {"pad": (99e-15, 14.6, 1e-18), "tap": (199e-15, 7.3, 1e-18),
+                  "rfo": (99e-15, 14.6, 1e-18)}})
+    stand_in = "csi (1e-18 F) stands in for the silicon branch"
+    assert stand_in in netlist.text(shielded)
+    assert stand_in not in netlist.text(VALUES)
+    coil = read_drawn(netlist.write(tmp_path / "tcoil_drawn.sp", shielded))
+    assert coil["sub_tap_rsi"] == pytest.approx(7.3)
+
+
 # garbled files
 
 @pytest.mark.parametrize("change, message", [

@@ -123,10 +123,11 @@ added to the tap's extremes. The tap misses its row because the wiring that join
 fully contacted drains adds 222 fF to the diodes' 616 fF; three recorded attempts
 are in doc/failures/, the row is held out of reach, and the coil is tuned for the
 drawn tap. The binding rows use the specification's Q of 8 for the coil. The drawn
-spiral, solved with its shield and its tap lead held to 0.3 ohm, reaches a Q of 5.46,
-and on the halves and coupling tuned for the lumped coil its loss reaches 0.875 dB at
-ss_hot, so today's drawn coil misses the loss limit at that corner by about 0.08 dB
-until the coil is retuned for it (datasheet, section Coil).
+spiral, solved with its shield and its tap lead held to 0.3 ohm, reaches a Q of 5.46
+(`make coil`, filament solve of the drawn spiral), and on the halves and coupling tuned
+for the lumped coil its loss reaches 0.875 dB at ss_hot (model bench in the run above),
+so today's drawn coil misses the loss limit at that corner by about 0.08 dB until the
+coil is retuned for it (datasheet, section Coil).
 
 The crossings of the specification's ranges were run once on the schematic
 (`make crossings`), and doc/crossings.rst lists their figures.
