@@ -15,7 +15,7 @@ import tune_tcoil
 
 sys.path.insert(0, str(kit.ROOT))
 
-from coil import drawn, figures as coil_figures, geometry, netlist, search  # noqa: E402
+from coil import drawn, figures as coil_figures, geometry, netlist, qtable, search  # noqa: E402
 from model import network as nw  # noqa: E402
 from model.predict import bond_values, coil_values, response  # noqa: E402
 
@@ -24,7 +24,7 @@ TABLE = ROOT / "coil" / "q_table.csv"
 SOLVES = 2000       # the search's limit on filament solves
 NEAR = 0.05         # Greenhouse L and k within 5% of the asked values
 RANKED = 8          # solved after the DC ranking; its eighth lay 0.017 dB behind its first
-TABLE_SOLVES = 2    # lowest-resistance spirals solved at each point of the Q table
+TABLE_SOLVES = 2    # spirals solved at each point of the Q table, best on DC resistance first
 # the Q table's grid spans the halves and couplings that the tuner may reach
 TABLE_L = (0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9, 1.0e-9, 1.1e-9)
 TABLE_K = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
@@ -187,16 +187,30 @@ def widen(chosen, corners, measured, lumped, bond, budget, jobs):
     return least(candidates)
 
 
-def q_table(budget, jobs, shield):
-    """Solved Q of the lowest-resistance spirals at each half inductance and coupling."""
+def dc_ranked(cell, corners, measured, lumped, bond, shield):
+    """The drawable spirals near one half inductance and coupling, least DC-resistance
+    pad loss first, with their winding and ground capacitances in place."""
+    l_half, k = cell
+    ranked = []
+    for spec in map(with_lead, near(l_half, k)):
+        if spec is None:
+            continue
+        spec = grounded(spec, shield)
+        params, _ = drawn.dc_params(spec)
+        ranked.append((worst(corners, measured, lumped, bond, params)[1], spec))
+    ranked.sort(key=lambda row: row[0])
+    return [spec for _, spec in ranked[:TABLE_SOLVES]]
+
+
+def q_table(budget, jobs, shield, corners, measured, lumped, bond):
+    """Solved Q and loads of the spiral with the least worst-corner pad loss at each half
+    inductance and coupling, among the few best on DC resistance."""
     cells = [(l_half, k) for l_half in TABLE_L for k in TABLE_K]
-    picks = {}
-    for l_half, k in cells:
-        specs = [spec for spec in map(with_lead, near(l_half, k)) if spec is not None]
-        reports = sorted((coil_figures.report(geometry.build(spec)) for spec in specs),
-                         key=lambda report: report.r_dc_27 / report.l_half)
-        picks[l_half, k] = [grounded(report.spec, shield)
-                            for report in reports[:TABLE_SOLVES]]
+    print(f"ranking the spirals near {len(cells)} cells on DC resistance", flush=True)
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        picked = list(pool.map(dc_ranked, cells, *([value] * len(cells) for value in
+                                                   (corners, measured, lumped, bond, shield))))
+    picks = dict(zip(cells, picked))
 
     # solve every cell's picks in one pool
     specs = [spec for cell in cells for spec in picks[cell]]
@@ -209,36 +223,53 @@ def q_table(budget, jobs, shield):
             result = next(results)
             if isinstance(result, str):
                 print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: {name(spec)} refused: {result}")
-            else:
-                kept.append((spec, result[shield][1]))
+                continue
+            values, figures = result[shield]
+            loss = worst(corners, measured, lumped, bond, netlist.params(values))[1]
+            kept.append((loss, spec, values, figures))
         if not kept:
             print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: no spiral")
-            rows.append((l_half, k, None, None))
+            rows.append((l_half, k, None, None, None))
             continue
-        spec, figures = max(kept, key=lambda item: item[1]["q_substrate_worst"])
-        rows.append((l_half, k, spec, figures))
+        loss, spec, values, figures = least(kept)
+        rows.append((l_half, k, spec, values, figures))
         print(f"  {l_half * 1e9:.2f} nH, k {k:.2f}: {name(spec):38s} Q "
               f"{figures['q_metal']:.2f} metal, {figures['q_substrate_worst']:.2f} with "
-              f"ground", flush=True)
+              f"ground, worst loss {loss:.3f} dB", flush=True)
     return rows
+
+
+def table_loads(values):
+    """A solved spiral's capacitances and tap lead as the Q table carries them."""
+    nodes = values["substrate"]["nodes"]
+    return {"c_wind_ff": values["c_wind"] * 1e15,
+            "c_ox_ff": sum(nodes[node][0] for node in netlist.SUBSTRATE_NODES) * 1e15,
+            "c_lead_ff": values["lead"]["c"] * 1e15,
+            "lead_r_ohm": values["lead"]["r"],
+            "lead_l_ph": values["lead"]["l"] * 1e12}
 
 
 def write_table(rows, ground):
     with open(TABLE, "w", newline="") as handle:
         handle.write("# Written by make coil-search (design/search_coil.py); do not edit.\n")
-        handle.write("# Solved Q at 2.45 GHz and 27 C of the best of the lowest-resistance "
-                     f"drawable spirals, over {ground}\n")
+        handle.write("# Solved Q at 2.45 GHz and 27 C, capacitances and tap lead of the spiral "
+                     "with the least worst-corner pad loss\n")
+        handle.write(f"# among the best on DC resistance at each point, over {ground}\n")
         writer = csv.writer(handle)
-        writer.writerow(["l_half_nh", "k", "q_metal", "q_substrate", "metal", "turns", "width",
-                         "spacing", "outer"])
-        for l_half, k, spec, figures in rows:
+        columns = ["l_half_nh", "k", "q_metal", "q_substrate", *qtable.LOADS, "metal", "turns",
+                   "width", "spacing", "outer"]
+        writer.writerow(columns)
+        for l_half, k, spec, values, figures in rows:
             if spec is None:
-                writer.writerow([f"{l_half * 1e9:.3f}", f"{k:.3f}", "", "", "none", "", "", "",
-                                 ""])
+                writer.writerow([f"{l_half * 1e9:.3f}", f"{k:.3f}"] + [""] * (len(columns) - 5)
+                                + ["none", "", ""])
                 continue
+            loads = table_loads(values)
             writer.writerow([f"{l_half * 1e9:.3f}", f"{k:.3f}", f"{figures['q_metal']:.3f}",
-                             f"{figures['q_substrate_worst']:.3f}", spec.metal, spec.turns,
-                             f"{spec.width:g}", f"{spec.spacing:g}", f"{spec.outer:g}"])
+                             f"{figures['q_substrate_worst']:.3f}",
+                             *(f"{loads[name]:.4g}" for name in qtable.LOADS), spec.metal,
+                             spec.turns, f"{spec.width:g}", f"{spec.spacing:g}",
+                             f"{spec.outer:g}"])
 
 
 def main():
@@ -257,16 +288,16 @@ def main():
     bond = bond_values()
     l_half, k = lumped["l_half"], lumped["k_coil"]
 
+    # run the extracted core and the far port at every corner
+    print(f"running the core ({args.netlist}) and the far port at every corner", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {corner: pool.submit(tune_tcoil.measure, corner, values, args.netlist)
+                for corner, values in corners.items()}
+        measured = {corner: job.result() for corner, job in jobs.items()}
+
     if args.table_only:
         spec = drawn.read_chosen()
     else:
-        # run the extracted core and the far port at every corner
-        print(f"running the core ({args.netlist}) and the far port at every corner", flush=True)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {corner: pool.submit(tune_tcoil.measure, corner, values, args.netlist)
-                    for corner, values in corners.items()}
-            measured = {corner: job.result() for corner, job in jobs.items()}
-
         # choose the spiral for the lumped coil's halves and coupling
         print(f"choosing a spiral for l_half {l_half * 1e9:.4f} nH and k {k:.4f}")
         chosen = choose(l_half, k, corners, measured, lumped, bond, budget, args.jobs)
@@ -285,7 +316,8 @@ def main():
         print(f"solving the Q table over {len(TABLE_L)} inductances and {len(TABLE_K)} couplings",
               flush=True)
         shield = drawn.shielded(spec)
-        write_table(q_table(budget, args.jobs, shield), ground_name(shield))
+        write_table(q_table(budget, args.jobs, shield, corners, measured, lumped, bond),
+                    ground_name(shield))
         print(f"wrote {TABLE.relative_to(ROOT)}")
     print(f"{budget.used} solves in {time.time() - started:.0f} s")
 

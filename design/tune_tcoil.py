@@ -26,7 +26,6 @@ BAND = (2.3e9, 2.5e9)
 POINTS = 41
 CENTRE = 2.45e9
 S11_AIM = -18.0
-ROUNDS = 8
 
 
 # ---------------------------------------------------------------- loads
@@ -42,19 +41,27 @@ def measure(name, corner, netlist):
 
 # ---------------------------------------------------------------- search
 
-def grid_figures(freq, temp, loads, lumped, bond, l_half, k, bridge=0.0, q=None):
+def grid_figures(freq, temp, loads, lumped, bond, l_half, k, bridge=0.0, q=None, values=None):
     """Worst in-band S11 (dB) and loss at 2.45 GHz for every l_half, k and bridge given.
 
-    l_half, k and bridge broadcast against each other; the result has their shape.
+    l_half, k, bridge, q and each of values (coil parameters by name) broadcast
+    against each other; the result has their shape. Without q the coil keeps the
+    file's own Q, and without values its own capacitances and lead.
     """
-    l_half, k, bridge = np.broadcast_arrays(*(np.asarray(value, dtype=float)
-                                              for value in (l_half, k, bridge)))
+    q = lumped["q_coil"] if q is None else q
+    values = values or {}
+    names = list(values)
+    arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in
+                                   (l_half, k, bridge, q, *values.values())))
+    l_half, k, bridge, q = arrays[:4]
     grid = l_half.shape
     tail = (1, 1)
     coil = dict(lumped)
+    for name, value in zip(names, arrays[4:]):
+        coil[name] = value.reshape(grid + tail)
     coil["l_half"] = l_half.reshape(grid + tail)
     coil["k_coil"] = k.reshape(grid + tail)
-    coil["r_half"] = 2 * np.pi * lumped["f_q"] * coil["l_half"] / (q or lumped["q_coil"])
+    coil["r_half"] = 2 * np.pi * lumped["f_q"] * coil["l_half"] / q.reshape(grid + tail)
     out = response(freq, [temp], coil, bond, loads["y_core"], loads["y_port"],
                    loads["y_bank"], bridge=bridge.reshape(grid + tail))
     band = (freq >= BAND[0] * (1 - 1e-9)) & (freq <= BAND[1] * (1 + 1e-9))
@@ -66,15 +73,31 @@ def grid_figures(freq, temp, loads, lumped, bond, l_half, k, bridge=0.0, q=None)
     return s11, loss
 
 
-def choose(s11, loss, allowed, aim=S11_AIM):
-    """Index of the least worst-corner loss whose worst S11 meets the aim.
+def worst(corners, measured, lumped, bond, l_half, k, bridge=0.0, q=None, values=None):
+    """Worst S11 and loss over the corners, each corner at its own temperature."""
+    s11 = loss = -np.inf
+    for name, corner in corners.items():
+        freq, loads = measured[name]
+        corner_s11, corner_loss = grid_figures(freq, corner["temp"], loads, lumped, bond,
+                                               l_half, k, bridge, q, values)
+        s11 = np.maximum(s11, corner_s11)
+        loss = np.maximum(loss, corner_loss)
+    return s11, loss
 
-    s11 and loss are worst over corners; allowed(index) says whether a point can be drawn.
+
+def choose(loss, allowed, *reflections, aim=S11_AIM):
+    """Index of the least loss where every reflection given meets the aim.
+
+    loss and each reflection are worst over corners; allowed(index) says whether a
+    point can be drawn.
     """
-    order = np.argsort(np.where(s11 <= aim, loss, np.inf), axis=None)
+    met = np.ones(np.shape(loss), dtype=bool)
+    for s11 in reflections:
+        met &= np.asarray(s11) <= aim
+    order = np.argsort(np.where(met, loss, np.inf), axis=None)
     for flat in order:
-        index = np.unravel_index(flat, loss.shape)
-        if s11[index] > aim:
+        index = np.unravel_index(flat, np.shape(loss))
+        if not met[index]:
             break
         if allowed(index):
             return index
@@ -86,68 +109,87 @@ def drawable_k(l_half):
     return search.k_range(l_half)
 
 
-def tune(corners, measured, lumped, bond, l_grid, k_grid):
-    """Halves and coupling for the least worst-corner loss, k inside what draws."""
-    s11 = np.full((len(l_grid), len(k_grid)), -np.inf)
-    loss = np.full_like(s11, -np.inf)
-    for name, corner in corners.items():
-        freq, loads = measured[name]
-        corner_s11, corner_loss = grid_figures(freq, corner["temp"], loads, lumped, bond,
-                                               l_grid[:, None], k_grid[None, :])
-        s11 = np.maximum(s11, corner_s11)
-        loss = np.maximum(loss, corner_loss)
+# the table's columns as the coil file's parameters, with their scale
+TABLE_LOADS = {"c_wind_ff": ("c_wind", 1e-15), "c_ox_ff": ("c_sub", 1e-15),
+               "c_lead_ff": ("c_lead", 1e-15), "lead_r_ohm": ("lead_r", 1.0),
+               "lead_l_ph": ("lead_l", 1e-12)}
+
+
+def table_grid(l_grid, k_grid, table, column):
+    """A column of the table over the grid, NaN wherever it reaches no drawn spiral."""
+    grid = np.full((len(l_grid), len(k_grid)), np.nan)
+    for i, l_half in enumerate(l_grid):
+        for j, k in enumerate(k_grid):
+            try:
+                grid[i, j] = qtable.q_at(float(l_half), float(k), column, table)
+            except qtable.TableError as error:
+                if column not in table:
+                    raise error
+    return grid
+
+
+def drawn_values(l_grid, k_grid, table, lumped):
+    """The tabulated spirals' capacitances and lead, for the parameters the coil file has."""
+    values = {}
+    for column, (name, scale) in TABLE_LOADS.items():
+        if name in lumped:
+            values[name] = table_grid(l_grid, k_grid, table, column) * scale
+    return values
+
+
+def tune(corners, measured, lumped, bond, l_grid, k_grid, bridges, table):
+    """Halves, coupling and added bridge for the least worst-corner loss of the drawn coil.
+
+    At each half inductance and coupling the coil carries the capacitances and tap
+    lead of the spiral that the table solved there, at Q 8 and at the table's solved
+    Q. Both must hold S11 to the aim at every corner, and k must lie inside what the
+    generator draws at that half inductance.
+    """
+    q = table_grid(l_grid, k_grid, table, "q_substrate")
+    values = drawn_values(l_grid, k_grid, table, lumped)
+    drawable = np.isfinite(q)
+    for grid in values.values():
+        drawable &= np.isfinite(grid)
+    values = {name: np.where(drawable, grid, lumped[name]) for name, grid in values.items()}
+    q = np.where(drawable, q, 1.0)
+    l_axis, k_axis = l_grid[:, None], k_grid[None, :]
+    shape = (len(l_grid), len(k_grid), len(bridges))
+    s11_lumped, loss_lumped, s11_drawn, loss_drawn = (np.empty(shape) for _ in range(4))
+    for index, bridge in enumerate(bridges):
+        s11_lumped[..., index], loss_lumped[..., index] = worst(
+            corners, measured, lumped, bond, l_axis, k_axis, bridge, values=values)
+        s11_drawn[..., index], loss_drawn[..., index] = worst(
+            corners, measured, lumped, bond, l_axis, k_axis, bridge, q, values)
 
     def allowed(index):
+        if not drawable[index[0], index[1]]:
+            return False
         low, high = drawable_k(float(l_grid[index[0]]))
         return low <= k_grid[index[1]] <= high
 
-    index = choose(s11, loss, allowed)
-    return l_grid[index[0]], k_grid[index[1]], s11[index], loss[index]
+    index = choose(loss_drawn, allowed, s11_lumped, s11_drawn)
+    cell = index[:2]
+    return {"l_half": float(l_grid[index[0]]), "k": float(k_grid[index[1]]),
+            "bridge": float(bridges[index[2]]), "q": float(q[cell]),
+            "values": {name: float(grid[cell]) for name, grid in values.items()},
+            "s11_lumped": float(s11_lumped[index]), "loss_lumped": float(loss_lumped[index]),
+            "s11_drawn": float(s11_drawn[index]), "loss_drawn": float(loss_drawn[index])}
 
 
-def per_corner(corners, measured, lumped, bond, q=None):
+def per_corner(corners, measured, lumped, bond, bridge=0.0, q=None):
     """S11 and loss of the coil as given at each corner's own temperature."""
     rows = {}
     for name, corner in corners.items():
         freq, loads = measured[name]
         rows[name] = grid_figures(freq, corner["temp"], loads, lumped, bond,
-                                  lumped["l_half"], lumped["k_coil"], q=q)
+                                  lumped["l_half"], lumped["k_coil"], bridge, q)
     return rows
 
 
-def drawn_table(corners, measured, lumped, bond, l_grid, couplings):
-    """For each fixed k, the best halves at Q 8 and the loss with the solved Q of the table."""
-    print(f"  {'k':>5s} {'L nH':>6s} {'S11 Q8':>7s} {'loss Q8':>8s}  {'drawn spiral':28s} "
-          f"{'Q':>5s} {'S11':>7s} {'loss':>6s}")
-    for k in couplings:
-        coil = dict(lumped)
-        for _ in range(ROUNDS):
-            l_half, _, s11, loss = tune(corners, measured, coil, bond, l_grid, np.array([k]))
-            spec, report = search.match(l_half, k)
-            settled = dict(coil, c_wind=report.c_wind, c_sub=report.c_sub, c_lead=report.c_tap)
-            if settled == coil:
-                break
-            coil = settled
-        coil = dict(coil, l_half=l_half, k_coil=k)
-        coil["r_half"] = 2 * np.pi * coil["f_q"] * l_half / coil["q_coil"]
-        q = qtable.q_at(l_half, k)
-        drawn = per_corner(corners, measured, coil, bond, q=q)
-        name = f"{spec.metal}, {spec.turns} x {spec.width:g} um, {spec.outer:g} um"
-        print(f"  {k:5.2f} {l_half * 1e9:6.3f} {s11:7.2f} {loss:8.3f}  {name:28s} "
-              f"{q:5.2f} {max(v[0] for v in drawn.values()):7.2f} "
-              f"{max(v[1] for v in drawn.values()):6.3f}", flush=True)
-
-
-def bridge_table(corners, measured, lumped, bond, added):
+def bridge_table(corners, measured, lumped, bond, added, q=None):
     """Worst S11 and loss of the coil as written with capacitance added across the bridge."""
-    s11 = np.full(added.shape, -np.inf)
-    loss = np.full(added.shape, -np.inf)
-    for name, corner in corners.items():
-        freq, loads = measured[name]
-        corner_s11, corner_loss = grid_figures(freq, corner["temp"], loads, lumped, bond,
-                                               lumped["l_half"], lumped["k_coil"], bridge=added)
-        s11 = np.maximum(s11, corner_s11)
-        loss = np.maximum(loss, corner_loss)
+    s11, loss = worst(corners, measured, lumped, bond, lumped["l_half"], lumped["k_coil"],
+                      added, q)
     print(f"  {'added fF':>8s} {'S11 dB':>8s} {'loss dB':>8s}")
     for farads, worst_s11, worst_loss in zip(added, s11, loss):
         print(f"  {farads * 1e15:8.0f} {worst_s11:8.2f} {worst_loss:8.3f}")
@@ -172,23 +214,30 @@ def show(title, rows):
         print(f"  {name:8s} {float(s11):8.2f} {float(loss):8.3f}")
 
 
+def span(values, scale=1.0):
+    low, high, step = values
+    return np.arange(low, high + step / 2, step) * scale
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", default=str(NETLIST),
                         help="extracted core (signoff extract signoff/daupad_core.toml daupad_core)")
-    parser.add_argument("--l-half", type=float, nargs=3, default=(0.70, 1.20, 0.005),
+    parser.add_argument("--l-half", type=float, nargs=3, default=(0.60, 1.10, 0.005),
                         metavar=("FROM", "TO", "STEP"), help="half inductance sweep, nH")
-    parser.add_argument("--k", type=float, nargs=3, default=(0.40, 0.75, 0.005),
+    parser.add_argument("--k", type=float, nargs=3, default=(0.45, 0.70, 0.005),
                         metavar=("FROM", "TO", "STEP"), help="coupling sweep")
+    parser.add_argument("--bridge", type=float, nargs=3, default=(-100.0, 100.0, 10.0),
+                        metavar=("FROM", "TO", "STEP"),
+                        help="capacitance added across the core's bridge, fF")
     parser.add_argument("--write", action="store_true", help="write the result into ip/tcoil.sp")
     parser.add_argument("--bridge-table", action="store_true",
                         help="print the coil as written with -60 to 60 fF added across the bridge and stop")
-    parser.add_argument("--drawn-table", type=float, nargs="*", metavar="K",
-                        help="print the best halves and the loss with the table's solved Q at each k and stop")
     args = parser.parse_args()
     corners = kit.corners()
     lumped = coil_values()
     bond = bond_values()
+    table = qtable.read()
 
     # run the extracted core and the far port at every corner
     print(f"running the core ({args.netlist}) and the far port at every corner", flush=True)
@@ -203,50 +252,48 @@ def main():
         print(f"  {name:8s} tap {y[1, 1].imag / w * 1e15:6.1f} fF, bridge "
               f"{-y[0, 2].imag / w * 1e15:6.1f} fF, far port "
               f"{loads['y_port'][0, centre].imag / w * 1e15:6.1f} fF")
-    show("coil as written", per_corner(corners, measured, lumped, bond))
-
-    l_grid = np.arange(args.l_half[0], args.l_half[1] + 1e-9, args.l_half[2]) * 1e-9
+    show(f"coil as written, Q {lumped['q_coil']:g}", per_corner(corners, measured, lumped, bond))
+    q_written = qtable.q_at(lumped["l_half"], lumped["k_coil"], table=table)
+    show(f"coil as written with the table's solved Q, {q_written:.2f}",
+         per_corner(corners, measured, lumped, bond, q=q_written))
     if args.bridge_table:
-        print("worst over the corners with capacitance added from PAD to RFO")
+        print("worst over the corners with capacitance added from PAD to RFO, "
+              f"Q {lumped['q_coil']:g}")
         bridge_table(corners, measured, lumped, bond, np.arange(-60, 61, 20) * 1e-15)
-        return
-    if args.drawn_table:
-        print("worst over the corners at Q 8 and with the table's solved Q")
-        drawn_table(corners, measured, lumped, bond, l_grid, args.drawn_table)
+        print(f"the same with the table's solved Q, {q_written:.2f}")
+        bridge_table(corners, measured, lumped, bond, np.arange(-60, 61, 20) * 1e-15,
+                     q=q_written)
         return
 
-    # search halves and coupling, then take the winding's capacitances from the
-    # geometry that draws them and search again
-    k_grid = np.arange(args.k[0], args.k[1] + 1e-9, args.k[2])
-    chosen = None
-    for round_number in range(1, ROUNDS + 1):
-        l_half, k, s11, loss = tune(corners, measured, lumped, bond, l_grid, k_grid)
-        spec, report = search.match(l_half, k)
-        print(f"round {round_number}: l_half {l_half * 1e9:.3f} nH, k {k:.3f}, worst S11 "
-              f"{s11:.2f} dB, worst loss {loss:.3f} dB; drawn as {spec.metal}, {spec.turns} "
-              f"turns of {spec.width:g} um, {spec.outer:g} um outside, c_wind "
-              f"{report.c_wind * 1e15:.1f} fF, c_sub {report.c_sub * 1e15:.1f} fF, tap lead "
-              f"{report.c_tap * 1e15:.1f} fF", flush=True)
-        if chosen == (l_half, k):
-            break
-        chosen = (l_half, k)
-        lumped = dict(lumped, c_wind=report.c_wind, c_sub=report.c_sub, c_lead=report.c_tap)
-    else:
-        print(f"the search did not settle in {ROUNDS} rounds; the last round is taken")
+    # search halves, coupling and bridge with each point's tabulated spiral
+    l_grid = span(args.l_half, 1e-9)
+    k_grid = span(args.k)
+    bridges = span(args.bridge, 1e-15)
+    print(f"searching {len(l_grid)} halves, {len(k_grid)} couplings and {len(bridges)} "
+          "bridges at Q 8 and at the table's solved Q", flush=True)
+    best = tune(corners, measured, lumped, bond, l_grid, k_grid, bridges, table)
+    print(f"least worst-corner loss with the table's spirals: l_half {best['l_half'] * 1e9:.3f} "
+          f"nH, k {best['k']:.3f}, bridge {best['bridge'] * 1e15:+.0f} fF, table Q "
+          f"{best['q']:.2f}; worst S11 {best['s11_lumped']:.2f} dB at Q 8 and "
+          f"{best['s11_drawn']:.2f} dB drawn, worst loss {best['loss_lumped']:.3f} dB at Q 8 "
+          f"and {best['loss_drawn']:.3f} dB drawn", flush=True)
 
-    # report the tuned coil at Q 8 and with the drawn coil's estimate
-    lumped = dict(lumped, l_half=l_half, k_coil=k)
-    lumped["r_half"] = 2 * np.pi * lumped["f_q"] * l_half / lumped["q_coil"]
-    show(f"tuned coil, Q {lumped['q_coil']:g}", per_corner(corners, measured, lumped, bond))
-    q = qtable.q_at(l_half, k)
-    show(f"tuned coil with the solved Q of the table, {q:.2f}",
-         per_corner(corners, measured, lumped, bond, q=q))
-    values = {"l_half": l_half, "k_coil": k, "c_wind": report.c_wind, "c_sub": report.c_sub,
-              "c_lead": report.c_tap}
+    # report the tuned coil at Q 8 and with the table's solved Q
+    lumped = dict(lumped, **best["values"], l_half=best["l_half"], k_coil=best["k"])
+    lumped["r_half"] = 2 * np.pi * lumped["f_q"] * best["l_half"] / lumped["q_coil"]
+    show(f"tuned coil, Q {lumped['q_coil']:g}, bridge {best['bridge'] * 1e15:+.0f} fF",
+         per_corner(corners, measured, lumped, bond, best["bridge"]))
+    show(f"tuned coil with the table's solved Q, {best['q']:.2f}",
+         per_corner(corners, measured, lumped, bond, best["bridge"], q=best["q"]))
+    values = {"l_half": best["l_half"], "k_coil": best["k"], **best["values"]}
     for name, value in values.items():
         print(f".param {name} = {value:.4g}")
+    print(f"bridge: {best['bridge'] * 1e15:+.0f} fF across the core's MIM")
     if not args.write:
         return
+    if abs(best["bridge"]) > 1e-18:
+        sys.exit("the tuned bridge differs from the drawn one: redraw the core's MIM, "
+                 "extract it and tune again before writing the coil")
 
     # write the file and check the whole pad on the netlist at every corner
     COIL.write_text(coil_text(COIL.read_text(), values))

@@ -72,3 +72,27 @@ def test_budget_counts_and_stops_before_its_limit():
     with pytest.raises(RuntimeError, match="would pass 10 solves"):
         budget.take(1)
     assert budget.used == 10
+
+
+# the Q table's loads of a solved spiral
+
+def test_table_loads_sum_the_ground_nodes_and_scale_each_unit():
+    values = {"c_wind": 60e-15, "lead": {"r": 0.19, "l": 57e-12, "c": 210e-15},
+              "substrate": {"nodes": {"pad": (100e-15, 14.0, 1e-18),
+                                      "tap": (200e-15, 7.0, 1e-18),
+                                      "rfo": (90e-15, 14.0, 1e-18)}}}
+    loads = search_coil.table_loads(values)
+    print(loads)
+    assert loads["c_wind_ff"] == pytest.approx(60.0)
+    assert loads["c_ox_ff"] == pytest.approx(390.0)
+    assert loads["c_lead_ff"] == pytest.approx(210.0)
+    assert loads["lead_r_ohm"] == pytest.approx(0.19)
+    assert loads["lead_l_ph"] == pytest.approx(57.0)
+
+
+def test_table_loads_without_a_ground_node_fail():
+    values = {"c_wind": 60e-15, "lead": {"r": 0.19, "l": 57e-12, "c": 210e-15},
+              "substrate": {"nodes": {"pad": (100e-15, 14.0, 1e-18),
+                                      "rfo": (90e-15, 14.0, 1e-18)}}}
+    with pytest.raises(KeyError):
+        search_coil.table_loads(values)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
 
 import tune_tcoil as tune  # noqa: E402
+from coil import qtable  # noqa: E402
 from model import network as nw  # noqa: E402
 
 FREQ = np.linspace(0.5e9, 5e9, 46)
@@ -92,24 +93,33 @@ def test_sweep_without_the_centre_fails():
 def test_least_loss_meeting_the_aim_is_chosen():
     s11 = np.array([[-25.0, -17.0], [-19.0, -30.0]])
     loss = np.array([[0.60, 0.40], [0.50, 0.55]])
-    assert tune.choose(s11, loss, lambda index: True) == (1, 0)
+    assert tune.choose(loss, lambda index: True, s11) == (1, 0)
 
 
 def test_choice_follows_the_values_in_both_orders():
     s11 = np.array([-20.0, -20.0])
-    assert tune.choose(s11, np.array([0.5, 0.6]), lambda index: True) == (0,)
-    assert tune.choose(s11, np.array([0.6, 0.5]), lambda index: True) == (1,)
+    assert tune.choose(np.array([0.5, 0.6]), lambda index: True, s11) == (0,)
+    assert tune.choose(np.array([0.6, 0.5]), lambda index: True, s11) == (1,)
 
 
 def test_undrawable_point_is_passed_over():
     s11 = np.array([-20.0, -20.0, -20.0])
     loss = np.array([0.4, 0.5, 0.6])
-    assert tune.choose(s11, loss, lambda index: index != (0,)) == (1,)
+    assert tune.choose(loss, lambda index: index != (0,), s11) == (1,)
+
+
+def test_both_coils_must_meet_the_aim_in_either_order():
+    lumped = np.array([-20.0, -17.0, -19.0])
+    drawn = np.array([-17.0, -20.0, -19.0])
+    loss = np.array([0.4, 0.5, 0.6])
+    assert tune.choose(loss, lambda index: True, lumped, drawn) == (2,)
+    assert tune.choose(loss, lambda index: True, drawn, lumped) == (2,)
+    assert tune.choose(loss, lambda index: True, lumped) == (0,)
 
 
 def test_no_point_meeting_the_aim_fails():
     with pytest.raises(ValueError):
-        tune.choose(np.array([-17.0, -10.0]), np.array([0.1, 0.2]), lambda index: True)
+        tune.choose(np.array([0.1, 0.2]), lambda index: True, np.array([-17.0, -10.0]))
 
 
 # coil file rewriting
@@ -124,3 +134,61 @@ def test_coil_text_sets_each_parameter():
 def test_coil_text_without_the_parameter_fails():
     with pytest.raises(ValueError):
         tune.coil_text(".param l_half = 0.954n\n", {"k_coil": 0.7})
+
+
+# tabulated spirals over the sweep
+
+TABLE_HEADER = ("l_half_nh,k,q_metal,q_substrate,c_wind_ff,c_ox_ff,c_lead_ff,lead_r_ohm,"
+                "lead_l_ph,metal,turns,width,spacing,outer\n")
+
+
+def loads_table(tmp_path, gap=False):
+    # every column a plane in l_half (nH) and k, exact under bilinear interpolation
+    rows = []
+    for l_half in (0.6, 1.0):
+        for k in (0.5, 0.7):
+            if gap and (l_half, k) == (1.0, 0.7):
+                rows.append(f"{l_half},{k},,,,,,,,none,,,,")
+                continue
+            rows.append(f"{l_half},{k},{9 + l_half:.3f},{8 + l_half - 4 * k:.3f},"
+                        f"{50 + 100 * l_half:.3f},{300 + 200 * k:.3f},{100 * l_half:.3f},"
+                        f"{0.2 + k / 10:.4f},{40 + 10 * l_half:.3f},met5,3,10,2,200")
+    path = tmp_path / "q_table.csv"
+    path.write_text("# made for a test\n" + TABLE_HEADER + "".join(f"{row}\n" for row in rows))
+    return qtable.read(path)
+
+
+def test_tabulated_values_follow_each_point(tmp_path):
+    table = loads_table(tmp_path)
+    lumped = {"c_wind": 1.0, "c_sub": 1.0, "c_lead": 1.0, "lead_r": 1.0, "lead_l": 1.0}
+    l_grid, k_grid = np.array([0.6e-9, 0.8e-9]), np.array([0.5, 0.6])
+    values = tune.drawn_values(l_grid, k_grid, table, lumped)
+    q = tune.table_grid(l_grid, k_grid, table, "q_substrate")
+    print("c_wind over the grid:", values["c_wind"])
+    assert values["c_wind"][1, 0] == pytest.approx(130e-15)
+    assert values["c_sub"][0, 1] == pytest.approx(420e-15)
+    assert values["lead_r"][1, 1] == pytest.approx(0.26)
+    assert values["lead_l"][1, 1] == pytest.approx(48e-12)
+    assert q[1, 1] == pytest.approx(8 + 0.8 - 2.4)
+    assert q[0, 0] == pytest.approx(8 + 0.6 - 2.0)
+
+
+def test_parameters_the_coil_lacks_are_left_out(tmp_path):
+    values = tune.drawn_values(np.array([0.6e-9]), np.array([0.5]), loads_table(tmp_path),
+                               {"c_wind": 1.0, "c_sub": 1.0, "c_lead": 1.0})
+    assert sorted(values) == ["c_lead", "c_sub", "c_wind"]
+
+
+def test_a_point_beside_an_empty_cell_is_not_drawable(tmp_path):
+    q = tune.table_grid(np.array([0.7e-9, 0.9e-9]), np.array([0.55, 0.65]),
+                        loads_table(tmp_path, gap=True), "q_substrate")
+    print("Q beside the empty cell:", q)
+    assert np.isnan(q).all()
+
+
+def test_a_table_without_the_column_fails(tmp_path):
+    path = tmp_path / "q_table.csv"
+    path.write_text("l_half_nh,k,q_metal,q_substrate\n0.6,0.5,9,8\n0.6,0.7,9,8\n"
+                    "1.0,0.5,9,8\n1.0,0.7,9,8\n")
+    with pytest.raises(qtable.TableError):
+        tune.table_grid(np.array([0.8e-9]), np.array([0.6]), qtable.read(path), "c_wind_ff")
