@@ -4,6 +4,9 @@
 .include ip/rc_clamp.sp
 .include benches/powered.sp
 
+* pad with the lumped coil
+xdut pad rfo vdd 0 daupad
+
 * 0 dBm available from 50 ohm: amplitude sqrt(8 x 50 ohm x 1 mW)
 .param amplitude = {sqrt(8*50*1e-3)}
 .param f0 = 2.45e9

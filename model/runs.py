@@ -245,7 +245,7 @@ def pad_deck(header, netlist, temp, points=PAD_POINTS):
     lines = ["* daupad model netlist check", header.rstrip()]
     lines += includes(netlist)
     lines += [f".include {COIL}", f".include {TOP}", f".include {PORT}",
-              f".include {POWERED}", "",
+              f".include {POWERED}", "xdut pad rfo vdd 0 daupad", "",
               "* 50 ohm source, as the rf bench drives the pad",
               "Vsrc src vcm dc 0 ac 1", "Rsrc src pad 50", "",
               "* pad alone between 50 ohm ports, driven from one end an analysis",
