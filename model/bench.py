@@ -45,6 +45,18 @@ def touchstone(path, freq, s, comment):
     network.write_touchstone(str(path.with_suffix("")), skrf_comment=False)
 
 
+def worst(temps, values):
+    """The largest value and the temperature it falls at; a value that is not finite fails."""
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.shape != temps.shape or not len(values):
+        raise ValueError(f"{values.shape} values against {temps.shape} temperatures")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a value in the temperature sweep is not finite")
+    index = int(np.argmax(values))
+    return values[index], temps[index]
+
+
 def write_sweep(path, temps, s11, loss, nf):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -102,6 +114,9 @@ def main():
     drawn = read_drawn()
     print(f"drawn coil from {DRAWN.relative_to(DRAWN.parent.parent)}")
     with_drawn = response(freq, [temp], coil, bond, drawn=drawn, **blocks_at(fitted, [temp]))
+    sweep_drawn = response(freq, SWEEP, coil, bond, drawn=drawn, **blocks_at(fitted, SWEEP))
+    loss_worst, loss_worst_temp = worst(SWEEP, sweep["loss_db"][:, centre])
+    drawn_worst, drawn_worst_temp = worst(SWEEP, sweep_drawn["loss_db"][:, centre])
 
     # write the sweep and both Touchstone files
     folder.mkdir(parents=True, exist_ok=True)
@@ -125,14 +140,16 @@ def main():
         "il_model_db": loss_model[centre],
         "il_netlist_db": loss_netlist[centre],
         "il_err_db": abs(loss_model[centre] - loss_netlist[centre]),
-        "model_loss_worst_db": sweep["loss_db"][:, centre].max(),
-        "model_loss_worst_temp_c": SWEEP[np.argmax(sweep["loss_db"][:, centre])],
+        "model_loss_worst_db": loss_worst,
+        "model_loss_worst_temp_c": loss_worst_temp,
         "s11_85c_err": abs(from_fit["s11"][0, centre] - from_run["s11"][0, centre]),
         "il_85c_err_db": abs(from_fit["loss_db"][0, centre] - from_run["loss_db"][0, centre]),
         "nf_model_db": model["nf_db"][0, centre],
         "available_loss_db": -10 * np.log10(nw.available_gain(model["s"][0, centre])),
         "il_drawn_db": with_drawn["loss_db"][0, centre],
         "s11_drawn_max_db": nw.db(with_drawn["s11"][0][band]).max(),
+        "model_loss_worst_drawn_db": drawn_worst,
+        "model_loss_worst_drawn_temp_c": drawn_worst_temp,
         "core_drift": blocks["drift"],
         "r_half_ohm": nw.heated(coil["r_half"], coil["tc_al"], temp),
     }

@@ -39,21 +39,28 @@ admittances at -40 and 125 C are within 0.1% of each other, or when a run fails.
 | s11_mag_err | model minus netlist, linear \|S11\| at 2.45 GHz, absolute |
 | s11_vector_err | \|S11 model - S11 netlist\| at 2.45 GHz |
 | il_err_db | model minus netlist, loss at 2.45 GHz, absolute |
-| model_loss_worst_db | model's worst loss at 2.45 GHz from -40 to 125 C in 5 C steps |
+| model_loss_worst_db, model_loss_worst_temp_c | model's worst loss at 2.45 GHz from -40 to 125 C in 5 C steps, and its temperature |
 | s11_85c_err, il_85c_err_db | the fit at 85 C against the 85 C run |
 | nf_model_db | model's noise figure at 2.45 GHz and the corner's temperature |
 | available_loss_db | 1 / Ga of the pad alone at 2.45 GHz |
 | s11_model_max_db, s11_netlist_max_db | worst S11 from 2.3 to 2.5 GHz |
 
-The bench also prints the drawn coil's figures. The coil generator finds the
-spiral that draws ip/tcoil.sp's halves and coupling (`coil.search.match`), and the
-model is run again with that spiral's Q estimate in place of Q 8:
+The bench also prints the pad's figures with the drawn coil. It reads the drawn
+coil's solved netlist, ip/tcoil_drawn.sp (written by `make coil`), and puts its
+ladders, winding capacitance, ground network and tap lead in place of the lumped
+coil, with the same core, bond pad and far port:
 
 | figure | meaning |
 |---|---|
-| coil_q_estimate | the drawn spiral's Q estimate at 2.45 GHz |
-| il_drawn_q_db | loss at 2.45 GHz and the corner's temperature with that Q |
-| s11_drawn_q_max_db | worst S11 from 2.3 to 2.5 GHz with that Q |
+| il_drawn_db | loss at 2.45 GHz and the corner's temperature |
+| s11_drawn_max_db | worst S11 from 2.3 to 2.5 GHz at the corner's temperature |
+| model_loss_worst_drawn_db, model_loss_worst_drawn_temp_c | worst loss at 2.45 GHz from -40 to 125 C in 5 C steps, and its temperature |
+
+The rf_drawn bench runs the same pad as a netlist (ip/daupad_drawn.sp on the
+extracted core), so its il_db and s11_max_db sit beside il_drawn_db and
+s11_drawn_max_db. At tt both give 0.616074 dB and -18.8655 dB, equal to the six
+digits printed (`signoff sim signoff/daupad.toml model --corner tt` and `rf_drawn
+--corner tt`, model and extracted core).
 
 The rf bench's nf_db is referred to a 290 K source in benches/noise_figure.py, so it
 sits beside nf_model_db at every corner.
