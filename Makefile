@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/daupad.toml
-BENCHES := rf tone esd_pos esd_neg ramp leak idd esd_dc model
+BENCHES := rf rf_drawn tone esd_pos esd_neg ramp leak idd esd_dc model
 JOBS ?= 4
 
 .PHONY: all venv gmid esd gds picture coil coil-search coil-picture coil-drc coil-connect tune sizes results crossings touchstone datasheet test pytest signoff clean

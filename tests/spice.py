@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-CELLS = ("ip/", "benches/pad.sp", "benches/lna_port.sp", "build/")
+CELLS = ("ip/", "benches/pad.sp", "benches/pad_drawn.sp", "benches/lna_port.sp", "build/")
 
 
 def resolve(line):
