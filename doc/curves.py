@@ -32,6 +32,8 @@ PROCESS_CORNERS = ("tt", "ss_hot", "ff_hot")
 TAP_TEMPS = tuple(range(-40, 126, 15))
 MODEL_TEMPS = tuple(range(-40, 126, 5))
 MODEL_COLUMNS = ("temp_c", "s11_db", "loss_db", "nf_db")
+BAND_SWEEP = ((2.2e9, 2.6e9), 41)
+WIDE_SWEEP = ((1.5e9, 3.5e9), 41)
 WORKERS = 2
 
 COLOURS = {"tt": "black", "ss": "tab:red", "ff": "tab:blue"}
@@ -86,6 +88,18 @@ def read_wrdata(path, names, span, least):
         raise CurveError(f"{path}: {names[0]} runs from {scale[0]:g} to {scale[-1]:g},"
                          f" expected {span[0]:g} to {span[1]:g}")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_rf_sweeps(band_path, wide_path, band=BAND_SWEEP, wide=WIDE_SWEEP):
+    """Return (S11, loss) of an rf run, each (freq_hz, dB); S11 spans both sweeps, loss the band."""
+    band_data = read_wrdata(band_path, ("frequency", "s11_db", "loss"), *band)
+    wide_data = read_wrdata(wide_path, ("frequency", "s11_db"), *wide)
+
+    # merge the band's finer points into the wide sweep
+    freq = np.concatenate([wide_data["frequency"], band_data["frequency"]])
+    s11 = np.concatenate([wide_data["s11_db"], band_data["s11_db"]])
+    freq, first = np.unique(freq, return_index=True)
+    return (freq, s11[first]), (band_data["frequency"], band_data["loss"])
 
 
 def read_figure(path, name):
@@ -282,16 +296,24 @@ def corner_label(corner, corners):
     return f"{corner} ({entry['vdd']:g} V, {entry['temp']:g} C)"
 
 
-def draw_s11(sweeps, corners, limit, kind, path, footer):
-    """S11 against frequency, one curve a corner; sweeps is {corner: (freq_hz, s11_db)}."""
-    fig, axes = figure(f"S11, rf bench, {kind} core, {len(sweeps)} corners")
+def draw_sweeps(sweeps, corners, limit, title, label, path, footer, at=None,
+                legend="lower left"):
+    """One curve a corner against frequency; sweeps is {corner: (freq_hz, dB)}.
+
+    With at, the limit holds at that one frequency, which is marked.
+    """
+    fig, axes = figure(title)
     axes.axvspan(2.3, 2.5, color="0.9", label="2.3 to 2.5 GHz")
-    axes.axhline(limit, color="gray", linewidth=0.8, linestyle=":", label=f"limit {limit:g} dB")
-    for corner, (freq, s11) in sweeps.items():
-        axes.plot(freq / 1e9, s11, label=corner_label(corner, corners), **style(corner, corners))
+    where = "" if at is None else f" at {at / 1e9:g} GHz"
+    axes.axhline(limit, color="gray", linewidth=0.8, linestyle=":",
+                 label=f"limit {limit:g} dB{where}")
+    if at is not None:
+        axes.axvline(at / 1e9, color="gray", linewidth=0.8, linestyle=":")
+    for corner, (freq, values) in sweeps.items():
+        axes.plot(freq / 1e9, values, label=corner_label(corner, corners), **style(corner, corners))
     axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("S11 (dB)")
-    axes.legend(fontsize=7, loc="lower left")
+    axes.set_ylabel(label)
+    axes.legend(fontsize=7, loc=legend)
     save(fig, path, footer)
 
 
@@ -384,8 +406,12 @@ def one_kind(runs):
     return kinds.pop()
 
 
-def rf_runs():
-    return [Run(PAD, "rf", corner) for corner in CORNERS]
+def rf_runs(bench="rf"):
+    return [Run(PAD, bench, corner) for corner in CORNERS]
+
+
+def drawn_runs():
+    return rf_runs("rf_drawn")
 
 
 def model_runs():
@@ -405,23 +431,34 @@ def ramp_runs():
     return [Run(PAD, "ramp", "tt", samples="0")]
 
 
-def s11_curve(corners):
-    runs = rf_runs()
+def sweep_curve(corners, bench, quantity, limit, path, **options):
+    """S11 or loss against frequency from an rf or rf_drawn run at every corner."""
+    runs = rf_runs(bench)
+    part, label = {"S11": (0, "S11 (dB)"), "Loss": (1, "insertion loss (dB)")}[quantity]
     sweeps = {}
     for run in runs:
         folder = run.folder()
-        band = read_wrdata(folder / "rf_band.txt", ("frequency", "s11_db", "loss"),
-                           (2.2e9, 2.6e9), 41)
-        wide = read_wrdata(folder / "rf_wide.txt", ("frequency", "s11_db"), (1.5e9, 3.5e9), 41)
+        sweeps[run.corner] = read_rf_sweeps(folder / "rf_band.txt", folder / "rf_wide.txt")[part]
+    coil = " with the drawn coil's netlist" if bench == "rf_drawn" else ""
+    title = f"{quantity}{coil}, {bench} bench, {one_kind(runs)} core, {len(sweeps)} corners"
+    footer = (f"signoff sim {PAD} {bench} --corner C, C in {', '.join(CORNERS)};"
+              f" {WORK}/{bench}_C; {SCRIPT}")
+    draw_sweeps(sweeps, corners, limit, title, label, path, footer, **options)
 
-        # merge the band's finer points into the wide sweep
-        freq = np.concatenate([wide["frequency"], band["frequency"]])
-        s11 = np.concatenate([wide["s11_db"], band["s11_db"]])
-        freq, first = np.unique(freq, return_index=True)
-        sweeps[run.corner] = (freq, s11[first])
-    footer = f"signoff sim {PAD} rf, each corner, in {WORK}/rf_*; {SCRIPT}"
-    draw_s11(sweeps, corners, limit_of(LIMITS, "s11", "max"), one_kind(runs),
-             DOC / "curve_s11.png", footer)
+
+def s11_curve(corners):
+    sweep_curve(corners, "rf", "S11", limit_of(LIMITS, "s11", "max"), DOC / "curve_s11.png")
+
+
+def s11_drawn_curve(corners):
+    sweep_curve(corners, "rf_drawn", "S11", limit_of(PAD, "s11_drawn", "max"),
+                DOC / "curve_s11_drawn.png")
+
+
+def loss_drawn_curve(corners):
+    sweep_curve(corners, "rf_drawn", "Loss",
+                limit_of(PAD, "insertion_loss_drawn", "max"), DOC / "curve_loss_drawn.png",
+                at=2.45e9, legend="best")
 
 
 def loss_curve(corners):
@@ -474,6 +511,8 @@ CURVES = {
     "tap": (tap_runs, tap_curve),
     "strike": (strike_runs, strike_curve),
     "ramp": (ramp_runs, ramp_curve),
+    "s11_drawn": (drawn_runs, s11_drawn_curve),
+    "loss_drawn": (drawn_runs, loss_drawn_curve),
 }
 
 

@@ -124,6 +124,60 @@ def test_loss_picture(tmp_path):
     assert png_size(path) == (640, 400)
 
 
+# rf and rf_drawn sweeps
+
+SMALL_BAND = ((2.3e9, 2.5e9), 3)
+SMALL_WIDE = ((2.0e9, 3.0e9), 3)
+
+
+def rf_sweeps(band="rf_band_known.txt", wide="rf_wide_known.txt"):
+    return curves.read_rf_sweeps(case(band), case(wide), SMALL_BAND, SMALL_WIDE)
+
+
+def test_rf_sweeps_known():
+    print("merging a known band sweep into a known wide sweep")
+    (freq, s11), (band, loss) = rf_sweeps()
+    assert freq.tolist() == [2.0e9, 2.3e9, 2.4e9, 2.5e9, 3.0e9]
+    assert s11.tolist() == pytest.approx([-13.8, -14.3, -15.1, -16.2, -20.4])
+    assert band.tolist() == [2.3e9, 2.4e9, 2.5e9]
+    assert loss.tolist() == pytest.approx([0.85, 0.87, 0.89])
+
+
+@pytest.mark.parametrize("band, wide, message", [
+    ("rf_band_known.txt", "rf_wide_absent.txt", "missing"),
+    ("rf_band_garbled.txt", "rf_wide_known.txt", "not a number"),
+    ("rf_band_no_loss.txt", "rf_wide_known.txt", "columns"),
+])
+def test_rf_sweeps_broken(band, wide, message):
+    print(f"reading {band} and {wide}")
+    with pytest.raises(curves.CurveError, match=message):
+        rf_sweeps(band, wide)
+
+
+def test_rf_sweeps_short():
+    print("reading a band sweep against the full band's span")
+    with pytest.raises(curves.CurveError, match="rows"):
+        curves.read_rf_sweeps(case("rf_band_known.txt"), case("rf_wide_known.txt"))
+
+
+def test_drawn_limits():
+    print("reading the drawn coil's limits from the pad's own rows")
+    assert curves.limit_of(curves.PAD, "insertion_loss_drawn", "max") == 0.8
+    assert curves.limit_of(curves.PAD, "s11_drawn", "max") == -12
+    with pytest.raises(curves.CurveError, match="no row"):
+        curves.limit_of(curves.PAD, "loss_drawn_absent", "max")
+
+
+@pytest.mark.parametrize("quantity, limit, at", [("S11", -12, None), ("loss", 0.8, 2.45e9)])
+def test_sweep_pictures(tmp_path, quantity, limit, at):
+    print(f"drawing the {quantity} sweep from the known rf sweeps at five corners")
+    freq, values = rf_sweeps()[0 if quantity == "S11" else 1]
+    sweeps = {corner: (freq, values + 0.1 * offset) for offset, corner in enumerate(CORNERS)}
+    path = tmp_path / "sweep.png"
+    curves.draw_sweeps(sweeps, CORNERS, limit, "case", f"{quantity} (dB)", path, "case", at=at)
+    assert png_size(path) == (640, 400)
+
+
 # tap run logs
 
 def test_tap_known():
