@@ -12,7 +12,7 @@ DRAWN = ROOT / "ip" / "tcoil_drawn.sp"
 TOP = ROOT / "ip" / "daupad.sp"
 
 COIL_PARAMS = ("l_half", "k_coil", "r_half", "tc_al", "c_wind", "c_sub", "q_coil", "f_q",
-               "c_lead")
+               "c_lead", "lead_r", "lead_l")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -115,7 +115,10 @@ def read_params(path):
 
 
 def read_coil(path=COIL):
-    """The coil's parameters, each present and finite, r_half from its own expression."""
+    """The coil's parameters, each present and finite, r_half from its own expression.
+
+    The tap lead must be present and positive. A coil read without it would drop the
+    lead's loss and series inductance from every figure without notice."""
     params = read_params(path)
     coil = {}
     for name in COIL_PARAMS:
@@ -124,7 +127,7 @@ def read_coil(path=COIL):
         if not math.isfinite(params[name]):
             raise SpiceFileError(f"{path}: {name} is not finite")
         coil[name] = params[name]
-    for name in ("l_half", "r_half", "q_coil", "f_q"):
+    for name in ("l_half", "r_half", "q_coil", "f_q", "lead_r", "lead_l"):
         if coil[name] <= 0:
             raise SpiceFileError(f"{path}: {name} = {coil[name]:g} is not positive")
     if not 0 <= coil["k_coil"] < 1:

@@ -67,13 +67,39 @@ def coupled_halves(freq, l_first, l_second, k, r_first, r_second):
     return y
 
 
-def tcoil(freq, l_half, k_coil, r_half, c_wind, c_sub, c_lead=0.0):
-    """The coil subcircuit: equal halves, winding capacitance, a split substrate and the tap lead."""
+def series_tap(y, z_lead):
+    """A 3 x 3 with an impedance put in series with its CT node.
+
+    The node between the two is reduced in closed form rather than by Kron
+    reduction, so a zero impedance gives back y exactly instead of a singular matrix."""
+    y = np.asarray(y)
+    z_lead = np.asarray(z_lead)[..., None, None]
+    outer = [PAD, RFO]
+    y_tt = y[..., CT:CT + 1, CT:CT + 1]
+    scale = 1 / (1 + z_lead * y_tt)
+    y_at = y[..., outer, CT:CT + 1]
+    y_ta = y[..., CT:CT + 1, outer]
+    result = np.array(np.broadcast_to(y, np.broadcast_shapes(y.shape, z_lead.shape)),
+                      dtype=complex)
+    result[..., CT:CT + 1, CT:CT + 1] = y_tt * scale
+    result[..., outer, CT:CT + 1] = y_at * scale
+    result[..., CT:CT + 1, outer] = y_ta * scale
+    ends = (Ellipsis,) + np.ix_(outer, outer)
+    result[ends] = y[ends] - z_lead * y_at @ y_ta * scale
+    return result
+
+
+def tcoil(freq, l_half, k_coil, r_half, c_wind, c_sub, c_lead=0.0, lead_r=0.0, lead_l=0.0):
+    """The coil subcircuit: equal halves, winding capacitance, a split substrate and the tap lead.
+
+    The substrate's half for the tap sits on the winding's tap, and the lead's R and L
+    run from there to CT, where the lead's own capacitance sits."""
     y = coupled_halves(freq, l_half, l_half, k_coil, r_half, r_half)
-    y = y + between(capacitor(freq, c_wind), PAD, RFO)
     sub = capacitor(freq, c_sub)
-    lead = capacitor(freq, c_lead)
-    return y + to_ground(sub / 4, sub / 2 + lead, sub / 4)
+    y = y + to_ground(sub / 4, sub / 2, sub / 4)
+    y = series_tap(y, lead_r + 1j * omega(freq) * lead_l)
+    y = y + between(capacitor(freq, c_wind), PAD, RFO)
+    return y + to_ground(0.0, capacitor(freq, c_lead), 0.0)
 
 
 def drawn_tcoil(freq, coil, temp):

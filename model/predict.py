@@ -56,11 +56,13 @@ def response(freq, temps, coil, bond, y_core, y_port, y_bank, bridge=0.0, drawn=
     temps = np.asarray(temps, dtype=float)
     freq = np.asarray(freq, dtype=float)
 
-    # heat the winding
+    # heat the winding and the tap lead
     if drawn is None:
         r_half = nw.heated(coil["r_half"], coil["tc_al"], temps[:, None])
+        lead_r = nw.heated(coil["lead_r"], coil["tc_al"], temps[:, None])
         y_coil = nw.tcoil(freq, coil["l_half"], coil["k_coil"], r_half,
-                          coil["c_wind"], coil["c_sub"], coil["c_lead"])
+                          coil["c_wind"], coil["c_sub"], coil["c_lead"], lead_r,
+                          coil["lead_l"])
     else:
         y_coil = nw.drawn_tcoil(freq, drawn, temps)
 

@@ -2,9 +2,16 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.runs import ngspice, read_table  # noqa: E402
+
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 CELLS = ("ip/", "benches/pad.sp", "benches/lna_port.sp", "build/")
 
@@ -38,3 +45,28 @@ def run_bench(bench, case, params, folder):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def coil_admittances(folder, include, cell, temp, grounded=0):
+    """Admittance matrix on PAD, CT and RFO of a coil subcircuit from an ngspice AC run.
+
+    The cell's pins after RFO, grounded of them, are tied to node 0."""
+    folder = Path(folder)
+    pins = ("pad", "ct", "rfo")
+    lines = [f"* {cell} admittances", f".include {include}", f".temp {temp}"]
+    for driven in pins:
+        for pin in pins:
+            lines.append(f"v_{driven}_{pin} {driven}_{pin} 0 dc 0 ac {1 if pin == driven else 0}")
+        lines.append(f"x_{driven} " + " ".join(f"{driven}_{pin}" for pin in pins)
+                     + " 0" * grounded + f" {cell}")
+    vectors = [f"i(v_{driven}_{pin})" for driven in pins for pin in pins]
+    lines += [".ac lin 3 2.3g 2.5g", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {folder / 'y.txt'} {' '.join(vectors)}", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", folder / f"run_{temp}")
+    table = read_table(folder / "y.txt", vectors)
+    y = np.zeros((3, 3, 3), dtype=complex)
+    for row, driven in enumerate(pins):
+        for column, pin in enumerate(pins):
+            # the source's current flows into its positive pin
+            y[:, column, row] = -table[f"i(v_{driven}_{pin})"]
+    return table["freq"], y

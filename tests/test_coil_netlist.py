@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from coil import netlist  # noqa: E402
 from model import network as nw  # noqa: E402
 from model.coilfile import SpiceFileError, read_drawn  # noqa: E402
-from model.runs import ngspice, read_table  # noqa: E402
+from spice import coil_admittances  # noqa: E402
 
 F_Q = 2.45e9
 
@@ -81,32 +81,10 @@ def test_coupling_above_one_fails():
 
 # netlist against the model's network
 
-def simulated(tmp_path, path, temp):
-    """Admittance matrix on PAD, CT and RFO from an ngspice AC run, VSS grounded."""
-    pins = ("pad", "ct", "rfo")
-    lines = ["* drawn coil admittances", f".include {path}", f".temp {temp}"]
-    for driven in pins:
-        for pin in pins:
-            lines.append(f"v_{driven}_{pin} {driven}_{pin} 0 dc 0 ac {1 if pin == driven else 0}")
-        lines.append(f"x_{driven} " + " ".join(f"{driven}_{pin}" for pin in pins)
-                     + " 0 tcoil_drawn")
-    vectors = [f"i(v_{driven}_{pin})" for driven in pins for pin in pins]
-    lines += [".ac lin 3 2.3g 2.5g", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {tmp_path / 'y.txt'} {' '.join(vectors)}", ".endc", ".end"]
-    ngspice("\n".join(lines) + "\n", tmp_path / f"run_{temp}")
-    table = read_table(tmp_path / "y.txt", vectors)
-    y = np.zeros((3, 3, 3), dtype=complex)
-    for row, driven in enumerate(pins):
-        for column, pin in enumerate(pins):
-            # the source's current flows into its positive pin
-            y[:, column, row] = -table[f"i(v_{driven}_{pin})"]
-    return table["freq"], y
-
-
 @pytest.mark.parametrize("temp", [27, 125])
 def test_model_matches_the_netlist(tmp_path, temp):
     path = netlist.write(tmp_path / "tcoil_drawn.sp", VALUES)
-    freq, y_spice = simulated(tmp_path, path, temp)
+    freq, y_spice = coil_admittances(tmp_path, path, "tcoil_drawn", temp, grounded=1)
     y_model = nw.drawn_tcoil(freq, read_drawn(path), [temp])[0]
     error = np.abs(y_model - y_spice).max() / np.abs(y_spice).max()
     print(f"{temp} C: largest difference {error:.2e} of the largest admittance")
@@ -157,3 +135,4 @@ def test_garbled_drawn_file_fails(tmp_path, change, message):
         read_drawn(path)
     print(caught.value)
     assert message in str(caught.value)
+

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.coilfile import SpiceFileError, read_bond  # noqa: E402
+from model.coilfile import SpiceFileError, read_bond, read_drawn  # noqa: E402
 from model.predict import coil_values  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -30,8 +30,18 @@ def test_known_coil_file():
     assert coil["k_coil"] == pytest.approx(0.564)
     assert coil["c_sub"] == pytest.approx(527e-15)
     assert coil["c_lead"] == pytest.approx(46.1e-15)
+    assert coil["lead_r"] == pytest.approx(0.31)
+    assert coil["lead_l"] == pytest.approx(62e-12)
     assert coil["f_q"] == pytest.approx(2.45e9)
     assert coil["r_half"] == pytest.approx(2 * 3.14159265 * 2.45e9 * 0.954e-9 / 8, rel=1e-9)
+
+
+def test_lumped_tap_lead_is_the_drawn_one():
+    lumped = coil_values()
+    drawn = read_drawn()
+    for ours, theirs in (("lead_r", "lead_r"), ("lead_l", "lead_l"), ("c_lead", "lead_c")):
+        print(f"{ours} {lumped[ours]:.4g} in the lumped coil, {drawn[theirs]:.4g} drawn")
+        assert lumped[ours] == pytest.approx(drawn[theirs], rel=0.01)
 
 
 def test_resistance_override():
@@ -48,6 +58,10 @@ def test_bond_pad_as_written():
     ("model_coil_missing.sp", "l_half"),
     ("model_coil_word.sp", "k_coil"),
     ("model_coil_suffix.sp", "c_wind"),
+    ("model_coil_lead_missing.sp", "lead_l"),
+    ("model_coil_lead_word.sp", "lead_r"),
+    ("model_coil_lead_zero.sp", "lead_l"),
+    ("model_coil_lead_expression.sp", "lead_r"),
 ])
 def test_garbled_coil_fails_naming_file_and_parameter(case, name):
     path = CASES / case

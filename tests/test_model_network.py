@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import network as nw  # noqa: E402
+from model.coilfile import COIL  # noqa: E402
 from model.predict import bond_values, coil_values, response  # noqa: E402
+from spice import coil_admittances  # noqa: E402
 
 F0 = 1e9
 C_UNIT = 1 / (2 * math.pi * F0 * 50)  # 50 ohm of reactance at F0
@@ -93,6 +95,89 @@ def test_swapped_halves_exchange_s11_and_s22():
     assert swapped[1, 1] == pytest.approx(forward[0, 0], abs=1e-12)
     assert swapped[1, 0] == pytest.approx(forward[1, 0], abs=1e-12)
     assert forward[0, 1] == pytest.approx(forward[1, 0], abs=1e-12)
+
+
+# tap lead
+
+W0 = 1e9                    # rad/s, so that reactances read in ohm per nH
+F_W0 = W0 / (2 * math.pi)
+
+
+def test_tap_lead_adds_to_the_common_path():
+    # PAD and RFO tied and driven against CT: each half less its mutual, in parallel,
+    # (2 + 1j - 0.5j) / 2, then the lead's 0.3 + 0.1j in series
+    y = nw.tcoil(F_W0, 1e-9, 0.5, 2.0, 0.0, 0.0, 0.0, 0.3, 0.1e-9)
+    tied = y[nw.PAD, nw.PAD] + y[nw.PAD, nw.RFO] + y[nw.RFO, nw.PAD] + y[nw.RFO, nw.RFO]
+    print(f"tied ends to CT: {1 / tied:.6f} ohm")
+    assert 1 / tied == pytest.approx(1.3 + 0.35j, abs=1e-12)
+    assert y[nw.CT].sum() == pytest.approx(0, abs=1e-12)
+
+
+def test_tap_lead_against_a_nodal_answer():
+    # PAD and RFO grounded, looking into CT: halves as above to the winding's tap,
+    # half of c_sub there (0.5 S), the lead, then c_lead on CT (0.25 S)
+    y = nw.tcoil(F_W0, 1e-9, 0.5, 2.0, 0.1e-9, 1e-9, 0.25e-9, 0.3, 0.1e-9)
+    tap = 1 / (1 / ((2 + 0.5j) / 2) + 0.5j)
+    expected = 1 / (tap + 0.3 + 0.1j) + 0.25j
+    print(f"into CT: {y[nw.CT, nw.CT]:.6f} S, by hand {expected:.6f} S")
+    assert y[nw.CT, nw.CT] == pytest.approx(expected, abs=1e-12)
+
+    # the tap divides from CT across the lead, and each half carries its share to PAD
+    v_tap = tap / (tap + 0.3 + 0.1j)
+    assert -y[nw.PAD, nw.CT] == pytest.approx(v_tap / (2 + 0.5j), abs=1e-12)
+
+
+def test_zero_lead_is_a_short():
+    freq = np.array([1e9, 2.45e9])
+    y = nw.coupled_halves(freq, 0.8e-9, 0.8e-9, 0.7, 1.5, 1.5)
+    assert np.array_equal(nw.series_tap(y, np.zeros(2)), y)
+
+
+def test_lead_reduction_agrees_with_kron():
+    freq = np.array([1e9, 2.45e9])
+    y = nw.coupled_halves(freq, 0.8e-9, 0.9e-9, 0.7, 1.5, 1.8)
+    y = y + nw.to_ground(*(nw.capacitor(freq, c) for c in (70e-15, 140e-15, 60e-15)))
+    z_lead = 0.2 + 1j * nw.omega(freq) * 57e-12
+
+    # nodes PAD, CT, RFO and the winding's tap, the lead from the tap to CT
+    four = np.zeros((2, 4, 4), dtype=complex)
+    order = [nw.PAD, 3, nw.RFO]
+    four[(slice(None),) + np.ix_(order, order)] = y
+    four = four + nw.between(1 / z_lead, 3, nw.CT, 4)
+    assert nw.series_tap(y, z_lead) == pytest.approx(nw.reduce(four, (0, 1, 2)), abs=1e-12)
+
+
+def test_lead_is_heated_like_the_halves(monkeypatch):
+    taken = {}
+    real = nw.tcoil
+
+    def spy(freq, l_half, k_coil, r_half, c_wind, c_sub, c_lead, lead_r, lead_l):
+        taken.update(r_half=r_half, lead_r=lead_r, lead_l=lead_l)
+        return real(freq, l_half, k_coil, r_half, c_wind, c_sub, c_lead, lead_r, lead_l)
+
+    monkeypatch.setattr(nw, "tcoil", spy)
+    freq = np.array([2.45e9])
+    core = nw.to_ground(0, nw.capacitor(freq, 840e-15), 0)
+    y_port = np.full((2, 1), 1 / 50 + 0j)
+    coil = dict(coil_values(), lead_r=0.3, lead_l=60e-12, tc_al=3.9e-3)
+    response(freq, [27, 125], coil, bond_values(), np.stack([core, core]), y_port, y_port)
+    print("lead at 27 and 125 C:", taken["lead_r"].ravel())
+    assert taken["lead_r"].ravel() == pytest.approx([0.3, 0.3 * (1 + 3.9e-3 * 98)], rel=1e-12)
+    assert taken["lead_l"] == 60e-12
+    assert np.allclose(taken["lead_r"] / taken["r_half"], 0.3 / coil["r_half"], rtol=1e-12)
+
+
+@pytest.mark.parametrize("temp", [27, 125])
+def test_lumped_netlist_matches_the_model(tmp_path, temp):
+    coil = coil_values()
+    freq, y_spice = coil_admittances(tmp_path, COIL, "tcoil", temp)
+    y_model = nw.tcoil(freq, coil["l_half"], coil["k_coil"],
+                       nw.heated(coil["r_half"], coil["tc_al"], temp), coil["c_wind"],
+                       coil["c_sub"], coil["c_lead"],
+                       nw.heated(coil["lead_r"], coil["tc_al"], temp), coil["lead_l"])
+    error = np.abs(y_model - y_spice).max() / np.abs(y_spice).max()
+    print(f"{temp} C: largest difference {error:.2e} of the largest admittance")
+    assert error < 1e-6
 
 
 def test_heated_winding():

@@ -9,3 +9,5 @@
 .param c_wind = 30f
 .param c_sub = 500f
 .param c_lead = 40f
+.param lead_r = 0.2
+.param lead_l = 60p

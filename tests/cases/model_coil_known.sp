@@ -9,3 +9,5 @@
 .param c_wind = 35.3f
 .param c_sub = 527f
 .param c_lead = 46.1f
+.param lead_r = 0.31
+.param lead_l = 62p

@@ -2,10 +2,13 @@
 
 The model is the pad as a nodal network on PAD, CT and RFO. The coil is two
 coupled halves, each its resistance in series with its inductance, with the
-winding capacitance from PAD to RFO, the substrate capacitance split a quarter
-to each end and half to the tap, and the tap lead's capacitance on the tap. Its values are read from ip/tcoil.sp, with every
-`.param` evaluated there (r_half included), and the winding resistance follows
-r_half (1 + tc_al (T - 27)). The bond pad and lead-in capacitances are read from
+winding capacitance from PAD to RFO and the substrate capacitance split a quarter
+to each end and half to the winding's tap. The tap lead (lead_r and lead_l in
+series) runs from the winding's tap to CT, with its capacitance c_lead on CT, and the
+winding's tap is reduced away in closed form. The coil's values are read from
+ip/tcoil.sp, with every `.param` evaluated there (r_half included), and a missing or
+garbled one stops the model with the file and the parameter named. The winding and
+the lead follow R (1 + tc_al (T - 27)). The bond pad and lead-in capacitances are read from
 ip/daupad.sp. The core (tap diodes, rail clamp and bridge MIM) enters as its own
 3 x 3 admittance, and the far port as its admittance on RFO, with the current
 through the load resistors kept apart, because the loss is taken as the power into
