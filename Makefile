@@ -47,7 +47,8 @@ picture: doc/layout.png
 
 # chosen T-coil spiral: drawn, solved, its figures and netlist, its picture, its DRC and
 # its connectivity
-COIL_BUILT := build/coil/tcoil.gds build/coil/tcoil.json build/coil/tcoil_drawn.sp
+COIL_BUILT := build/coil/tcoil.gds build/coil/tcoil.json build/coil/tcoil_drawn.sp \
+              build/coil/tcoil_paths.sp
 
 $(COIL_BUILT) &: $(VENV)/done coil/tcoil.toml ip/tcoil.sp $(wildcard coil/*.py)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m coil
@@ -81,8 +82,9 @@ tune: gds
 	signoff extract signoff/daupad_core.toml daupad_core
 	$(PY) design/tune_tcoil.py $(WRITE)
 
-# every bench at the typical corner, ending with signoff's own results table
-results: gmid gds
+# every bench at the typical corner, ending with signoff's own results table; the
+# strike benches read the tap lead's resistance that make coil writes
+results: gmid gds build/coil/tcoil_paths.sp
 	@for bench in $(BENCHES); do \
 	  echo "running $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/results_$$bench.log || { cat build/results_$$bench.log; exit 1; }; \
@@ -96,7 +98,7 @@ results: gmid gds
 	done
 
 # every block's shortest bench at the crossing corners, outside CI
-crossings: gmid gds
+crossings: gmid gds build/coil/tcoil_paths.sp
 	$(PY) crossings/table.py
 
 # Touchstone files of the pad alone: the model at every corner, the netlist at tt
@@ -117,7 +119,7 @@ touchstone: venv gds
 	@ls build/touchstone
 
 # datasheet curves from signoff sim runs, drawn into doc/
-datasheet: gds
+datasheet: gds build/coil/tcoil_paths.sp
 	$(PY) doc/curves.py
 
 pytest: venv

@@ -103,15 +103,17 @@ def main():
 
     # write the figures, the netlist and the drawing
     args.out.mkdir(parents=True, exist_ok=True)
+    summary = found.figures()
     figures_path = args.out / "tcoil.json"
-    figures_path.write_text(json.dumps(found.figures(), indent=2) + "\n")
+    figures_path.write_text(json.dumps(summary, indent=2) + "\n")
     netlist_path = netlist.write(args.out / "tcoil_drawn.sp", found.values)
+    paths_path = netlist.write_paths(args.out / "tcoil_paths.sp", summary["lead_r_footing_ohm"])
     gds_path = draw.write(found.layout, args.out / "tcoil.gds")
-    for path in (figures_path, netlist_path, gds_path):
+    for path in (figures_path, netlist_path, paths_path, gds_path):
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     if abs(l_miss) > MATCH or abs(k_miss) > MATCH:
         sys.exit(f"coil: the drawn spiral misses the lumped coil by more than {MATCH:.0%}")
-    if found.figures()["lead_r_footing_ohm"] > figures.LEAD_BUDGET:
+    if summary["lead_r_footing_ohm"] > figures.LEAD_BUDGET:
         sys.exit(f"coil: the tap lead takes more than {figures.LEAD_BUDGET:g} ohm of the strike")
 
 

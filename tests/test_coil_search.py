@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import pytest
 
 from coil import search
-from model.coilfile import COIL, read_coil
+from model.coilfile import COIL, read_coil, read_params
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -74,7 +74,7 @@ def test_generator_reproduces_the_coil_file(tmp_path):
     result = generator(CHOSEN, COIL, tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    for name in ("tcoil.gds", "tcoil.json", "tcoil_drawn.sp"):
+    for name in ("tcoil.gds", "tcoil.json", "tcoil_drawn.sp", "tcoil_paths.sp"):
         assert (tmp_path / name).stat().st_size > 0
     match = re.search(r"l_half ([-+][\d.]+)%, k ([-+][\d.]+)% by Greenhouse", result.stdout)
     assert match, "no comparison line"
@@ -87,6 +87,12 @@ def test_generator_reproduces_the_coil_file(tmp_path):
                 "q_substrate_worst", "lead_r_ohm", "lead_c_ff"):
         assert key in figures
     assert figures["q_substrate_worst"] <= figures["q_metal"]
+
+    # the strike benches' include carries the lead's resistance on the core path's footing
+    lead = read_params(tmp_path / "tcoil_paths.sp")["rpath_lead"]
+    print(f"rpath_lead {lead} ohm, lead_r_footing_ohm {figures['lead_r_footing_ohm']:.5f} ohm")
+    assert lead == pytest.approx(figures["lead_r_footing_ohm"], abs=1e-4)
+    assert 0 < lead <= 0.3
 
 
 @pytest.mark.parametrize("spec_name, coil_name, word", [
@@ -104,3 +110,4 @@ def test_generator_refuses_a_bad_file(tmp_path, spec_name, coil_name, word):
     assert result.returncode != 0
     assert word in result.stderr
     assert not (tmp_path / "tcoil_drawn.sp").exists()
+    assert not (tmp_path / "tcoil_paths.sp").exists()
