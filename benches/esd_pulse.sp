@@ -6,6 +6,7 @@
 .param vcharge = 80
 .csparam polarity = {polarity}
 .csparam rpath_core = {rpath_core}
+.csparam rpath_lead = {rpath_lead}
 
 * 50 ohm pulse source, 2 ns edges, 100 ns at half height
 Vsrc src 0 dc 0 pulse(0 {polarity*vcharge} 1n 2n 2n 98n 1)
@@ -58,14 +59,19 @@ wrdata esd_wave.txt v(xdut.ct) v(pad) v(rfo) v(xport.gate) i(vmeter)
 echo "pulse_current_a = $&flat_min"
 echo "charge_v = $drive"
 
-* tap and pad extremes, metal drop of the core's high-current path added
+* tap and pad extremes
 meas tran ct_max max v(xdut.ct)
 meas tran ct_low min v(xdut.ct)
 meas tran pad_max max v(pad)
 meas tran pad_low min v(pad)
 meas tran rail_max max v(vdd)
 meas tran peak_current max current
-let drop = rpath_core*peak_current
+
+* The extracted core holds no resistance, and the coil's tap lead lies between its
+* tap and CT. Both paths' drops on the high-resistance footing are added to the core's
+* CT, so the figures stand for the coil's tap, which the LNA follows.
+let path = rpath_core + rpath_lead
+let drop = path*peak_current
 let ct_peak = ct_max + drop
 let ct_min = ct_low - drop
 echo "ct_peak_v = $&ct_peak"
@@ -74,7 +80,9 @@ echo "pad_peak_v = $&pad_max"
 echo "pad_min_v = $&pad_low"
 echo "rail_peak_v = $&rail_max"
 echo "metal_drop_v = $&drop"
-echo "path_ohm = $&rpath_core"
+echo "core_ohm = $&rpath_core"
+echo "lead_ohm = $&rpath_lead"
+echo "path_ohm = $&path"
 
 * far port and LNA gate, source on VSS
 meas tran rfo_max max v(rfo)
