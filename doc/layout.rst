@@ -110,9 +110,11 @@ n+, 585 ohm p+). A strap that collects current along its length counts a third o
 its resistance. The diode sources are on li, so only the tap branch of each diode
 is counted.
 
-``esd_pos`` and ``esd_neg`` read the two totals and add the path's drop at the
-peak pad current to the tap's extremes at every corner. The figures below are from
-``make gds``.
+``esd_pos`` and ``esd_neg`` read the two totals, and the coil's tap lead from
+``build/coil/tcoil_paths.sp`` (``rpath_lead``, written by ``make coil`` on the same
+footing), and add both drops at the peak pad current to the extremes of the core's
+CT. The figures ``ct_peak_v`` and ``ct_min_v`` are therefore the coil's tap, which the
+LNA follows. The core's parts below are from ``make gds``.
 
 .. list-table::
    :header-rows: 1
@@ -157,5 +159,48 @@ peak pad current to the tap's extremes at every corner. The figures below are fr
      - total
      - 317.5
 
-Both totals lie slightly above the 0.3 ohm design target. At 1.5 A they add
-0.47 V and 0.48 V, inside the tap rows' margins at every corner (see README).
+Both totals lie slightly above the 0.3 ohm design target. The tap lead of the
+chosen spiral adds 299.9 mohm from its landing to the coil's CT pin (``make coil``),
+so the paths come to 614.4 mohm positive and 617.4 mohm negative. The strike
+figures below are from the extracted core with the lumped coil, each from
+``signoff sim signoff/daupad.toml BENCH --corner CORNER``. ss_cold was the worst
+corner of both before the lead was added, and the lead's drop (about 0.46 V) moves
+every corner alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Peak current
+     - Drop added
+     - Coil's tap
+     - Specification's limit
+   * - ``esd_pos``
+     - tt
+     - 1.520 A
+     - 0.934 V
+     - 4.14 V
+     - at most 4.5 V
+   * - ``esd_pos``
+     - ss_cold
+     - 1.521 A
+     - 0.935 V
+     - 4.41 V
+     - at most 4.5 V
+   * - ``esd_neg``
+     - tt
+     - 1.511 A
+     - 0.933 V
+     - -2.84 V
+     - at least -3.0 V
+   * - ``esd_neg``
+     - ss_cold
+     - 1.523 A
+     - 0.940 V
+     - -2.91 V
+     - at least -3.0 V
+
+The lead from the coil's CT pin on to the core's CT strap belongs to the whole pad's
+drawing and is not counted yet. About 0.06 ohm of it would take the rest of the
+margin at ss_cold.

@@ -85,9 +85,10 @@ coil without it.
 
 ## Use
 
-`make coil` draws the spiral kept in `coil/tcoil.toml`, solves it and writes three files
-under `build/coil/`: the GDS (`tcoil.gds`), its figures (`tcoil.json`) and its netlist
-(`tcoil_drawn.sp`, committed as `ip/tcoil_drawn.sp`). It prints the area, each half's L
+`make coil` draws the spiral kept in `coil/tcoil.toml`, solves it and writes four files
+under `build/coil/`: the GDS (`tcoil.gds`), its figures (`tcoil.json`), its netlist
+(`tcoil_drawn.sp`, committed as `ip/tcoil_drawn.sp`) and the tap lead's strike
+resistance (`tcoil_paths.sp`, section Tap lead). It prints the area, each half's L
 and R and their coupling at DC and at 2.45 GHz, the Q of a half with the metal alone and
 over its ground, the tap lead's R, L and C, and how closely the ladders follow the
 solve. It fails when Greenhouse's sum of the drawn spiral misses `l_half` or `k_coil` of
@@ -304,6 +305,13 @@ further where that lowers the pad's worst loss, because a wider lead puts more
 capacitance on CT. `make coil` fails when the lead is over its budget. The lead from the
 CT pin on to the core's CT strap is not part of the coil cell.
 
+`make coil` writes the lead's figure as `rpath_lead` to `build/coil/tcoil_paths.sp`, the
+include that esd_pos and esd_neg read beside the core's own paths. The benches add the
+lead's drop to the core path's, so their tap figures are the coil's tap. The chosen
+spiral's lead is 0.300 ohm (`make coil`), which raises the coil's tap to 4.41 V and
+-2.91 V at ss_cold on the extracted core with the lumped coil (`signoff sim
+signoff/daupad.toml esd_pos --corner ss_cold`, and esd_neg).
+
 ## Drawn netlist
 
 `make coil` writes the solved spiral as `tcoil_drawn` (pins PAD, CT, RFO and VSS), the
@@ -319,7 +327,9 @@ R1 carries them. The ladder then follows the solve within 0.2% in R and L from 2
 mutual inductance at 2.45 GHz, so their coupling is a little above the solve's k. The
 winding's capacitance bridges PAD and RFO, the ground network hangs on PAD, the tap
 landing and RFO (a quarter, a half and a quarter), and the tap lead is its own R-L
-branch from the landing to CT with its capacitance on CT. Every resistor but the
+branch from the landing to CT with its capacitance on CT. The lumped coil in
+`ip/tcoil.sp` carries the same branch, with the lead's R, L and C copied from this
+netlist. Every resistor but the
 silicon's takes `tc_al`, which overstates the hot AC resistance a little, because the
 skin depth grows with resistivity.
 
