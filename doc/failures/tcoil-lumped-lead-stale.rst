@@ -20,7 +20,7 @@ Fix
 ip/tcoil.sp carries the drawn lead's R-L branch from the winding's tap to CT, with
 ``lead_r``, ``lead_l`` and ``c_lead`` taken from ip/tcoil_drawn.sp, and a test holds
 the two files within 1% of each other. The strike benches add the lead's 0.300 ohm to
-the core path's. With the lead's full capacitance on CT the lumped coil's worst S11 went
+the core path's. With the whole lead in place the lumped coil's worst S11 went
 from -18.31 to -15.63 dB and its loss from 0.541 to 0.643 dB at ss_hot (``signoff sim
 signoff/daupad.toml rf --corner ss_hot``, extracted core), inside the specification's
 limits but short of the -18 dB aim until the coil is retuned with the lead in place.
