@@ -78,7 +78,7 @@ sizes: gmid
 	$(PY) design/size_lna.py
 
 # coil tuned on the extracted core; make tune WRITE=--write sets ip/tcoil.sp
-tune: gds
+tune: gds coil
 	signoff extract signoff/daupad_core.toml daupad_core
 	$(PY) design/tune_tcoil.py $(WRITE)
 

@@ -389,18 +389,23 @@ def draw_shield(layout, kit):
     # neighbouring triangles a whole slot apart.
     clear = math.ceil(SLOT / math.sqrt(2) / GRID - 1e-9) * GRID
     count = math.ceil(inner / pitch)
+    into = snap(RING / 2)
     for k in range(-count, count):
         low, high = snap(k * pitch + gap), snap((k + 1) * pitch - gap)
         length = snap(inner - max(abs(low), abs(high)) - clear)
         if length < STRIP:
             continue
-        for triangle, box in (("bottom", (low, -inner, high, -inner + length)),
-                              ("top", (low, inner - length, high, inner)),
-                              ("left", (-inner, low, -inner + length, high)),
-                              ("right", (inner - length, low, inner, high))):
+        for triangle, box, reach in (("bottom", (low, -inner, high, -inner + length), (0, -1, 0, 0)),
+                                     ("top", (low, inner - length, high, inner), (0, 0, 0, 1)),
+                                     ("left", (-inner, low, -inner + length, high), (-1, 0, 0, 0)),
+                                     ("right", (inner - length, low, inner, high), (0, 0, 1, 0))):
             box = tuple(snap(value) for value in box)
             pattern.strips.append((triangle, box))
-            layout.rects.append((spec.shield, *box))
+
+            # Draw each strip on into the ring, so that it joins the ring by area and not
+            # by an edge that merging can leave open.
+            drawn = tuple(snap(value + into * step) for value, step in zip(box, reach))
+            layout.rects.append((spec.shield, *drawn))
 
     # draw the ring round the strips, cut where the right-hand centre slot runs out
     bands = [(-outer, -outer, outer, -inner), (-outer, inner, outer, outer),

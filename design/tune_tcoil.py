@@ -2,9 +2,11 @@
 
 import argparse
 import functools
+import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -14,18 +16,24 @@ sys.path.insert(0, str(kit.ROOT))
 
 from coil import qtable, search  # noqa: E402
 from model import network as nw  # noqa: E402
+from model.coilfile import DRAWN, read_drawn  # noqa: E402
 from model.predict import bond_values, coil_values, resample, response  # noqa: E402
 from model.runs import run_blocks, run_pad  # noqa: E402
 
 ROOT = kit.ROOT
 COIL = ROOT / "ip" / "tcoil.sp"
 NETLIST = ROOT / "build" / "extracted" / "daupad_core.spice"
+SOLVED = ROOT / "build" / "coil" / "tcoil.json"
 WORK = ROOT / "build" / "work_tcoil"
 
 BAND = (2.3e9, 2.5e9)
 POINTS = 41
 CENTRE = 2.45e9
-S11_AIM = -18.0
+# Holding both coils to -18 dB takes the lumped coil to within 0.02 dB of its loss
+# limit once it carries the drawn spiral's capacitances, and lowers the drawn coil's
+# loss not at all, so the aim is -16 dB.
+S11_AIM = -16.0
+LOSS_LIMIT = 0.8
 
 
 # ---------------------------------------------------------------- loads
@@ -137,16 +145,55 @@ def drawn_values(l_grid, k_grid, table, lumped):
     return values
 
 
-def tune(corners, measured, lumped, bond, l_grid, k_grid, bridges, table):
+def anchored(l_grid, k_grid, table, lumped, drawn, solved):
+    """Q and loads over the grid from the table, each scaled to equal the drawn coil's
+    own at the drawn spiral's half inductance and coupling.
+
+    The table's spirals differ from the one drawn, so the table gives only how Q,
+    capacitance and lead change over the sweep; the drawn spiral's solve gives their
+    level. solved holds that spiral's Greenhouse l_half and k and its solved Q.
+    """
+    # A spiral drawn within 5% of the grid's edge can lie just outside the table, so
+    # its nearest point inside stands for it.
+    at = (float(np.clip(solved["l_half"], table["l_half"][0], table["l_half"][-1])),
+          float(np.clip(solved["k"], table["k"][0], table["k"][-1])))
+    q = table_grid(l_grid, k_grid, table, "q_substrate")
+    q = q * solved["q"] / qtable.q_at(*at, "q_substrate", table)
+    loads = drawn_loads(drawn, lumped)
+    values = drawn_values(l_grid, k_grid, table, lumped)
+    for name, grid in values.items():
+        column = next(column for column, (key, _) in TABLE_LOADS.items() if key == name)
+        values[name] = grid / (qtable.q_at(*at, column, table) * TABLE_LOADS[column][1]) \
+            * loads[name]
+    return q, values
+
+
+def drawn_loads(drawn, lumped):
+    """The drawn coil's capacitances and tap lead as the lumped coil's parameters."""
+    loads = {"c_wind": drawn["c_wind"],
+             "c_sub": sum(drawn[f"sub_{node}_cox"] for node in ("pad", "tap", "rfo")),
+             "c_lead": drawn["lead_c"], "lead_r": drawn["lead_r"], "lead_l": drawn["lead_l"]}
+    return {name: value for name, value in loads.items() if name in lumped}
+
+
+def tune(corners, measured, lumped, bond, l_grid, k_grid, bridges, table, loads=None,
+         grids=None, aim=S11_AIM):
     """Halves, coupling and added bridge for the least worst-corner loss of the drawn coil.
 
-    At each half inductance and coupling the coil carries the capacitances and tap
-    lead of the spiral that the table solved there, at Q 8 and at the table's solved
-    Q. Both must hold S11 to the aim at every corner, and k must lie inside what the
-    generator draws at that half inductance.
+    The coil is taken at Q 8 and at the table's solved Q, with the capacitances and
+    tap lead given in loads, or else with those of the spiral that the table solved
+    at each half inductance and coupling. grids, where given, holds the Q and loads
+    over the grid in their place (see anchored). Both must hold S11 to the aim at every corner, the coil at the file's Q must
+    hold the specification's loss, and k must lie inside what the generator draws at
+    that half inductance.
     """
     q = table_grid(l_grid, k_grid, table, "q_substrate")
-    values = drawn_values(l_grid, k_grid, table, lumped)
+    if grids is not None:
+        q, values = grids
+    elif loads is None:
+        values = drawn_values(l_grid, k_grid, table, lumped)
+    else:
+        values = {name: np.full(q.shape, value) for name, value in loads.items()}
     drawable = np.isfinite(q)
     for grid in values.values():
         drawable &= np.isfinite(grid)
@@ -162,12 +209,12 @@ def tune(corners, measured, lumped, bond, l_grid, k_grid, bridges, table):
             corners, measured, lumped, bond, l_axis, k_axis, bridge, q, values)
 
     def allowed(index):
-        if not drawable[index[0], index[1]]:
+        if not drawable[index[0], index[1]] or loss_lumped[index] > LOSS_LIMIT:
             return False
         low, high = drawable_k(float(l_grid[index[0]]))
         return low <= k_grid[index[1]] <= high
 
-    index = choose(loss_drawn, allowed, s11_lumped, s11_drawn)
+    index = choose(loss_drawn, allowed, s11_lumped, s11_drawn, aim=aim)
     cell = index[:2]
     return {"l_half": float(l_grid[index[0]]), "k": float(k_grid[index[1]]),
             "bridge": float(bridges[index[2]]), "q": float(q[cell]),
@@ -214,6 +261,20 @@ def show(title, rows):
         print(f"  {name:8s} {float(s11):8.2f} {float(loss):8.3f}")
 
 
+LOADS = {"anchored": "the table scaled to the drawn spiral's solve",
+         "drawn": "the drawn coil", "table": "the table's spirals"}
+
+
+def read_solved(path=SOLVED):
+    """The drawn spiral's Greenhouse half inductance and coupling and its solved Q."""
+    try:
+        figures = json.loads(Path(path).read_text())
+        return {"l_half": figures["greenhouse"]["l_half_nh"] * 1e-9,
+                "k": figures["greenhouse"]["k"], "q": figures["q_substrate_worst"]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"{path}: {error}; make coil writes it") from None
+
+
 def span(values, scale=1.0):
     low, high, step = values
     return np.arange(low, high + step / 2, step) * scale
@@ -227,9 +288,15 @@ def main():
                         metavar=("FROM", "TO", "STEP"), help="half inductance sweep, nH")
     parser.add_argument("--k", type=float, nargs=3, default=(0.45, 0.70, 0.005),
                         metavar=("FROM", "TO", "STEP"), help="coupling sweep")
-    parser.add_argument("--bridge", type=float, nargs=3, default=(-100.0, 100.0, 10.0),
+    parser.add_argument("--bridge", type=float, nargs=3, default=(0.0, 0.0, 10.0),
                         metavar=("FROM", "TO", "STEP"),
-                        help="capacitance added across the core's bridge, fF")
+                        help="capacitance added across the core's bridge, fF (none by default)")
+    parser.add_argument("--loads", choices=("anchored", "drawn", "table"), default="anchored",
+                        help="Q and loads over the sweep: the table's scaled to the drawn "
+                             "spiral's solve, the drawn coil's held fixed at the table's Q, or "
+                             "the table's own")
+    parser.add_argument("--aim", type=float, default=S11_AIM,
+                        help="worst S11 that both coils must hold at every corner, dB")
     parser.add_argument("--write", action="store_true", help="write the result into ip/tcoil.sp")
     parser.add_argument("--bridge-table", action="store_true",
                         help="print the coil as written with -60 to 60 fF added across the bridge and stop")
@@ -238,6 +305,7 @@ def main():
     lumped = coil_values()
     bond = bond_values()
     table = qtable.read()
+    held = drawn_loads(read_drawn(), lumped) if args.loads == "drawn" else None
 
     # run the extracted core and the far port at every corner
     print(f"running the core ({args.netlist}) and the far port at every corner", flush=True)
@@ -270,9 +338,17 @@ def main():
     k_grid = span(args.k)
     bridges = span(args.bridge, 1e-15)
     print(f"searching {len(l_grid)} halves, {len(k_grid)} couplings and {len(bridges)} "
-          "bridges at Q 8 and at the table's solved Q", flush=True)
-    best = tune(corners, measured, lumped, bond, l_grid, k_grid, bridges, table)
-    print(f"least worst-corner loss with the table's spirals: l_half {best['l_half'] * 1e9:.3f} "
+          "bridges at Q 8 and at the table's solved Q, with the loads of "
+          f"{LOADS[args.loads]}", flush=True)
+    grids = None
+    if args.loads == "anchored":
+        solved = read_solved()
+        print(f"anchored on the drawn spiral: l_half {solved['l_half'] * 1e9:.4f} nH, k "
+              f"{solved['k']:.4f}, Q {solved['q']:.2f}")
+        grids = anchored(l_grid, k_grid, table, lumped, read_drawn(), solved)
+    best = tune(corners, measured, lumped, bond, l_grid, k_grid, bridges, table, held, grids,
+                args.aim)
+    print(f"least worst-corner loss with the table's Q: l_half {best['l_half'] * 1e9:.3f} "
           f"nH, k {best['k']:.3f}, bridge {best['bridge'] * 1e15:+.0f} fF, table Q "
           f"{best['q']:.2f}; worst S11 {best['s11_lumped']:.2f} dB at Q 8 and "
           f"{best['s11_drawn']:.2f} dB drawn, worst loss {best['loss_lumped']:.3f} dB at Q 8 "
@@ -285,10 +361,14 @@ def main():
          per_corner(corners, measured, lumped, bond, best["bridge"]))
     show(f"tuned coil with the table's solved Q, {best['q']:.2f}",
          per_corner(corners, measured, lumped, bond, best["bridge"], q=best["q"]))
-    values = {"l_half": best["l_half"], "k_coil": best["k"], **best["values"]}
+    print(f"bridge: {best['bridge'] * 1e15:+.0f} fF across the core's MIM")
+
+    # The file takes the drawn coil's own loads, not the sweep's estimate of them, so
+    # that the lumped and drawn coils stay one design.
+    values = {"l_half": best["l_half"], "k_coil": best["k"],
+              **drawn_loads(read_drawn(), lumped)}
     for name, value in values.items():
         print(f".param {name} = {value:.4g}")
-    print(f"bridge: {best['bridge'] * 1e15:+.0f} fF across the core's MIM")
     if not args.write:
         return
     if abs(best["bridge"]) > 1e-18:

@@ -1,30 +1,25 @@
 * tcoil lumped T-coil
 
-* halves and coupling, tuned on the extracted core for 2.3 to 2.5 GHz at all
-* five corners (make tune), k at the top of what the coil generator draws
-.param l_half = 0.815n
-.param k_coil = 0.70
+* halves and coupling, tuned on the extracted core for the least worst-corner loss
+* of the drawn coil with both coils at -16 dB of S11 or better (make tune)
+.param l_half = 0.895n
+.param k_coil = 0.695
 
-* winding loss at the specification's Q 8, r_half = 1.57 ohm at 27 C
+* winding loss at the specification's Q 8, r_half = 1.72 ohm at 27 C
 .param q_coil = 8
 .param f_q = 2.45g
 .param r_half = {2*3.14159265*f_q*l_half/q_coil}
 .param tc_al = 3.9e-3
 
-* The drawn spiral (4 turns of 8 um met4 and met5, 161 um outside) reaches
-* only Q 4.2 by the generator's estimate; the model reports the loss with it.
-
-* winding and substrate capacitances of that spiral (make coil)
-.param c_wind = 36.9f
-.param c_sub = 280.4f
-
-* Tap lead of the chosen spiral (make coil), 33.96 um of met3 from the landing on
-* the innermost turn to the CT strap. R and L come from its filament solve at
-* 2.45 GHz, and C is to the shield and the turns it passes under. The lead carries
-* the whole strike, so it is held to 0.3 ohm on the core path's footing.
-.param lead_r = 0.19317
-.param lead_l = 57.178p
-.param c_lead = 209.6f
+* Capacitances and tap lead of the drawn spiral (coil/tcoil.toml, 4 turns of 9 um
+* met3, met4 and met5 over a poly shield), written by make tune from its solve. The
+* ground under the winding is taken lossless here. The lead carries the whole strike,
+* so it is held to 0.3 ohm on the core path's footing.
+.param c_wind = 72.9f
+.param c_sub = 549.7f
+.param lead_r = 0.1934
+.param lead_l = 57.62p
+.param c_lead = 192.3f
 
 .subckt tcoil PAD CT RFO
 

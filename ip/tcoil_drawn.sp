@@ -1,25 +1,25 @@
 * tcoil_drawn drawn T-coil
 * Written by make coil (python -m coil) from coil/tcoil.toml; do not edit.
 * signoff holds this file equal to build/coil/tcoil_drawn.sp.
-* met4+met5 winding, 4 turns of 11 um at 1.6 um, 176.7 um outside, crossings and tap lead on met3 (17.76 and 33.96 um)
+* met3+met4+met5 winding, 4 turns of 9 um at 1.6 um, 172.1 um outside, crossings and tap lead on met3 (17.76 and 34.6 um)
 
 .param tc_al = 0.0039
 
 * each half as R0 + L0 + (R1 || L1), the solve's R and L at DC and 2.45 GHz
-.param pad_r0 = 1.7083 pad_l0 = 7.4944e-10 pad_r1 = 1.5421 pad_l1 = 5.6781e-11
-.param rfo_r0 = 1.8118 rfo_l0 = 7.4948e-10 rfo_r1 = 1.5231 rfo_l1 = 5.6555e-11
+.param pad_r0 = 1.6894 pad_l0 = 8.0956e-10 pad_r1 = 2.1842 pad_l1 = 6.961e-11
+.param rfo_r0 = 1.8206 rfo_l0 = 8.1033e-10 rfo_r1 = 2.1585 rfo_l1 = 6.9093e-11
 * series inductors' coupling for the solved mutual inductance at 2.45 GHz
-.param k_ladder = 0.7383
-.param c_wind = 5.9824e-14
+.param k_ladder = 0.78989
+.param c_wind = 7.2895e-14
 
 * ground under the winding: poly shield, 2 um strips at 0.5 um slots
 * rsi is the shield's strips and ring to VSS; csi (1e-18 F) stands in for the silicon branch that a shield does not have
-.param sub_pad_cox = 9.9486e-14 sub_pad_rsi = 14.565 sub_pad_csi = 1e-18
-.param sub_tap_cox = 1.9897e-13 sub_tap_rsi = 7.2823 sub_tap_csi = 1e-18
-.param sub_rfo_cox = 9.9486e-14 sub_rfo_rsi = 14.565 sub_rfo_csi = 1e-18
+.param sub_pad_cox = 1.3742e-13 sub_pad_rsi = 13.484 sub_pad_csi = 1e-18
+.param sub_tap_cox = 2.7484e-13 sub_tap_rsi = 6.7421 sub_tap_csi = 1e-18
+.param sub_rfo_cox = 1.3742e-13 sub_rfo_rsi = 13.484 sub_rfo_csi = 1e-18
 
 * tap lead from the landing to CT, solved apart
-.param lead_r = 0.19317 lead_l = 5.7178e-11 lead_c = 2.0961e-13
+.param lead_r = 0.19338 lead_l = 5.7622e-11 lead_c = 1.9227e-13
 
 .subckt tcoil_drawn PAD CT RFO VSS
 

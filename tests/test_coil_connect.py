@@ -201,6 +201,23 @@ def test_shielded_spiral_passes(tmp_path):
     assert len(cuts["licon"]) > 25000 and len(cuts["mcon"]) > 25000
 
 
+# a spiral whose top strips once stayed apart from the ring after merging
+OPEN_STRIPS = {"outer": 172.1, "width": 9.0, "spacing": 1.6, "turns": 4, "transition": 17.76,
+               "metal": "met3+met4+met5", "transition_metal": "met3", "tap_width": 34.6,
+               "shield": "poly"}
+
+
+def test_every_strip_reaches_the_ring(tmp_path):
+    gds = drawn(tmp_path, OPEN_STRIPS)
+    result = run(gds, spec_file(tmp_path / "spiral.toml", OPEN_STRIPS))
+    print(result.stdout[-400:])
+    assert result.returncode == 0
+    kit_values = kit.load()
+    shapes, cuts, labels = connect.read_cell(gds, kit_values, shield=True)
+    found = connect.nets(shapes, cuts, labels, kit_values)
+    assert found.count == 2
+
+
 def test_shielded_spiral_without_vss_fails(tmp_path):
     gds = edited(tmp_path, SHIELDED, without_label("VSS"))
     result = run(gds, spec_file(tmp_path / "spiral.toml", SHIELDED))

@@ -91,7 +91,7 @@ def test_sweep_without_the_centre_fails():
 # choice of the least worst-corner loss
 
 def test_least_loss_meeting_the_aim_is_chosen():
-    s11 = np.array([[-25.0, -17.0], [-19.0, -30.0]])
+    s11 = np.array([[-25.0, -15.0], [-17.0, -30.0]])
     loss = np.array([[0.60, 0.40], [0.50, 0.55]])
     assert tune.choose(loss, lambda index: True, s11) == (1, 0)
 
@@ -109,17 +109,24 @@ def test_undrawable_point_is_passed_over():
 
 
 def test_both_coils_must_meet_the_aim_in_either_order():
-    lumped = np.array([-20.0, -17.0, -19.0])
-    drawn = np.array([-17.0, -20.0, -19.0])
+    lumped = np.array([-20.0, -15.0, -17.0])
+    drawn = np.array([-15.0, -20.0, -17.0])
     loss = np.array([0.4, 0.5, 0.6])
     assert tune.choose(loss, lambda index: True, lumped, drawn) == (2,)
     assert tune.choose(loss, lambda index: True, drawn, lumped) == (2,)
     assert tune.choose(loss, lambda index: True, lumped) == (0,)
 
 
+def test_an_aim_given_replaces_the_default():
+    s11 = np.array([-17.0, -19.0])
+    loss = np.array([0.4, 0.5])
+    assert tune.choose(loss, lambda index: True, s11) == (0,)
+    assert tune.choose(loss, lambda index: True, s11, aim=-18.0) == (1,)
+
+
 def test_no_point_meeting_the_aim_fails():
     with pytest.raises(ValueError):
-        tune.choose(np.array([0.1, 0.2]), lambda index: True, np.array([-17.0, -10.0]))
+        tune.choose(np.array([0.1, 0.2]), lambda index: True, np.array([-15.0, -10.0]))
 
 
 # coil file rewriting
@@ -192,3 +199,51 @@ def test_a_table_without_the_column_fails(tmp_path):
                     "1.0,0.5,9,8\n1.0,0.7,9,8\n")
     with pytest.raises(qtable.TableError):
         tune.table_grid(np.array([0.8e-9]), np.array([0.6]), qtable.read(path), "c_wind_ff")
+
+
+# the table anchored on the drawn spiral
+
+DRAWN = {"c_wind": 60e-15, "sub_pad_cox": 100e-15, "sub_tap_cox": 200e-15,
+         "sub_rfo_cox": 100e-15, "lead_c": 210e-15, "lead_r": 0.19, "lead_l": 57e-12}
+COIL_LOADS = {"c_wind": 1.0, "c_sub": 1.0, "c_lead": 1.0, "lead_r": 1.0, "lead_l": 1.0}
+
+
+def test_drawn_loads_sum_the_ground_nodes():
+    loads = tune.drawn_loads(DRAWN, COIL_LOADS)
+    print(loads)
+    assert loads["c_sub"] == pytest.approx(400e-15)
+    assert loads["c_lead"] == pytest.approx(210e-15)
+    assert sorted(tune.drawn_loads(DRAWN, {"c_wind": 1.0})) == ["c_wind"]
+
+
+def test_anchored_grid_equals_the_drawn_coil_at_its_own_point(tmp_path):
+    table = loads_table(tmp_path)
+    solved = {"l_half": 0.8e-9, "k": 0.6, "q": 5.0}
+    l_grid, k_grid = np.array([0.8e-9, 1.0e-9]), np.array([0.6, 0.7])
+    q, values = tune.anchored(l_grid, k_grid, table, COIL_LOADS, DRAWN, solved)
+    print("anchored Q:", q)
+    assert q[0, 0] == pytest.approx(5.0)
+    assert values["c_sub"][0, 0] == pytest.approx(400e-15)
+    assert values["lead_r"][0, 0] == pytest.approx(0.19)
+
+    # elsewhere each follows the table's own ratio
+    assert q[1, 1] == pytest.approx(5.0 * (8 + 1.0 - 2.8) / (8 + 0.8 - 2.4))
+    assert values["c_wind"][1, 0] == pytest.approx(60e-15 * 150 / 130)
+    assert values["c_sub"][0, 1] == pytest.approx(400e-15 * 440 / 420)
+
+
+def test_an_anchor_past_the_grid_takes_its_nearest_edge(tmp_path):
+    table = loads_table(tmp_path)
+    outside = {"l_half": 0.8e-9, "k": 0.73, "q": 5.0}
+    edge = {"l_half": 0.8e-9, "k": 0.7, "q": 5.0}
+    args = (np.array([0.8e-9]), np.array([0.6]), table, COIL_LOADS, DRAWN)
+    assert tune.anchored(*args, outside)[0] == pytest.approx(tune.anchored(*args, edge)[0])
+
+
+def test_a_garbled_solve_fails(tmp_path):
+    path = tmp_path / "tcoil.json"
+    path.write_text('{"greenhouse": {"l_half_nh": 0.8}}')
+    with pytest.raises(SystemExit):
+        tune.read_solved(path)
+    with pytest.raises(SystemExit):
+        tune.read_solved(tmp_path / "none.json")

@@ -140,7 +140,7 @@ make gds        # build/gds/daupad_core.gds and the strike path include
 make coil       # the spiral in coil/tcoil.toml drawn and solved: build/coil/ and ip/tcoil_drawn.sp's copy
 make coil-drc   # the kit's KLayout deck on the spiral
 make coil-connect # the coil cell's nets from its GDS
-make coil-search  # the spiral and the table of solved Q, outside CI (about 9 min with JOBS=6)
+make coil-search  # the spiral and the table of solved Q, outside CI (about 6 min with JOBS=6)
 make tune       # the coil tuned on the extracted core (WRITE=--write sets ip/tcoil.sp)
 make touchstone # the pad's .s2p at every corner from the model, and at tt from the netlist
 make datasheet  # the datasheet's curves, from signoff sim runs
