@@ -87,9 +87,11 @@ Results
 -------
 
 Every figure in this table is from one run, ``signoff run signoff/daupad.toml``
-(``SIGNOFF PASS``), made by ``bash .ci/run`` in a fresh clone, on the extracted core
-with the lumped coil attached (Q 8), unless the source column says otherwise. Min and
-max are over the five corners, and typ is tt.
+made by ``bash .ci/run`` in a fresh clone, on the extracted core with the lumped coil
+attached (Q 8), unless the source column names the drawn coil's solve in its place.
+That run ends ``SIGNOFF OPEN``, on the drawn coil's loss rows and their fault, which
+``signoff/pending`` holds out of reach. Min and max are over the five corners, and typ
+is tt.
 
 .. list-table::
    :header-rows: 1
@@ -103,51 +105,65 @@ max are over the five corners, and typ is tt.
      - Source
    * - worst S11, 2.3 to 2.5 GHz
      - rf
-     - -30.5 dB
-     - -30.5 dB
-     - -18.3 dB (ss_hot)
+     - -29.2 dB
+     - -21.5 dB
+     - -15.53 dB (ss_hot)
      - -12 dB
      - extracted
    * - insertion loss at 2.45 GHz
      - rf
-     - 0.298 dB
-     - 0.366 dB
-     - 0.541 dB (ss_hot)
+     - 0.352 dB
+     - 0.478 dB
+     - 0.736 dB (ss_hot)
      - 0.8 dB
      - extracted
    * - loss of a 0 dBm tone, transient, VDD up
      - tone
-     - 0.298 dB
-     - 0.365 dB
-     - 0.541 dB (ss_hot)
+     - 0.351 dB
+     - 0.477 dB
+     - 0.737 dB (ss_hot)
      - 0.8 dB
      - extracted
    * - noise figure, .noise estimate
      - rf
-     - 0.19 dB
-     - 0.34 dB
-     - 0.63 dB (ss_hot)
+     - 0.25 dB
+     - 0.43 dB
+     - 0.80 dB (ss_hot)
      - reported
      - extracted
-   * - tap peak at +1.5 A, path drop added
+   * - worst S11 with the drawn coil, 2.3 to 2.5 GHz
+     - rf_drawn
+     - -30.4 dB
+     - -21.3 dB
+     - -15.59 dB (ss_hot)
+     - -12 dB
+     - extracted, drawn coil's solve
+   * - insertion loss with the drawn coil at 2.45 GHz
+     - rf_drawn
+     - 0.520 dB
+     - 0.631 dB
+     - 0.869 dB (ss_hot)
+     - 0.8 dB (out of reach)
+     - extracted, drawn coil's solve
+   * - tap peak at +1.5 A, core path and tap lead drop added
      - esd_pos
-     - 3.59 V
-     - 3.68 V
-     - 3.95 V (ss_cold)
+     - 4.04 V
+     - 4.23 V
+     - 4.42 V (ss_cold)
      - 4.5 V
      - extracted
    * - pad peak at +1.5 A
      - esd_pos
-     - 5.36 V
-     - 6.20 V
-     - 7.22 V (ss_hot)
+     - 5.87 V
+     - 6.81 V
+     - 8.01 V (ss_hot)
      - reported
      - extracted
-   * - tap minimum at -1.5 A, path drop added
+   * - tap minimum at -1.5 A, core path and tap lead drop added
      - esd_neg
-     - -2.46 V (ss_cold)
-     - -2.40 V
-     - -2.32 V
+     - -2.91 V (ss_cold)
+     - -2.84 V
+     - -2.77 V
      - -3.0 V
      - extracted
    * - pfet diode drop at +1.5 A, rails at 0 V
@@ -195,37 +211,30 @@ max are over the five corners, and typ is tt.
    * - model minus netlist, \|S11\| at 2.45 GHz
      - model
      -
-     - 5.9e-10
+     - 6.6e-10
      -
      - 0.05, at tt
      - model and extracted
    * - model minus netlist, loss at 2.45 GHz
      - model
      -
-     - 1.1e-10 dB
+     - 8.6e-10 dB
      -
      - 0.3 dB, at tt
      - model and extracted
    * - model's worst loss, -40 to 125 C
      - model
-     - 0.494 dB
-     - 0.494 dB
-     - 0.541 dB (ss)
+     - 0.612 dB (ff)
+     - 0.652 dB
+     - 0.736 dB (ss)
      - 0.8 dB
      - model
-   * - loss with the drawn coil's netlist (``ip/tcoil_drawn.sp``)
+   * - model's worst loss, -40 to 125 C, drawn coil (``ip/tcoil_drawn.sp``)
      - model
-     - 0.483 dB
-     - 0.616 dB
-     - 0.875 dB (ss_hot)
-     - reported
-     - model and drawn coil's solve
-   * - worst S11 with the drawn coil's netlist
-     - model
-     - -25.7 dB
-     - -18.9 dB
-     - -14.27 dB (ss_hot)
-     - reported
+     - 0.746 dB (ff)
+     - 0.785 dB
+     - 0.869 dB (ss)
+     - 0.8 dB (out of reach)
      - model and drawn coil's solve
    * - tap capacitance, CT at half supply
      - tap
@@ -236,16 +245,16 @@ max are over the five corners, and typ is tt.
      - extracted
    * - LNA gate-to-source, +1.5 A strike
      - esd_pos
-     - -2.77 V (ss_hot)
-     - 2.51 V and -2.64 V
-     - 2.67 V (ss_cold)
+     - -3.06 V (ss_hot)
+     - 2.70 V and -2.83 V
+     - 3.01 V (ss_hot)
      - reported
      - extracted
    * - LNA gate-to-source, -1.5 A strike
      - esd_neg
-     - -1.72 V (ss_cold)
-     - -1.61 V and 1.66 V
-     - 1.76 V (ss_cold)
+     - -1.94 V (ss_hot)
+     - -1.83 V and 1.85 V
+     - 1.93 V (ss_cold)
      - reported
      - extracted
 
@@ -254,7 +263,7 @@ run. The model takes the core's and the far port's admittances from its own runs
 the extracted core at the corner's process and supply, and adds the lumped coil and
 the bond pad to them. It agrees with the whole pad's netlist to about 1e-9, because
 it combines the same linear blocks. Its temperature fit, made from -40, 27 and 125 C,
-predicts 85 C within 1.8e-4 in S11 and 1.7e-4 dB in loss. ``make touchstone`` writes
+predicts 85 C within 1.7e-4 in S11 and 2.7e-4 dB in loss. ``make touchstone`` writes
 the pad alone as a two-port (``.s2p``) at each corner from the model, and one from the
 extracted netlist at tt, into ``build/touchstone/``.
 
@@ -273,6 +282,14 @@ and supply, with the rf bench's five extracted corners marked. The loss rises wi
 temperature through the coil's aluminium and the diodes' junctions, and ss_hot is the
 worst corner.
 
+.. image:: curve_s11_drawn.png
+
+.. image:: curve_loss_drawn.png
+
+These two are the pad with the drawn coil's solved netlist (``ip/tcoil_drawn.sp``) in
+place of the lumped coil, from the rf_drawn bench at each corner. The loss at ss_hot
+stays above the specification's 0.8 dB across the band (section Coil).
+
 .. image:: curve_tap.png
 
 The tap capacitance is swept over temperature with ``--at temp`` at tt, ss_hot and
@@ -282,8 +299,8 @@ ff_hot. It rises by about 19 fF from -40 to 125 C at tt.
 
 .. image:: curve_esd_neg.png
 
-The strike waveforms are at tt. The dotted line is the tap's figure with the core's
-path drop added.
+The strike waveforms are at tt. The dotted line is the tap's figure with the drop of
+the core's path and the coil's tap lead added.
 
 .. image:: curve_ramp.png
 
@@ -296,9 +313,11 @@ until the flat top carries 1.5 A. A positive strike flows through the pfet diode
 VDD and through the clamp to VSS, and a negative one through the nfet diode from VSS.
 The drawn core's metal, vias and tap contacts add 0.31 ohm to the positive path and
 0.32 ohm to the negative one (counted by ``layout/core.py`` at the kit's high
-resistances with the metal at 125 C). The strike benches add that resistance times
-the peak pad current to the tap's extremes, because the extraction keeps
-capacitance only.
+resistances with the metal at 125 C). The coil's tap lead, from its landing on the
+innermost turn to the coil's CT pin, adds 0.300 ohm on the same footing (``make
+coil``). The strike benches add both resistances times the peak pad current to the
+tap's extremes, because the extraction keeps capacitance only, so the tap figures are
+those of the coil's tap, which the LNA follows.
 
 You can read the 1.5 A pulse as equivalent to a human-body-model discharge of about
 2.25 kV. The HBM network is 100 pF behind 1.5 kohm, so its peak current is the charge
@@ -314,7 +333,7 @@ heating, so the tap's peak and minimum are estimates of the diode and clamp drop
 not a failure threshold.
 
 The LNA device's gate swings both ways at each strike. Its worst negative swing,
--2.77 V at ss_hot, comes at the trailing edge of the positive strike, where the
+-3.06 V at ss_hot, comes at the trailing edge of the positive strike, where the
 coupling MIM pulls the gate below VSS as RFO falls.
 
 Coil
@@ -327,39 +346,49 @@ Coil
      - Lumped coil (``ip/tcoil.sp``)
      - Drawn spiral (``make coil``, filament solve)
    * - inductance of each half
-     - 0.815 nH
-     - 0.806 and 0.806 nH at DC, 0.792 nH at 2.45 GHz (0.815 nH by Greenhouse's sum)
+     - 0.895 nH
+     - 0.879 and 0.879 nH at DC, 0.866 nH at 2.45 GHz (0.895 nH by Greenhouse's sum)
    * - coupling
-     - 0.700
-     - 0.692 at DC, 0.698 at 2.45 GHz (0.682 by Greenhouse's sum)
+     - 0.695
+     - 0.734 at DC, 0.739 at 2.45 GHz (0.723 by Greenhouse's sum)
    * - series resistance of a half at 27 C
-     - 1.57 ohm
-     - 1.71 and 1.81 ohm at DC, 2.08 and 2.19 ohm at 2.45 GHz
+     - 1.72 ohm
+     - 1.69 and 1.82 ohm at DC, 2.11 and 2.24 ohm at 2.45 GHz
    * - Q of a half at 2.45 GHz and 27 C
      - 8 (the specification's)
-     - 5.58 with the metal alone, 5.46 over its ground (the lower half)
+     - 5.94 with the metal alone, 5.74 over its ground (the lower half)
    * - winding capacitance
-     - 36.9 fF
-     - 59.8 fF
+     - 72.9 fF
+     - 72.9 fF
    * - ground under the winding
-     - 280.4 fF to the substrate, lossless
-     - poly shield: 398 fF to the shield, in series with 14.6, 7.3 and 14.6 ohm of
-       strips and ring at PAD, the tap and RFO
+     - 549.7 fF, lossless, a quarter at each end and half at the winding's tap
+     - poly shield: 137, 275 and 137 fF to the shield at PAD, the tap and RFO, in
+       series with 13.5, 6.7 and 13.5 ohm of strips and ring
    * - tap lead
-     - 37.8 fF on CT
-     - 33.96 um of met3: 0.179 ohm at DC and 27 C, 0.300 ohm on the core path's footing
-       (budget 0.3 ohm), 57.2 pH, 210 fF on CT
+     - 0.193 ohm, 57.6 pH and 192.3 fF, the drawn lead's
+     - 34.6 um of met3: 0.179 ohm at DC and 27 C, 0.193 ohm at 2.45 GHz, 0.300 ohm on
+       the core path's footing (budget 0.3 ohm), 57.6 pH, 192.3 fF on CT
    * - geometry
      -
-     - met4 and met5 stacked, 4 turns of 11 um at 1.6 um, 176.7 um outside and
-       196.9 x 196.9 um with the shield's ring, met3 crossings and tap lead
+     - met3, met4 and met5 stacked, 4 turns of 9 um at 1.6 um, 172.1 um outside, met3
+       crossings and tap lead, the winding's met3 cut and rejoined round them
 
-The halves and coupling were tuned on the extracted core at every corner for the least
-worst-corner loss with S11 at most -18 dB (``make tune``), with k inside what the
-generator can draw. Before that retune, the coil tuned for the schematic's 666 fF tap
-gave a worst S11 of -17.1 dB and a worst loss of 0.669 dB at ss_hot on the drawn tap
-(``signoff sim signoff/daupad.toml rf``). After it, the figures are -18.3 dB and
-0.541 dB (table above).
+The lumped coil is the drawn one at the specification's Q of 8: it carries the drawn
+spiral's winding and ground capacitances and its tap lead, so that the two stay one
+design. Its halves and coupling were tuned on the extracted core at every corner
+(``make tune``) for the least worst-corner loss of the drawn coil, estimated as the
+lumped coil at the Q that the table of solved spirals gives, with both coils at
+-16 dB of S11 or better at every corner. The generator draws them within 0.02% in
+inductance and 4.1% in coupling by Greenhouse's sum.
+
+Before the retune, the coil's halves (0.815 nH, k 0.70) had been tuned for a lumped
+coil with the first, narrower spiral's capacitances and a 37.8 fF tap lead. With the
+whole tap lead of the spiral then drawn (0.193 ohm and 210 fF), the lumped coil gave
+-15.63 dB and 0.643 dB at ss_hot and the drawn coil -14.27 dB and 0.875 dB (``signoff
+sim signoff/daupad.toml rf`` and ``rf_drawn --corner ss_hot``). After the retune the
+figures are -15.53 dB and 0.736 dB for the lumped coil and -15.59 dB and 0.869 dB for
+the drawn coil at ss_hot (table in Results). The lumped coil's loss rose because it now
+carries the drawn spiral's 550 fF of ground capacitance in place of 280 fF.
 
 The drawn column is from ``make coil`` on the spiral in ``coil/tcoil.toml``. Its
 inductance and coupling come from a partial-inductance solve of the winding as drawn
@@ -371,31 +400,24 @@ skin and proximity effects, the mutual resistance of the halves and an estimate 
 eddy loss in the silicon. The kit gives no substrate resistivity, so the silicon under
 the winding is taken over 1 to 20 ohm cm (Yue and Wong, Physical modeling of spiral
 inductors on silicon, IEEE Transactions on Electron Devices, 2000), at whichever value
-costs most. At its worst the silicon cost the pad about 0.34 dB, so the spiral is drawn
-over a patterned ground shield of poly strips (Yue and Wong, On-chip spiral inductors with
-patterned ground shields for Si-based RF ICs, IEEE Journal of Solid-State Circuits,
-1998), which took the pad's worst loss with the drawn coil from 1.214 to 0.875 dB in
-the search (``make coil-search``) although it adds capacitance. ``make coil`` writes the
-solved spiral as ``ip/tcoil_drawn.sp``, whose ladders follow the solve within 0.26% in R
-and 0.04% in L from 2.3 to 2.5 GHz, and the model reads it.
+costs most. Over that silicon the chosen spiral loses 1.266 dB at the worst corner, so
+it is drawn over a patterned ground shield of poly strips (Yue and Wong, On-chip spiral
+inductors with patterned ground shields for Si-based RF ICs, IEEE Journal of
+Solid-State Circuits, 1998), which takes it to 0.869 dB although it adds capacitance
+(``make coil-search``). ``make coil`` writes the solved spiral as ``ip/tcoil_drawn.sp``,
+whose ladders follow the solve within 0.31% in R and 0.03% in L from 2.3 to 2.5 GHz,
+and the model and the rf_drawn bench read it.
 
-The drawn spiral's Q falls short of what the drawn coil needs. At ss_hot the model's
-loss goes about as 0.09 + 3.6/Q dB at k 0.70, so a Q of about 6.5 leaves 0.65 dB, and
-about 7.3 is needed at k 0.60 and 8.3 at k 0.50. The spiral that draws the lumped coil's
-0.815 nH and k 0.70 with its tap lead held to 0.3 ohm reaches 5.46, and the pad with it,
-on the halves, coupling and bridge tuned for the lumped coil, loses 0.875 dB at ss_hot
-and reaches -14.27 dB of S11 there (model bench, rows ``loss_drawn_coil`` and
-``s11_drawn_coil``, reported; ``signoff sim signoff/daupad.toml model`` at each corner).
-You should expect this drawn coil to miss the 0.8 dB limit at ss_hot by about 0.08 dB
-until the coil is retuned for it, and to meet it at the other four corners (0.483 to
-0.720 dB). Holding the tap lead to its 0.3 ohm made it 33.96 um wide and put 210 fF on
-CT; before the lead was held to its budget, with every lead at the 17.76 um that the
-strike alone allows, the search's best spiral lost 0.827 dB. The table of solved Q that
-the search writes (``coil/q_table.csv``, over the poly shield, ``make coil-search``)
-shows where a retune can go: at k 0.70 the Q passes 6.5 from about 0.8 nH (6.67), at k
-0.60 the best spirals reach 6.7 to 8.3, and at k 0.50 they reach 8.5 to 9.3. Those
-spirals are wider than the one drawn and carry more capacitance, which the retune must
-count as well.
+The drawn coil misses the specification's loss at ss_hot. The pad with it loses
+0.869 dB there, and 0.520 to 0.746 dB at the other four corners (rf_drawn, extracted
+core). The rows that hold the drawn coil to 0.8 dB are held out of reach after three
+recorded attempts at the retune (failure notes "Drawn coil's loss, attempt 1 of 3" to
+"3 of 3"). Every tuning that the generator can draw leaves the pad near 0.87 dB at
+ss_hot, because the spiral's Q is 4.5 to 7.3 wherever its tap lead is held to 0.3 ohm,
+and its shield and tap lead put 0.6 to 0.9 pF on the coil's nodes. On the earlier
+spiral, removing the shield's capacitance alone would have saved 0.21 dB and the tap
+lead's 0.12 dB. You should expect the drawn coil to lose up to 0.87 dB at the slow, hot
+corner.
 
 The coil's width is set by the strike. Every piece of its path carries 1.5 A for
 100 ns at no more than 0.1 A/um\ :sup:`2` of cross-section: the winding (7.13 um of
@@ -447,3 +469,7 @@ drawn wiring 222 fF, after three recorded attempts that took the wiring down fro
 held out of reach, and the coil is tuned for the drawn tap, so the RF rows are met at
 every corner with it. signoff can't judge the coil's metal-only cell, so the kit's
 KLayout deck checks it instead (``make coil-drc``, clean).
+
+The drawn coil's loss misses 0.8 dB at ss_hot at 0.869 dB (section Coil). Its rows,
+and the planted fault that names the loss row, are held out of reach, and the drawn
+coil's S11 row, which the same fault fails, is met at every corner.

@@ -278,13 +278,18 @@ where it only narrows a margin or can hide a failure.
      - The tap lead gets a budget of 0.3 ohm on the core path's footing and is
        solved apart from the winding (``make coil`` prints its R, L and C). The
        search draws each spiral with the narrowest lead within the budget, and
-       ``make coil`` fails beyond it; the drawn lead is 33.96 um and 0.300 ohm
-       (failure note "Coil's tap lead over its resistance budget"). Its R-L
-       branch in ``ip/tcoil.sp`` and its drop in ``esd_pos`` and ``esd_neg``
-       are not built yet (``tap_lead_strike`` in ``signoff/pending``).
-     - The tap lead's figures in ``make coil`` and ``build/coil/tcoil.json``,
-       and the lead tests in ``tests/test_coil_geometry.py``. ``ct_peak`` and
-       ``ct_min`` with the lead's drop once built.
+       ``make coil`` fails beyond it; the drawn lead is 34.6 um and 0.300 ohm.
+       ``ip/tcoil.sp`` carries the same R-L branch and capacitance as
+       ``ip/tcoil_drawn.sp``. ``make coil`` writes the lead's strike resistance
+       to ``build/coil/tcoil_paths.sp``, and ``esd_pos`` and ``esd_neg`` add
+       its drop to the core path's, so ``ct_peak`` and ``ct_min`` are the
+       coil's tap. The stretch from the coil's CT pin into the top cell's
+       strap is part of the whole pad's drawing (``drawn_loads`` in
+       ``signoff/pending``).
+     - ``ct_peak`` and ``ct_min`` at every corner in ``signoff run
+       signoff/daupad.toml`` (``core_ohm``, ``lead_ohm`` and ``path_ohm``
+       printed), ``tests/test_esd_bench.py`` (both parts of the drop), and the
+       test that holds the lumped coil's lead to the drawn one's within 1%.
    * - C2
      - A tap lead inside the solved two-port puts its 0.34 ohm in both halves,
        and its inductance moves the halves 8.7% and k 19% from Greenhouse's sum
@@ -303,13 +308,17 @@ where it only narrows a margin or can hide a failure.
      - ``make coil-search`` runs outside CI, ranks the drawable spirals on DC
        resistance with their ground and winding capacitances, solves only the
        best few, stops before 2,000 solves, and writes ``coil/tcoil.toml`` and
-       the table of solved Q, ``coil/q_table.csv``. The tuner reads Q from the
-       table (``coil.qtable``). ``make coil`` in CI solves the chosen spiral
-       alone.
-     - The search's printed solve count (87 in its last run).
-       ``tests/test_search_coil.py`` (the solve limit, the worst corner and the
-       least-loss choice) and ``tests/test_coil_qtable.py``. CI's time in
-       ``make coil``.
+       the table ``coil/q_table.csv``: at each point of the grid, the solved Q,
+       capacitances and tap lead of the spiral with the least worst-corner pad
+       loss. The tuner reads the table (``coil.qtable``), scaled to the drawn
+       spiral's own solve, and never solves. ``make coil`` in CI solves the
+       chosen spiral alone.
+     - The search's printed solve count (87 in its last run, 5 min 59 s with
+       JOBS=6). ``tests/test_search_coil.py`` (the solve limit, the worst
+       corner, the least-loss choice and the table's loads),
+       ``tests/test_coil_qtable.py`` and ``tests/test_tune_tcoil.py`` (the
+       anchored table and the choice with both coils held to the aim). CI's
+       time in ``make coil``.
    * - C4
      - In a met3, met4 and met5 winding the tap lead on met3 merges with every
        turn it passes, and nothing that checks the coil sees it.
@@ -325,20 +334,34 @@ where it only narrows a margin or can hide a failure.
    * - C5
      - One Q floor can't serve every L and k: at ss_hot the model's loss goes
        as 0.090 + 3.61/Q dB at k 0.70 and 0.097 + 4.57/Q at k 0.50.
-     - risk
+     - fails
      - The budget is the pad's loss with the drawn coil (aim 0.65 dB), and the
-       Q it needs is stated for each k (6.5, 7.3 and 8.3). The coil's retune
-       on the drawn coil and the drawn rows are not built yet (``tcoil_retune``
-       and ``rf_drawn`` in ``signoff/pending``).
-     - The model bench's ``loss_drawn_coil`` at every corner (reported) until
-       ``rf_drawn``'s loss row lands.
+       coil is retuned for the drawn coil's loss with the Q and capacitances of
+       the table's spirals. The retune holds the drawn coil's S11 to -15.6 dB
+       at ss_hot, but its loss stays at 0.869 dB there: the spirals that the
+       table holds reach a Q of 4.5 to 7.3 with their leads held to 0.3 ohm and
+       carry 0.6 to 0.9 pF of ground and tap-lead capacitance. The rows
+       ``insertion_loss_drawn`` and ``model_loss_worst_drawn_db`` are held out
+       of reach after three recorded attempts (failure notes "Drawn coil's
+       loss, attempt 1 of 3" to "3 of 3").
+     - ``rf_drawn``'s rows ``insertion_loss_drawn`` and ``s11_drawn`` and the
+       model's ``model_loss_worst_drawn_db`` at every corner in ``signoff run
+       signoff/daupad.toml``.
    * - C6
      - A kohm slip on the drawn ladder's parallel branch lowers the loss, so a
        fault planted there would go uncaught.
      - risk
-     - The fault is planted on the series resistor. It is not built yet
-       (``fault_drawn_ladder`` in ``signoff/pending``).
-     - The fault entry on ``rf_drawn``'s loss row, once built.
+     - The fault is planted on the series resistor
+       (``tests/faults/drawn_ladder_kohm.patch``: a k after each half's R0 in
+       the netlist writer). Its build reruns ``make coil`` and copies the
+       netlist over ``ip/tcoil_drawn.sp``. The drawn loss row fails at ss_hot
+       without the fault, so it can't count a catch, and the entry on it stands
+       in ``signoff/pending``. A second entry names ``s11_drawn``, which the
+       slip takes to -0.79 dB at tt.
+     - ``fault_drawn_ladder`` on ``spec:s11_drawn`` in the faults check. The
+       patched copy was run by hand before the entries were committed: loss
+       12.1 dB at tt and 10.8 dB at ss_hot, S11 -0.79 and -0.75 dB
+       (``signoff sim signoff/daupad.toml rf_drawn``).
 
 Checked and not a fault
 -----------------------

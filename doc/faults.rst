@@ -28,6 +28,15 @@ project.
      - the bridge MIM's top plate drawn on PAD in ``layout/core.py`` alone, the
        core rebuilt
      - ``signoff/daupad_core.toml``, ``lvs``
+   * - ``fault_drawn_ladder``
+     - each half's series resistance of the drawn ladder written in kohm where ohm
+       was meant, in the netlist writer ``coil/netlist.py``; ``make coil`` rerun and
+       its netlist copied over ``ip/tcoil_drawn.sp``
+     - ``signoff/daupad.toml``, ``spec:s11_drawn``
+   * - ``fault_drawn_ladder_loss``
+     - the same patch
+     - ``signoff/daupad.toml``, ``spec:insertion_loss_drawn``, held out of reach in
+       ``signoff/pending`` with its row, which fails at ss_hot without the fault
 
 Before each patch was committed, a patched copy was run once:
 
@@ -57,7 +66,13 @@ Before each patch was committed, a patched copy was run once:
      - ``build/venv/bin/python layout/core.py``, then
        ``signoff run signoff/daupad_core.toml --only lvs``
      - LVS fails: PAD has the MIM's top plate and RFO its bottom plate
+   * - ``fault_drawn_ladder``
+     - ``make coil``, the netlist copied over ``ip/tcoil_drawn.sp``, then
+       ``signoff sim signoff/daupad.toml rf_drawn`` at tt and ss_hot
+     - S11 with the drawn coil -0.79 and -0.75 dB against -12 dB, loss 12.1 and
+       10.8 dB against 0.8 dB
 
-In ``signoff run signoff/daupad.toml`` the faults check catches its three faults
-on the extracted core, and in ``signoff run signoff/daupad_core.toml`` it catches
+In ``signoff run signoff/daupad.toml`` the faults check catches four faults on the
+extracted core and leaves ``fault_drawn_ladder_loss`` open, because its row fails
+without it, and in ``signoff run signoff/daupad_core.toml`` it catches
 the bridge fault.

@@ -160,47 +160,42 @@ LNA follows. The core's parts below are from ``make gds``.
      - 317.5
 
 Both totals lie slightly above the 0.3 ohm design target. The tap lead of the
-chosen spiral adds 299.9 mohm from its landing to the coil's CT pin (``make coil``),
-so the paths come to 614.4 mohm positive and 617.4 mohm negative. The strike
-figures below are from the extracted core with the lumped coil, each from
-``signoff sim signoff/daupad.toml BENCH --corner CORNER``. ss_cold was the worst
-corner of both before the lead was added, and the lead's drop (about 0.46 V) moves
-every corner alike.
+chosen spiral (34.6 um of met3) adds 300.0 mohm from its landing to the coil's CT pin
+(``make coil``), so the paths come to 614.5 mohm positive and 617.5 mohm negative. The
+strike figures below are from the extracted core with the lumped coil, in the run
+``signoff run signoff/daupad.toml`` made by ``bash .ci/run`` in a fresh clone. ss_cold
+is the worst corner of both, and the lead's drop (about 0.46 V) moves every corner
+alike.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
-     - Peak current
      - Drop added
      - Coil's tap
      - Specification's limit
    * - ``esd_pos``
      - tt
-     - 1.520 A
      - 0.934 V
-     - 4.14 V
+     - 4.23 V
      - at most 4.5 V
    * - ``esd_pos``
      - ss_cold
-     - 1.521 A
      - 0.935 V
-     - 4.41 V
+     - 4.42 V
      - at most 4.5 V
    * - ``esd_neg``
      - tt
-     - 1.511 A
-     - 0.933 V
+     - 0.930 V
      - -2.84 V
      - at least -3.0 V
    * - ``esd_neg``
      - ss_cold
-     - 1.523 A
-     - 0.940 V
+     - 0.939 V
      - -2.91 V
      - at least -3.0 V
 
 The lead from the coil's CT pin on to the core's CT strap belongs to the whole pad's
-drawing and is not counted yet. About 0.06 ohm of it would take the rest of the
+drawing and is not counted yet. About 0.05 ohm of it would take the rest of the
 margin at ss_cold.

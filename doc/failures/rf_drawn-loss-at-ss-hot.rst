@@ -17,6 +17,11 @@ over its poly shield, and its tap lead, held to 0.3 ohm, is 33.96 um wide and pu
 Fix
 ---
 
-None yet. The coil must be retuned for the drawn coil's Q and capacitances, with the Q
-read from the table of solved spirals. Until then the row ``insertion_loss_drawn`` and
-the model's row ``model_loss_worst_drawn_db`` stay open in signoff/pending.
+The coil was retuned for the drawn coil, with its Q and capacitances read from the
+table of solved spirals, over three recorded attempts (failure notes "Drawn coil's
+loss, attempt 1 of 3" to "3 of 3"). The chosen spiral, 4 turns of 9 um met3, met4 and
+met5 at 172.1 um on halves of 0.895 nH and k 0.695, takes the worst S11 at ss_hot to
+-15.59 dB but leaves the loss there at 0.869 dB (``signoff sim signoff/daupad.toml
+rf_drawn --corner ss_hot``, extracted core). The rows ``insertion_loss_drawn`` and
+``model_loss_worst_drawn_db`` are held out of reach with that figure in
+signoff/pending.

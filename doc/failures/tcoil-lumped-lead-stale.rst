@@ -24,3 +24,6 @@ the core path's. With the whole lead in place the lumped coil's worst S11 went
 from -18.31 to -15.63 dB and its loss from 0.541 to 0.643 dB at ss_hot (``signoff sim
 signoff/daupad.toml rf --corner ss_hot``, extracted core), inside the specification's
 limits but short of the -18 dB aim until the coil is retuned with the lead in place.
+The retune that followed took the winding and ground capacitances from the drawn spiral
+too, and holds the lumped coil at -15.53 dB and 0.736 dB at ss_hot on the spiral now
+drawn (``signoff sim signoff/daupad.toml rf --corner ss_hot``).

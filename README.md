@@ -44,12 +44,13 @@ lead-in loads stay SPICE.
 
 | block | file | contents |
 |---|---|---|
-| tcoil | ip/tcoil.sp, coil/ | lumped coil, two 0.815 nH halves with k = 0.70, Q 8 at 2.45 GHz with aluminium's temperature coefficient, winding, substrate and tap lead capacitance |
-| tcoil_drawn | ip/tcoil_drawn.sp, coil/ | the drawn spiral (4 turns of 11 um met4 and met5, 176.7 um outside, over a poly ground shield, tap lead 33.96 um of met3) as solved by the coil generator: R-L ladder halves, coupling, winding capacitance, shield network and tap lead (written by `make coil`) |
+| tcoil | ip/tcoil.sp, coil/ | lumped coil, two 0.895 nH halves with k = 0.695, Q 8 at 2.45 GHz with aluminium's temperature coefficient, the drawn spiral's winding and ground capacitances, and its tap lead (0.193 ohm, 57.6 pH, 192 fF) |
+| tcoil_drawn | ip/tcoil_drawn.sp, coil/ | the drawn spiral (4 turns of 9 um met3, met4 and met5, 172.1 um outside, over a poly ground shield, tap lead 34.6 um of met3) as solved by the coil generator: R-L ladder halves, coupling, winding capacitance, shield network and tap lead (written by `make coil`) |
 | esd_dual | ip/esd_dual.sp | 515 pfet fingers of 2/0.25 um and 167 nfet fingers of 1/0.15 um, one finger an instance (written by design/esd_netlist.py) |
 | rc_clamp | ip/rc_clamp.sp | 394 kohm res_high_po and 1.8 pF cap_mim_m3_1 timer, three inverters, 3000 um nfet_01v8 clamp |
 | daupad_core | ip/daupad_core.sp, layout/core.py | esd_dual, rc_clamp and the 7.5 x 7.5 um bridge MIM, drawn, 196.7 x 120.0 um |
 | daupad | ip/daupad.sp | tcoil, daupad_core, bond pad and lead-in capacitance |
+| daupad_drawn | ip/daupad_drawn.sp | daupad with tcoil_drawn in place of the lumped coil |
 | lna_port | benches/lna_port.sp | bench fixture: 50 ohm of res_high_po to VCM and an 80/0.25 um nfet_01v8 at gm/ID 12 and 1 mA |
 | model | model/ | scikit-rf model of the pad over band and temperature, fed by runs of the extracted core and the far port at each corner |
 
@@ -85,22 +86,25 @@ generator.
 
 ## Results
 
-Every figure is from the extracted core with the lumped coil attached (Q 8), in the
-run `signoff run signoff/daupad.toml` made by `bash .ci/run` in a fresh clone
-(`signoff/daupad_core.toml` for the tap), from the bench named. Typical is tt (1.8 V,
+Every figure is from the extracted core, in the run `signoff run signoff/daupad.toml`
+made by `bash .ci/run` in a fresh clone (`signoff/daupad_core.toml` for the tap), from
+the bench named. The specification's rows use the lumped coil at Q 8, and the rows
+marked drawn use the drawn coil's solved netlist in its place. Typical is tt (1.8 V,
 27 C), and the worst corner is the worst of the specification's five. The datasheet
 gives min, typ and max for each figure and the curves.
 
 | figure | bench | tt | worst (corner) | limit |
 |---|---|---|---|---|
-| worst S11, 2.3 to 2.5 GHz | rf | -30.5 dB | -18.3 dB (ss_hot) | -12 dB |
-| insertion loss at 2.45 GHz | rf | 0.366 dB | 0.541 dB (ss_hot) | 0.8 dB |
-| loss of a 0 dBm tone, transient | tone | 0.365 dB | 0.541 dB (ss_hot) | 0.8 dB |
-| noise figure, .noise estimate, 290 K source | rf | 0.34 dB | 0.63 dB (ss_hot) | reported |
-| tap peak at +1.5 A, drawn path drop added | esd_pos | 3.68 V | 3.95 V (ss_cold) | 4.5 V |
-| pad peak at +1.5 A | esd_pos | 6.20 V | 7.22 V (ss_hot) | reported |
-| tap minimum at -1.5 A, drawn path drop added | esd_neg | -2.40 V | -2.46 V (ss_cold) | -3.0 V |
-| LNA gate-to-source, +1.5 A strike, peak and trailing edge | esd_pos | 2.51 V, -2.64 V | 2.67 V (ss_cold), -2.77 V (ss_hot) | reported |
+| worst S11, 2.3 to 2.5 GHz | rf | -21.5 dB | -15.53 dB (ss_hot) | -12 dB |
+| insertion loss at 2.45 GHz | rf | 0.478 dB | 0.736 dB (ss_hot) | 0.8 dB |
+| loss of a 0 dBm tone, transient | tone | 0.477 dB | 0.737 dB (ss_hot) | 0.8 dB |
+| noise figure, .noise estimate, 290 K source | rf | 0.43 dB | 0.80 dB (ss_hot) | reported |
+| worst S11 with the drawn coil, 2.3 to 2.5 GHz | rf_drawn | -21.3 dB | -15.59 dB (ss_hot) | -12 dB |
+| insertion loss with the drawn coil at 2.45 GHz | rf_drawn | 0.631 dB | 0.869 dB (ss_hot) | 0.8 dB (out of reach) |
+| tap peak at +1.5 A, core path and tap lead drop added | esd_pos | 4.23 V | 4.42 V (ss_cold) | 4.5 V |
+| pad peak at +1.5 A | esd_pos | 6.81 V | 8.01 V (ss_hot) | reported |
+| tap minimum at -1.5 A, core path and tap lead drop added | esd_neg | -2.84 V | -2.91 V (ss_cold) | -3.0 V |
+| LNA gate-to-source, +1.5 A strike, peak and trailing edge | esd_pos | 2.70 V, -2.83 V | 3.01 V, -3.06 V (ss_hot) | reported |
 | supply current during a 10 us ramp to 1.98 V, peak | ramp | 0.0028 mA | 0.0032 mA (ss_cold) | 1 mA |
 | pad leakage at half supply | leak | | 0.0034 uA (ff_hot) | 1 uA, at ff_hot |
 | supply current, idle | idd | 0.0052 uA | 1.46 uA (ff_hot) | 2 uA, at tt |
@@ -110,24 +114,28 @@ The model's figures come from the same run (bench `model`, model and extracted c
 
 | figure | tt | worst (corner) | limit |
 |---|---|---|---|
-| model minus netlist, \|S11\| at 2.45 GHz | 5.9e-10 | | 0.05, at tt |
-| model minus netlist, complex S11 at 2.45 GHz | 5.9e-10 | | 0.05, at tt |
-| model minus netlist, loss at 2.45 GHz | 1.1e-10 dB | | 0.3 dB, at tt |
-| model's worst loss from -40 to 125 C | 0.494 dB | 0.541 dB (ss) | 0.8 dB |
-| loss with the drawn coil's solved netlist | 0.616 dB | 0.875 dB (ss_hot) | reported |
-| worst S11 with the drawn coil's solved netlist | -18.9 dB | -14.27 dB (ss_hot) | reported |
+| model minus netlist, \|S11\| at 2.45 GHz | 6.6e-10 | | 0.05, at tt |
+| model minus netlist, complex S11 at 2.45 GHz | 6.6e-10 | | 0.05, at tt |
+| model minus netlist, loss at 2.45 GHz | 8.6e-10 dB | | 0.3 dB, at tt |
+| model's worst loss from -40 to 125 C | 0.652 dB | 0.736 dB (ss) | 0.8 dB |
+| model's worst loss from -40 to 125 C, drawn coil | 0.785 dB | 0.869 dB (ss) | 0.8 dB (out of reach) |
 
-The strike figures are BSIM estimates of high-current behaviour, with the drawn
-path's resistance (0.31 ohm positive, 0.32 ohm negative) times the peak pad current
-added to the tap's extremes. The tap misses its row because the wiring that joins 682
-fully contacted drains adds 222 fF to the diodes' 616 fF; three recorded attempts
-are in doc/failures/, the row is held out of reach, and the coil is tuned for the
-drawn tap. The binding rows use the specification's Q of 8 for the coil. The drawn
-spiral, solved with its shield and its tap lead held to 0.3 ohm, reaches a Q of 5.46
-(`make coil`, filament solve of the drawn spiral), and on the halves and coupling tuned
-for the lumped coil its loss reaches 0.875 dB at ss_hot (model bench in the run above),
-so today's drawn coil misses the loss limit at that corner by about 0.08 dB until the
-coil is retuned for it (datasheet, section Coil).
+The strike figures are BSIM estimates of high-current behaviour. The tap's extremes
+carry the drawn core path's resistance (0.31 ohm positive, 0.32 ohm negative) and the
+coil's tap lead (0.300 ohm, written by `make coil`) times the peak pad current, so they
+are the coil's tap. The tap misses its row because the wiring that joins 682 fully
+contacted drains adds 222 fF to the diodes' 616 fF. Three recorded attempts are in
+doc/failures/, the row is held out of reach, and the coil is tuned for the drawn tap.
+
+The coil is tuned for the least worst-corner loss of the drawn coil, with both coils at
+-16 dB of S11 or better at every corner (`make tune`), and the lumped coil carries the
+drawn spiral's capacitances and tap lead. The drawn spiral reaches a solved Q of 5.74
+over its shield. With it the pad loses 0.869 dB at ss_hot, and 0.52 to 0.75 dB at the
+other corners. The loss rows with the drawn coil are held out of reach at 0.869 dB
+after three recorded attempts (failure notes "Drawn coil's loss, attempt 1 of 3" to
+"3 of 3"), because the spiral's ground and tap-lead capacitance and its Q leave the pad
+near 0.87 dB at ss_hot at every tuning that the generator draws (datasheet, section
+Coil).
 
 The crossings of the specification's ranges were run once on the schematic
 (`make crossings`), and doc/crossings.rst lists their figures.
@@ -159,20 +167,19 @@ drawn coil and the whole pad that are not built yet, under keys without a colon.
 signoff does not judge those, so a `SIGNOFF PASS` on signoff/daupad.toml covers only
 what is built.
 
-The release bars were run once outside CI, on the committed design with the drawn
-coil's netlist from the met4 and met5 spiral in place. Their last lines were:
-
-```
-signoff run signoff/daupad.toml --release
-SIGNOFF PASS daupad: 4 passed; not applicable: logic, liberty, arcs, reference, goals
-
-signoff run signoff/daupad_core.toml --release
-SIGNOFF OPEN daupad_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
-```
-
-The core stays open on its tap row, which is held out of reach, and the parts of the
-drawn coil and the whole pad that `signoff/pending` lists are not built, so the pad as
-a whole is not signed off.
-
 Design notes are in doc/: the review table in doc/design_review.rst and a note
 for each design failure in doc/failures/.
+
+## Release
+
+The release bars were run once outside CI, on the committed design with the retuned
+coil and the drawn 4 x 9 um spiral. The pad stays open on the drawn coil's loss rows
+and the fault that names the loss row, which are held out of reach, and the core on its
+tap row. The parts of the whole pad that `signoff/pending` lists are not built, so the
+pad as a whole is not signed off. The last lines were:
+
+    signoff run signoff/daupad_core.toml --release
+    SIGNOFF OPEN daupad_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+
+    signoff run signoff/daupad.toml --release
+    SIGNOFF OPEN daupad (not signed off): 2 passed; open: spec, faults; not applicable: logic, liberty, arcs, reference, goals

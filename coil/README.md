@@ -239,9 +239,9 @@ network.elements()                       # c_ox, r_si, c_si at PAD, CT and RFO
 network.admittance(2.45e9)               # Y to ground of each node, S
 ```
 
-For the drawn spiral (4 turns of 11 um met4 and met5 at 1.6 um, 176.7 um outside, tap
-lead 33.96 um, `r_dc_27` 1.671 ohm, `l_half` 0.815 nH by Greenhouse's sum) the estimate
-gives the following (`coil.substrate.summary` on `coil/tcoil.toml`; Q here is
+For the spiral drawn before the retune (4 turns of 11 um met4 and met5 at 1.6 um,
+176.7 um outside, tap lead 33.96 um, `r_dc_27` 1.671 ohm, `l_half` 0.815 nH by
+Greenhouse's sum) the estimate gave the following (`coil.substrate.summary`; Q here is
 omega L / R at DC, not the solve's).
 
 | figure | value |
@@ -342,39 +342,71 @@ their DC resistance, winding capacitance and ground network in place, over the s
 and over a poly shield, each with the narrowest tap lead within its budget. It solves
 the best eight and keeps the one with the least worst-corner loss, widens its tap lead
 in steps of up to 16 um and keeps the width with the least worst-corner loss, and writes
-it to `coil/tcoil.toml`. It then solves the two spirals with
-the least DC resistance for their inductance at each point of a grid of `l_half` (0.6
-to 1.1 nH) and `k` (0.45 to 0.70), over the chosen ground, and writes the better Q to
-`coil/q_table.csv`, which the tuner reads (`coil.qtable.q_at`) so that it never solves
-inside its sweep. The search stops before 2,000 solves and prints its count.
+it to `coil/tcoil.toml`.
 
-The last run of `make coil-search JOBS=6` (87 solves, 9 min 16 s) found 36 spirals
-within 5% of 0.815 nH and k 0.70, dropped 3 whose tap lead can't meet its budget, and
+It then makes the table that the tuner reads, `coil/q_table.csv`, over a grid of
+`l_half` (0.6 to 1.1 nH) and `k` (0.45 to 0.70) on the chosen ground. At each point it
+ranks the drawable spirals the same way, solves the best two and keeps the one with the
+least worst-corner pad loss. The table gives that spiral's solved Q, its winding
+capacitance, the sum of its ground capacitances, and its tap lead's R, L and
+capacitance. A table of the highest-Q spiral at each point would be no use to the tuner,
+because those spirals are 280 to 490 um wide and carry 0.9 to 1.7 pF under the winding.
+The tuner (`design/tune_tcoil.py`) reads the table with `coil.qtable.q_at` and never
+solves inside its sweep. The search stops before 2,000 solves and prints its count.
+
+The last run of `make coil-search JOBS=6` (87 solves, 5 min 59 s) found 73 spirals
+within 5% of 0.895 nH and k 0.695, dropped 8 whose tap lead can't meet its budget, and
 solved these eight, each over both grounds with its tap lead at the narrowest width that
 meets the budget. The loss and S11 are the worst of the five corners through the model,
-with the halves, coupling and bridge of `ip/tcoil.sp`, and Q is the lower half's at
-2.45 GHz over the ground.
+with the bridge of the drawn core, and Q is the lower half's at 2.45 GHz over the ground.
 
 | spiral | Q, silicon | loss, silicon | Q, poly shield | loss, poly shield | S11, poly shield |
 |---|---|---|---|---|---|
-| met4+met5, 4 x 11 um at 1.6 um, 176.7 um (chosen) | 5.36 | 1.214 dB | 5.46 | 0.875 dB | -14.27 dB |
-| met3+met4+met5, 4 x 9 um at 1.6 um, 163.8 um | 5.49 | 1.220 dB | 5.58 | 0.881 dB | -13.99 dB |
-| met3+met4+met5, 4 x 8 um at 2 um, 158.4 um | 5.24 | 1.201 dB | 5.31 | 0.883 dB | -14.40 dB |
-| met3+met4+met5, 4 x 9 um at 2 um, 165.7 um | 5.51 | 1.225 dB | 5.61 | 0.891 dB | -13.75 dB |
-| met3+met4+met5, 4 x 10 um at 1.6 um, 171.0 um | 5.74 | 1.252 dB | 5.86 | 0.897 dB | -13.35 dB |
-| met3+met4+met5, 5 x 9 um at 1.6 um, 149.8 um | 5.38 | 1.259 dB | 5.49 | 0.900 dB | -14.28 dB |
-| met3+met4+met5, 5 x 8 um at 2 um, 144.1 um | 5.14 | 1.239 dB | 5.23 | 0.903 dB | -14.68 dB |
-| met3+met4+met5, 5 x 10 um at 1.6 um, 157.6 um | 5.60 | 1.293 dB | 5.74 | 0.917 dB | -13.61 dB |
+| met3+met4+met5, 4 x 9 um at 1.6 um, 172.1 um (chosen) | 5.62 | 1.266 dB | 5.74 | 0.869 dB | -15.59 dB |
+| met4+met5, 4 x 12 um at 1.6 um, 192.3 um | 5.69 | 1.273 dB | 5.83 | 0.871 dB | -15.23 dB |
+| met3+met4+met5, 4 x 9 um at 2 um, 174.0 um | 5.65 | 1.266 dB | 5.78 | 0.875 dB | -15.26 dB |
+| met3+met4+met5, 4 x 10 um at 1.6 um, 179.5 um | 5.87 | 1.295 dB | 6.02 | 0.880 dB | -14.83 dB |
+| met3+met4+met5, 5 x 9 um at 1.6 um, 156.1 um | 5.53 | 1.303 dB | 5.68 | 0.886 dB | -15.97 dB |
+| met3+met4+met5, 5 x 9 um at 2 um, 158.4 um | 5.55 | 1.305 dB | 5.70 | 0.893 dB | -15.61 dB |
+| met3+met4+met5, 5 x 10 um at 1.6 um, 164.1 um | 5.74 | 1.335 dB | 5.92 | 0.898 dB | -15.19 dB |
+| met3+met4+met5, 4 x 11 um at 1.6 um, 186.7 um | 6.09 | 1.330 dB | 6.27 | 0.898 dB | -14.15 dB |
 
-The shield wins for every spiral, by 0.33 to 0.38 dB. A wider winding raises Q but adds
-capacitance that the coil is not tuned for, so on these halves and coupling a narrow
-winding wins. The chosen spiral's tap lead then went from 33.96 um (its budget's width)
-to 49.96 um in steps; every step lost, from 0.875 dB at 33.96 um (209.6 fF on CT) to
-0.932 dB at 49.96 um (302.9 fF), so the lead stays at 33.96 um. Before the lead was held
-to its budget the same search, with every lead at the strike's 17.76 um, chose the
-three-metal 4 x 9 um spiral at 0.827 dB; that lead was 0.564 ohm on the core path's
-footing (failure note "Coil's tap lead over its resistance budget"). The table of
-solved Q then took 72 solves.
+The shield wins for every spiral, by about 0.4 dB. A wider winding raises Q but adds
+capacitance, so the narrowest winding that the strike allows wins by a few hundredths of
+a dB. The chosen spiral's tap lead then went from 34.6 um (its budget's width) to
+50.6 um in steps, and every step lost, from 0.869 dB at 34.6 um (192.3 fF on CT) to
+0.930 dB at 50.6 um (275.7 fF), so the lead stays at 34.6 um. The table took the other
+72 solves.
+
+The spiral before this one (met4 and met5, 4 turns of 11 um, 176.7 um outside) was
+chosen for halves of 0.815 nH and k 0.70 that were tuned for the lumped coil alone, and
+lost 0.875 dB at ss_hot with -14.27 dB of S11. The failure notes "Drawn coil's loss,
+attempt 1 of 3" to "attempt 3 of 3" give the retune that replaced it.
+
+### Tuning
+
+`make tune` (design/tune_tcoil.py) runs the extracted core and the far port at every
+corner and sweeps the halves (0.60 to 1.10 nH) and coupling (0.45 to 0.70) through the
+model, with the lumped coil at Q 8 and the drawn coil estimated as the lumped one at the
+table's Q. By default the Q, capacitances and tap lead over the sweep come from the
+table, scaled so that they equal the drawn spiral's own solve (`build/coil/tcoil.json`
+and `ip/tcoil_drawn.sp`) at its half inductance and coupling (`--loads anchored`). The
+table's spirals differ from the one drawn, so the table gives only how those figures
+move over the sweep. The tuner picks the least worst-corner loss of the drawn coil with
+both coils at -16 dB of S11 or better at every corner, the lumped coil inside the
+specification's 0.8 dB, and k inside what the generator draws at that half inductance.
+The bridge stays the drawn core's unless `--bridge` sweeps an added capacitance.
+`WRITE=--write` writes the halves and coupling into `ip/tcoil.sp` with the drawn coil's
+own capacitances and tap lead, and then checks the whole pad on the netlist at every
+corner.
+
+Holding both coils to -18 dB needs halves near 1.02 nH, which take the lumped coil to
+0.784 dB at ss_hot on its spiral's own capacitances and leave the drawn coil's loss
+where it was, so the aim is -16 dB. A bridge moved by -100 to 100 fF changes the drawn
+coil's loss by at most 0.015 dB, so the drawn MIM stays. The retune that set
+`ip/tcoil.sp` took 0.895 nH and k 0.695 from the sweep anchored on the previous spiral;
+the sweep anchored on the spiral then chosen moves the halves by 3.9%, inside the 5%
+that the search draws around, so the spiral stands.
 
 The generator's own search tries each stack with 1 to 6 turns, widths from the rule's
 least to 30 um, and spacings from 1.6 to 8 um, with the smallest transition space that

@@ -61,9 +61,9 @@ coil, with the same core, bond pad and far port:
 
 The rf_drawn bench runs the same pad as a netlist (ip/daupad_drawn.sp on the
 extracted core), so its il_db and s11_max_db sit beside il_drawn_db and
-s11_drawn_max_db. At tt both give 0.616074 dB and -18.8655 dB, equal to the six
-digits printed (`signoff sim signoff/daupad.toml model --corner tt` and `rf_drawn
---corner tt`, model and extracted core).
+s11_drawn_max_db. At every corner the two losses agree within 1e-6 dB, for example
+0.630887 dB and -21.3157 dB at tt and 0.868785 dB and -15.5881 dB at ss_hot from both
+(`signoff run signoff/daupad.toml` by `bash .ci/run`, model and extracted core).
 
 The rf bench's nf_db is referred to a 290 K source in benches/noise_figure.py, so it
 sits beside nf_model_db at every corner.
