@@ -23,7 +23,7 @@ ROOT = kit.ROOT
 TABLE = ROOT / "coil" / "q_table.csv"
 SOLVES = 2000       # the search's limit on filament solves
 NEAR = 0.05         # Greenhouse L and k within 5% of the asked values
-RANKED = 8          # solved after the DC ranking; its eighth lay 0.017 dB behind its first
+RANKED = 8          # solved after the DC ranking; its eighth lay 0.016 dB behind its first
 TABLE_SOLVES = 2    # spirals solved at each point of the Q table, best on DC resistance first
 # the Q table's grid spans the halves and couplings that the tuner may reach
 TABLE_L = (0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9, 1.0e-9, 1.1e-9)

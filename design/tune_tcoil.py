@@ -183,9 +183,9 @@ def tune(corners, measured, lumped, bond, l_grid, k_grid, bridges, table, loads=
     The coil is taken at Q 8 and at the table's solved Q, with the capacitances and
     tap lead given in loads, or else with those of the spiral that the table solved
     at each half inductance and coupling. grids, where given, holds the Q and loads
-    over the grid in their place (see anchored). Both must hold S11 to the aim at every corner, the coil at the file's Q must
-    hold the specification's loss, and k must lie inside what the generator draws at
-    that half inductance.
+    over the grid in their place (see anchored). Both must hold S11 to the aim at
+    every corner, the coil at the file's Q must hold the specification's loss, and k
+    must lie inside what the generator draws at that half inductance.
     """
     q = table_grid(l_grid, k_grid, table, "q_substrate")
     if grids is not None:
@@ -240,6 +240,36 @@ def bridge_table(corners, measured, lumped, bond, added, q=None):
     print(f"  {'added fF':>8s} {'S11 dB':>8s} {'loss dB':>8s}")
     for farads, worst_s11, worst_loss in zip(added, s11, loss):
         print(f"  {farads * 1e15:8.0f} {worst_s11:8.2f} {worst_loss:8.3f}")
+
+
+# each part of the drawn coil and what taking it away leaves
+DRAWN_PARTS = {
+    "winding resistance cut by 20%": ({"pad_r0", "pad_r1", "rfo_r0", "rfo_r1"}, 0.8),
+    "tap lead resistance removed": ({"lead_r"}, 1e-6),
+    "tap lead capacitance removed": ({"lead_c"}, 1e-6),
+    "shield resistance removed": ({"sub_pad_rsi", "sub_tap_rsi", "sub_rfo_rsi"}, 1e-6),
+    "shield capacitance removed": ({"sub_pad_cox", "sub_tap_cox", "sub_rfo_cox"}, 1e-6),
+    "winding capacitance removed": ({"c_wind"}, 1e-6),
+}
+
+
+def scaled(drawn, names, factor):
+    """The drawn coil's parameters with those named scaled by factor."""
+    missing = sorted(set(names) - set(drawn))
+    if missing:
+        raise KeyError(f"the drawn coil has no {', '.join(missing)}")
+    return {name: value * factor if name in names else value for name, value in drawn.items()}
+
+
+def drawn_parts(corners, measured, lumped, bond, drawn):
+    """Worst S11 and loss of the drawn coil as drawn and with each part scaled in turn."""
+    import search_coil  # it imports this module, so it is taken here
+
+    rows = {"as drawn": search_coil.worst(corners, measured, lumped, bond, drawn)}
+    for name, (names, factor) in DRAWN_PARTS.items():
+        rows[name] = search_coil.worst(corners, measured, lumped, bond,
+                                       scaled(drawn, names, factor))
+    return rows
 
 
 # ---------------------------------------------------------------- coil file
@@ -297,6 +327,9 @@ def main():
                              "the table's own")
     parser.add_argument("--aim", type=float, default=S11_AIM,
                         help="worst S11 that both coils must hold at every corner, dB")
+    parser.add_argument("--drawn-parts", action="store_true",
+                        help="print the drawn coil's worst loss with each of its parts changed "
+                             "alone and stop")
     parser.add_argument("--write", action="store_true", help="write the result into ip/tcoil.sp")
     parser.add_argument("--bridge-table", action="store_true",
                         help="print the coil as written with -60 to 60 fF added across the bridge and stop")
@@ -324,6 +357,14 @@ def main():
     q_written = qtable.q_at(lumped["l_half"], lumped["k_coil"], table=table)
     show(f"coil as written with the table's solved Q, {q_written:.2f}",
          per_corner(corners, measured, lumped, bond, q=q_written))
+    if args.drawn_parts:
+        print(f"worst over the corners with the drawn coil ({DRAWN.relative_to(ROOT)}), "
+              "each part changed alone")
+        print(f"  {'drawn coil':32s} {'S11 dB':>8s} {'loss dB':>8s}")
+        for name, (s11, loss) in drawn_parts(corners, measured, lumped, bond,
+                                             read_drawn()).items():
+            print(f"  {name:32s} {s11:8.2f} {loss:8.3f}")
+        return
     if args.bridge_table:
         print("worst over the corners with capacitance added from PAD to RFO, "
               f"Q {lumped['q_coil']:g}")

@@ -379,7 +379,7 @@ design. Its halves and coupling were tuned on the extracted core at every corner
 (``make tune``) for the least worst-corner loss of the drawn coil, estimated as the
 lumped coil at the Q that the table of solved spirals gives, with both coils at
 -16 dB of S11 or better at every corner. The generator draws them within 0.02% in
-inductance and 4.1% in coupling by Greenhouse's sum.
+inductance and 4.1% in coupling by Greenhouse's sum (``make coil``).
 
 Before the retune, the coil's halves (0.815 nH, k 0.70) had been tuned for a lumped
 coil with the first, narrower spiral's capacitances and a 37.8 fF tap lead. With the
@@ -395,18 +395,19 @@ inductance and coupling come from a partial-inductance solve of the winding as d
 (Ruehli, Inductance calculations in a complex integrated circuit environment, IBM
 Journal of Research and Development, 1972): each piece of each metal split into
 filaments, finer towards the edges, with the crossings, the via arrays and the port
-leads in the solve and the tap lead solved apart. Its resistance at 2.45 GHz carries the
-skin and proximity effects, the mutual resistance of the halves and an estimate of the
-eddy loss in the silicon. The kit gives no substrate resistivity, so the silicon under
-the winding is taken over 1 to 20 ohm cm (Yue and Wong, Physical modeling of spiral
-inductors on silicon, IEEE Transactions on Electron Devices, 2000), at whichever value
-costs most. Over that silicon the chosen spiral loses 1.266 dB at the worst corner, so
-it is drawn over a patterned ground shield of poly strips (Yue and Wong, On-chip spiral
-inductors with patterned ground shields for Si-based RF ICs, IEEE Journal of
-Solid-State Circuits, 1998), which takes it to 0.869 dB although it adds capacitance
-(``make coil-search``). ``make coil`` writes the solved spiral as ``ip/tcoil_drawn.sp``,
-whose ladders follow the solve within 0.31% in R and 0.03% in L from 2.3 to 2.5 GHz,
-and the model and the rf_drawn bench read it.
+leads in the solve and the tap lead solved apart. Its resistance at 2.45 GHz carries
+the skin and proximity effects, the mutual resistance of the halves and an estimate of
+the eddy loss in the silicon. The kit gives no substrate resistivity, so the silicon
+under the winding is taken over 1 to 20 ohm cm (Yue and Wong, Physical modeling of
+spiral inductors on silicon, IEEE Transactions on Electron Devices, 2000), at
+whichever value costs most. Over that silicon the pad with the chosen spiral loses
+1.266 dB at the worst corner (``make coil-search``, model with the solved netlist on
+the extracted core), so it is drawn over a patterned ground shield of poly strips (Yue
+and Wong, On-chip spiral inductors with patterned ground shields for Si-based RF ICs,
+IEEE Journal of Solid-State Circuits, 1998), which takes it to 0.869 dB although it
+adds capacitance (``make coil-search``). ``make coil`` writes the solved spiral as
+``ip/tcoil_drawn.sp``, whose ladders follow the solve within 0.31% in R and 0.03% in L
+from 2.3 to 2.5 GHz, and the model and the rf_drawn bench read it.
 
 The drawn coil misses the specification's loss at ss_hot. The pad with it loses
 0.869 dB there, and 0.520 to 0.746 dB at the other four corners (rf_drawn, extracted
@@ -414,9 +415,10 @@ core). The rows that hold the drawn coil to 0.8 dB are held out of reach after t
 recorded attempts at the retune (failure notes "Drawn coil's loss, attempt 1 of 3" to
 "3 of 3"). Every tuning that the generator can draw leaves the pad near 0.87 dB at
 ss_hot, because the spiral's Q is 4.5 to 7.3 wherever its tap lead is held to 0.3 ohm,
-and its shield and tap lead put 0.6 to 0.9 pF on the coil's nodes. On the earlier
-spiral, removing the shield's capacitance alone would have saved 0.21 dB and the tap
-lead's 0.12 dB. You should expect the drawn coil to lose up to 0.87 dB at the slow, hot
+and its shield and tap lead put 0.6 to 0.9 pF on the coil's nodes. With the chosen
+spiral, removing the shield's capacitance alone would save 0.19 dB, the tap lead's
+0.09 dB, and a 20% cut in the winding's resistance 0.10 dB (``design/tune_tcoil.py
+--drawn-parts``, model on the extracted core). You should expect the drawn coil to lose up to 0.87 dB at the slow, hot
 corner.
 
 The coil's width is set by the strike. Every piece of its path carries 1.5 A for

@@ -96,3 +96,27 @@ def test_table_loads_without_a_ground_node_fail():
                                       "rfo": (90e-15, 14.0, 1e-18)}}}
     with pytest.raises(KeyError):
         search_coil.table_loads(values)
+
+
+# the Q table's picks at one point
+
+@pytest.mark.parametrize("losses", [(0.9, 0.7, 0.8), (0.7, 0.9, 0.8)])
+def test_dc_ranked_keeps_the_least_losses_in_order(monkeypatch, losses):
+    specs = ["first", "second", None, "third"]
+    loss_of = dict(zip(["first", "second", "third"], losses))
+    monkeypatch.setattr(search_coil, "near", lambda l_half, k: specs)
+    monkeypatch.setattr(search_coil, "with_lead", lambda spec: spec)
+    monkeypatch.setattr(search_coil, "grounded", lambda spec, shield: spec)
+    monkeypatch.setattr(search_coil.drawn, "dc_params", lambda spec: (spec, None))
+    monkeypatch.setattr(search_coil, "worst",
+                        lambda corners, measured, lumped, bond, params: (-20.0, loss_of[params]))
+    picked = search_coil.dc_ranked((0.9e-9, 0.6), {}, {}, {}, {}, "poly")
+    print(losses, picked)
+    assert len(picked) == search_coil.TABLE_SOLVES == 2
+    assert [loss_of[spec] for spec in picked] == sorted(losses)[:2]
+
+
+def test_dc_ranked_without_a_drawable_spiral_is_empty(monkeypatch):
+    monkeypatch.setattr(search_coil, "near", lambda l_half, k: ["spiral"])
+    monkeypatch.setattr(search_coil, "with_lead", lambda spec: None)
+    assert search_coil.dc_ranked((0.9e-9, 0.6), {}, {}, {}, {}, "poly") == []

@@ -247,3 +247,42 @@ def test_a_garbled_solve_fails(tmp_path):
         tune.read_solved(path)
     with pytest.raises(SystemExit):
         tune.read_solved(tmp_path / "none.json")
+
+
+# worst over the corners
+
+def test_worst_takes_each_figure_from_its_own_worst_corner(monkeypatch):
+    figures = {"cold": (-20.0, 0.5), "hot": (-15.0, 0.4)}
+
+    def fake(freq, temp, loads, lumped, bond, l_half, k, bridge, q, values):
+        return figures[loads]
+
+    monkeypatch.setattr(tune, "grid_figures", fake)
+    for order in (("cold", "hot"), ("hot", "cold")):
+        corners = {name: {"temp": 27.0} for name in order}
+        measured = {name: (None, name) for name in order}
+        s11, loss = tune.worst(corners, measured, {}, {}, 1e-9, 0.7)
+        print(order, s11, loss)
+        assert (s11, loss) == (-15.0, 0.5)
+
+
+# the drawn coil with one part changed
+
+def test_scaled_changes_only_the_parts_named():
+    drawn = {"lead_c": 200e-15, "lead_r": 0.2, "c_wind": 70e-15}
+    changed = tune.scaled(drawn, {"lead_c", "c_wind"}, 0.5)
+    assert changed == {"lead_c": pytest.approx(100e-15), "lead_r": 0.2,
+                       "c_wind": pytest.approx(35e-15)}
+    assert drawn["lead_c"] == 200e-15
+
+
+def test_scaling_a_part_the_coil_lacks_fails():
+    with pytest.raises(KeyError):
+        tune.scaled({"lead_r": 0.2}, {"lead_c"}, 0.5)
+
+
+def test_every_drawn_part_names_parameters_of_the_drawn_netlist():
+    names = set(tune.read_drawn())
+    for part, (parts, factor) in tune.DRAWN_PARTS.items():
+        assert parts <= names, part
+        assert 0 < factor < 1

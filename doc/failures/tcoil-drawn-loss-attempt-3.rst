@@ -12,14 +12,43 @@ core), and the model's worst loss with it from -40 to 125 C is the same 0.869 dB
 125 C. The lumped coil at Q 8 with this spiral's capacitances loses 0.736 dB at ss_hot
 with -15.53 dB of S11 (``rf --corner ss_hot``). This design is kept.
 
-Analysis: on the previous spiral, the model bench's drawn-coil network moved as follows
-at ss_hot when one part was changed at a time: winding resistance cut by 20%, -0.10 dB;
-tap lead capacitance removed, -0.12 dB; shield capacitance removed, -0.21 dB; the bridge
-moved from -100 to +60 fF, within 0.012 dB. Scaling that spiral's halves at constant Q
-with any coupling up to 0.80 and any of those bridges never went below 0.80 dB with
-S11 at -18 dB. Across every aim from -12 to -18 dB the sweep's estimate of the drawn
-loss stayed within 0.933 to 0.958 dB. Meeting 0.8 dB at ss_hot needs about half the
-ground and tap-lead capacitance or about 25% more Q, which no spiral of the generator's
-families reaches with its tap lead held to 0.3 ohm. The rows
-``insertion_loss_drawn`` and ``model_loss_worst_drawn_db`` stay printed as unmet,
-out of reach, with 0.869 dB.
+Analysis: with each part of the chosen spiral's netlist changed alone, the pad's worst
+loss moves from 0.869 dB as follows (``design/tune_tcoil.py --drawn-parts``, model on
+the extracted core at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Worst S11
+     - Worst loss
+   * - as drawn
+     - -15.59 dB
+     - 0.869 dB
+   * - winding resistance cut by 20%
+     - -15.53 dB
+     - 0.769 dB
+   * - tap lead resistance removed
+     - -15.55 dB
+     - 0.856 dB
+   * - tap lead capacitance removed
+     - -18.15 dB
+     - 0.780 dB
+   * - shield resistance removed
+     - -15.48 dB
+     - 0.825 dB
+   * - shield capacitance removed
+     - -17.36 dB
+     - 0.683 dB
+   * - winding capacitance removed
+     - -14.61 dB
+     - 0.858 dB
+
+The bridge moved from -60 to +60 fF changes the drawn coil's worst loss, estimated at
+the table's Q, by under 0.03 dB (``design/tune_tcoil.py --bridge-table``). On the previous spiral, the sweep's
+estimate of the drawn loss stayed within 0.933 to 0.958 dB for every aim from -12 to
+-18 dB (``design/tune_tcoil.py --aim A``). Meeting 0.8 dB at ss_hot needs about 20%
+more Q together with less ground or tap-lead capacitance, and no spiral of the
+generator's families reaches that with its tap lead held to 0.3 ohm. The rows
+``insertion_loss_drawn`` and ``model_loss_worst_drawn_db`` stay printed as unmet, out
+of reach, with 0.869 dB.

@@ -127,15 +127,15 @@ are the coil's tap. The tap misses its row because the wiring that joins 682 ful
 contacted drains adds 222 fF to the diodes' 616 fF. Three recorded attempts are in
 doc/failures/, the row is held out of reach, and the coil is tuned for the drawn tap.
 
-The coil is tuned for the least worst-corner loss of the drawn coil, with both coils at
--16 dB of S11 or better at every corner (`make tune`), and the lumped coil carries the
-drawn spiral's capacitances and tap lead. The drawn spiral reaches a solved Q of 5.74
-over its shield. With it the pad loses 0.869 dB at ss_hot, and 0.52 to 0.75 dB at the
-other corners. The loss rows with the drawn coil are held out of reach at 0.869 dB
-after three recorded attempts (failure notes "Drawn coil's loss, attempt 1 of 3" to
-"3 of 3"), because the spiral's ground and tap-lead capacitance and its Q leave the pad
-near 0.87 dB at ss_hot at every tuning that the generator draws (datasheet, section
-Coil).
+The coil is tuned for the least worst-corner loss of the drawn coil, with both coils
+at -16 dB of S11 or better at every corner (`make tune`), and the lumped coil carries
+the drawn spiral's capacitances and tap lead. The drawn spiral reaches a solved Q of
+5.74 over its shield (`make coil`, filament solve). With it the pad loses 0.869 dB at
+ss_hot, and 0.52 to 0.75 dB at the other corners (rf_drawn in the run above). The loss
+rows with the drawn coil are held out of reach at 0.869 dB after three recorded
+attempts (failure notes "Drawn coil's loss, attempt 1 of 3" to "3 of 3"), because the
+spiral's ground and tap-lead capacitance and its Q leave the pad near 0.87 dB at
+ss_hot at every tuning that the generator draws (datasheet, section Coil).
 
 The crossings of the specification's ranges were run once on the schematic
 (`make crossings`), and doc/crossings.rst lists their figures.
@@ -163,7 +163,7 @@ the `signoff` command, a sign-off tool that the project needs but does not conta
 prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. Until
 every part is built and every row met, the verdict is `SIGNOFF OPEN`, and the
 open items are printed from `signoff/pending`. That list also names the parts of the
-drawn coil and the whole pad that are not built yet, under keys without a colon.
+whole pad that are not built yet, under keys without a colon.
 signoff does not judge those, so a `SIGNOFF PASS` on signoff/daupad.toml covers only
 what is built.
 

@@ -308,9 +308,9 @@ CT pin on to the core's CT strap is not part of the coil cell.
 `make coil` writes the lead's figure as `rpath_lead` to `build/coil/tcoil_paths.sp`, the
 include that esd_pos and esd_neg read beside the core's own paths. The benches add the
 lead's drop to the core path's, so their tap figures are the coil's tap. The chosen
-spiral's lead is 0.300 ohm (`make coil`), which raises the coil's tap to 4.41 V and
--2.91 V at ss_cold on the extracted core with the lumped coil (`signoff sim
-signoff/daupad.toml esd_pos --corner ss_cold`, and esd_neg).
+spiral's lead is 0.300 ohm (`make coil`), which raises the coil's tap to 4.42 V and
+-2.91 V at ss_cold on the extracted core with the lumped coil (esd_pos and esd_neg in
+`signoff run signoff/daupad.toml` by `bash .ci/run`).
 
 ## Drawn netlist
 
@@ -403,7 +403,9 @@ corner.
 Holding both coils to -18 dB needs halves near 1.02 nH, which take the lumped coil to
 0.784 dB at ss_hot on its spiral's own capacitances and leave the drawn coil's loss
 where it was, so the aim is -16 dB. A bridge moved by -100 to 100 fF changes the drawn
-coil's loss by at most 0.015 dB, so the drawn MIM stays. The retune that set
+coil's estimated loss by at most 0.015 dB (`--bridge -100 100 10`), so the drawn MIM
+stays. `--drawn-parts` prints the drawn coil's worst loss with each part of its netlist
+changed alone, which shows where its loss comes from. The retune that set
 `ip/tcoil.sp` took 0.895 nH and k 0.695 from the sweep anchored on the previous spiral;
 the sweep anchored on the spiral then chosen moves the halves by 3.9%, inside the 5%
 that the search draws around, so the spiral stands.
