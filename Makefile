@@ -8,7 +8,7 @@ CONFIG := signoff/daupad.toml
 BENCHES := rf rf_drawn tone esd_pos esd_neg ramp leak idd esd_dc model
 JOBS ?= 4
 
-.PHONY: all venv gmid esd gds picture coil coil-search coil-picture coil-drc coil-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
+.PHONY: all venv gmid esd gds picture pad coil coil-search coil-picture coil-drc coil-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
 
 all: gds picture coil-picture results
 
@@ -44,6 +44,18 @@ doc/layout.png: build/gds/daupad_core.gds layout/picture.py
 	$(PY) layout/picture.py build/gds/daupad_core.gds $@
 
 picture: doc/layout.png
+
+# whole pad in one cell: bond pad, coil and core with their leads, its strike paths and
+# its picture
+PAD_BUILT := build/gds/daupad.gds build/gds/daupad_paths.sp
+
+$(PAD_BUILT) &: $(VENV)/done layout/pad.py layout/core.py $(COIL_BUILT)
+	$(PY) layout/pad.py
+
+pad: $(PAD_BUILT) doc/pad.png
+
+doc/pad.png: build/gds/daupad.gds layout/picture.py
+	$(PY) layout/picture.py build/gds/daupad.gds $@
 
 # chosen T-coil spiral: drawn, solved, its figures and netlist, its picture, its DRC and
 # its connectivity

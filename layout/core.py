@@ -978,6 +978,17 @@ def daupad_core(library):
         "vdd_plate": (esd_width + BLOCK_GAP, height - vdd_low, rail["VDD"][1] - rail["VDD"][0]),
         "vss_plate": (esd_width + BLOCK_GAP, vss_high, rail["VSS"][1] - rail["VSS"][0]),
         "ct_strap": (esd_width, ct_high - ct_low),
+        # what the whole pad's leads meet: the bridge's plate straps at the pad edge, the
+        # room below the bridge in its column, and the CT metal over the diode block
+        "pins": {"PAD": ("met3", (0.0, bridge_y - 0.14, 4.0, bridge_y + 2.86)),
+                 "RFO": ("met4", (0.0, bridge_y + BRIDGE_SIDE + 1.5,
+                                  4.0 + 3.0, bridge_y + BRIDGE_SIDE + 4.5))},
+        "column": (0.0, 0.0, BRIDGE_COLUMN, bridge_y - 0.14),
+        "ct_metal": (x_esd, y_esd + esd["plates"]["nfet"][0],
+                     x_esd + esd_width, y_esd + esd["plates"]["pfet"][1]),
+        "ct_rows": (ct_low, ct_high),
+        "segments": [(x_esd + left, x_esd + right) for left, right in esd["segments"]],
+        "lanes": [(x_esd + left, x_esd + right) for left, right in esd["columns"]],
     }
     return cell, geometry
 

@@ -1,4 +1,4 @@
-"""Core layout picture."""
+"""Layout picture of a GDS file's one top cell."""
 
 import sys
 
@@ -19,6 +19,8 @@ SHOWN = [
     ((68, 20), "#1e88e5", 0.25, "met1"),
     ((70, 20), "#8e24aa", 0.25, "met3"),
     ((71, 20), "#fdd835", 0.25, "met4"),
+    ((72, 20), "#26a69a", 0.2, "met5"),
+    ((76, 20), "#212121", 0.15, "pad opening"),
     ((89, 44), "#6d4c41", 0.6, "MIM top plate"),
 ]
 
