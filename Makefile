@@ -45,18 +45,6 @@ doc/layout.png: build/gds/daupad_core.gds layout/picture.py
 
 picture: doc/layout.png
 
-# whole pad in one cell: bond pad, coil and core with their leads, its strike paths and
-# its picture
-PAD_BUILT := build/gds/daupad.gds build/gds/daupad_paths.sp
-
-$(PAD_BUILT) &: $(VENV)/done layout/pad.py layout/core.py $(COIL_BUILT)
-	$(PY) layout/pad.py
-
-pad: $(PAD_BUILT) doc/pad.png
-
-doc/pad.png: build/gds/daupad.gds layout/picture.py
-	$(PY) layout/picture.py build/gds/daupad.gds $@
-
 # chosen T-coil spiral: drawn, solved, its figures and netlist, its picture, its DRC and
 # its connectivity
 COIL_BUILT := build/coil/tcoil.gds build/coil/tcoil.json build/coil/tcoil_drawn.sp \
@@ -82,6 +70,18 @@ coil-drc: coil
 
 coil-connect: build/coil/tcoil.gds
 	$(PY) -m coil.connect build/coil/tcoil.gds --spec coil/tcoil.toml
+
+# whole pad in one cell: bond pad, coil and core with their leads, its strike paths and
+# its picture
+PAD_BUILT := build/gds/daupad.gds build/gds/daupad_paths.sp
+
+$(PAD_BUILT) &: $(VENV)/done layout/pad.py layout/core.py $(COIL_BUILT)
+	$(PY) layout/pad.py
+
+pad: $(PAD_BUILT) doc/pad.png
+
+doc/pad.png: build/gds/daupad.gds layout/picture.py
+	$(PY) layout/picture.py build/gds/daupad.gds $@
 
 # sizes printed from the tables
 sizes: gmid
