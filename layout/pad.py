@@ -1,9 +1,4 @@
-"""The whole pad, daupad: bond pad, coil and core in one cell, with their leads.
-
-Coil at the origin, its ports below it and its tap lead out to the right. The core sits
-to the right, mirrored top to bottom so that its bridge pins lie below the room in its
-bridge column where the tap lead enters. The bond pad sits below the coil.
-"""
+"""Whole pad layout."""
 
 import json
 import math
