@@ -153,11 +153,14 @@ def daupad(library, kit):
             core.cut_array(cell, "via4", box[0] + 0.31, box[1] + 0.31, box[2] - 0.31,
                            box[3] - 0.31)
 
-    # ---- bond pad, below the coil's PAD port and clear of the RFO riser below it
+    # ---- bands under the coil, PAD's above RFO's
+    band = (-ring - s5 - w5, -ring - s5)
+    rfo_band = (band[0] - LEAD_GAP - w5, band[0] - LEAD_GAP)
+
+    # ---- bond pad left of the coil, its foot level with RFO's band
     (open_x, open_y), cover = bare_pad(kit)
-    rfo_down = (gap + width / 2 - w5 / 2, gap + width / 2 + w5 / 2)
-    pad_box = (rfo_down[0] - s5 - open_x - 2 * cover, -outer - KEEP_OUT - open_y - 2 * cover,
-               rfo_down[0] - s5, -outer - KEEP_OUT)
+    pad_box = (-outer - KEEP_OUT - open_x - 2 * cover, rfo_band[0], -outer - KEEP_OUT,
+               rfo_band[0] + open_y + 2 * cover)
     pad_lead = Lead(cell, kit, "PAD")
     pad_lead.box(("met5",), *pad_box, stitch=False)
     cell.add(gdstk.rectangle((pad_box[0] + cover, pad_box[1] + cover),
@@ -165,33 +168,30 @@ def daupad(library, kit):
                              layer=PAD_LAYER[0], datatype=PAD_LAYER[1]))
     core.label(cell, "met5", "PAD", (pad_box[0] + pad_box[2]) / 2, (pad_box[1] + pad_box[3]) / 2)
 
-    # ---- PAD lead: the port's stack down to the bond pad, a met5 band under the coil to
-    # its riser, and the riser up to the core's PAD pin
-    band = (-ring - s5 - w5, -ring - s5)
-    pad_lead.box(stack, -gap - width, pad_box[3], -gap, port)
-    pad_lead.box(("met5",), -gap - width, band[0], pad_x[1], band[1], stitch=False)
+    # ---- PAD lead: its band from the bond pad to its riser, the port's stack down into
+    # the band, and the riser up to the core's PAD pin
+    pad_lead.box(("met5",), pad_box[2], band[0], pad_x[1], band[1], stitch=False)
+    pad_lead.box(stack, -gap - width, band[0], -gap, port)
     pin = frame(pad_pin)
     pad_lead.box(("met5",), pad_x[0], band[0], pad_x[1], pin[3], stitch=False)
     pad_lead.box(("met3", "met4", "met5"), pad_x[0], pin[1], pad_x[1], pin[3])
     # the core's bridge straps are 3 um wide; they carry the MIM's current only
     pad_lead.box(("met3",), pad_x[0], pin[1], x_core + 0.5, pin[3], stitch=False)
 
-    # ---- RFO lead: the port's stack down to the band, met3 under it, met5 on down to
-    # the cell's edge, a band right to its riser and the riser up to the core's RFO pin
+    # ---- RFO lead: the port's stack down to PAD's band, met3 under it, its own band to
+    # its riser and the riser up to the core's RFO pin; the band's foot is the cell's edge
     rfo = Lead(cell, kit, "RFO")
     rfo.box(stack, gap, band[1] + s5, gap + width, port)
     centre = gap + width / 2
-    rfo_band = (band[0] - LEAD_GAP - w5, band[0] - LEAD_GAP)
     rfo.box(("met3",), centre - w3 / 2, rfo_band[1] - 2.0, centre + w3 / 2, band[1] + s5 + 2.0,
             stitch=False)
-    rfo.box(("met3", "met4", "met5"), *(rfo_down[0], rfo_band[0]), rfo_down[1], rfo_band[1])
-    rfo.box(("met5",), rfo_down[0], pad_box[1], rfo_down[1], rfo_band[1], stitch=False)
-    rfo.box(("met5",), rfo_down[0], rfo_band[0], rfo_x[1], rfo_band[1], stitch=False)
+    rfo.box(("met3", "met4", "met5"), centre - w5 / 2, rfo_band[0], centre + w5 / 2, rfo_band[1])
+    rfo.box(("met5",), centre - w5 / 2, rfo_band[0], rfo_x[1], rfo_band[1], stitch=False)
     pin = frame(rfo_pin)
     rfo.box(("met5",), rfo_x[0], rfo_band[0], rfo_x[1], pin[3], stitch=False)
     rfo.box(("met4", "met5"), rfo_x[0], pin[1], rfo_x[1], pin[3])
     rfo.box(("met4",), rfo_x[0], pin[1], x_core + 0.5, pin[3], stitch=False)
-    core.label(cell, "met5", "RFO", centre, pad_box[1] + 1.0)
+    core.label(cell, "met5", "RFO", (rfo_x[0] + rfo_x[1]) / 2, rfo_band[0] + 0.5)
 
     # ---- the shield ring's lead to the core's VSS plate, and the supply pins
     vss = Lead(cell, kit, "VSS")
@@ -268,6 +268,144 @@ def write_paths(paths, target):
              f".param rpath_pos = {sum(paths['positive'].values()) - lead:.4f}",
              f".param rpath_neg = {sum(paths['negative'].values()) - lead:.4f}", ""]
     target.write_text("\n".join(lines))
+
+
+# ---------------------------------------------------------------- drawn loads
+
+SIDEWALL_REACH = 10.0   # um, facing edges further apart than this are left out
+
+
+def footprint(lead, metals=("met1", "met2", "met3", "met4", "met5")):
+    return merged([polygon for name in metals for polygon in lead.polygons(name)])
+
+
+def lowest(lead, kit):
+    """Each metal's area that no lower metal of the same lead covers."""
+    parts, below = {}, []
+    for name in ("met1", "met2", "met3", "met4", "met5"):
+        own = merged(lead.polygons(name))
+        parts[name] = gdstk.boolean(own, below, "not") if below else own
+        below = merged(below + own)
+    return parts
+
+
+def perimeter(polygons):
+    return sum(polygon.perimeter() for polygon in polygons)
+
+
+def sidewalls(leads, kit):
+    """Side-wall coupling of facing box edges of two nets on one metal, within reach."""
+    found = {}
+    boxes = [(lead.net, name, box) for lead in leads for name, box in lead.boxes]
+    for index, (net_a, metal, a) in enumerate(boxes):
+        for net_b, other, b in boxes[index + 1:]:
+            if net_a == net_b or metal != other or metal not in kit.metals:
+                continue
+            facing = ((min(a[3], b[3]) - max(a[1], b[1]), max(b[0] - a[2], a[0] - b[2])),
+                      (min(a[2], b[2]) - max(a[0], b[0]), max(b[1] - a[3], a[1] - b[3])))
+            for span, gap in facing:
+                if span > 0 and 0 < gap <= SIDEWALL_REACH:
+                    value = (kit.metals[metal].sidewall_cap * span
+                             / (gap + kit.metals[metal].sidewall_offset))
+                    pair = tuple(sorted((net_a, net_b)))
+                    found[pair] = found.get(pair, 0.0) + value
+    return found
+
+
+def loads(facts, kit):
+    """Capacitance of the bond pad and of each lead beyond the coil and the core, in F.
+
+    Area and fringe to the substrate use the kit's Magic extraction figures; over the
+    coil's shield ring, over the core's rails and where two leads cross, the overlap
+    figure of the pair stands in for the area figure."""
+    leads, frame, shape = facts["leads"], facts["frame"], facts["shape"]
+    coil_metal = merged([polygon for name in ("met3", "met4", "met5")
+                         for polygon in facts["coil"].get_polygons(
+                             layer=kit.metals[name].layer[0],
+                             datatype=kit.metals[name].layer[1])])
+    ring = merged(facts["coil"].get_polygons(layer=68, datatype=20))
+    pad = [gdstk.rectangle(facts["pad_box"][:2], facts["pad_box"][2:])]
+    fringe = max(kit.metals[name].fringe_cap for name in ("met3", "met4", "met5"))
+    values = {}
+
+    def add(name, first, second, farads, what):
+        values[name] = {"nodes": (first, second), "farads": farads, "what": what}
+
+    # bond pad on the open field
+    met5 = kit.metals["met5"]
+    add("cbond", "PAD", "VSS", area(pad) * met5.area_cap
+        + perimeter(pad) * met5.fringe_cap, "bond pad, met5 area and fringe")
+
+    # PAD and RFO leads beyond the coil's own metal
+    rfo_met3 = merged(leads["RFO"].polygons("met3"))
+    crossing = 0.0
+    for net, name in (("PAD", "clead_pad"), ("RFO", "clead_rfo")):
+        total, parts = 0.0, lowest(leads[net], kit)
+        for metal, polygons in parts.items():
+            polygons = gdstk.boolean(polygons, coil_metal + (pad if net == "PAD" else []), "not")
+            over_ring = gdstk.boolean(polygons, ring, "and")
+            figure = kit.metals[metal].area_cap if metal in kit.metals else 0.0
+            total += (area(polygons) - area(over_ring)) * figure
+            if metal in kit.metals:
+                total += area(over_ring) * kit.shields["met1"].overlap[metal]
+            if net == "PAD" and metal == "met5":
+                crossed = area(gdstk.boolean(polygons, rfo_met3, "and"))
+                crossing += crossed * kit.overlap[("met5", "met3")]
+                total -= crossed * figure
+        outline = gdstk.boolean(footprint(leads[net]), coil_metal + pad, "not")
+        total += perimeter(outline) * fringe
+        add(name, net, "VSS", total, f"{net} lead, area and fringe, ring under it")
+    add("cpad_rfo", "PAD", "RFO", crossing, "PAD's band over RFO's met3 where they cross")
+
+    # tap lead: the stack beside the coil and in the bridge column, then the sheet, whose
+    # part over the core's CT metal loads nothing
+    ct_metal = [gdstk.rectangle(*(lambda b: (b[:2], b[2:]))(frame((x0, y0, x1, y1))))
+                for x0, x1 in shape["segments"]
+                for y0, y1 in ((shape["ct_metal"][1], shape["ct_rows"][0]),
+                               (shape["ct_rows"][1], shape["ct_metal"][3]))]
+    ct_metal.append(gdstk.rectangle(*(lambda b: (b[:2], b[2:]))(frame(
+        (shape["ct_metal"][0], shape["ct_rows"][0], shape["ct_metal"][2], shape["ct_rows"][1])))))
+    sheet = [gdstk.rectangle(facts["sheet"][:2], facts["sheet"][2:])]
+    x_core, y_core = facts["origin"]
+    rails = []
+    for polygon in facts["core"].get_polygons(layer=kit.metals["met4"].layer[0],
+                                              datatype=kit.metals["met4"].layer[1]):
+        points = [(x + x_core, y_core + facts["height"] - y) for x, y in polygon.points]
+        rails.append(gdstk.Polygon(points))
+    rails = gdstk.boolean(merged(rails), ct_metal, "not")
+    tap, total_vss, total_vdd = leads["CT"], 0.0, 0.0
+    for metal, polygons in lowest(tap, kit).items():
+        polygons = gdstk.boolean(gdstk.boolean(polygons, coil_metal, "not"), sheet, "not")
+        over_ring = gdstk.boolean(polygons, ring, "and")
+        if metal in kit.metals:
+            total_vss += (area(polygons) - area(over_ring)) * kit.metals[metal].area_cap
+            total_vss += area(over_ring) * kit.shields["met1"].overlap[metal]
+
+    # sheet over the rail lanes between the CT plates: met4 lanes, and met1 and met2
+    # beside them, which the met1 figure stands for
+    strap_low = frame((0, shape["ct_rows"][0], 1, shape["ct_rows"][1]))[1]
+    gaps = gdstk.boolean(sheet, ct_metal, "not")
+    for polygon in gaps:
+        lane = area(gdstk.boolean([polygon], rails, "and"))
+        share = (lane * kit.overlap[("met5", "met4")]
+                 + (area([polygon]) - lane) * kit.shields["met1"].overlap["met5"])
+        if polygon.bounding_box()[1][1] <= strap_low + 1e-6:
+            total_vdd += share
+        else:
+            total_vss += share
+    outline = gdstk.boolean(footprint(tap), coil_metal, "not")
+    edge = perimeter(outline) * fringe
+    x0, y0, x1, y1 = facts["sheet"]
+    total_vdd += (x1 - x0) * met5.fringe_cap
+    total_vss += edge - (x1 - x0) * met5.fringe_cap
+    add("clead_ct", "CT", "VSS", total_vss, "tap lead and sheet, area and fringe, VSS rails")
+    add("clead_ct_vdd", "CT", "VDD", total_vdd, "sheet over the VDD rails and its edge by them")
+
+    # facing edges of different nets
+    for (first, second), farads in sidewalls(list(leads.values()), kit).items():
+        name = f"cside_{first.lower()}_{second.lower()}"
+        add(name, first, second, farads, f"{first} and {second} leads side by side")
+    return values
 
 
 def main():
