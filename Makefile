@@ -73,7 +73,7 @@ coil-connect: build/coil/tcoil.gds
 
 # whole pad in one cell: bond pad, coil and core with their leads, its strike paths and
 # its picture
-PAD_BUILT := build/gds/daupad.gds build/gds/daupad_paths.sp
+PAD_BUILT := build/gds/daupad.gds build/gds/daupad_paths.sp build/gds/daupad_loads.json
 
 $(PAD_BUILT) &: $(VENV)/done layout/pad.py layout/core.py $(COIL_BUILT)
 	$(PY) layout/pad.py

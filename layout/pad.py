@@ -435,6 +435,16 @@ def main():
     write_paths(paths, folder / "daupad_paths.sp")
     print(f"wrote {folder / 'daupad_paths.sp'}")
 
+    # the bond pad's and leads' loads, for daupad_bond in ip/daupad.sp
+    values = loads(facts, kit)
+    print("drawn loads, the kit's nominal area, fringe, overlap and side-wall figures")
+    for name, item in values.items():
+        first, second = item["nodes"]
+        print(f"  {name:14s} {first:4s} {second:4s} {item['farads'] * 1e15:7.2f} fF  {item['what']}")
+    target = folder / "daupad_loads.json"
+    target.write_text(json.dumps(values, indent=2) + "\n")
+    print(f"wrote {target}")
+
 
 if __name__ == "__main__":
     main()
