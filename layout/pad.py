@@ -204,6 +204,15 @@ def daupad(library, kit):
     core.label(cell, "met4", "VDD", (vdd_plate[0] + vdd_plate[2]) / 2, (vdd_plate[1] + vdd_plate[3]) / 2)
     core.label(cell, "met4", "VSS", column[2] + 4.0, (vss_lead[0] + vss_lead[1]) / 2)
 
+    # hold the core and the bond pad out of the coil's keep-out
+    core_box = (x_core, y_core, x_core + width_core, y_core + height)
+    for name, box in (("core", core_box), ("bond pad", pad_box)):
+        dx = max(box[0] - outer, -outer - box[2], 0.0)
+        dy = max(box[1] - outer, -outer - box[3], 0.0)
+        if math.hypot(dx, dy) < KEEP_OUT - 1e-6:
+            raise ValueError(f"the {name} lies {math.hypot(dx, dy):.2f} um from the coil's "
+                             f"outer turn, inside its {KEEP_OUT:g} um keep-out")
+
     facts = {"shape": shape, "origin": origin, "height": height, "spec": spec,
              "leads": {"PAD": pad_lead, "RFO": rfo, "CT": tap, "VSS": vss},
              "pad_box": pad_box, "opening": (open_x, open_y), "cover": cover,
