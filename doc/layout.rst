@@ -196,6 +196,128 @@ alike.
      - -2.91 V
      - at least -3.0 V
 
-The lead from the coil's CT pin on to the core's CT strap belongs to the whole pad's
-drawing and is not counted yet. About 0.05 ohm of it would take the rest of the
-margin at ss_cold.
+The whole pad's drawing replaces the coil's lead figure with the whole tap lead and
+takes the CT strap out of the core's sums (see Whole pad below).
+
+Whole pad
+---------
+
+``layout/pad.py`` places the bond pad, the chosen coil and the core in one top cell,
+``daupad``, and draws the leads between them. ``make pad`` writes
+``build/gds/daupad.gds``, the path include ``build/gds/daupad_paths.sp``, the drawn
+loads ``build/gds/daupad_loads.json`` and the picture ``doc/pad.png``. The cell is
+505.5 x 221.9 um (0.112 mm\ :sup:`2`).
+
+.. image:: pad.png
+
+The coil sits at the origin with its PAD and RFO ports below it and its tap lead out
+to the right. The core lies to the right, mirrored top to bottom, so that its bridge
+pins face the coil below the room in its bridge column where the tap lead enters.
+The bond pad lies left of the coil, and its edge is the die edge. The bond pad copies
+the kit's bare bond pad (``sky130_ef_io__bare_pad``): a 60 x 70 um opening in met5
+that is 2.7 um wider all round. It carries no met4 under it, to keep its
+capacitance low.
+
+No core metal and no part of the bond pad comes within 30 um of the coil's outer
+turn, because the coil's solve has no neighbours. ``layout/pad.py`` fails if either
+does. Only the leads cross that keep-out, so you must keep your own metal out of it
+when you place the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead
+     - Route
+     - Drawn
+   * - PAD
+     - bond pad, a band under the coil that takes the coil's PAD port, and a riser
+       to the core's PAD pin
+     - 12 um of met5, the port's own stack
+   * - RFO
+     - the coil's RFO port down under PAD's band, its own band to a riser, and the
+       riser up to the core's RFO pin; the band's foot is the RFO pin at the
+       cell's bottom edge
+     - 12 um of met5, 17.8 um of met3 where it passes under PAD
+   * - CT
+     - the coil's CT pin to the core's bridge column, then a met5 sheet over the
+       diode block's CT plates and strap, stitched into the plates by via4
+     - met3, met4 and met5, 39.7 um high in the gap, 17.7 um where it meets the CT
+       metal
+   * - VSS
+     - the coil's shield ring to the core's VSS plate
+     - 6 um of met1 to met4
+
+Every lead carries the strike at 0.1 A/um\ :sup:`2` or less (12 um of met5, 17.8
+um of met3) except the last 10 to 30 um into the core's bridge pins, which keep
+the bridge straps' 3 um because they carry only the MIM's current. PAD and RFO cross
+once, where RFO passes under PAD's band on met3, and they run 4 um apart elsewhere.
+The top cell's pins are labelled on metal: PAD on the bond pad, RFO at the cell's
+bottom edge, and VDD and VSS on the core's met4.
+
+The tap lead lands on a met5 sheet over the whole diode block rather than at the
+strap's centre. The bridge column is the only way into the core that does not
+cross a rail, and from there a lead to the strap's centre would run 36 um along a
+4.2 um strap. The sheet feeds the strap and both CT plates along their length, so
+the path report drops the core's "CT strap from its centre" (53.3 mohm) and counts
+the sheet in its place, widening at 45 degrees from the lead and weighted by the
+square of the share of the current that each stretch carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the tap lead
+     - mohm
+   * - coil's tap lead, landing to its CT pin
+     - 300.0
+   * - beside the coil
+     - 2.3
+   * - across the gap to the core
+     - 17.1
+   * - through the bridge column
+     - 17.2
+   * - CT sheet over the diode block
+     - 28.6
+
+With the core's remaining parts, the positive path is 626.4 mohm and the negative
+path 629.5 mohm (``make pad``, the kit's high-resistance values, metal at 125 C).
+``esd_pos`` and ``esd_neg`` read them from ``build/gds/daupad_paths.sp``.
+
+The bond pad's and leads' capacitances are worked out from the drawn shapes with the
+kit's nominal Magic figures. Area and fringe go to the substrate. Over the coil's
+shield ring, over the core's rails and where two leads cross, the overlap figure of
+the pair is used instead, and facing edges of two nets within 10 um add the side-wall
+figure. ``ip/daupad.sp`` holds them in ``daupad_bond``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Between
+     - fF
+   * - ``cbond``
+     - PAD, VSS
+     - 42.11
+   * - ``clead_pad``
+     - PAD, VSS
+     - 54.35
+   * - ``clead_rfo``
+     - RFO, VSS
+     - 43.92
+   * - ``cpad_rfo``
+     - PAD, RFO
+     - 4.19
+   * - ``clead_ct``
+     - CT, VSS
+     - 50.52
+   * - ``clead_ct_vdd``
+     - CT, VDD
+     - 19.01
+   * - ``cside_pad_rfo``
+     - PAD, RFO
+     - 8.64
+   * - ``cside_ct_pad``
+     - CT, PAD
+     - 4.74
+   * - ``cside_ct_vss``
+     - CT, VSS
+     - 3.48
