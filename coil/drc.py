@@ -46,7 +46,7 @@ def run(gds, folder, top=draw.CELL):
     if klayout is None:
         raise DrcError("klayout is not on the PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    report = folder / "tcoil.lyrdb"
+    report = folder / f"{top}.lyrdb"
     report.unlink(missing_ok=True)
     command = [klayout, "-b", "-r", str(deck()), "-rd", f"input={gds}",
                "-rd", f"report={report}", "-rd", f"top_cell={top}", "-rd", "thr=1",
