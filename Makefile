@@ -8,7 +8,7 @@ CONFIG := signoff/daupad.toml
 BENCHES := rf rf_drawn tone esd_pos esd_neg ramp leak idd esd_dc model
 JOBS ?= 4
 
-.PHONY: all venv gmid esd gds picture pad coil coil-search coil-picture coil-drc coil-connect pad-drc tune sizes results crossings touchstone datasheet test pytest signoff clean
+.PHONY: all venv gmid esd gds picture pad coil coil-search coil-picture coil-drc coil-connect pad-drc pad-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
 
 all: gds picture coil-picture results
 
@@ -83,9 +83,13 @@ pad: $(PAD_BUILT) doc/pad.png
 doc/pad.png: build/gds/daupad.gds layout/picture.py
 	$(PY) layout/picture.py build/gds/daupad.gds $@
 
-# the whole pad in the kit's KLayout deck and Magic's full rules
+# the whole pad in the kit's KLayout deck and Magic's full rules, and each lead on its
+# own pin of the core
 pad-drc: pad
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) layout/pad_drc.py build/gds/daupad.gds build/pad_drc
+
+pad-connect: build/gds/daupad.gds
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) layout/pad_connect.py build/gds/daupad.gds
 
 # sizes printed from the tables
 sizes: gmid
@@ -149,7 +153,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: gmid esd gds coil coil-connect pad-drc pytest signoff
+test: gmid esd gds coil coil-connect pad-drc pad-connect pytest signoff
 
 clean:
 	rm -rf build
