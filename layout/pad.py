@@ -24,7 +24,6 @@ KEEP_OUT = 30.0
 # PAD and RFO run side by side in their bands and risers this far apart, which keeps
 # their side-wall coupling, in parallel with the bridge, to a few fF.
 LEAD_GAP = 4.0
-# The tap lead's pocket in the core's bridge column ends this far below the VSS lead.
 VSS_LEAD = 6.0                  # um, the shield ring's lead to the core's VSS plate
 # The kit's bare bond pad, whose opening and met5 cover set ours. Its rules name no
 # opening size: pad.2 holds openings 1.27 um apart and pad.3 bounds huge pads off the
