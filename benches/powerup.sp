@@ -12,5 +12,5 @@ Rsrc vcm pad 50
 * pad built from its parts, so a probe inside the extracted core keeps its name
 xcoil pad ct rfo tcoil
 xcore pad ct rfo vdd 0 daupad_core
-xbond pad rfo 0 daupad_bond
+xbond pad ct rfo vdd 0 daupad_bond
 xport rfo vcm vlna vbias 0 lna_port

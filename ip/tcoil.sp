@@ -2,6 +2,9 @@
 
 * halves and coupling, tuned on the extracted core for the least worst-corner loss
 * of the drawn coil with both coils at -16 dB of S11 or better (make tune)
+* The drawn pad's loads came later. With them the worst S11 is -14.6 dB at ss_hot,
+* and no drawable coil holds -16 dB at every corner, so make tune at its own aim
+* finds no coil.
 .param l_half = 0.895n
 .param k_coil = 0.695
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "ip" / "tcoil.sp"
 DRAWN = ROOT / "ip" / "tcoil_drawn.sp"
 TOP = ROOT / "ip" / "daupad.sp"
+BOND_NODES = ("PAD", "CT", "RFO", "VDD", "VSS")
 
 COIL_PARAMS = ("l_half", "k_coil", "r_half", "tc_al", "c_wind", "c_sub", "q_coil", "f_q",
                "c_lead", "lead_r", "lead_l")
@@ -166,31 +167,48 @@ def read_drawn(path=DRAWN):
 
 
 def read_bond(path=TOP, subckt="daupad_bond"):
-    """Capacitance to VSS on PAD and on RFO inside the bond pad subcircuit."""
+    """Every capacitor of the bond pad subcircuit by name, as (first node, second node, F).
+
+    Any other element, a line that is not name, two nodes and a value, a node other
+    than the subcircuit's pins or a name given twice stops the read."""
     path = Path(path)
-    loads = {"PAD": 0.0, "RFO": 0.0}
+    bond = {}
     inside = found = False
     for line in lines(path):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            inside = words[1].lower() == subckt
+            inside = len(words) > 1 and words[1].lower() == subckt
+            pins = tuple(word.upper() for word in words[2:])
+            if inside and pins != BOND_NODES:
+                raise SpiceFileError(f"{path}: {subckt} has pins {' '.join(pins)}, not "
+                                     f"{' '.join(BOND_NODES)}")
             found = found or inside
             continue
         if head == ".ends":
             inside = False
             continue
-        if not inside or not head.startswith("c"):
+        if not inside:
             continue
-        if len(words) != 4:
-            raise SpiceFileError(f"{path}: capacitor line not read: {line}")
+        if not head.startswith("c") or len(words) != 4:
+            raise SpiceFileError(f"{path}: capacitor line not read in {subckt}: {line}")
         name, first, second, value = words
-        nodes = {first.upper(), second.upper()}
-        farads = number(value, path, name.lower())
-        ground = nodes - {"VSS"}
-        if "VSS" not in nodes or len(ground) != 1 or not ground <= set(loads):
-            raise SpiceFileError(f"{path}: {name} is not from PAD or RFO to VSS")
-        loads[ground.pop()] += farads
+        key = name.lower()
+        nodes = (first.upper(), second.upper())
+        unknown = [node for node in nodes if node not in BOND_NODES]
+        if unknown:
+            raise SpiceFileError(f"{path}: {name} reaches {unknown[0]}, which is none of "
+                                 f"{', '.join(BOND_NODES)}")
+        if nodes[0] == nodes[1]:
+            raise SpiceFileError(f"{path}: {name} has both ends on {nodes[0]}")
+        if key in bond:
+            raise SpiceFileError(f"{path}: {name} is given twice")
+        farads = number(value, path, key)
+        if not math.isfinite(farads) or farads < 0:
+            raise SpiceFileError(f"{path}: {name} = {value} is not a capacitance")
+        bond[key] = (*nodes, farads)
     if not found:
         raise SpiceFileError(f"{path}: no subcircuit {subckt}")
-    return loads
+    if not bond:
+        raise SpiceFileError(f"{path}: {subckt} holds no capacitor")
+    return bond

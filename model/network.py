@@ -3,6 +3,8 @@
 import numpy as np
 
 PAD, CT, RFO = 0, 1, 2
+PINS = {"PAD": PAD, "CT": CT, "RFO": RFO}
+AC_GROUND = ("VDD", "VSS")
 R0 = 50.0
 T0 = 290.0
 TNOM = 27.0
@@ -158,17 +160,40 @@ def heated(r_half, tc_al, temp):
     return np.asarray(r_half) * (1 + np.asarray(tc_al) * (np.asarray(temp) - TNOM))
 
 
-def pad(freq, coil, core, bond_pad, bond_rfo, bridge=0.0):
+def pad(freq, coil, core, bond, bridge=0.0):
     """Nodal admittance of the pad alone on PAD, CT and RFO.
 
     coil is the 3 x 3 of the coil, core the core's own 3 x 3 (tap, bridge MIM,
-    their losses), bond_pad and bond_rfo the bond pad's and lead-ins' capacitances
-    and bridge any capacitance added from PAD to RFO.
+    their losses), bond the bond pad's and leads' capacitors as read_bond gives
+    them and bridge any capacitance added from PAD to RFO.
     """
     y = coil + core
-    y = y + to_ground(capacitor(freq, bond_pad), np.zeros(np.shape(freq)),
-                      capacitor(freq, bond_rfo))
+    for name, (first, second, farads) in bond.items():
+        y = y + bond_stamp(freq, name, first, second, farads)
     return y + between(capacitor(freq, bridge), PAD, RFO)
+
+
+def bond_stamp(freq, name, first, second, farads):
+    """Nodal stamp of one capacitor between two named nodes, VDD and VSS at AC ground."""
+    if first in AC_GROUND and second in AC_GROUND:
+        raise ValueError(f"{name} runs from {first} to {second}, both at AC ground")
+    if first in AC_GROUND:
+        first, second = second, first
+    for node in (first, second):
+        if node not in PINS and node not in AC_GROUND:
+            raise ValueError(f"{name} reaches {node}, which the pad does not have")
+    y = capacitor(freq, farads)
+    if second in AC_GROUND:
+        return shunt(y, PINS[first])
+    return between(y, PINS[first], PINS[second])
+
+
+def shunt(y, node, nodes=3):
+    """Nodal stamp of one admittance from a node to ground."""
+    y = np.asarray(y)
+    stamp = np.zeros(y.shape + (nodes, nodes), dtype=complex)
+    stamp[..., node, node] = y
+    return stamp
 
 
 def reduce(y, keep):

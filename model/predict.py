@@ -51,6 +51,7 @@ def response(freq, temps, coil, bond, y_core, y_port, y_bank, bridge=0.0, drawn=
 
     Admittances carry a leading temperature axis matching temps and a
     frequency axis after it; coil values and bridge may broadcast against both.
+    bond holds the bond pad's and leads' capacitors as read_bond gives them.
     With drawn, the drawn coil's values from its netlist stand in for the lumped coil.
     """
     temps = np.asarray(temps, dtype=float)
@@ -66,9 +67,11 @@ def response(freq, temps, coil, bond, y_core, y_port, y_bank, bridge=0.0, drawn=
     else:
         y_coil = nw.drawn_tcoil(freq, drawn, temps)
 
-    # load RFO with the far port
-    y_pad = nw.pad(freq, y_coil, y_core, bond["PAD"], bond["RFO"], bridge)
+    # add the core and the bond pad's loads
+    y_pad = nw.pad(freq, y_coil, y_core, bond, bridge)
     s = nw.s_from_y(nw.two_port(y_pad))
+
+    # load RFO with the far port
     v_pad, v_rfo = nw.driven(nw.loaded(y_pad, y_port))
 
     # take the noise from the available gain

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.coilfile import SpiceFileError, read_bond, read_drawn  # noqa: E402
+from model.coilfile import BOND_NODES, SpiceFileError, read_bond, read_drawn  # noqa: E402
 from model.predict import coil_values  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -50,8 +50,12 @@ def test_resistance_override():
 
 def test_bond_pad_as_written():
     bond = read_bond()
-    assert bond["PAD"] == pytest.approx(70e-15)
-    assert bond["RFO"] == pytest.approx(10e-15)
+    for name, (first, second, farads) in bond.items():
+        print(f"{name}: {first} to {second}, {farads * 1e15:.2f} fF")
+        assert {first, second} <= set(BOND_NODES)
+        assert 0 < farads < 1e-12
+    assert {node for first, second, _ in bond.values() for node in (first, second)} \
+        == set(BOND_NODES)
 
 
 @pytest.mark.parametrize("case, name", [

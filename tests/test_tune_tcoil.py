@@ -57,7 +57,7 @@ def test_winding_resistance_costs_loss():
 BAND = np.linspace(2.3e9, 2.5e9, 41)
 LOSSLESS = {"f_q": 2.45e9, "q_coil": 1e12, "tc_al": 0.0, "c_wind": 0.0, "c_sub": 0.0,
             "c_lead": 0.0, "lead_r": 0.0, "lead_l": 0.0}
-NO_BOND = {"PAD": 0.0, "RFO": 0.0}
+NO_BOND = {}
 
 
 def ideal_loads(freq=BAND, c_tap=800e-15, k=0.5):

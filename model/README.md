@@ -8,11 +8,13 @@ series) runs from the winding's tap to CT, with its capacitance c_lead on CT, an
 winding's tap is reduced away in closed form. The coil's values are read from
 ip/tcoil.sp, with every `.param` evaluated there (r_half included), and a missing or
 garbled one stops the model with the file and the parameter named. The winding and
-the lead follow R (1 + tc_al (T - 27)). The bond pad and lead-in capacitances are read from
-ip/daupad.sp. The core (tap diodes, rail clamp and bridge MIM) enters as its own
-3 x 3 admittance, and the far port as its admittance on RFO, with the current
-through the load resistors kept apart, because the loss is taken as the power into
-those resistors alone.
+the lead follow R (1 + tc_al (T - 27)). The bond pad's and leads' capacitors are read by
+name from daupad_bond in ip/daupad.sp, each between two of PAD, CT, RFO, VDD and VSS,
+and stamped on the 3 x 3 with VDD and VSS at AC ground. A line that is not a capacitor
+with two known nodes and a value stops the model. The core (tap diodes, rail clamp and
+bridge MIM) enters as its own 3 x 3 admittance, and the far port as its admittance
+on RFO, with the current through the load resistors kept apart, because the loss is
+taken as the power into those resistors alone.
 
 The core's and far port's admittances come from ngspice runs at the corner's
 process and supply, at -40, 27, 85 and 125 C in one process. Each admittance is fitted
