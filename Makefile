@@ -95,8 +95,8 @@ tune: gds coil
 	$(PY) design/tune_tcoil.py $(WRITE)
 
 # every bench at the typical corner, ending with signoff's own results table; the
-# strike benches read the tap lead's resistance that make coil writes
-results: gmid gds build/coil/tcoil_paths.sp
+# strike benches read the whole pad's path resistances that make pad writes
+results: gmid gds build/gds/daupad_paths.sp
 	@for bench in $(BENCHES); do \
 	  echo "running $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/results_$$bench.log || { cat build/results_$$bench.log; exit 1; }; \
@@ -110,7 +110,7 @@ results: gmid gds build/coil/tcoil_paths.sp
 	done
 
 # every block's shortest bench at the crossing corners, outside CI
-crossings: gmid gds build/coil/tcoil_paths.sp
+crossings: gmid gds build/gds/daupad_paths.sp
 	$(PY) crossings/table.py
 
 # Touchstone files of the pad alone: the model at every corner, the netlist at tt
@@ -131,13 +131,14 @@ touchstone: venv gds
 	@ls build/touchstone
 
 # datasheet curves from signoff sim runs, drawn into doc/
-datasheet: gds build/coil/tcoil_paths.sp
+datasheet: gds build/gds/daupad_paths.sp
 	$(PY) doc/curves.py
 
-pytest: venv
+# tests/test_pad_loads.py holds ip/daupad.sp to the drawn loads
+pytest: venv build/gds/daupad_loads.json
 	$(PY) -m pytest -q tests
 
-signoff:
+signoff: build/gds/daupad_paths.sp
 	@echo "open items (signoff/pending):"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -145,7 +146,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: gmid esd gds coil coil-connect pytest signoff
+test: gmid esd gds coil coil-connect pad pytest signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 * esd_pos: +1.5 A, 100 ns strike into the unpowered pad
 .param polarity = 1
-.include build/gds/daupad_core_paths.sp
-.include build/coil/tcoil_paths.sp
+.include build/gds/daupad_paths.sp
 .param rpath_core = {rpath_pos}
 .include benches/pad.sp
 .include ip/esd_dual.sp

@@ -67,9 +67,10 @@ meas tran pad_low min v(pad)
 meas tran rail_max max v(vdd)
 meas tran peak_current max current
 
-* The extracted core holds no resistance, and the coil's tap lead lies between its
-* tap and CT. Both paths' drops on the high-resistance footing are added to the core's
-* CT, so the figures stand for the coil's tap, which the LNA follows.
+* The extracted core holds no resistance, and the coil's tap lead, the pad's tap lead
+* and the CT sheet lie between the coil's tap and the core. Both paths' drops on the
+* high-resistance footing are added to the core's CT, so the figures stand for the
+* coil's tap, which the LNA follows.
 let path = rpath_core + rpath_lead
 let drop = path*peak_current
 let ct_peak = ct_max + drop

@@ -44,7 +44,10 @@ def test_strike_without_the_lead_fails(tmp_path, bench):
 
 
 @pytest.mark.parametrize("bench", ["esd_pos", "esd_neg"])
-def test_strike_benches_read_both_path_includes(bench):
+def test_strike_benches_read_the_whole_pad_paths(bench):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    assert ".include build/gds/daupad_core_paths.sp" in deck
-    assert ".include build/coil/tcoil_paths.sp" in deck
+    includes = [line for line in deck if line.lower().startswith(".include build/")]
+    print(f"{bench}: {includes}")
+    assert includes == [".include build/gds/daupad_paths.sp"]
+    polarity = "pos" if bench == "esd_pos" else "neg"
+    assert f".param rpath_core = {{rpath_{polarity}}}" in deck
