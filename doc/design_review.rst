@@ -172,8 +172,8 @@ where it only narrows a margin or can hide a failure.
      - fails
      - The model bench prints ``s11_vector_err``, the complex difference, beside
        the specification's ``s11_mag_err``, and a row of the project's own holds
-       it to the same 0.05 at tt. The model reads the bond pad and lead-in
-       loads from ``ip/daupad.sp`` and the far port from a run of ``lna_port``.
+       it to the same 0.05 at tt. The model reads the bond pad's and leads'
+       capacitors from ``ip/daupad.sp`` and the far port from a run of ``lna_port``.
      - ``model_reflection_vector`` at tt, and the model test that adds 300 fF
        at RFO (complex difference 0.104).
    * - M2
@@ -284,8 +284,9 @@ where it only narrows a margin or can hide a failure.
        to ``build/coil/tcoil_paths.sp``, and ``esd_pos`` and ``esd_neg`` add
        its drop to the core path's, so ``ct_peak`` and ``ct_min`` are the
        coil's tap. The stretch from the coil's CT pin into the top cell's
-       strap is part of the whole pad's drawing (``drawn_loads`` in
-       ``signoff/pending``).
+       strap is counted with the whole pad's drawing, and the strike benches
+       read ``build/gds/daupad_paths.sp`` from ``make pad`` in place of the
+       core's and the coil's path files.
      - ``ct_peak`` and ``ct_min`` at every corner in ``signoff run
        signoff/daupad.toml`` (``core_ohm``, ``lead_ohm`` and ``path_ohm``
        printed), ``tests/test_esd_bench.py`` (both parts of the drop), and the

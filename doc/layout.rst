@@ -110,11 +110,13 @@ n+, 585 ohm p+). A strap that collects current along its length counts a third o
 its resistance. The diode sources are on li, so only the tap branch of each diode
 is counted.
 
-``esd_pos`` and ``esd_neg`` read the two totals, and the coil's tap lead from
-``build/coil/tcoil_paths.sp`` (``rpath_lead``, written by ``make coil`` on the same
-footing), and add both drops at the peak pad current to the extremes of the core's
-CT. The figures ``ct_peak_v`` and ``ct_min_v`` are therefore the coil's tap, which the
-LNA follows. The core's parts below are from ``make gds``.
+``esd_pos`` and ``esd_neg`` read the whole pad's paths from
+``build/gds/daupad_paths.sp``, which ``make pad`` writes on the same footing. There
+``rpath_pos`` and ``rpath_neg`` are the core's paths without the core's CT strap,
+which the pad's CT sheet feeds, and ``rpath_lead`` is the coil's tap lead, the pad's
+tap lead and the sheet. The benches add both drops at the peak pad current to the extremes of
+the core's CT, so the figures ``ct_peak_v`` and ``ct_min_v`` are the coil's tap, which
+the LNA follows. The core's own parts below are from ``make gds``.
 
 .. list-table::
    :header-rows: 1

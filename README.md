@@ -16,7 +16,7 @@ diodes, the bridge and the clamp is drawn.
 ```
    50 ohm             PAD        L1   CT   L2        RFO
   source ---+-- bond pad --+---^^^^--+--^^^^---+------+---||--- LNA input device
-            |   (70 fF)    |    k    |         |      |   (AC-coupled, own VLNA and VBIAS)
+            |   (96 fF)    |    k    |         |      |   (AC-coupled, own VLNA and VBIAS)
             |          +===|=========|=========|===+  50 ohm res_high_po to VCM
             |          |   +-----||--+---------+   |
             |          |  bridge MIM |             |
@@ -28,8 +28,9 @@ diodes, the bridge and the clamp is drawn.
 ```
 
 The core inside the double frame is drawn (`layout/core.py`) and every row is
-judged on its extracted netlist. The coil, the bond pad and the estimated pad and
-lead-in loads stay SPICE.
+judged on its extracted netlist. The coil stays SPICE. The whole pad is drawn as one
+cell (`layout/pad.py`, `make pad`), and the bond pad's and leads' capacitances worked
+out from that drawing are capacitors in ip/daupad.sp.
 
 ## Ports
 
@@ -49,7 +50,7 @@ lead-in loads stay SPICE.
 | esd_dual | ip/esd_dual.sp | 515 pfet fingers of 2/0.25 um and 167 nfet fingers of 1/0.15 um, one finger an instance (written by design/esd_netlist.py) |
 | rc_clamp | ip/rc_clamp.sp | 394 kohm res_high_po and 1.8 pF cap_mim_m3_1 timer, three inverters, 3000 um nfet_01v8 clamp |
 | daupad_core | ip/daupad_core.sp, layout/core.py | esd_dual, rc_clamp and the 7.5 x 7.5 um bridge MIM, drawn, 196.7 x 120.0 um |
-| daupad | ip/daupad.sp | tcoil, daupad_core, bond pad and lead-in capacitance |
+| daupad | ip/daupad.sp | tcoil, daupad_core, and the bond pad's and leads' capacitances from the drawn pad (daupad_bond) |
 | daupad_drawn | ip/daupad_drawn.sp | daupad with tcoil_drawn in place of the lumped coil |
 | lna_port | benches/lna_port.sp | bench fixture: 50 ohm of res_high_po to VCM and an 80/0.25 um nfet_01v8 at gm/ID 12 and 1 mA |
 | model | model/ | scikit-rf model of the pad over band and temperature, fed by runs of the extracted core and the far port at each corner |
