@@ -12,12 +12,12 @@ xbond PAD CT RFO VDD VSS daupad_bond
 * corner.
 .subckt daupad_bond PAD CT RFO VDD VSS
 cbond PAD VSS 42.11f $ bond pad, met5 area and fringe
-clead_pad PAD VSS 54.35f $ PAD lead, area and fringe, ring under it
-clead_rfo RFO VSS 43.92f $ RFO lead, area and fringe, ring under it
-cpad_rfo PAD RFO 4.19f $ PAD band crossing RFO met3
-clead_ct CT VSS 50.52f $ tap lead and sheet, area and fringe, VSS rails
-clead_ct_vdd CT VDD 19.01f $ sheet over the VDD rails and its edge by them
-cside_pad_rfo PAD RFO 8.64f $ PAD and RFO leads side by side
-cside_ct_pad CT PAD 4.74f $ CT and PAD leads side by side
-cside_ct_vss CT VSS 3.48f $ CT and VSS leads side by side
+clead_pad PAD VSS 42.31f $ PAD lead, area and fringe, ring under it
+clead_rfo RFO VSS 36.39f $ RFO lead, area and fringe, ring under it
+cpad_rfo PAD RFO 1.05f $ PAD band crossing RFO met3
+clead_ct CT VSS 44.06f $ tap lead and sheet, area and fringe, VSS rails
+clead_ct_vdd CT VDD 3.01f $ sheet over the VDD rails and its edge by them
+cside_pad_rfo PAD RFO 3.66f $ PAD and RFO leads side by side
+cside_ct_pad CT PAD 2.39f $ CT and PAD leads side by side
+cside_ct_vss CT VSS 2.72f $ CT and VSS leads side by side
 .ends daupad_bond

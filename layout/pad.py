@@ -24,6 +24,9 @@ KEEP_OUT = 30.0
 # PAD and RFO run side by side in their bands and risers this far apart, which keeps
 # their side-wall coupling, in parallel with the bridge, to a few fF.
 LEAD_GAP = 4.0
+# The stretches that reach the bridge MIM alone carry its current only, well under a
+# milliampere in a strike, so they keep the width of the core's bridge straps.
+BRIDGE_LEAD = 3.0
 VSS_LEAD = 6.0                  # um, the shield ring's lead to the core's VSS plate
 # The kit's bare bond pad, whose opening and met5 cover set ours. Its rules name no
 # opening size: pad.2 holds openings 1.27 um apart and pad.3 bounds huge pads off the
@@ -113,8 +116,8 @@ def daupad(library, kit):
     cell.add(gdstk.Reference(coil, (0, 0)))
 
     # two risers between the coil's ring and the core, PAD's then RFO's
-    pad_x = (ring + s5, ring + s5 + w5)
-    rfo_x = (pad_x[1] + LEAD_GAP, pad_x[1] + LEAD_GAP + w5)
+    pad_x = (ring + s5, ring + s5 + BRIDGE_LEAD)
+    rfo_x = (pad_x[1] + LEAD_GAP, pad_x[1] + LEAD_GAP + BRIDGE_LEAD)
     x_core = core.snap(max(outer + KEEP_OUT, rfo_x[1] + s5))
     width_core, height = shape["size"]
 
@@ -143,9 +146,15 @@ def daupad(library, kit):
     tap.box(tcoil, x_core, neck[1], column[2] - 0.5, top)
     # the neck's own met4 and met5 meet the core's, whose strap cuts lie just beyond
     tap.box(("met4", "met5"), column[2] - 0.5, neck[1], neck[2], neck[3], stitch=False)
-    sheet = frame((ct_x0, ct_y0, ct_x1, ct_y1))
-    tap.box(("met5",), *sheet, stitch=False)
+    # The sheet crosses the rail lanes between the plates only beside the strap, where
+    # the lanes stop short, because over them it puts about 24 fF more on CT.
     strap = shape["ct_rows"]
+    reach = core.RAIL_CLEARANCE - 0.5
+    sheet = frame((ct_x0, ct_y0, ct_x1, ct_y1))
+    sheet_boxes = [frame((x0, ct_y0, x1, ct_y1)) for x0, x1 in shape["segments"]]
+    sheet_boxes.append(frame((ct_x0, strap[0] - reach, ct_x1, strap[1] + reach)))
+    for box in sheet_boxes:
+        tap.box(("met5",), *box, stitch=False)
     for x0, x1 in shape["segments"]:
         for y0, y1 in ((ct_y0, strap[0] - 1.0), (strap[1] + 1.0, ct_y1)):
             box = frame((x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2))
@@ -169,12 +178,12 @@ def daupad(library, kit):
 
     # ---- PAD lead: its band from the bond pad to its riser, the port's stack down into
     # the band, and the riser up to the core's PAD pin
-    pad_lead.box(("met5",), pad_box[2], band[0], pad_x[1], band[1], stitch=False)
+    pad_lead.box(("met5",), pad_box[2], band[0], -gap, band[1], stitch=False)
+    pad_lead.box(("met5",), -gap, band[1] - BRIDGE_LEAD, pad_x[1], band[1], stitch=False)
     pad_lead.box(stack, -gap - width, band[0], -gap, port)
     pin = frame(pad_pin)
-    pad_lead.box(("met5",), pad_x[0], band[0], pad_x[1], pin[3], stitch=False)
+    pad_lead.box(("met5",), pad_x[0], band[1] - BRIDGE_LEAD, pad_x[1], pin[3], stitch=False)
     pad_lead.box(("met3", "met4", "met5"), pad_x[0], pin[1], pad_x[1], pin[3])
-    # the core's bridge straps are 3 um wide; they carry the MIM's current only
     pad_lead.box(("met3",), pad_x[0], pin[1], x_core + 0.5, pin[3], stitch=False)
 
     # ---- RFO lead: the port's stack down to PAD's band, met3 under it, its own band to
@@ -215,7 +224,7 @@ def daupad(library, kit):
     facts = {"shape": shape, "origin": origin, "height": height, "spec": spec,
              "leads": {"PAD": pad_lead, "RFO": rfo, "CT": tap, "VSS": vss},
              "pad_box": pad_box, "opening": (open_x, open_y), "cover": cover,
-             "neck": neck, "sheet": sheet, "tap_band": (neck[1], top), "frame": frame,
+             "neck": neck, "sheet": sheet, "sheet_boxes": sheet_boxes, "reach": reach, "tap_band": (neck[1], top), "frame": frame,
              "x_core": x_core, "coil": coil, "core": core_cell}
     return cell, facts
 
@@ -240,12 +249,21 @@ def tap_paths(facts, kit):
     # Sheet fed from the neck at one end, widening one-sided at 45 degrees to its full
     # height, to the diode fingers spread evenly along it; each stretch counts with the
     # square of the share of the current it still carries, as core.spread does. Met4
-    # plates lie under the first segment only as one piece with the neck.
+    # plates lie under the first segment only as one piece with the neck. Across the
+    # lanes only the strap's met4 and the sheet's band beside it carry the current.
     step, sheet_r = 0.01, 0.0
+    strap = shape["ct_rows"][1] - shape["ct_rows"][0]
+    gaps = [(left - shape["ct_metal"][0], right - shape["ct_metal"][0])
+            for (_, left), (right, _) in zip(shape["segments"][:-1], shape["segments"][1:])]
     for index in range(int(round(length / step))):
         x = (index + 0.5) * step
-        layers = ("met4", "met5") if x < first else ("met5",)
-        sheet_r += core.sheet(layers, step, min(h + x, height)) * (1 - x / length) ** 2
+        if any(left <= x < right for left, right in gaps):
+            piece = core.parallel(core.strap("met5", step, strap + 2 * facts["reach"]),
+                                  core.strap("met4", step, strap))
+        else:
+            layers = ("met4", "met5") if x < first else ("met5",)
+            piece = core.sheet(layers, step, min(h + x, height))
+        sheet_r += piece * (1 - x / length) ** 2
     with_strap = core.core_paths(shape)
     strap = with_strap["positive"]["CT strap from its centre"]
     parts = {
@@ -373,7 +391,7 @@ def loads(facts, kit):
                                (shape["ct_rows"][1], shape["ct_metal"][3]))]
     ct_metal.append(gdstk.rectangle(*(lambda b: (b[:2], b[2:]))(frame(
         (shape["ct_metal"][0], shape["ct_rows"][0], shape["ct_metal"][2], shape["ct_rows"][1])))))
-    sheet = [gdstk.rectangle(facts["sheet"][:2], facts["sheet"][2:])]
+    sheet = merged([gdstk.rectangle(box[:2], box[2:]) for box in facts["sheet_boxes"]])
     x_core, y_core = facts["origin"]
     rails = []
     for polygon in facts["core"].get_polygons(layer=kit.metals["met4"].layer[0],
