@@ -29,10 +29,10 @@ WORK = ROOT / "build" / "work_tcoil"
 BAND = (2.3e9, 2.5e9)
 POINTS = 41
 CENTRE = 2.45e9
-# Holding both coils to -18 dB takes the lumped coil to within 0.02 dB of its loss
-# limit once it carries the drawn spiral's capacitances, and lowers the drawn coil's
-# loss not at all, so the aim is -16 dB.
-S11_AIM = -16.0
+# With the drawn pad's bond pad and leads no drawable coil holds -16 dB at every
+# corner, and a deeper aim costs the lumped coil its loss margin, so the aim is the
+# specification's stretch of -15 dB.
+S11_AIM = -15.0
 LOSS_LIMIT = 0.8
 
 

@@ -8,8 +8,8 @@ before the coil was solved (cases C1 to C6), each time by reviewers who were giv
 only the specification and the plan. The table keeps every case that held,
 with the fix that the design carries and the test or run that shows it. A case
 whose part is not built yet names the part, and the part stands in
-``signoff/pending`` until it lands. Cases found while the design was built (S, D)
-are kept in the same table.
+``signoff/pending`` until it lands. Cases found while the design was built (S, D,
+and W for the whole pad's drawing) are kept in the same table.
 
 Severity is *fails* where the case breaks a binding row as planned, and *risk*
 where it only narrows a margin or can hide a failure.
@@ -360,9 +360,62 @@ where it only narrows a margin or can hide a failure.
        in ``signoff/pending``. A second entry names ``s11_drawn``, which the
        slip takes to -0.79 dB at tt.
      - ``fault_drawn_ladder`` on ``spec:s11_drawn`` in the faults check. The
-       patched copy was run by hand before the entries were committed: loss
+       patched copy was run once before the entries were committed: loss
        12.1 dB at tt and 10.8 dB at ss_hot, S11 -0.79 and -0.75 dB
        (``signoff sim signoff/daupad.toml rf_drawn``).
+   * - W1
+     - The bridge column is the only way into the core that crosses no rail, and
+       from there a tap lead to the CT strap's centre runs 36 um along the 4.2 um
+       strap, about 0.26 ohm from one end, which takes the coil's tap past 4.5 V.
+     - fails
+     - The tap lead enters the bridge column on met3, met4 and met5 and lands on a
+       met5 sheet over the diode block's CT plates and strap, stitched into the
+       plates by via4. The sheet crosses the rail lanes only beside the strap,
+       because over them it put 16 fF more on CT. The path report drops the core's
+       "CT strap from its centre" and counts the sheet in its place, and the strike
+       benches read the whole pad's paths from ``build/gds/daupad_paths.sp``.
+     - ``ct_peak`` and ``ct_min`` at every corner in ``signoff run
+       signoff/daupad.toml``, the path report of ``make pad``, and
+       ``tests/test_esd_bench.py``.
+   * - W2
+     - Lead boxes stitched with their own cut arrays overlapped each other, the
+       coil's ports and the core's VSS plate, and the first drawing failed the
+       KLayout deck with 3593 via3 and via4 errors.
+     - fails
+     - Boxes of one lead abut, each array keeps half a spacing more than its
+       enclosure from the box edge, and the last micron into the coil and the core
+       carries no cuts (failure note "Lead cuts over other arrays in the whole
+       pad").
+     - ``make pad-drc`` in CI (the kit's KLayout deck and Magic's full rules, 0
+       violations), and ``tests/test_pad_drc.py``.
+   * - W3
+     - PAD and RFO at met5's spacing coupled by 16.1 fF, in parallel with the
+       bridge, and RFO left the cell at the die edge beside the bond pad.
+     - risk
+     - The bond pad sits left of the coil, RFO leaves at the cell's foot under its
+       riser, and the two leads run 4 um apart and cross once. The stretches that
+       reach the bridge alone keep the bridge straps' 3 um (failure note "PAD and
+       RFO side by side").
+     - ``cpad_rfo`` and ``cside_pad_rfo`` in ``daupad_bond``, held to the drawing
+       by ``tests/test_pad_loads.py``, and the RF rows at every corner.
+   * - W4
+     - signoff can't compare the top cell, because PAD, CT and RFO are one net
+       through the coil, so two swapped leads would pass every signoff check.
+     - risk
+     - ``layout/pad_connect.py`` reads the GDS with the coil cell left out and
+       requires each lead to reach its own pin of the core and no other. The top
+       cell stands in ``signoff/pending`` as a tool row.
+     - ``make pad-connect`` in CI, and ``tests/test_pad_connect.py``, which applies
+       ``tests/faults/pad_lead_swap.patch`` to a copy and sees the check fail.
+   * - W5
+     - Magic exits 0 when the GDS is missing (it opens an empty cell) and when its
+       script stops partway, so a DRC run could pass on nothing.
+     - risk
+     - ``layout/pad_drc.py`` requires the cell to come from the file and reads a
+       style line, a total, rule lines whose counts add up to it, and an end
+       marker.
+     - ``tests/test_pad_drc.py`` (missing file, no daupad cell, four garbled
+       outputs).
 
 Checked and not a fault
 -----------------------

@@ -1,14 +1,12 @@
 * tcoil lumped T-coil
 
-* halves and coupling, tuned on the extracted core for the least worst-corner loss
-* of the drawn coil with both coils at -16 dB of S11 or better (make tune)
-* The drawn pad's loads came later. With them the worst S11 is -14.6 dB at ss_hot,
-* and no drawable coil holds -16 dB at every corner, so make tune at its own aim
-* finds no coil.
-.param l_half = 0.895n
+* halves and coupling, tuned on the extracted core with the drawn pad's bond pad and
+* leads for the least worst-corner loss of the drawn coil with both coils at -15 dB
+* of S11 or better (make tune)
+.param l_half = 9.1e-10
 .param k_coil = 0.695
 
-* winding loss at the specification's Q 8, r_half = 1.72 ohm at 27 C
+* winding loss at the specification's Q 8, r_half = 1.75 ohm at 27 C
 .param q_coil = 8
 .param f_q = 2.45g
 .param r_half = {2*3.14159265*f_q*l_half/q_coil}
@@ -18,11 +16,11 @@
 * met3, met4 and met5 over a poly shield), written by make tune from its solve. The
 * ground under the winding is taken lossless here. The lead carries the whole strike,
 * so it is held to 0.3 ohm on the core path's footing.
-.param c_wind = 72.9f
-.param c_sub = 549.7f
+.param c_wind = 7.29e-14
+.param c_sub = 5.497e-13
 .param lead_r = 0.1934
-.param lead_l = 57.62p
-.param c_lead = 192.3f
+.param lead_l = 5.762e-11
+.param c_lead = 1.923e-13
 
 .subckt tcoil PAD CT RFO
 

@@ -91,7 +91,7 @@ def test_sweep_without_the_centre_fails():
 # choice of the least worst-corner loss
 
 def test_least_loss_meeting_the_aim_is_chosen():
-    s11 = np.array([[-25.0, -15.0], [-17.0, -30.0]])
+    s11 = np.array([[-25.0, -14.0], [-17.0, -30.0]])
     loss = np.array([[0.60, 0.40], [0.50, 0.55]])
     assert tune.choose(loss, lambda index: True, s11) == (1, 0)
 
@@ -109,8 +109,8 @@ def test_undrawable_point_is_passed_over():
 
 
 def test_both_coils_must_meet_the_aim_in_either_order():
-    lumped = np.array([-20.0, -15.0, -17.0])
-    drawn = np.array([-15.0, -20.0, -17.0])
+    lumped = np.array([-20.0, -14.0, -17.0])
+    drawn = np.array([-14.0, -20.0, -17.0])
     loss = np.array([0.4, 0.5, 0.6])
     assert tune.choose(loss, lambda index: True, lumped, drawn) == (2,)
     assert tune.choose(loss, lambda index: True, drawn, lumped) == (2,)
@@ -126,7 +126,7 @@ def test_an_aim_given_replaces_the_default():
 
 def test_no_point_meeting_the_aim_fails():
     with pytest.raises(ValueError):
-        tune.choose(np.array([0.1, 0.2]), lambda index: True, np.array([-15.0, -10.0]))
+        tune.choose(np.array([0.1, 0.2]), lambda index: True, np.array([-14.0, -10.0]))
 
 
 # coil file rewriting

@@ -9,7 +9,7 @@ pad's worst-corner loss with the drawn coil was 1.206 dB (``make coil-search``, 
 model on the extracted core's runs at all five corners, with the halves, coupling and
 bridge of ``ip/tcoil.sp``). A met4 and met5 spiral of four turns of 9 um, 162.4 um
 outside, gave 1.200 dB over the silicon and 0.829 dB with the silicon's resistance
-shorted, so the silicon alone cost it 0.37 dB (the same model, run once by hand).
+shorted, so the silicon alone cost it 0.37 dB (the same model, run once).
 
 Cause
 -----
