@@ -32,10 +32,18 @@ Pins
      - ground
      - ground and substrate
 
-The pad passes DC, so PAD and RFO sit at the LNA's input bias. You must place the
-coil and the core together: the core (``daupad_core``, 196.7 x 120.0 um) is drawn by
-``layout/core.py``, and the coil (``tcoil``, 161.3 um outside) by the coil generator.
-The coil's tap lead lands on met5 at the centre of the core's CT strap.
+The pad passes DC, so PAD and RFO sit at the LNA's input bias. The whole pad is one
+cell, ``daupad``, 494.2 x 221.9 um (0.110 mm\ :sup:`2`), drawn by ``layout/pad.py``
+(``make pad``). It holds the bond pad (a 60 x 70 um opening in met5, as the kit's bare
+bond pad), the coil (``tcoil``, 192.3 um outside with its shield ring) and the core
+(``daupad_core``, 196.7 x 120.0 um), with the leads between them. Place the cell with
+the bond pad at the die edge. RFO leaves at the bottom edge on met5, and VDD and VSS
+are labelled on the core's met4. Keep your own metal 30 um or more from the coil's
+outer turn, because the coil is solved with no neighbours.
+
+.. image:: pad.png
+
+The core is drawn by ``layout/core.py`` and the coil by the coil generator.
 
 .. image:: layout.png
 

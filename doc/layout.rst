@@ -208,7 +208,7 @@ Whole pad
 ``daupad``, and draws the leads between them. ``make pad`` writes
 ``build/gds/daupad.gds``, the path include ``build/gds/daupad_paths.sp``, the drawn
 loads ``build/gds/daupad_loads.json`` and the picture ``doc/pad.png``. The cell is
-505.5 x 221.9 um (0.112 mm\ :sup:`2`).
+494.2 x 221.9 um (0.110 mm\ :sup:`2`).
 
 .. image:: pad.png
 
@@ -232,14 +232,15 @@ when you place the cell.
      - Route
      - Drawn
    * - PAD
-     - bond pad, a band under the coil that takes the coil's PAD port, and a riser
-       to the core's PAD pin
-     - 12 um of met5, the port's own stack
+     - bond pad, a band under the coil that takes the coil's PAD port, and a
+       narrow band and riser on to the core's PAD pin
+     - 12 um of met5 to the coil's port, then 3 um of met5
    * - RFO
      - the coil's RFO port down under PAD's band, its own band to a riser, and the
-       riser up to the core's RFO pin; the band's foot is the RFO pin at the
-       cell's bottom edge
-     - 12 um of met5, 17.8 um of met3 where it passes under PAD
+       riser up to the core's RFO pin. The band's foot under the riser is the RFO
+       pin at the cell's bottom edge.
+     - 12 um of met5 to the RFO pin, 17.8 um of met3 where it passes under PAD,
+       3 um of met5 in the riser
    * - CT
      - the coil's CT pin to the core's bridge column, then a met5 sheet over the
        diode block's CT plates and strap, stitched into the plates by via4
@@ -249,17 +250,21 @@ when you place the cell.
      - the coil's shield ring to the core's VSS plate
      - 6 um of met1 to met4
 
-Every lead carries the strike at 0.1 A/um\ :sup:`2` or less (12 um of met5, 17.8
-um of met3) except the last 10 to 30 um into the core's bridge pins, which keep
-the bridge straps' 3 um because they carry only the MIM's current. PAD and RFO cross
-once, where RFO passes under PAD's band on met3, and they run 4 um apart elsewhere.
+Every stretch that carries the strike holds it at 0.1 A/um\ :sup:`2` or less (12 um
+of met5, 17.8 um of met3). The stretches that reach only the bridge MIM, PAD's from
+the coil's port on and RFO's riser, carry the MIM's current, well under a milliampere
+in a strike, so they keep the bridge straps' 3 um. That takes about 19 fF off PAD and
+RFO. PAD and RFO cross once, where RFO passes under PAD's band on met3, and they run
+4 um apart elsewhere.
 The top cell's pins are labelled on metal: PAD on the bond pad, RFO at the cell's
 bottom edge, and VDD and VSS on the core's met4.
 
 The tap lead lands on a met5 sheet over the whole diode block rather than at the
 strap's centre. The bridge column is the only way into the core that does not
 cross a rail, and from there a lead to the strap's centre would run 36 um along a
-4.2 um strap. The sheet feeds the strap and both CT plates along their length, so
+4.2 um strap. The sheet crosses the rail lanes between the plates only in a band beside the strap,
+where the lanes stop 2 um short, because over the lanes it put 16 fF more on CT. It
+feeds the strap and both CT plates along their length, so
 the path report drops the core's "CT strap from its centre" (53.3 mohm) and counts
 the sheet in its place, widening at 45 degrees from the lead and weighted by the
 square of the share of the current that each stretch carries.
@@ -274,14 +279,14 @@ square of the share of the current that each stretch carries.
    * - beside the coil
      - 2.3
    * - across the gap to the core
-     - 17.1
+     - 10.9
    * - through the bridge column
      - 17.2
    * - CT sheet over the diode block
-     - 28.6
+     - 46.0
 
-With the core's remaining parts, the positive path is 626.4 mohm and the negative
-path 629.5 mohm (``make pad``, the kit's high-resistance values, metal at 125 C).
+With the core's remaining parts, the positive path is 637.5 mohm and the negative
+path 640.6 mohm (``make pad``, the kit's high-resistance values, metal at 125 C).
 ``esd_pos`` and ``esd_neg`` read them from ``build/gds/daupad_paths.sp``.
 
 The bond pad's and leads' capacitances are worked out from the drawn shapes with the
@@ -301,25 +306,53 @@ figure. ``ip/daupad.sp`` holds them in ``daupad_bond``.
      - 42.11
    * - ``clead_pad``
      - PAD, VSS
-     - 54.35
+     - 42.31
    * - ``clead_rfo``
      - RFO, VSS
-     - 43.92
+     - 36.39
    * - ``cpad_rfo``
      - PAD, RFO
-     - 4.19
+     - 1.05
    * - ``clead_ct``
      - CT, VSS
-     - 50.52
+     - 44.06
    * - ``clead_ct_vdd``
      - CT, VDD
-     - 19.01
+     - 3.01
    * - ``cside_pad_rfo``
      - PAD, RFO
-     - 8.64
+     - 3.66
    * - ``cside_ct_pad``
      - CT, PAD
-     - 4.74
+     - 2.39
    * - ``cside_ct_vss``
      - CT, VSS
-     - 3.48
+     - 2.72
+
+``make pad-drc`` runs the kit's KLayout deck on one thread and Magic's full rules on
+``daupad``, and both report no violation. signoff can't compare the top cell, because
+PAD, CT and RFO are one net through the coil. In a trial configuration
+(``signoff/trial/daupad_pad.toml``, outside ``make signoff``) its DRC passed, LVS
+stopped on the coil's ideal elements and extraction on PAD shorted to RFO.
+``make pad-connect`` stands in for LVS. It reads the GDS with the coil cell left out,
+joins the metal through the cuts, and requires each lead to reach its own pin of the
+core and no other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead
+     - Taken at
+     - Reaches
+   * - PAD
+     - the bond pad's label
+     - the core's PAD pin alone
+   * - RFO
+     - the RFO label at the cell's foot
+     - the core's RFO pin alone
+   * - CT
+     - the tap lead under the coil's CT pin
+     - the core's CT pin alone
+   * - VSS
+     - the lead on the coil's shield ring
+     - the core's VSS pin alone
