@@ -354,13 +354,13 @@ Coil
      - Lumped coil (``ip/tcoil.sp``)
      - Drawn spiral (``make coil``, filament solve)
    * - inductance of each half
-     - 0.895 nH
+     - 0.910 nH
      - 0.879 and 0.879 nH at DC, 0.866 nH at 2.45 GHz (0.895 nH by Greenhouse's sum)
    * - coupling
      - 0.695
      - 0.734 at DC, 0.739 at 2.45 GHz (0.723 by Greenhouse's sum)
    * - series resistance of a half at 27 C
-     - 1.72 ohm
+     - 1.75 ohm
      - 1.69 and 1.82 ohm at DC, 2.11 and 2.24 ohm at 2.45 GHz
    * - Q of a half at 2.45 GHz and 27 C
      - 8 (the specification's)
@@ -386,8 +386,9 @@ spiral's winding and ground capacitances and its tap lead, so that the two stay 
 design. Its halves and coupling were tuned on the extracted core at every corner
 (``make tune``) for the least worst-corner loss of the drawn coil, estimated as the
 lumped coil at the Q that the table of solved spirals gives, with both coils at
--16 dB of S11 or better at every corner. The generator draws them within 0.02% in
-inductance and 4.1% in coupling by Greenhouse's sum (``make coil``).
+-15 dB of S11 or better at every corner, with the whole pad's drawn bond pad and
+leads. The generator draws them within 1.7% in inductance and 4.1% in coupling by
+Greenhouse's sum (``make coil``).
 
 Before the retune, the coil's halves (0.815 nH, k 0.70) had been tuned for a lumped
 coil with the first, narrower spiral's capacitances and a 37.8 fF tap lead. With the

@@ -16,7 +16,7 @@ diodes, the bridge and the clamp is drawn.
 ```
    50 ohm             PAD        L1   CT   L2        RFO
   source ---+-- bond pad --+---^^^^--+--^^^^---+------+---||--- LNA input device
-            |   (96 fF)    |    k    |         |      |   (AC-coupled, own VLNA and VBIAS)
+            |   (84 fF)    |    k    |         |      |   (AC-coupled, own VLNA and VBIAS)
             |          +===|=========|=========|===+  50 ohm res_high_po to VCM
             |          |   +-----||--+---------+   |
             |          |  bridge MIM |             |
@@ -45,7 +45,7 @@ out from that drawing are capacitors in ip/daupad.sp.
 
 | block | file | contents |
 |---|---|---|
-| tcoil | ip/tcoil.sp, coil/ | lumped coil, two 0.895 nH halves with k = 0.695, Q 8 at 2.45 GHz with aluminium's temperature coefficient, the drawn spiral's winding and ground capacitances, and its tap lead (0.193 ohm, 57.6 pH, 192 fF) |
+| tcoil | ip/tcoil.sp, coil/ | lumped coil, two 0.910 nH halves with k = 0.695, Q 8 at 2.45 GHz with aluminium's temperature coefficient, the drawn spiral's winding and ground capacitances, and its tap lead (0.193 ohm, 57.6 pH, 192 fF) |
 | tcoil_drawn | ip/tcoil_drawn.sp, coil/ | the drawn spiral (4 turns of 9 um met3, met4 and met5, 172.1 um outside, over a poly ground shield, tap lead 34.6 um of met3) as solved by the coil generator: R-L ladder halves, coupling, winding capacitance, shield network and tap lead (written by `make coil`) |
 | esd_dual | ip/esd_dual.sp | 515 pfet fingers of 2/0.25 um and 167 nfet fingers of 1/0.15 um, one finger an instance (written by design/esd_netlist.py) |
 | rc_clamp | ip/rc_clamp.sp | 394 kohm res_high_po and 1.8 pF cap_mim_m3_1 timer, three inverters, 3000 um nfet_01v8 clamp |
@@ -63,24 +63,36 @@ build/esd/ and build/coil/.
 
 ## Layout
 
+![daupad](doc/pad.png)
+
+The whole pad is one cell, `daupad`, 494.2 x 221.9 um (0.110 mm^2), drawn by
+`layout/pad.py` (`make pad`). The bond pad (a 60 x 70 um opening in met5, as the kit's
+bare bond pad) sits left of the coil at the die edge, the core lies right of the coil,
+and three leads join them: PAD from the bond pad to the coil's outer end and the core's
+bridge, RFO from the coil's far end to the bridge and out at the cell's bottom edge,
+and the tap lead from the coil's CT pin onto a met5 sheet over the core's CT plates.
+No core metal comes within 30 um of the coil's outer turn, and you must keep your own
+metal as far from it. `make pad-drc` runs the kit's KLayout deck and Magic's full
+rules on the cell, and `make pad-connect` shows that each lead reaches its own pin of
+the core and no other. The bond pad's and leads' capacitances, worked out from the
+drawing, are the capacitors of `daupad_bond` in ip/daupad.sp. doc/layout.rst gives
+the placement, the leads, their loads and the strike path report.
+
 ![daupad_core](doc/layout.png)
 
 The diode block sits between the bridge MIM at the pad side and the clamp, with
 the pfet array above the CT strap and the nfet array below it. Tap stripes lie
-between all finger rows. The coil's tap lands on met5 at the centre of the CT
-strap, so both halves of the strap share the strike. doc/layout.rst gives the pins,
-the floorplan and the strike path report. The core is clean in KLayout's deck and
-Magic's full rules and matches its schematic in netgen (`signoff run
-signoff/daupad_core.toml`).
+between all finger rows. The core is clean in KLayout's deck and Magic's full rules
+and matches its schematic in netgen (`signoff run signoff/daupad_core.toml`).
 
-The coil is drawn apart from the core by `coil/` (`make coil`), over a patterned ground
-shield of poly strips with its own VSS pin, and its tap lead lands on the core's CT
-strap. `make coil` also solves the drawn winding as partial inductances, with the
-silicon or the shield under it, and writes the result as ip/tcoil_drawn.sp. The spiral
-is chosen, and a table of solved Q over half inductance and coupling written, by
-`make coil-search`, outside CI. The coil cell is clean in the kit's KLayout deck
-(`make coil-drc`), and `make coil-connect` reads its GDS net by net to show that PAD,
-RFO, the tap lead and the shield join only where drawn. coil/README.md describes the
+The coil is drawn by `coil/` (`make coil`), over a patterned ground shield of poly
+strips with its own VSS pin, which the whole pad ties to the core's VSS plate. `make
+coil` also solves the drawn winding as partial inductances, with the silicon or the
+shield under it, and writes the result as ip/tcoil_drawn.sp. The spiral is chosen,
+and a table of solved Q over half inductance and coupling written, by `make
+coil-search`, outside CI. The coil cell is clean in the kit's KLayout deck (`make
+coil-drc`), and `make coil-connect` reads its GDS net by net to show that PAD, RFO,
+the tap lead and the shield join only where drawn. coil/README.md describes the
 generator.
 
 ![tcoil](doc/coil.png)

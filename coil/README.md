@@ -393,7 +393,7 @@ table, scaled so that they equal the drawn spiral's own solve (`build/coil/tcoil
 and `ip/tcoil_drawn.sp`) at its half inductance and coupling (`--loads anchored`). The
 table's spirals differ from the one drawn, so the table gives only how those figures
 move over the sweep. The tuner picks the least worst-corner loss of the drawn coil with
-both coils at -16 dB of S11 or better at every corner, the lumped coil inside the
+both coils at -15 dB of S11 or better at every corner, the lumped coil inside the
 specification's 0.8 dB, and k inside what the generator draws at that half inductance.
 The bridge stays the drawn core's unless `--bridge` sweeps an added capacitance.
 `WRITE=--write` writes the halves and coupling into `ip/tcoil.sp` with the drawn coil's
@@ -402,13 +402,17 @@ corner.
 
 Holding both coils to -18 dB needs halves near 1.02 nH, which take the lumped coil to
 0.784 dB at ss_hot on its spiral's own capacitances and leave the drawn coil's loss
-where it was, so the aim is -16 dB. A bridge moved by -100 to 100 fF changes the drawn
+where it was, so the aim was -16 dB. With the whole pad's drawn bond pad and leads no
+drawable coil holds -16 dB at every corner, so the aim is now the specification's
+stretch of -15 dB. A bridge moved by -100 to 100 fF changes the drawn
 coil's estimated loss by at most 0.015 dB (`--bridge -100 100 10`), so the drawn MIM
 stays. `--drawn-parts` prints the drawn coil's worst loss with each part of its netlist
-changed alone, which shows where its loss comes from. The retune that set
-`ip/tcoil.sp` took 0.895 nH and k 0.695 from the sweep anchored on the previous spiral;
-the sweep anchored on the spiral then chosen moves the halves by 3.9%, inside the 5%
-that the search draws around, so the spiral stands.
+changed alone, which shows where its loss comes from. The retune that chose the
+drawn spiral took 0.895 nH and k 0.695 from the sweep anchored on the previous spiral.
+The sweep anchored on the spiral then chosen moved the halves by 3.9%, inside the 5%
+that the search draws around, so the spiral stands. The retune for the whole pad's
+drawn loads took the halves to 0.910 nH at the same k, 1.7% from the drawn spiral's
+0.895 nH by Greenhouse's sum, so the spiral stands again.
 
 The generator's own search tries each stack with 1 to 6 turns, widths from the rule's
 least to 30 um, and spacings from 1.6 to 8 um, with the smallest transition space that
