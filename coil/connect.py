@@ -83,8 +83,8 @@ def read_spec(path):
     return geometry.Spec(**values)
 
 
-def open_cell(path):
-    """The coil cell of a GDS file."""
+def open_cell(path, name=draw.CELL):
+    """One named cell of a GDS file, the coil's by default."""
     path = Path(path)
     if not path.is_file():
         raise ConnectError(f"GDS {path} is not there")
@@ -93,9 +93,9 @@ def open_cell(path):
     except (RuntimeError, OSError, ValueError) as error:
         raise ConnectError(f"GDS {path} can't be read: {error}") from None
     cells = {cell.name: cell for cell in library.cells}
-    if draw.CELL not in cells:
-        raise ConnectError(f"GDS {path} has no cell {draw.CELL}")
-    return cells[draw.CELL]
+    if name not in cells:
+        raise ConnectError(f"GDS {path} has no cell {name}")
+    return cells[name]
 
 
 def read_labels(cell, kit, texts, layers):

@@ -7,6 +7,10 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from coil.connect import ConnectError, open_cell  # noqa: E402
+
 TOP, COIL, CORE = "daupad", "tcoil", "daupad_core"
 METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 LAYERS = {**{name: (number, 20) for name, number in METALS.items()},
@@ -21,23 +25,9 @@ PINS = ("PAD", "RFO", "CT", "VDD", "VSS")
 LAYER_NAME = {number: name for name, number in METALS.items()}
 
 
-class ConnectError(RuntimeError):
-    """A pad drawing that can't be checked."""
-
-
 def open_gds(path):
-    """The top cell of the pad and its cells by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ConnectError(f"GDS {path} is not there")
-    try:
-        library = gdstk.read_gds(str(path))
-    except (RuntimeError, OSError, ValueError) as error:
-        raise ConnectError(f"GDS {path} can't be read: {error}") from None
-    cells = {cell.name: cell for cell in library.cells}
-    if TOP not in cells:
-        raise ConnectError(f"GDS {path} has no cell {TOP}")
-    return cells[TOP]
+    """The top cell of the pad."""
+    return open_cell(path, TOP)
 
 
 def reference(top, name):
