@@ -262,12 +262,14 @@ bottom edge, and VDD and VSS on the core's met4.
 The tap lead lands on a met5 sheet over the whole diode block rather than at the
 strap's centre. The bridge column is the only way into the core that does not
 cross a rail, and from there a lead to the strap's centre would run 36 um along a
-4.2 um strap. The sheet crosses the rail lanes between the plates only in a band beside the strap,
-where the lanes stop 2 um short, because over the lanes it put 16 fF more on CT. It
-feeds the strap and both CT plates along their length, so
+4.2 um strap. The sheet crosses the rail lanes nearest the lead whole, where most of the strike
+still flows, and the far lanes only in a band beside the strap, where the lanes stop
+2 um short, because over each pair of lanes it puts about 9 fF more on CT. It feeds
+the strap and both CT plates along their length, so
 the path report drops the core's "CT strap from its centre" (53.3 mohm) and counts
 the sheet in its place, widening at 45 degrees from the lead and weighted by the
-square of the share of the current that each stretch carries.
+square of the share of the current that each stretch carries. The lead through the
+bridge column narrows at 45 degrees from the stack's height to the neck.
 
 .. list-table::
    :header-rows: 1
@@ -281,12 +283,12 @@ square of the share of the current that each stretch carries.
    * - across the gap to the core
      - 10.9
    * - through the bridge column
-     - 17.2
+     - 12.7
    * - CT sheet over the diode block
-     - 46.0
+     - 31.8
 
-With the core's remaining parts, the positive path is 637.5 mohm and the negative
-path 640.6 mohm (``make pad``, the kit's high-resistance values, metal at 125 C).
+With the core's remaining parts, the positive path is 618.8 mohm and the negative
+path 621.9 mohm (``make pad``, the kit's high-resistance values, metal at 125 C).
 ``esd_pos`` and ``esd_neg`` read them from ``build/gds/daupad_paths.sp``.
 
 The bond pad's and leads' capacitances are worked out from the drawn shapes with the
@@ -315,10 +317,10 @@ figure. ``ip/daupad.sp`` holds them in ``daupad_bond``.
      - 1.05
    * - ``clead_ct``
      - CT, VSS
-     - 44.06
+     - 44.05
    * - ``clead_ct_vdd``
      - CT, VDD
-     - 3.01
+     - 11.01
    * - ``cside_pad_rfo``
      - PAD, RFO
      - 3.66

@@ -15,8 +15,8 @@ cbond PAD VSS 42.11f $ bond pad, met5 area and fringe
 clead_pad PAD VSS 42.31f $ PAD lead, area and fringe, ring under it
 clead_rfo RFO VSS 36.39f $ RFO lead, area and fringe, ring under it
 cpad_rfo PAD RFO 1.05f $ PAD band crossing RFO met3
-clead_ct CT VSS 44.06f $ tap lead and sheet, area and fringe, VSS rails
-clead_ct_vdd CT VDD 3.01f $ sheet over the VDD rails and its edge by them
+clead_ct CT VSS 44.05f $ tap lead and sheet, area and fringe, VSS rails
+clead_ct_vdd CT VDD 11.01f $ sheet over the VDD rails and its edge by them
 cside_pad_rfo PAD RFO 3.66f $ PAD and RFO leads side by side
 cside_ct_pad CT PAD 2.39f $ CT and PAD leads side by side
 cside_ct_vss CT VSS 2.72f $ CT and VSS leads side by side

@@ -146,12 +146,15 @@ def daupad(library, kit):
     tap.box(tcoil, x_core, neck[1], column[2] - 0.5, top)
     # the neck's own met4 and met5 meet the core's, whose strap cuts lie just beyond
     tap.box(("met4", "met5"), column[2] - 0.5, neck[1], neck[2], neck[3], stitch=False)
-    # The sheet crosses the rail lanes between the plates only beside the strap, where
-    # the lanes stop short, because over them it puts about 24 fF more on CT.
+    # The sheet crosses the rail lanes nearest the neck whole, where most of the strike
+    # still flows, and the far lanes only beside the strap, where the lanes stop short,
+    # because over each pair of lanes it puts about 9 fF more on CT.
     strap = shape["ct_rows"]
     reach = core.RAIL_CLEARANCE - 0.5
     sheet = frame((ct_x0, ct_y0, ct_x1, ct_y1))
-    sheet_boxes = [frame((x0, ct_y0, x1, ct_y1)) for x0, x1 in shape["segments"]]
+    segments = shape["segments"]
+    sheet_boxes = [frame((segments[0][0], ct_y0, segments[1][1], ct_y1))]
+    sheet_boxes += [frame((x0, ct_y0, x1, ct_y1)) for x0, x1 in segments[2:]]
     sheet_boxes.append(frame((ct_x0, strap[0] - reach, ct_x1, strap[1] + reach)))
     for box in sheet_boxes:
         tap.box(("met5",), *box, stitch=False)
@@ -254,7 +257,7 @@ def tap_paths(facts, kit):
     step, sheet_r = 0.01, 0.0
     strap = shape["ct_rows"][1] - shape["ct_rows"][0]
     gaps = [(left - shape["ct_metal"][0], right - shape["ct_metal"][0])
-            for (_, left), (right, _) in zip(shape["segments"][:-1], shape["segments"][1:])]
+            for (_, left), (right, _) in zip(shape["segments"][1:-1], shape["segments"][2:])]
     for index in range(int(round(length / step))):
         x = (index + 0.5) * step
         if any(left <= x < right for left, right in gaps):
@@ -264,6 +267,11 @@ def tap_paths(facts, kit):
             layers = ("met4", "met5") if x < first else ("met5",)
             piece = core.sheet(layers, step, min(h + x, height))
         sheet_r += piece * (1 - x / length) ** 2
+    # The column narrows one-sided at 45 degrees from the stack's height to the neck.
+    column_r, run = 0.0, neck[2] - 0.5 - x_core
+    for index in range(int(round(run / step))):
+        to_neck = run - (index + 0.5) * step
+        column_r += core.sheet(stack, step, min(top - low, h + to_neck))
     with_strap = core.core_paths(shape)
     strap = with_strap["positive"]["CT strap from its centre"]
     parts = {
@@ -271,7 +279,7 @@ def tap_paths(facts, kit):
             (BUILD / "coil" / "tcoil.json").read_text())["lead_r_footing_ohm"],
         "tap lead beside the coil": core.sheet(stack, ring - coil_end, top + spec.tap / 2),
         "tap lead to the core": core.sheet(stack, x_core - ring, top - low),
-        "tap lead through the bridge column": core.sheet(stack, neck[2] - 0.5 - x_core, h),
+        "tap lead through the bridge column": column_r,
         "CT sheet over the diode block": sheet_r,
     }
     paths = {}
