@@ -157,16 +157,19 @@ The crossings of the specification's ranges were run once on the schematic
 
 ```
 make            # venv, gm/ID tables, the drawn core and coil pictures, every bench at tt
-make gds        # build/gds/daupad_core.gds and the strike path include
+make gds        # build/gds/daupad_core.gds and the core's strike path report
 make coil       # the spiral in coil/tcoil.toml drawn and solved: build/coil/ and ip/tcoil_drawn.sp's copy
 make coil-drc   # the kit's KLayout deck on the spiral
 make coil-connect # the coil cell's nets from its GDS
+make pad        # the whole pad in one cell, build/gds/daupad.gds, its strike paths, drawn loads and picture
+make pad-drc    # the kit's KLayout deck and Magic's full rules on the whole pad
+make pad-connect  # each lead of the whole pad reaches its own pin of the core and no other
 make coil-search  # the spiral and the table of solved Q, outside CI (about 6 min with JOBS=6)
 make tune       # the coil tuned on the extracted core (WRITE=--write sets ip/tcoil.sp)
 make touchstone # the pad's .s2p at every corner from the model, and at tt from the netlist
 make datasheet  # the datasheet's curves, from signoff sim runs
 make crossings  # each block's shortest bench at the crossing corners, outside CI
-make test       # pytest, then signoff run on each configuration in signoff/
+make test       # the builds and checks above, pytest, then signoff run on each configuration in signoff/
 ```
 
 `make` ends with the results table that signoff writes for every bench at tt.
