@@ -113,63 +113,63 @@ is tt.
      - Source
    * - worst S11, 2.3 to 2.5 GHz
      - rf
-     - -29.2 dB
-     - -21.5 dB
-     - -15.53 dB (ss_hot)
+     - -28.3 dB
+     - -20.5 dB
+     - -15.13 dB (ss_hot)
      - -12 dB
      - extracted
    * - insertion loss at 2.45 GHz
      - rf
-     - 0.352 dB
-     - 0.478 dB
-     - 0.736 dB (ss_hot)
+     - 0.364 dB
+     - 0.504 dB
+     - 0.778 dB (ss_hot)
      - 0.8 dB
      - extracted
    * - loss of a 0 dBm tone, transient, VDD up
      - tone
-     - 0.351 dB
-     - 0.477 dB
-     - 0.737 dB (ss_hot)
+     - 0.364 dB
+     - 0.504 dB
+     - 0.779 dB (ss_hot)
      - 0.8 dB
      - extracted
    * - noise figure, .noise estimate
      - rf
      - 0.25 dB
-     - 0.43 dB
-     - 0.80 dB (ss_hot)
+     - 0.45 dB
+     - 0.83 dB (ss_hot)
      - reported
      - extracted
    * - worst S11 with the drawn coil, 2.3 to 2.5 GHz
      - rf_drawn
-     - -30.4 dB
-     - -21.3 dB
-     - -15.59 dB (ss_hot)
+     - -28.0 dB
+     - -19.7 dB
+     - -14.81 dB (ss_hot)
      - -12 dB
      - extracted, drawn coil's solve
    * - insertion loss with the drawn coil at 2.45 GHz
      - rf_drawn
-     - 0.520 dB
-     - 0.631 dB
-     - 0.869 dB (ss_hot)
+     - 0.531 dB
+     - 0.660 dB
+     - 0.916 dB (ss_hot)
      - 0.8 dB (out of reach)
      - extracted, drawn coil's solve
    * - tap peak at +1.5 A, core path and tap lead drop added
      - esd_pos
-     - 4.04 V
-     - 4.23 V
-     - 4.42 V (ss_cold)
+     - 4.07 V
+     - 4.22 V
+     - 4.43 V (ss_cold)
      - 4.5 V
      - extracted
    * - pad peak at +1.5 A
      - esd_pos
-     - 5.87 V
-     - 6.81 V
-     - 8.01 V (ss_hot)
+     - 5.91 V
+     - 6.86 V
+     - 8.08 V (ss_hot)
      - reported
      - extracted
    * - tap minimum at -1.5 A, core path and tap lead drop added
      - esd_neg
-     - -2.91 V (ss_cold)
+     - -2.92 V (ss_cold)
      - -2.84 V
      - -2.77 V
      - -3.0 V
@@ -219,29 +219,29 @@ is tt.
    * - model minus netlist, \|S11\| at 2.45 GHz
      - model
      -
-     - 6.6e-10
+     - 5.5e-12
      -
      - 0.05, at tt
      - model and extracted
    * - model minus netlist, loss at 2.45 GHz
      - model
      -
-     - 8.6e-10 dB
+     - 8.2e-10 dB
      -
      - 0.3 dB, at tt
      - model and extracted
    * - model's worst loss, -40 to 125 C
      - model
-     - 0.612 dB (ff)
-     - 0.652 dB
-     - 0.736 dB (ss)
+     - 0.639 dB (ff)
+     - 0.688 dB
+     - 0.778 dB (ss)
      - 0.8 dB
      - model
    * - model's worst loss, -40 to 125 C, drawn coil (``ip/tcoil_drawn.sp``)
      - model
-     - 0.746 dB (ff)
-     - 0.785 dB
-     - 0.869 dB (ss)
+     - 0.769 dB (ff)
+     - 0.822 dB
+     - 0.916 dB (ss)
      - 0.8 dB (out of reach)
      - model and drawn coil's solve
    * - tap capacitance, CT at half supply
@@ -253,15 +253,15 @@ is tt.
      - extracted
    * - LNA gate-to-source, +1.5 A strike
      - esd_pos
-     - -3.06 V (ss_hot)
-     - 2.70 V and -2.83 V
-     - 3.01 V (ss_hot)
+     - -3.05 V (ss_hot)
+     - 2.70 V and -2.84 V
+     - 3.00 V (ss_hot)
      - reported
      - extracted
    * - LNA gate-to-source, -1.5 A strike
      - esd_neg
      - -1.94 V (ss_hot)
-     - -1.83 V and 1.85 V
+     - -1.83 V and 1.86 V
      - 1.93 V (ss_cold)
      - reported
      - extracted
@@ -319,12 +319,13 @@ The +1.5 A and -1.5 A pulses are 100 ns long with 2 ns edges, into the unpowered
 with VSS grounded and VDD reached only through the clamp. The benches raise the drive
 until the flat top carries 1.5 A. A positive strike flows through the pfet diode to
 VDD and through the clamp to VSS, and a negative one through the nfet diode from VSS.
-The drawn core's metal, vias and tap contacts add 0.31 ohm to the positive path and
-0.32 ohm to the negative one (counted by ``layout/core.py`` at the kit's high
-resistances with the metal at 125 C). The coil's tap lead, from its landing on the
-innermost turn to the coil's CT pin, adds 0.300 ohm on the same footing (``make
-coil``). The strike benches add both resistances times the peak pad current to the
-tap's extremes, because the extraction keeps capacitance only, so the tap figures are
+The whole pad's drawn path adds 0.619 ohm to the positive strike and 0.622 ohm to the
+negative one, counted by ``layout/pad.py`` at the kit's high resistances with the
+metal at 125 C. That is the coil's tap lead from its landing on the innermost turn
+(0.300 ohm, ``make coil``), the pad's tap lead and the met5 sheet over the core's CT
+plates (0.057 ohm), and the core's metal, vias and tap contacts (``layout/core.py``)
+without its CT strap, which the sheet feeds. The strike benches add the path times
+the peak pad current to the tap's extremes, because the extraction keeps capacitance only, so the tap figures are
 those of the coil's tap, which the LNA follows.
 
 You can read the 1.5 A pulse as equivalent to a human-body-model discharge of about
@@ -341,7 +342,7 @@ heating, so the tap's peak and minimum are estimates of the diode and clamp drop
 not a failure threshold.
 
 The LNA device's gate swings both ways at each strike. Its worst negative swing,
--3.06 V at ss_hot, comes at the trailing edge of the positive strike, where the
+-3.05 V at ss_hot, comes at the trailing edge of the positive strike, where the
 coupling MIM pulls the gate below VSS as RFO falls.
 
 Coil
@@ -394,10 +395,12 @@ Before the retune, the coil's halves (0.815 nH, k 0.70) had been tuned for a lum
 coil with the first, narrower spiral's capacitances and a 37.8 fF tap lead. With the
 whole tap lead of the spiral then drawn (0.193 ohm and 210 fF), the lumped coil gave
 -15.63 dB and 0.643 dB at ss_hot and the drawn coil -14.27 dB and 0.875 dB (``signoff
-sim signoff/daupad.toml rf`` and ``rf_drawn --corner ss_hot``). After the retune the
-figures are -15.53 dB and 0.736 dB for the lumped coil and -15.59 dB and 0.869 dB for
-the drawn coil at ss_hot (table in Results). The lumped coil's loss rose because it now
-carries the drawn spiral's 550 fF of ground capacitance in place of 280 fF.
+sim signoff/daupad.toml rf`` and ``rf_drawn --corner ss_hot``). After that retune the
+figures were -15.53 dB and 0.736 dB for the lumped coil and -15.59 dB and 0.869 dB for
+the drawn coil at ss_hot. The lumped coil's loss rose because it then carried the drawn
+spiral's 550 fF of ground capacitance in place of 280 fF. The whole pad's drawn bond
+pad and leads, and the retune for them, give -15.13 dB and 0.778 dB for the lumped
+coil and -14.81 dB and 0.916 dB for the drawn coil at ss_hot (table in Results).
 
 The drawn column is from ``make coil`` on the spiral in ``coil/tcoil.toml``. Its
 inductance and coupling come from a partial-inductance solve of the winding as drawn
@@ -413,17 +416,17 @@ whichever value costs most. Over that silicon the pad with the chosen spiral los
 1.266 dB at the worst corner (``make coil-search``, model with the solved netlist on
 the extracted core), so it is drawn over a patterned ground shield of poly strips (Yue
 and Wong, On-chip spiral inductors with patterned ground shields for Si-based RF ICs,
-IEEE Journal of Solid-State Circuits, 1998), which takes it to 0.869 dB although it
+IEEE Journal of Solid-State Circuits, 1998), which took it to 0.869 dB on the estimated bond pad and leads although it
 adds capacitance (``make coil-search``). ``make coil`` writes the solved spiral as
 ``ip/tcoil_drawn.sp``, whose ladders follow the solve within 0.31% in R and 0.03% in L
 from 2.3 to 2.5 GHz, and the model and the rf_drawn bench read it.
 
 The drawn coil misses the specification's loss at ss_hot. The pad with it loses
-0.869 dB there, and 0.520 to 0.746 dB at the other four corners (rf_drawn, extracted
-core). The rows that hold the drawn coil to 0.8 dB are held out of reach after three
-recorded attempts at the retune (failure notes "Drawn coil's loss, attempt 1 of 3" to
-"3 of 3"). Every tuning that the generator can draw leaves the pad near 0.87 dB at
-ss_hot, because the spiral's Q is 4.5 to 7.3 wherever its tap lead is held to 0.3 ohm,
+0.916 dB there, and 0.531 to 0.769 dB at the other four corners (rf_drawn, extracted
+core, on the drawn pad's loads). The rows that hold the drawn coil to 0.8 dB are held
+out of reach after three recorded attempts at the retune (failure notes "Drawn coil's loss, attempt 1 of 3" to
+"3 of 3"). Every tuning that the generator can draw left the pad near 0.87 dB at
+ss_hot on the estimated bond pad and leads, and the drawn ones add about 0.05 dB, because the spiral's Q is 4.5 to 7.3 wherever its tap lead is held to 0.3 ohm,
 and its shield and tap lead put 0.6 to 0.9 pF on the coil's nodes. With the chosen
 spiral, removing the shield's capacitance alone would save 0.19 dB, the tap lead's
 0.09 dB, and a 20% cut in the winding's resistance 0.10 dB (``design/tune_tcoil.py
@@ -481,6 +484,6 @@ held out of reach, and the coil is tuned for the drawn tap, so the RF rows are m
 every corner with it. signoff can't judge the coil's metal-only cell, so the kit's
 KLayout deck checks it instead (``make coil-drc``, clean).
 
-The drawn coil's loss misses 0.8 dB at ss_hot at 0.869 dB (section Coil). Its rows,
+The drawn coil's loss misses 0.8 dB at ss_hot at 0.916 dB (section Coil). Its rows,
 and the planted fault that names the loss row, are held out of reach, and the drawn
 coil's S11 row, which the same fault fails, is met at every corner.

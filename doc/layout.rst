@@ -163,11 +163,13 @@ the LNA follows. The core's own parts below are from ``make gds``.
 
 Both totals lie slightly above the 0.3 ohm design target. The tap lead of the
 chosen spiral (34.6 um of met3) adds 300.0 mohm from its landing to the coil's CT pin
-(``make coil``), so the paths come to 614.5 mohm positive and 617.5 mohm negative. The
-strike figures below are from the extracted core with the lumped coil, in the run
-``signoff run signoff/daupad.toml`` made by ``bash .ci/run`` in a fresh clone. ss_cold
-is the worst corner of both, and the lead's drop (about 0.46 V) moves every corner
-alike.
+(``make coil``). In the whole pad the tap lead runs on into the core over a met5
+sheet that feeds the CT strap along its length, so ``layout/pad.py`` counts the pad's
+lead and the sheet in place of the strap's 53.3 mohm (see Whole pad below), and the
+paths come to 618.8 mohm positive and 621.9 mohm negative. The strike figures below
+are from the extracted core with the lumped coil, in the run ``signoff run
+signoff/daupad.toml`` made by ``bash .ci/run`` in a fresh clone. ss_cold is the
+worst corner of both, and the path's drop (about 0.94 V) moves every corner alike.
 
 .. list-table::
    :header-rows: 1
@@ -179,27 +181,25 @@ alike.
      - Specification's limit
    * - ``esd_pos``
      - tt
-     - 0.934 V
-     - 4.23 V
+     - 0.941 V
+     - 4.22 V
      - at most 4.5 V
    * - ``esd_pos``
      - ss_cold
-     - 0.935 V
-     - 4.42 V
+     - 0.941 V
+     - 4.43 V
      - at most 4.5 V
    * - ``esd_neg``
      - tt
-     - 0.930 V
+     - 0.936 V
      - -2.84 V
      - at least -3.0 V
    * - ``esd_neg``
      - ss_cold
-     - 0.939 V
-     - -2.91 V
+     - 0.945 V
+     - -2.92 V
      - at least -3.0 V
 
-The whole pad's drawing replaces the coil's lead figure with the whole tap lead and
-takes the CT strap out of the core's sums (see Whole pad below).
 
 Whole pad
 ---------

@@ -108,16 +108,16 @@ gives min, typ and max for each figure and the curves.
 
 | figure | bench | tt | worst (corner) | limit |
 |---|---|---|---|---|
-| worst S11, 2.3 to 2.5 GHz | rf | -21.5 dB | -15.53 dB (ss_hot) | -12 dB |
-| insertion loss at 2.45 GHz | rf | 0.478 dB | 0.736 dB (ss_hot) | 0.8 dB |
-| loss of a 0 dBm tone, transient | tone | 0.477 dB | 0.737 dB (ss_hot) | 0.8 dB |
-| noise figure, .noise estimate, 290 K source | rf | 0.43 dB | 0.80 dB (ss_hot) | reported |
-| worst S11 with the drawn coil, 2.3 to 2.5 GHz | rf_drawn | -21.3 dB | -15.59 dB (ss_hot) | -12 dB |
-| insertion loss with the drawn coil at 2.45 GHz | rf_drawn | 0.631 dB | 0.869 dB (ss_hot) | 0.8 dB (out of reach) |
-| tap peak at +1.5 A, core path and tap lead drop added | esd_pos | 4.23 V | 4.42 V (ss_cold) | 4.5 V |
-| pad peak at +1.5 A | esd_pos | 6.81 V | 8.01 V (ss_hot) | reported |
-| tap minimum at -1.5 A, core path and tap lead drop added | esd_neg | -2.84 V | -2.91 V (ss_cold) | -3.0 V |
-| LNA gate-to-source, +1.5 A strike, peak and trailing edge | esd_pos | 2.70 V, -2.83 V | 3.01 V, -3.06 V (ss_hot) | reported |
+| worst S11, 2.3 to 2.5 GHz | rf | -20.5 dB | -15.13 dB (ss_hot) | -12 dB |
+| insertion loss at 2.45 GHz | rf | 0.504 dB | 0.778 dB (ss_hot) | 0.8 dB |
+| loss of a 0 dBm tone, transient | tone | 0.504 dB | 0.779 dB (ss_hot) | 0.8 dB |
+| noise figure, .noise estimate, 290 K source | rf | 0.45 dB | 0.83 dB (ss_hot) | reported |
+| worst S11 with the drawn coil, 2.3 to 2.5 GHz | rf_drawn | -19.7 dB | -14.81 dB (ss_hot) | -12 dB |
+| insertion loss with the drawn coil at 2.45 GHz | rf_drawn | 0.660 dB | 0.916 dB (ss_hot) | 0.8 dB (out of reach) |
+| tap peak at +1.5 A, whole pad path drop added | esd_pos | 4.22 V | 4.43 V (ss_cold) | 4.5 V |
+| pad peak at +1.5 A | esd_pos | 6.86 V | 8.08 V (ss_hot) | reported |
+| tap minimum at -1.5 A, whole pad path drop added | esd_neg | -2.84 V | -2.92 V (ss_cold) | -3.0 V |
+| LNA gate-to-source, +1.5 A strike, peak and trailing edge | esd_pos | 2.70 V, -2.84 V | 3.00 V, -3.05 V (ss_hot) | reported |
 | supply current during a 10 us ramp to 1.98 V, peak | ramp | 0.0028 mA | 0.0032 mA (ss_cold) | 1 mA |
 | pad leakage at half supply | leak | | 0.0034 uA (ff_hot) | 1 uA, at ff_hot |
 | supply current, idle | idd | 0.0052 uA | 1.46 uA (ff_hot) | 2 uA, at tt |
@@ -127,28 +127,30 @@ The model's figures come from the same run (bench `model`, model and extracted c
 
 | figure | tt | worst (corner) | limit |
 |---|---|---|---|
-| model minus netlist, \|S11\| at 2.45 GHz | 6.6e-10 | | 0.05, at tt |
-| model minus netlist, complex S11 at 2.45 GHz | 6.6e-10 | | 0.05, at tt |
-| model minus netlist, loss at 2.45 GHz | 8.6e-10 dB | | 0.3 dB, at tt |
-| model's worst loss from -40 to 125 C | 0.652 dB | 0.736 dB (ss) | 0.8 dB |
-| model's worst loss from -40 to 125 C, drawn coil | 0.785 dB | 0.869 dB (ss) | 0.8 dB (out of reach) |
+| model minus netlist, \|S11\| at 2.45 GHz | 5.5e-12 | | 0.05, at tt |
+| model minus netlist, complex S11 at 2.45 GHz | 4.6e-10 | | 0.05, at tt |
+| model minus netlist, loss at 2.45 GHz | 8.2e-10 dB | | 0.3 dB, at tt |
+| model's worst loss from -40 to 125 C | 0.688 dB | 0.778 dB (ss) | 0.8 dB |
+| model's worst loss from -40 to 125 C, drawn coil | 0.822 dB | 0.916 dB (ss) | 0.8 dB (out of reach) |
 
 The strike figures are BSIM estimates of high-current behaviour. The tap's extremes
-carry the drawn core path's resistance (0.31 ohm positive, 0.32 ohm negative) and the
-coil's tap lead (0.300 ohm, written by `make coil`) times the peak pad current, so they
-are the coil's tap. The tap misses its row because the wiring that joins 682 fully
-contacted drains adds 222 fF to the diodes' 616 fF. Three recorded attempts are in
-doc/failures/, the row is held out of reach, and the coil is tuned for the drawn tap.
+carry the whole pad's drawn path times the peak pad current: the coil's tap lead, the
+pad's tap lead and CT sheet, and the core's metal (0.619 ohm positive, 0.622 ohm
+negative, from `make pad`), so they are the coil's tap. The tap misses its row
+because the wiring that joins 682 fully contacted drains adds 222 fF to the diodes'
+616 fF. Three recorded attempts are in doc/failures/, the row is held out of reach,
+and the coil is tuned for the drawn tap.
 
-The coil is tuned for the least worst-corner loss of the drawn coil, with both coils
-at -16 dB of S11 or better at every corner (`make tune`), and the lumped coil carries
-the drawn spiral's capacitances and tap lead. The drawn spiral reaches a solved Q of
-5.74 over its shield (`make coil`, filament solve). With it the pad loses 0.869 dB at
-ss_hot, and 0.52 to 0.75 dB at the other corners (rf_drawn in the run above). The loss
-rows with the drawn coil are held out of reach at 0.869 dB after three recorded
-attempts (failure notes "Drawn coil's loss, attempt 1 of 3" to "3 of 3"), because the
-spiral's ground and tap-lead capacitance and its Q leave the pad near 0.87 dB at
-ss_hot at every tuning that the generator draws (datasheet, section Coil).
+The coil is tuned on the whole pad's drawn loads for the least worst-corner loss of the
+drawn coil, with both coils at -15 dB of S11 or better at every corner (`make tune`),
+and the lumped coil carries the drawn spiral's capacitances and tap lead. The drawn
+spiral reaches a solved Q of 5.74 over its shield (`make coil`, filament solve). With
+it the pad loses 0.916 dB at ss_hot, and 0.53 to 0.77 dB at the other corners
+(rf_drawn in the run above). The loss rows with the drawn coil are held out of reach
+after three recorded attempts (failure notes "Drawn coil's loss, attempt 1 of 3" to
+"3 of 3"), because the spiral's ground and tap-lead capacitance and its Q leave the
+pad near 0.87 dB at ss_hot at every tuning that the generator draws, and the drawn
+bond pad and leads add about 0.05 dB more (datasheet, section Coil).
 
 The crossings of the specification's ranges were run once on the schematic
 (`make crossings`), and doc/crossings.rst lists their figures.
@@ -188,11 +190,12 @@ for each design failure in doc/failures/.
 
 ## Release
 
-The release bars were run once outside CI, on the committed design with the retuned
-coil and the drawn 4 x 9 um spiral. The pad stays open on the drawn coil's loss rows
-and the fault that names the loss row, which are held out of reach, and the core on its
-tap row. The parts of the whole pad that `signoff/pending` lists are not built, so the
-pad as a whole is not signed off. The last lines were:
+The release bars were last run outside CI on the retuned coil and the drawn 4 x 9 um
+spiral, before the whole pad was drawn and its loads replaced the estimates, and have
+not been run since. The pad stayed open on the drawn coil's loss rows and the fault
+that names the loss row, which are held out of reach, and the core on its tap row.
+The whole pad's top cell can't be judged by signoff and stands in `signoff/pending` as
+a tool row, so the pad as a whole is not signed off. The last lines were:
 
     signoff run signoff/daupad_core.toml --release
     SIGNOFF OPEN daupad_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals

@@ -305,12 +305,13 @@ further where that lowers the pad's worst loss, because a wider lead puts more
 capacitance on CT. `make coil` fails when the lead is over its budget. The lead from the
 CT pin on to the core's CT strap is not part of the coil cell.
 
-`make coil` writes the lead's figure as `rpath_lead` to `build/coil/tcoil_paths.sp`, the
-include that esd_pos and esd_neg read beside the core's own paths. The benches add the
-lead's drop to the core path's, so their tap figures are the coil's tap. The chosen
-spiral's lead is 0.300 ohm (`make coil`), which raises the coil's tap to 4.42 V and
--2.91 V at ss_cold on the extracted core with the lumped coil (esd_pos and esd_neg in
-`signoff run signoff/daupad.toml` by `bash .ci/run`).
+`make coil` writes the lead's figure as `rpath_lead` to `build/coil/tcoil_paths.sp`.
+`layout/pad.py` adds it to the whole pad's drawn tap lead and the core's paths and
+writes `build/gds/daupad_paths.sp`, the include that esd_pos and esd_neg read, so their
+tap figures are the coil's tap. The chosen spiral's lead is 0.300 ohm (`make coil`), and
+with the whole pad's path the coil's tap reaches 4.43 V and -2.92 V at ss_cold on the
+extracted core with the lumped coil (esd_pos and esd_neg in `signoff run
+signoff/daupad.toml` by `bash .ci/run`).
 
 ## Drawn netlist
 
