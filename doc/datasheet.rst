@@ -487,3 +487,13 @@ KLayout deck checks it instead (``make coil-drc``, clean).
 The drawn coil's loss misses 0.8 dB at ss_hot at 0.916 dB (section Coil). Its rows,
 and the planted fault that names the loss row, are held out of reach, and the drawn
 coil's S11 row, which the same fault fails, is met at every corner.
+
+The whole pad's top cell is clean in the kit's KLayout deck and Magic's full rules
+(``make pad-drc``), but signoff can't compare or extract it, because PAD, CT and RFO
+are one net through the coil. ``make pad-connect`` shows instead that each lead
+reaches its own pin of the core and no other, and the cell stands in
+``signoff/pending`` as a tool row. The leads enter the netlist as the capacitances
+worked out from their drawn shapes. Their series resistance and inductance are not in
+it. The longest stretches on the RF path, PAD's band from the bond pad to the coil
+(about 110 um) and RFO's from the coil to its pin (about 120 um), are mostly 12 um of met5,
+about 0.4 and 0.5 ohm at 125 C.

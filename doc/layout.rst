@@ -4,7 +4,7 @@ Core layout
 ``daupad_core`` is drawn by ``layout/core.py``, one gdstk script, and ``make gds``
 writes ``build/gds/daupad_core.gds`` and the path include
 ``build/gds/daupad_core_paths.sp``. The core is 196.7 x 120.0 um. The coil, the
-bond pad and the LNA fixture are not drawn. ``make picture`` redraws
+bond pad and the leads are placed with it by ``layout/pad.py`` (Whole pad below). ``make picture`` redraws
 ``doc/layout.png`` from the GDS with ``layout/picture.py``.
 
 .. image:: layout.png
