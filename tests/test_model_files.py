@@ -1,5 +1,6 @@
 """Coil and bond pad files read by the model."""
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -42,6 +43,17 @@ def test_lumped_tap_lead_is_the_drawn_one():
     for ours, theirs in (("lead_r", "lead_r"), ("lead_l", "lead_l"), ("c_lead", "lead_c")):
         print(f"{ours} {lumped[ours]:.4g} in the lumped coil, {drawn[theirs]:.4g} drawn")
         assert lumped[ours] == pytest.approx(drawn[theirs], rel=0.01)
+
+
+def test_lumped_capacitances_are_the_drawn_spiral_solve():
+    path = ROOT / "build" / "coil" / "tcoil.json"
+    assert path.is_file(), f"{path} is not there: run make coil"
+    solved = json.loads(path.read_text())
+    lumped = coil_values()
+    for ours, theirs in (("c_wind", "c_wind_ff"), ("c_sub", "c_ground_ff"), ("c_lead", "lead_c_ff")):
+        print(f"{ours} {lumped[ours] * 1e15:.1f} fF in the lumped coil, "
+              f"{solved[theirs]:.1f} fF solved")
+        assert lumped[ours] * 1e15 == pytest.approx(solved[theirs], rel=0.01)
 
 
 def test_resistance_override():
