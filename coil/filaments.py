@@ -590,6 +590,35 @@ def tie(network, nodes):
     return port
 
 
+def winding(network, kit, pad_path, rfo_path, names):
+    """Both halves of one winding joined at their tap landing, ported PAD to the landing
+    and the landing to RFO; the stack the halves land on."""
+    (_, pad_start), (pad_last, pad_end) = chain(network, kit, pad_path, names[0])
+    (_, rfo_start), (rfo_last, rfo_end) = chain(network, kit, rfo_path, names[1])
+    gap = math.dist(point(pad_last, "end"), point(rfo_last, "end"))
+    if gap > 1e-6:
+        raise FilamentError(f"the {names[2]} end {gap:.3f} um apart, not on one tap landing")
+    pad = tie(network, pad_start)
+    rfo = tie(network, rfo_start)
+    landing = tie(network, pad_end)
+    network.add_short(landing, tie(network, rfo_end))
+    network.add_port(pad, landing)
+    network.add_port(landing, rfo)
+    return pad_last.stack
+
+
+def tap_network(kit, lead, stack, name):
+    """A tap lead on its own, ported from its landing, every winding metal joined, to its pin."""
+    if not lead or not isinstance(lead[0], geometry.Joint):
+        raise FilamentError(f"the {name} does not begin with the landing's joint")
+    tap = Network()
+    landing = tap.node()
+    before = (stack, {metal: landing for metal in stack})
+    _, (_, lead_end) = chain(tap, kit, lead, name, before=before)
+    tap.add_port(landing, tie(tap, lead_end))
+    return tap
+
+
 def from_layout(layout, kit=None):
     """Networks of a drawn spiral's two halves and of its tap lead."""
     kit = kit or kitfile.load()
@@ -597,42 +626,32 @@ def from_layout(layout, kit=None):
     lead = getattr(layout, "lead", None)
     if halves is None or lead is None or len(halves) != 2:
         raise FilamentError("the layout records no drawn current paths (halves and lead)")
-
     network = Network()
-    (_, pad_start), (pad_last, pad_end) = chain(network, kit, halves[0], "PAD half")
-    (_, rfo_start), (rfo_last, rfo_end) = chain(network, kit, halves[1], "RFO half")
-    gap = math.dist(point(pad_last, "end"), point(rfo_last, "end"))
-    if gap > 1e-6:
-        raise FilamentError(f"the halves end {gap:.3f} um apart, not on one tap landing")
-    pad = tie(network, pad_start)
-    rfo = tie(network, rfo_start)
-    landing = tie(network, pad_end)
-    network.add_short(landing, tie(network, rfo_end))
-    network.add_port(pad, landing)
-    network.add_port(landing, rfo)
-
-    # start the lead, solved apart, on the landing with every winding metal joined
-    if not lead or not isinstance(lead[0], geometry.Joint):
-        raise FilamentError("the tap lead does not begin with the landing's joint")
-    tap = Network()
-    winding = tap.node()
-    before = (pad_last.stack, {metal: winding for metal in pad_last.stack})
-    _, (_, lead_end) = chain(tap, kit, lead, "tap lead", before=before)
-    tap.add_port(winding, tie(tap, lead_end))
-    return CoilNetworks(halves=network, lead=tap)
+    stack = winding(network, kit, *halves, ("PAD half", "RFO half", "halves"))
+    return CoilNetworks(halves=network, lead=tap_network(kit, lead, stack, "tap lead"))
 
 
-def solve(layout, kit=None, frequencies=FREQUENCIES, refine=1.0, log=None):
+def solve_networks(halves, leads, frequencies, refine, log, mesh_frequency):
+    """Port impedances of the halves and of each tap lead, solved apart."""
+    report = log or (lambda text: None)
+    report("halves")
+    found = impedance(halves, frequencies, mesh_frequency, refine=refine, log=log)
+    solved = []
+    for number, lead in enumerate(leads):
+        report("tap lead" if len(leads) == 1 else f"tap lead {number + 1}")
+        solved.append(impedance(lead, frequencies, mesh_frequency, refine=refine, log=log))
+    return found, solved
+
+
+def solve(layout, kit=None, frequencies=FREQUENCIES, refine=1.0, log=None,
+          mesh_frequency=None):
     """Each half's R and L, their coupling, and the tap lead's R and L at each frequency.
 
     k is positive when the halves aid for current from PAD through the landing to RFO."""
     kit = kit or kitfile.load()
     networks = from_layout(layout, kit)
-    report = log or (lambda text: None)
-    report("halves")
-    halves = impedance(networks.halves, frequencies, refine=refine, log=log)
-    report("tap lead")
-    lead = impedance(networks.lead, frequencies, refine=refine, log=log)
+    halves, (lead,) = solve_networks(networks.halves, [networks.lead], frequencies, refine,
+                                     log, mesh_frequency)
     resistance, inductance = halves.resistance, halves.inductance
     r_halves = np.stack([resistance[:, 0, 0], resistance[:, 1, 1]], axis=1)
     l_halves = np.stack([inductance[:, 0, 0], inductance[:, 1, 1]], axis=1)
@@ -641,6 +660,142 @@ def solve(layout, kit=None, frequencies=FREQUENCIES, refine=1.0, log=None):
                         mutual=mutual, k=mutual / np.sqrt(l_halves[:, 0] * l_halves[:, 1]),
                         r_lead=lead.resistance[:, 0, 0], l_lead=lead.inductance[:, 0, 0],
                         halves=halves, lead=lead)
+
+
+# ---------------------------------------------------------------- transformer pair
+
+@dataclass
+class PairNetworks:
+    halves: Network     # ports P1, P2, N1, N2
+    leads: tuple        # P's tap lead, then N's
+
+
+@dataclass
+class PairSolution:
+    frequencies: np.ndarray
+    r_halves: np.ndarray    # (frequency, 4), ohm, P1, P2, N1, N2
+    l_halves: np.ndarray    # (frequency, 4), H
+    resistance: np.ndarray  # (frequency, 4, 4), ohm
+    inductance: np.ndarray  # (frequency, 4, 4), H
+    r_leads: np.ndarray     # (frequency, 2), ohm, P's lead first
+    l_leads: np.ndarray     # (frequency, 2), H
+    halves: Solution
+    leads: tuple
+
+
+@dataclass
+class PairFigures:
+    """Differential and common coils of a pair, and each half, over frequency; SI units."""
+    frequencies: np.ndarray
+    l_d: np.ndarray
+    m_d: np.ndarray
+    k_d: np.ndarray
+    r_d: np.ndarray
+    q_d: np.ndarray
+    l_c: np.ndarray
+    m_c: np.ndarray
+    k_c: np.ndarray
+    r_c: np.ndarray
+    q_c: np.ndarray
+    l_halves: np.ndarray    # (frequency, 4)
+    r_halves: np.ndarray    # (frequency, 4), with the mutual resistance of its partner
+    q_halves: np.ndarray    # (frequency, 4)
+
+
+P1, P2, N1, N2 = range(4)
+PAIR_HALVES = ("PADP half", "RFOP half", "PADN half", "RFON half")
+SIGN_FREQUENCIES = (0.0, 2.45e9)
+
+
+def pair_from_layout(layout, kit=None):
+    """Networks of a transformer pair's four halves and of its two tap leads."""
+    kit = kit or kitfile.load()
+    halves = getattr(layout, "halves", None)
+    leads = getattr(layout, "leads", None)
+    if halves is None or leads is None or len(halves) != 4 or len(leads) != 2:
+        raise FilamentError("the layout records no pair of drawn windings (four halves and "
+                            "two leads)")
+    network = Network()
+    stacks = [winding(network, kit, halves[0], halves[1], (*PAIR_HALVES[:2], "P halves")),
+              winding(network, kit, halves[2], halves[3], (*PAIR_HALVES[2:], "N halves"))]
+    taps = tuple(tap_network(kit, lead, stack, f"{name} tap lead")
+                 for lead, stack, name in zip(leads, stacks, "PN"))
+    return PairNetworks(halves=network, leads=taps)
+
+
+def solve_pair(layout, kit=None, frequencies=FREQUENCIES, refine=1.0, log=None,
+               mesh_frequency=None, check=True):
+    """The four halves' R and L matrices and both tap leads' R and L at each frequency.
+
+    Each half's current runs from its winding's PAD towards its RFO. With check, the
+    windings must oppose as drawn and aid for differential current (check_pair)."""
+    kit = kit or kitfile.load()
+    networks = pair_from_layout(layout, kit)
+    halves, leads = solve_networks(networks.halves, list(networks.leads), frequencies, refine,
+                                   log, mesh_frequency)
+    resistance, inductance = halves.resistance, halves.inductance
+    found = PairSolution(
+        frequencies=halves.frequencies, r_halves=np.diagonal(resistance, axis1=1, axis2=2).copy(),
+        l_halves=np.diagonal(inductance, axis1=1, axis2=2).copy(), resistance=resistance,
+        inductance=inductance,
+        r_leads=np.stack([lead.resistance[:, 0, 0] for lead in leads], axis=1),
+        l_leads=np.stack([lead.inductance[:, 0, 0] for lead in leads], axis=1),
+        halves=halves, leads=tuple(leads))
+    if check:
+        check_pair(found)
+    return found
+
+
+def pair_figures(solution):
+    """Differential and common coils seen from P1, and each half's L, R and Q.
+
+    The differential half's resistance takes the mutual resistances as its inductance
+    takes the mutual inductances, so R_d = R_P1 - R_P1N1 + R_P1P2 - R_P1N2, which the
+    through current sees as the spiral's halves do."""
+    l, r = solution.inductance, solution.resistance
+    omega = 2 * np.pi * solution.frequencies
+
+    def side(sign):
+        self_l = l[:, P1, P1] + sign * 0.5 * (l[:, P1, N1] + l[:, N1, P1])
+        mutual = 0.5 * (l[:, P1, P2] + l[:, P2, P1]) + sign * 0.5 * (l[:, P1, N2] + l[:, N2, P1])
+        loss = (r[:, P1, P1] + sign * 0.5 * (r[:, P1, N1] + r[:, N1, P1])
+                + 0.5 * (r[:, P1, P2] + r[:, P2, P1]) + sign * 0.5 * (r[:, P1, N2] + r[:, N2, P1]))
+        return self_l, mutual, mutual / self_l, loss, omega * self_l / loss
+
+    l_d, m_d, k_d, r_d, q_d = side(-1)
+    l_c, m_c, k_c, r_c, q_c = side(1)
+    partner = (P2, P1, N2, N1)
+    l_halves = np.diagonal(l, axis1=1, axis2=2)
+    r_halves = np.diagonal(r, axis1=1, axis2=2) + np.stack(
+        [0.5 * (r[:, half, other] + r[:, other, half]) for half, other in enumerate(partner)],
+        axis=1)
+    return PairFigures(frequencies=solution.frequencies, l_d=l_d, m_d=m_d, k_d=k_d, r_d=r_d,
+                       q_d=q_d, l_c=l_c, m_c=m_c, k_c=k_c, r_c=r_c, q_c=q_c,
+                       l_halves=l_halves.copy(), r_halves=r_halves,
+                       q_halves=omega[:, None] * l_halves / r_halves)
+
+
+def check_pair(solution, frequencies=SIGN_FREQUENCIES):
+    """Raise unless the windings oppose for current from PAD to RFO in both, so that they
+    aid for differential current: M_P1N1 < 0, M_P1N2 < 0 and L_d > L_P1 > L_c."""
+    figures = pair_figures(solution)
+    l = solution.inductance
+    for frequency in frequencies:
+        found = np.flatnonzero(np.isclose(solution.frequencies, frequency, rtol=0, atol=1.0))
+        if not len(found):
+            raise FilamentError(f"the sign check needs the solve at {frequency / 1e9:g} GHz, "
+                                "which it lacks")
+        at = int(found[0])
+        where = "DC" if frequency == 0 else f"{frequency / 1e9:g} GHz"
+        m_n1, m_n2 = l[at, P1, N1], l[at, P1, N2]
+        l_d, l_p1, l_c = figures.l_d[at], l[at, P1, P1], figures.l_c[at]
+        values = (f"M_P1N1 {m_n1 * 1e9:.4f} nH, M_P1N2 {m_n2 * 1e9:.4f} nH, L_d "
+                  f"{l_d * 1e9:.4f} nH, L_P1 {l_p1 * 1e9:.4f} nH, L_c {l_c * 1e9:.4f} nH")
+        if not (m_n1 < 0 and m_n2 < 0):
+            raise FilamentError(f"at {where} the windings aid for current from PAD to RFO in "
+                                f"both, so they oppose for differential current ({values})")
+        if not l_d > l_p1 > l_c:
+            raise FilamentError(f"at {where} L_d > L_P1 > L_c does not hold ({values})")
 
 
 def main():

@@ -74,10 +74,11 @@ def partial_matrix(rows, width, thickness):
 
 
 @functools.lru_cache(maxsize=64)
-def plan(axes, count, mirrored):
-    """Pairs of pieces along the same axis, each pair once, with their weights and blocks."""
+def plan(axes, counts, mirrored):
+    """Pairs of pieces along the same axis, each pair once, with their weights and the
+    block of the matrix (first part, second part) each pair falls in."""
     axis = np.frombuffer(axes, dtype=float)
-    owner = np.arange(len(axis)) >= count
+    owner = np.repeat(np.arange(len(counts)), counts)
     pairs = []
     for direction in (0, 1):
         members = np.flatnonzero(axis == direction)
@@ -85,28 +86,32 @@ def plan(axes, count, mirrored):
         one, two = members[one], members[two]
 
         # a mirrored second half has the first half's own inductance
-        keep = ~(owner[one] & owner[two]) if mirrored else np.ones(len(one), dtype=bool)
+        keep = ~((owner[one] == 1) & (owner[two] == 1)) if mirrored \
+            else np.ones(len(one), dtype=bool)
         one, two = one[keep], two[keep]
         weight = np.where(one == two, 1.0, 2.0)
-        blocks = (~owner[one] & ~owner[two], owner[one] & owner[two], ~owner[one] & owner[two])
+        blocks = {(first, second): (owner[one] == first) & (owner[two] == second)
+                  for first in range(len(counts)) for second in range(first, len(counts))}
         pairs.append((one, two, weight, blocks))
     return pairs
 
 
-def halves(first, second, width, thickness, mirrored=False):
-    """Self inductance of each of two pieces of winding and their mutual inductance.
+def matrix(parts, width, thickness, mirrored=False):
+    """Self and mutual inductances (H) of any number of pieces of winding, (..., n, n).
 
-    first and second may carry the same leading batch axes, with every batch member
-    sharing one order of axes. Perpendicular pieces have no mutual inductance, so only
-    pairs along the same axis are summed, each pair once. With mirrored, the second
-    piece is the first's mirror image and its own inductance is not summed again."""
-    rows = np.concatenate([first, second], axis=-2)
-    count = first.shape[-2]
+    Every part may carry the same leading batch axes, with every batch member sharing
+    one order of axes. Perpendicular pieces have no mutual inductance, so only pairs
+    along the same axis are summed, each pair once. With mirrored, the second of two
+    parts is the first's mirror image and its own inductance is not summed again."""
+    if mirrored and len(parts) != 2:
+        raise ValueError(f"mirrored needs two parts, not {len(parts)}")
+    rows = np.concatenate(parts, axis=-2)
+    counts = tuple(part.shape[-2] for part in parts)
     axes = np.ascontiguousarray(rows.reshape(-1, rows.shape[-2], 4)[0, :, 0]).tobytes()
     own = GMD_SELF * (width + thickness)
-    l_first = l_second = mutual = 0.0
-    for one, two, weight, (block_first, block_second, block_mutual) in plan(axes, count,
-                                                                            mirrored):
+    size = len(parts)
+    found = [[0.0] * size for _ in range(size)]
+    for one, two, weight, blocks in plan(axes, counts, mirrored):
         a, b = rows[..., one, :], rows[..., two, :]
 
         # distance between centre-lines, raised to the GMD of the strips
@@ -118,12 +123,21 @@ def halves(first, second, width, thickness, mirrored=False):
         b_low, b_high = np.minimum(b[..., 2], b[..., 3]), np.maximum(b[..., 2], b[..., 3])
         sign = np.sign(a[..., 3] - a[..., 2]) * np.sign(b[..., 3] - b[..., 2])
         terms = MU0_4PI * UM * weight * sign * neumann(a_low, a_high, b_low, b_high, distance)
-        l_first = l_first + terms[..., block_first].sum(axis=-1)
-        l_second = l_second + terms[..., block_second].sum(axis=-1)
-        mutual = mutual + 0.5 * terms[..., block_mutual].sum(axis=-1)
+        for (first, second), block in blocks.items():
+            share = 1.0 if first == second else 0.5
+            found[first][second] = found[first][second] + share * terms[..., block].sum(axis=-1)
     if mirrored:
-        l_second = l_first
-    return l_first, l_second, mutual
+        found[1][1] = found[0][0]
+    for first in range(size):
+        for second in range(first):
+            found[first][second] = found[second][first]
+    return np.stack([np.stack(np.broadcast_arrays(*row), axis=-1) for row in found], axis=-2)
+
+
+def halves(first, second, width, thickness, mirrored=False):
+    """Self inductance of each of two pieces of winding and their mutual inductance."""
+    found = matrix((first, second), width, thickness, mirrored)
+    return found[..., 0, 0], found[..., 1, 1], found[..., 0, 1]
 
 
 def total(rows, width, thickness):
