@@ -60,6 +60,27 @@ def inductances(layout, kit):
     return greenhouse.halves(pad_rows(layout), rfo_rows(layout), layout.spec.width, thickness)
 
 
+def path_rows(items):
+    """Centre-line rows (axis, offset, start, end) of a drawn path's pieces."""
+    return np.array([(item.axis, item.offset, item.start, item.end) for item in items
+                     if isinstance(item, geometry.Piece)], dtype=float).reshape(-1, 4)
+
+
+def pair_inductances(layout, kit):
+    """Greenhouse's 4 x 4 matrix of a transformer pair's drawn halves, P1, P2, N1, N2.
+
+    Each half's current runs from its winding's PAD towards its RFO, so the RFO halves,
+    drawn from their pins, are run backwards."""
+    thickness = geometry.thickness(kit, layout.winding)
+    parts = []
+    for number, half in enumerate(layout.halves):
+        rows = path_rows(half)
+        if number % 2:
+            rows = rows[::-1][:, [0, 1, 3, 2]]
+        parts.append(rows)
+    return greenhouse.matrix(tuple(parts), layout.spec.width, thickness)
+
+
 def path_length(points):
     points = np.asarray(points)
     return float(np.abs(np.diff(points, axis=0)).sum())
