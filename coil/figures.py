@@ -306,3 +306,225 @@ def spiral(outer, width, spacing, turns, transition, metal="met5", transition_me
                          tap_width=tap_width)
     layout = geometry.build(spec, kit)
     return report(layout, kit, tc=tc, frequency=frequency)
+
+
+# ---------------------------------------------------------------- transformer pair
+
+SIDE_HALO = 8.0     # um, Magic's sidehalo: facing edges farther apart are not coupled
+CELL = 1.0          # um, largest cell the boxes are cut into
+PAIR_NETS = ("P", "N")
+NODE_SHARES = (0.25, 0.5, 0.25)     # PAD, CT, RFO, as the spiral splits its ground
+
+
+@dataclass
+class PairCapacitance:
+    """Capacitances of a transformer pair, F; nodes in the order PAD, CT, RFO."""
+    ground: dict        # net -> per node, to the substrate or the shield
+    between: np.ndarray  # (3, 3), P's nodes by N's
+    bridge: dict        # net -> PAD to RFO across the winding's own turns
+    lead: dict          # net -> the tap lead's, on CT
+    shield: str = None
+
+
+def node_weights(place):
+    """Shares of PAD, CT and RFO at places along a winding, 0 at PAD and 1 at RFO."""
+    place = np.clip(np.asarray(place, dtype=float), 0.0, 1.0)
+    return np.stack([np.clip(1 - 2 * place, 0, None), 1 - np.abs(2 * place - 1),
+                     np.clip(2 * place - 1, 0, None)], axis=-1)
+
+
+def conductors(layout, net, metal, x, y):
+    """Place along the winding (0 PAD to 1 RFO) of points of a net's metal, and whether
+    each lies on the tap lead rather than the winding.
+
+    Each point takes the nearest centre line among the net's pieces on that metal, or
+    among all its pieces where none is on it. The lead is held at CT, place 0.5."""
+    index = PAIR_NETS.index(net)
+    halves = layout.halves[2 * index:2 * index + 2]
+    segments = []
+    for number, half in enumerate(halves):
+        pieces = [item for item in half if isinstance(item, geometry.Piece)]
+        total = sum(abs(item.end - item.start) for item in pieces)
+        run = 0.0
+        for item in pieces:
+            length = abs(item.end - item.start)
+            first, last = 0.5 * run / total, 0.5 * (run + length) / total
+            if number == 1:
+                first, last = 1 - first, 1 - last
+            segments.append((item, first, last, False))
+            run += length
+    for item in layout.leads[index]:
+        if isinstance(item, geometry.Piece):
+            segments.append((item, 0.5, 0.5, True))
+    chosen = [segment for segment in segments if metal in segment[0].stack] or segments
+
+    # take the nearest centre line, the winding's before the lead's at equal distance
+    best = np.full(x.shape, np.inf)
+    place = np.zeros(x.shape)
+    lead = np.zeros(x.shape, dtype=bool)
+    for item, first, last, on_lead in chosen:
+        low, high = sorted((item.start, item.end))
+        along, across = (x, y) if item.axis == 0 else (y, x)
+        foot = np.clip(along, low, high)
+        distance = np.hypot(along - foot, across - item.offset) + (1e-6 if on_lead else 0.0)
+        fraction = (foot - item.start) / (item.end - item.start)
+        closer = distance < best
+        best = np.where(closer, distance, best)
+        place = np.where(closer, first + (last - first) * fraction, place)
+        lead = np.where(closer, on_lead, lead)
+    return place, lead
+
+
+def pair_capacitances(layout, kit=None):
+    """Capacitances of a transformer pair from its boxes (layout.rects and layout.nets).
+
+    The boxes are cut into cells on a common grid. In each cell the lowest metal sees
+    the substrate, or the shield when there is one, by its area and, on the outline of
+    all the metal, its fringe. Each metal sees the next one down in the cell through
+    their overlap, and facing edges on one metal couple through the sidewall rows. A
+    coupling between P and N is split over both windings' PAD, CT and RFO by where it
+    lies along each. One within a winding bridges its PAD and RFO by the square of the
+    difference of its places, as the spiral's c_wind does, and one to its own tap lead
+    is put on the lead, as the spiral's lead capacitance is."""
+    kit = kit or kitfile.load()
+    nets = list(getattr(layout, "nets", []))
+    if len(nets) != len(layout.rects):
+        raise ValueError(f"{len(nets)} nets for {len(layout.rects)} boxes")
+    shield = getattr(layout.spec, "shield", None)
+    plate = kit.shields[shield] if shield else None
+    boxes = []
+    for (metal, x0, y0, x1, y1), net in zip(layout.rects, nets):
+        if net not in PAIR_NETS + ("VSS",):
+            raise ValueError(f"box on {metal} has net {net!r}, not P, N or VSS")
+        if net != "VSS" and metal in kit.metals:
+            boxes.append((metal, net, x0, y0, x1, y1))
+    if not boxes:
+        raise ValueError("the layout has no box of P or N on a metal")
+    metals = sorted({box[0] for box in boxes}, key=lambda name: kit.metals[name].height)
+
+    # cut the boxes into cells no larger than CELL
+    def edges(low, high):
+        values = {round(value, 6) for box in boxes for value in (box[low], box[high])}
+        start, end = min(values), max(values)
+        values |= {round(step * CELL, 6) for step in range(math.ceil(start / CELL),
+                                                            math.floor(end / CELL) + 1)}
+        return np.array(sorted(values))
+
+    xs, ys = edges(2, 4), edges(3, 5)
+    dx, dy = np.diff(xs), np.diff(ys)
+    cx, cy = np.meshgrid(0.5 * (xs[1:] + xs[:-1]), 0.5 * (ys[1:] + ys[:-1]), indexing="ij")
+    area = np.outer(dx, dy)
+    owner = {metal: np.zeros(area.shape, dtype=int) for metal in metals}  # 0, or 1 + net
+    for metal, net, x0, y0, x1, y1 in boxes:
+        i0, i1 = np.searchsorted(xs, [round(x0, 6), round(x1, 6)])
+        j0, j1 = np.searchsorted(ys, [round(y0, 6), round(y1, 6)])
+        cells = owner[metal][i0:i1, j0:j1]
+        code = PAIR_NETS.index(net) + 1
+        if np.any((cells != 0) & (cells != code)):
+            raise ValueError(f"P and N overlap on {metal} near ({x0:g}, {y0:g})")
+        cells[...] = code
+
+    # find each cell's place and whether it is on the lead
+    place = {metal: np.zeros(area.shape) for metal in metals}
+    lead = {metal: np.zeros(area.shape, dtype=bool) for metal in metals}
+    for metal in metals:
+        for code, net in enumerate(PAIR_NETS, start=1):
+            mask = owner[metal] == code
+            if mask.any():
+                place[metal][mask], lead[metal][mask] = conductors(layout, net, metal,
+                                                                   cx[mask], cy[mask])
+
+    ground = {net: 0.0 for net in PAIR_NETS}
+    lead_c = {net: 0.0 for net in PAIR_NETS}
+    bridge = {net: 0.0 for net in PAIR_NETS}
+    between = np.zeros((3, 3))
+
+    def couple(metal_a, a, metal_b, b, value):
+        """Add a coupling between cell a on metal_a and cell b on metal_b."""
+        code_a, code_b = owner[metal_a][a], owner[metal_b][b]
+        place_a, place_b = place[metal_a][a], place[metal_b][b]
+        lead_a, lead_b = lead[metal_a][a], lead[metal_b][b]
+        cross = code_a != code_b
+        p_first = code_a == 1
+        p_place = np.where(p_first, place_a, place_b)[cross]
+        n_place = np.where(p_first, place_b, place_a)[cross]
+        weights = value[cross]
+        between[...] += np.einsum("k,ki,kj->ij", weights, node_weights(p_place),
+                                  node_weights(n_place))
+        for code, net in enumerate(PAIR_NETS, start=1):
+            same = ~cross & (code_a == code)
+            on_lead = same & (lead_a | lead_b)
+            lead_c[net] += value[on_lead].sum()
+            winding = same & ~on_lead
+            bridge[net] += (value[winding] * (place_a[winding] - place_b[winding]) ** 2).sum()
+
+    # add the lowest metal of each cell to ground, and each metal to the next one down
+    below = np.full(area.shape, "", dtype=object)
+    bottom = np.full(area.shape, "", dtype=object)
+    for metal in metals:
+        present = owner[metal] > 0
+        data = kit.metals[metal]
+        area_cap = plate.overlap[metal] if plate else data.area_cap
+        lowest = present & (below == "")
+        for code, net in enumerate(PAIR_NETS, start=1):
+            mask = lowest & (owner[metal] == code)
+            ground[net] += area_cap * (area[mask] * ~lead[metal][mask]).sum()
+            lead_c[net] += area_cap * (area[mask] * lead[metal][mask]).sum()
+        for lower in metals:
+            stacked = present & (below == lower)
+            if not stacked.any():
+                continue
+            if (metal, lower) not in kit.overlap:
+                raise ValueError(f"the kit gives no overlap of {metal} over {lower}")
+            couple(metal, stacked, lower, stacked, kit.overlap[(metal, lower)] * area[stacked])
+        below = np.where(present, metal, below)
+        bottom = np.where(lowest, metal, bottom)
+
+    # add the fringe of the lowest metal along the outline of all the metal
+    footprint = bottom != ""
+    for axis, size in ((0, dy), (1, dx)):
+        for step in (1, -1):
+            outside = np.roll(footprint, step, axis=axis)
+            edge = 0 if step == 1 else -1
+            index = [slice(None), slice(None)]
+            index[axis] = edge
+            outside[tuple(index)] = False
+            rim = footprint & ~outside
+            length = np.broadcast_to(size[None, :] if axis == 0 else size[:, None], area.shape)
+            for metal in metals:
+                fringe = plate.fringe[metal] if plate else kit.metals[metal].fringe_cap
+                for code, net in enumerate(PAIR_NETS, start=1):
+                    mask = rim & (bottom == metal) & (owner[metal] == code)
+                    ground[net] += fringe * (length[mask] * ~lead[metal][mask]).sum()
+                    lead_c[net] += fringe * (length[mask] * lead[metal][mask]).sum()
+
+    # add the sidewall between facing edges on each metal, nothing between them
+    for metal in metals:
+        data = kit.metals[metal]
+        for axis, pitch_edges, size in ((0, xs, dy), (1, ys, dx)):
+            cells = owner[metal] if axis == 0 else owner[metal].T
+            for row in range(cells.shape[1]):
+                filled = np.flatnonzero(cells[:, row])
+                if len(filled) < 2:
+                    continue
+                first, second = filled[:-1], filled[1:]
+                touching = (second == first + 1) & (cells[first, row] != cells[second, row])
+                if touching.any():
+                    raise ValueError(f"P and N touch on {metal}")
+                gap = pitch_edges[second] - pitch_edges[first + 1]
+                keep = (second > first + 1) & (gap <= SIDE_HALO)
+                if not keep.any():
+                    continue
+                first, second, gap = first[keep], second[keep], gap[keep]
+                value = data.sidewall_cap * size[row] / (gap + data.sidewall_offset)
+                if axis == 0:
+                    a = (first, np.full(len(first), row))
+                    b = (second, np.full(len(second), row))
+                else:
+                    a = (np.full(len(first), row), first)
+                    b = (np.full(len(second), row), second)
+                couple(metal, a, metal, b, value)
+
+    return PairCapacitance(
+        ground={net: tuple(ground[net] * share for share in NODE_SHARES) for net in PAIR_NETS},
+        between=between, bridge=bridge, lead=lead_c, shield=shield)

@@ -288,3 +288,91 @@ def test_garbled_pair_fails(kit):
         print(f"{name}: expect an error naming '{word}'")
         with pytest.raises(filaments.FilamentError, match=word):
             filaments.solve_pair(garbled, kit, (0.0,), refine=REFINE, check=False)
+
+
+# capacitances from known boxes
+
+def boxed_pair(shield=None, extra=()):
+    """P on met5 from x = 0 to 20 with its landing at x = 10, N on met5 2 um above it, and
+    N's tap lead on met4 crossing under P from x = 8 to 12. A VSS box lies apart."""
+    met5, met4 = ("met5",), ("met4",)
+    rects = [("met5", 0.0, 0.0, 20.0, 4.0), ("met5", 0.0, 6.0, 20.0, 10.0),
+             ("met4", 8.0, -5.0, 12.0, 2.0), ("met1", -30.0, -30.0, -25.0, -25.0)]
+    nets = ["P", "N", "N", "VSS"]
+    for metal, net, box in extra:
+        rects.append((metal, *box))
+        nets.append(net)
+    halves = ([piece(met5, 0, 2.0, 0.0, 10.0, 4.0)], [piece(met5, 0, 2.0, 20.0, 10.0, 4.0)],
+              [piece(met5, 0, 8.0, 0.0, 10.0, 4.0)], [piece(met5, 0, 8.0, 20.0, 10.0, 4.0)])
+    leads = ([geometry.Joint({"via4": 4}), piece(met4, 1, 10.0, 2.0, 30.0, 4.0)],
+             [geometry.Joint({"via4": 4}), piece(met4, 1, 10.0, 8.0, -5.0, 4.0)])
+    return SimpleNamespace(spec=SimpleNamespace(shield=shield), rects=rects, nets=nets,
+                           halves=halves, leads=leads)
+
+
+@pytest.mark.parametrize("shield", [None, "poly"])
+def test_pair_capacitances_by_hand(kit, shield):
+    found = figures.pair_capacitances(boxed_pair(shield), kit)
+    met4, met5 = kit.metals["met4"], kit.metals["met5"]
+    if shield:
+        plate = kit.shields[shield]
+        area4, area5, fringe4, fringe5 = (plate.overlap["met4"], plate.overlap["met5"],
+                                          plate.fringe["met4"], plate.fringe["met5"])
+    else:
+        area4, area5, fringe4, fringe5 = (met4.area_cap, met5.area_cap, met4.fringe_cap,
+                                          met5.fringe_cap)
+
+    # P gives up 8 um^2 to N's lead below it, and its outline is 44 um
+    ground_p = 72 * area5 + 44 * fringe5
+    ground_n = 80 * area5 + 48 * fringe5
+    lead_n = 28 * area4 + 14 * fringe4
+
+    # the overlap lies at places 0.4 to 0.6 along P, on N's CT; the sidewall runs the
+    # whole length of both at equal places
+    overlap = kit.overlap[("met5", "met4")] * 8
+    side = met5.sidewall_cap * 20 / (2 + met5.sidewall_offset)
+    between = side * np.array([[1 / 6, 1 / 12, 0], [1 / 12, 1 / 3, 1 / 12], [0, 1 / 12, 1 / 6]])
+    between[:, 1] += overlap * np.array([0.05, 0.9, 0.05])
+
+    print(f"{shield or 'no'} shield: ground P {sum(found.ground['P']) * 1e15:.3f} fF (by hand "
+          f"{ground_p * 1e15:.3f}), N {sum(found.ground['N']) * 1e15:.3f} ({ground_n * 1e15:.3f}),"
+          f" N's lead {found.lead['N'] * 1e15:.3f} ({lead_n * 1e15:.3f})")
+    print("P by N, fF:\n", np.round(found.between * 1e15, 4), "\nby hand:\n",
+          np.round(between * 1e15, 4))
+    assert sum(found.ground["P"]) == pytest.approx(ground_p, rel=1e-9)
+    assert sum(found.ground["N"]) == pytest.approx(ground_n, rel=1e-9)
+    assert found.ground["P"] == pytest.approx(tuple(ground_p * share for share in
+                                                    (0.25, 0.5, 0.25)), rel=1e-9)
+    assert found.lead["N"] == pytest.approx(lead_n, rel=1e-9)
+    assert found.lead["P"] == 0.0
+    assert found.between.sum() == pytest.approx(side + overlap, rel=1e-9)
+    np.testing.assert_allclose(found.between, between, rtol=0.01, atol=1e-4 * between.max())
+    assert found.bridge == {"P": 0.0, "N": 0.0}
+
+
+def test_pair_capacitances_bridge_a_winding_across_its_turns(kit):
+    # a second P box 3 um below P, on the far end of P's RFO half
+    layout = boxed_pair(extra=[("met5", "P", (0.0, -7.0, 20.0, -3.0))])
+    layout.halves = (layout.halves[0], layout.halves[1] + [piece(("met5",), 1, 10.0, 2.0, -5.0,
+                                                                 4.0)])
+    print("P's turns 3 um apart on met5")
+    found = figures.pair_capacitances(layout, kit)
+    print(f"bridge P {found.bridge['P'] * 1e15:.4f} fF, N {found.bridge['N'] * 1e15:.4f} fF")
+    assert found.bridge["P"] > 0 and found.bridge["N"] == 0.0
+
+
+def test_garbled_boxes_fail(kit):
+    cases = [
+        ("P over N on met5", [("met5", "P", (0.0, 5.0, 20.0, 7.0))], "overlap on met5"),
+        ("P touching N on met5", [("met5", "P", (0.0, 4.0, 20.0, 6.0))], "touch on met5"),
+        ("an unknown net", [("met5", "Q", (40.0, 0.0, 50.0, 4.0))], "'Q'"),
+    ]
+    for name, extra, word in cases:
+        print(f"{name}: expect an error naming {word}")
+        with pytest.raises(ValueError, match=word):
+            figures.pair_capacitances(boxed_pair(extra=extra), kit)
+    print("a box without its net")
+    layout = boxed_pair()
+    layout.nets = layout.nets[:-1]
+    with pytest.raises(ValueError, match="3 nets for 4 boxes"):
+        figures.pair_capacitances(layout, kit)
