@@ -193,6 +193,69 @@ with an even count of turns the RFO half passes under one more crossing than PAD
 costs it about 0.12 ohm. Bars are not split along their length, so the crowding of
 current round each bend is not solved.
 
+### Transformer pair
+
+A differential pad pair uses two T-coils that are the windings of one symmetric
+transformer, P (PADP, CTP, RFOP) and N (PADN, CTN, RFON). Its layout carries four halves
+in `halves`, each drawn from its pin to its winding's tap landing in the order P1 (PADP),
+P2 (RFOP), N1 (PADN), N2 (RFON), and two tap leads in `leads`, P's first.
+`filaments.solve_pair(layout, kit, frequencies)` solves the four halves as one network
+and each lead apart, and returns their 4 x 4 R and L matrices. Each half's current is
+taken from its winding's PAD towards its RFO.
+
+`filaments.pair_figures(solution)` gives the coils seen from P1:
+
+| figure | differential | common |
+|---|---|---|
+| half inductance | L_d = L_P1 - M_P1N1 | L_c = L_P1 + M_P1N1 |
+| halves' mutual inductance | M_d = M_P1P2 - M_P1N2 | M_c = M_P1P2 + M_P1N2 |
+| coupling | k_d = M_d / L_d | k_c = M_c / L_c |
+| half resistance | R_d = R_P1 - R_P1N1 + R_P1P2 - R_P1N2 | R_c with the signs of N taken + |
+
+Q_d is omega L_d / R_d. The mutual resistances are in R_d for the reason that the
+spiral's Q includes the halves' mutual resistance. Each half's own Q takes its R with
+the mutual resistance of the other half of its winding.
+
+The windings must oppose for current from PAD to RFO in both, so that they aid for
+differential current. `filaments.check_pair` raises `FilamentError` unless M_P1N1 < 0,
+M_P1N2 < 0 and L_d > L_P1 > L_c, at DC and at 2.45 GHz, and `solve_pair` calls it
+unless you pass `check=False`. A winding N drawn as P turned by half a turn, rather than
+mirrored, fails it.
+
+On a pair of two-turn windings of 8 um met4 and met5 at 2 um, 128 um outside (the
+testbench's mirrored pair), the solve gives the following.
+
+| figure | DC | 2.45 GHz |
+|---|---|---|
+| L_P1, M_P1P2 | 0.210, 0.058 nH | 0.207, 0.059 nH |
+| M_P1N1, M_P1N2 | -0.101, -0.072 nH | -0.100, -0.072 nH |
+| L_d, k_d | 0.311 nH, 0.418 | 0.307 nH, 0.426 |
+| L_c, k_c | 0.109 nH, -0.132 | 0.106 nH, -0.126 |
+| R_d, Q_d | 0.874 ohm | 0.960 ohm, 4.92 |
+
+The DC matrix comes within 1.5% of Greenhouse's sum of the four centre lines
+(`figures.pair_inductances`).
+
+`figures.pair_capacitances(layout, kit)` reads the pair's boxes (`rects`, with the net of
+each, `P`, `N` or `VSS`, in `nets`) and cuts them into cells of at most 1 um on one grid.
+In each cell the lowest metal sees the substrate, or the shield when `spec.shield` is
+set, by its area row, and on the outline of all the metal by its fringe row. Each metal
+sees the next one down in the cell by Magic's overlap row, and facing edges on one metal
+with nothing between them and at most Magic's `sidehalo` of 8 um apart couple by its
+sidewall row. The result holds:
+
+| field | meaning |
+|---|---|
+| `ground` | each winding's capacitance to ground, split a quarter to PAD, a half to CT and a quarter to RFO |
+| `between` | 3 x 3, P's PAD, CT and RFO by N's |
+| `bridge` | each winding's PAD to RFO bridge across its own turns, weighted as `c_wind` |
+| `lead` | each tap lead's capacitance on its CT, its overlap with its own winding included |
+
+A coupling between P and N is shared between the nodes of each winding by where it lies
+along that winding, linearly from PAD (0) through CT (0.5) to RFO (1), and a tap lead
+lies at CT. A box of P that overlaps or touches one of N on the same metal raises
+`ValueError`.
+
 ## Substrate
 
 `coil.substrate` estimates what the silicon under the winding costs the pad. The kit
