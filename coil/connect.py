@@ -12,15 +12,20 @@ import numpy as np
 from . import draw
 from . import geometry
 from . import kit as kitfile
+from . import transformer
 
 PINS = ("PAD", "RFO", "CT")
+PAIR_PINS = ("PADP", "RFOP", "CTP", "PADN", "RFON", "CTN")
+PAIR_CELL = "tpair"
 GROUND = "VSS"
 FIELDS = {"outer": float, "width": float, "spacing": float, "turns": int,
           "transition": float, "metal": str, "transition_metal": str, "tap_width": float}
 OPTIONAL = {"shield": str}
-KINDS = {float: "a number", int: "an integer", str: "a string"}
+PAIR_OPTIONAL = {"shield": str, "pattern": list}
+KINDS = {float: "a number", int: "an integer", str: "a string", list: "a list"}
 INSET = 0.001       # um, keeps a cut's sample points off the edges it shares with metal
 TOLERANCE = 1e-6
+CLOSE = 0.001       # um
 
 
 class ConnectError(RuntimeError):
@@ -55,32 +60,45 @@ class Nets:
         return len(set(self.net))
 
 
-def read_spec(path):
-    """The [spiral] table of a TOML file as a geometry.Spec."""
+def read_table(path, kind, optional):
+    """The [kind] table of a TOML file, checked against FIELDS and optional."""
     path = Path(path)
     if not path.is_file():
-        raise ConnectError(f"spiral file {path} is not there")
+        raise ConnectError(f"{kind} file {path} is not there")
     try:
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ConnectError(f"spiral file {path} is not TOML: {error}") from None
-    table = data.get("spiral")
+        raise ConnectError(f"{kind} file {path} is not TOML: {error}") from None
+    table = data.get(kind)
     if not isinstance(table, dict):
-        raise ConnectError(f"spiral file {path} has no [spiral] table")
+        raise ConnectError(f"{kind} file {path} has no [{kind}] table")
 
     values = {}
-    for name, kind in {**FIELDS, **OPTIONAL}.items():
+    for name, type_ in {**FIELDS, **optional}.items():
         if name not in table:
-            if name in OPTIONAL:
+            if name in optional:
                 continue
-            raise ConnectError(f"spiral file {path}: [spiral] has no {name}")
+            raise ConnectError(f"{kind} file {path}: [{kind}] has no {name}")
         value = table[name]
-        allowed = (int, float) if kind is float else kind
+        allowed = (int, float) if type_ is float else type_
         if not isinstance(value, allowed) or isinstance(value, bool):
-            raise ConnectError(f"spiral file {path}: [spiral] {name} = {value!r} is not "
-                               f"{KINDS[kind]}")
-        values[name] = float(value) if kind is float else value
-    return geometry.Spec(**values)
+            raise ConnectError(f"{kind} file {path}: [{kind}] {name} = {value!r} is not "
+                               f"{KINDS[type_]}")
+        values[name] = float(value) if type_ is float else value
+    return values
+
+
+def read_spec(path):
+    """The [spiral] table of a TOML file as a geometry.Spec."""
+    return geometry.Spec(**read_table(path, "spiral", OPTIONAL))
+
+
+def read_pair(path):
+    """The [pair] table of a TOML file as a transformer.PairSpec."""
+    values = read_table(path, "pair", PAIR_OPTIONAL)
+    if "pattern" in values:
+        values["pattern"] = tuple(values["pattern"])
+    return transformer.PairSpec(**values)
 
 
 def open_cell(path, name=draw.CELL):
@@ -114,11 +132,11 @@ def shield_layers(kit):
     return [name for name, layer in kit.layers.items() if layer.label is not None]
 
 
-def read_cell(path, kit, shield=False):
-    """Merged polygons of each metal, cut boxes of each cut and the pin labels of the coil cell.
+def read_cell(path, kit, shield=False, name=draw.CELL, pins=PINS):
+    """Merged polygons of each metal, cut boxes of each cut and the pin labels of a coil cell.
 
     With shield, the layers from poly up to met2, their contacts and VSS are read too."""
-    cell = open_cell(path)
+    cell = open_cell(path, name)
     layers = list(kit.metals) + (shield_layers(kit) if shield else [])
     cut_names = list(kit.cuts) + (list(kit.contacts) if shield else [])
 
@@ -127,7 +145,7 @@ def read_cell(path, kit, shield=False):
     for name in layers:
         layer, datatype = kit.gds(name)
         drawn = cell.get_polygons(layer=layer, datatype=datatype)
-        shapes += [Shape(name, polygon) for polygon in gdstk.boolean(drawn, [], "or")]
+        shapes += [Shape(name, polygon) for polygon in merged(drawn)]
 
     # cuts as boxes
     cuts = {}
@@ -138,8 +156,19 @@ def read_cell(path, kit, shield=False):
         cuts[name] = np.array(boxes, dtype=float).reshape(-1, 4)
 
     # pins on the label layers
-    labels = read_labels(cell, kit, PINS + ((GROUND,) if shield else ()), layers)
+    labels = read_labels(cell, kit, pins + ((GROUND,) if shield else ()), layers)
     return shapes, cuts, labels
+
+
+def merged(polygons):
+    """Polygons of one layer merged, touching ones joined.
+
+    gdstk's union can leave a comb of strips apart from the bar they abut, so the shapes
+    are grown by CLOSE, united and shrunk back. No legal gap is as small as 2 CLOSE."""
+    if not polygons:
+        return []
+    grown = gdstk.offset(polygons, CLOSE, join="miter", use_union=True)
+    return gdstk.offset(grown, -CLOSE, join="miter")
 
 
 def touching(shapes, boxes):
@@ -177,9 +206,10 @@ def nets(shapes, cuts, labels, kit, opened=None):
     removed = {}
     for name, boxes in cuts.items():
         if opened is not None:
-            x0, y0, x1, y1 = opened
-            inside = ((boxes[:, 0] >= x0 - TOLERANCE) & (boxes[:, 1] >= y0 - TOLERANCE)
-                      & (boxes[:, 2] <= x1 + TOLERANCE) & (boxes[:, 3] <= y1 + TOLERANCE))
+            inside = np.zeros(len(boxes), dtype=bool)
+            for x0, y0, x1, y1 in ([opened] if np.ndim(opened[0]) == 0 else opened):
+                inside |= ((boxes[:, 0] >= x0 - TOLERANCE) & (boxes[:, 1] >= y0 - TOLERANCE)
+                           & (boxes[:, 2] <= x1 + TOLERANCE) & (boxes[:, 3] <= y1 + TOLERANCE))
             removed[name] = int(inside.sum())
             boxes = boxes[~inside]
         cut = kit.cut(name)
@@ -242,8 +272,7 @@ def check(gds, spec_path, kit=None, out=print):
 
     # refuse a VSS pin on a spiral without a shield
     if not shielded:
-        layers = list(kit.metals) + shield_layers(kit)
-        stray = read_labels(open_cell(gds), kit, (GROUND,), layers)[GROUND]
+        stray = stray_ground(gds, kit, draw.CELL)
         if stray:
             failures.append(f"a {GROUND} label on {stray[0][0]}, but the spiral has no shield")
 
@@ -274,12 +303,19 @@ def check(gds, spec_path, kit=None, out=print):
     if strays:
         failures.append(f"the CT net holds {', '.join(strays)}, which the tap lead is not on")
 
-    # keep the shield's ring and strips on VSS alone
     states = (("as drawn", whole), ("with the tap landing opened", found))
+    return failures + common(states, PINS, shielded, out)
+
+
+def common(states, pins, shielded, out):
+    """Failures of the shield and of loose shapes in each (state, nets)."""
+    failures = []
+
+    # keep the shield's ring and strips on VSS alone
     if shielded:
         for state, result in states:
             ground = result.pins[GROUND]
-            joined = [pin for pin in PINS if result.pins[pin] == ground]
+            joined = [pin for pin in pins if result.pins[pin] == ground]
             if joined:
                 failures.append(f"{state}, the shield's {GROUND} net holds "
                                 f"{', '.join(joined)}")
@@ -288,8 +324,9 @@ def check(gds, spec_path, kit=None, out=print):
             if off:
                 failures.append(f"{state}, {counted(len(off), 'shape')} of the shield off the "
                                 f"{GROUND} net, first {off[0].describe()}")
-        out(f"  {GROUND} net: {counted(len(found.members(found.pins[GROUND])), 'shape')} on "
-            + ", ".join(sorted({shape.metal for shape in found.members(found.pins[GROUND])})))
+        last = states[-1][1]
+        out(f"  {GROUND} net: {counted(len(last.members(last.pins[GROUND])), 'shape')} on "
+            + ", ".join(sorted({shape.metal for shape in last.members(last.pins[GROUND])})))
 
     # every shape belongs to a pin's net
     for state, result in states:
@@ -301,20 +338,102 @@ def check(gds, spec_path, kit=None, out=print):
     return failures
 
 
+def stray_ground(gds, kit, cell):
+    """Where a VSS label lies on a drawing that should have none."""
+    layers = list(kit.metals) + shield_layers(kit)
+    return read_labels(open_cell(gds, cell), kit, (GROUND,), layers)[GROUND]
+
+
+def check_pair(gds, spec_path, kit=None, out=print):
+    """Failures of the transformer cell's connectivity; found nets are printed through out."""
+    kit = kit or kitfile.load()
+    spec = read_pair(spec_path)
+    try:
+        layout = transformer.build(spec, kit)
+    except geometry.GeometryError as error:
+        raise ConnectError(f"pair file {spec_path} doesn't draw: {error}") from None
+    landings = [item for item in layout.landings if item.name.endswith("centre tap")]
+    shielded = spec.shield is not None
+    shapes, cuts, labels = read_cell(gds, kit, shielded, PAIR_CELL, PAIR_PINS)
+    out(f"{gds}: {len(shapes)} shapes, "
+        + ", ".join(f"{len(boxes)} {name}" for name, boxes in cuts.items()))
+    out(f"pair: {spec.turns} turns a winding of {spec.width:g} um {spec.metal} at "
+        f"{spec.spacing:g} um, {spec.outer:g} um outside, pattern {spec.order}, transition "
+        f"{spec.transition_metal}, " + (f"{spec.shield} shield" if shielded else "no shield"))
+    failures = []
+    if not shielded:
+        stray = stray_ground(gds, kit, PAIR_CELL)
+        if stray:
+            failures.append(f"a {GROUND} label on {stray[0][0]}, but the pair has no shield")
+
+    # as drawn, each winding's three pins on one net, and P apart from N
+    whole = nets(shapes, cuts, labels, kit)
+    out(f"as drawn: {counted(whole.count, 'net')}")
+    describe(whole, out)
+    for winding, pins in (("P", PAIR_PINS[:3]), ("N", PAIR_PINS[3:])):
+        if len({whole.pins[pin] for pin in pins}) != 1:
+            failures.append(f"as drawn, {', '.join(pins)} are not one net")
+    if whole.pins["PADP"] == whole.pins["PADN"]:
+        failures.append("as drawn, P and N are one net")
+
+    # with both tap landings' cuts taken out, each tap lead stands alone
+    found = nets(shapes, cuts, labels, kit, opened=[item.box for item in landings])
+    taken = " and ".join(f"{count} {name}" for name, count in found.removed.items() if count)
+    out(f"tap landings opened, {taken or 'no cut'} taken out: {counted(found.count, 'net')}")
+    describe(found, out)
+    for item in landings:
+        alone = nets(shapes, cuts, labels, kit, opened=item.box)
+        if not any(alone.removed.values()):
+            failures.append(f"no cut lies inside the {item.name}'s box")
+    for pad, rfo in (("PADP", "RFOP"), ("PADN", "RFON")):
+        if found.pins[pad] != found.pins[rfo]:
+            failures.append(f"{pad} and {rfo} are not one net")
+    places = {pin: found.pins[pin] for pin in ("PADP", "CTP", "PADN", "CTN")}
+    for pin in ("CTP", "CTN"):
+        others = [other for other, net in places.items() if other != pin
+                  and net == places[pin]]
+        if others:
+            failures.append(f"with the tap landings opened, {pin} shares its net with "
+                            f"{', '.join(others)}")
+        out(f"  {pin} net: " + "; ".join(shape.describe()
+                                         for shape in found.members(found.pins[pin])))
+        strays = sorted({shape.metal for shape in found.members(found.pins[pin])}
+                        - set(layout.transition))
+        if strays:
+            failures.append(f"the {pin} net holds {', '.join(strays)}, which the tap lead is "
+                            "not on")
+    if found.pins["PADP"] == found.pins["PADN"]:
+        failures.append("with the tap landings opened, P and N are one net")
+
+    states = (("as drawn", whole), ("with the tap landings opened", found))
+    return failures + common(states, PAIR_PINS, shielded, out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
-    parser.add_argument("--spec", type=Path, required=True, help="TOML file with [spiral]")
+    kind = parser.add_mutually_exclusive_group(required=True)
+    kind.add_argument("--spec", type=Path, help="TOML file with [spiral], for cell tcoil")
+    kind.add_argument("--pair", type=Path, help="TOML file with [pair], for cell tpair")
     args = parser.parse_args()
     try:
-        failures = check(args.gds, args.spec)
-        shielded = read_spec(args.spec).shield is not None
+        if args.pair:
+            failures = check_pair(args.gds, args.pair)
+            shielded = read_pair(args.pair).shield is not None
+        else:
+            failures = check(args.gds, args.spec)
+            shielded = read_spec(args.spec).shield is not None
     except (ConnectError, kitfile.KitError) as error:
         sys.exit(f"coil connect: {error}")
     if failures:
         sys.exit("coil connect: FAIL\n" + "\n".join(f"  {failure}" for failure in failures))
-    print("coil connect: PAD and RFO one net, CT alone with the tap landing opened, "
-          "all one net as drawn" + (f", the shield alone on {GROUND}" if shielded else ""))
+    ground = f", the shield alone on {GROUND}" if shielded else ""
+    if args.pair:
+        print("coil connect: PADP, RFOP and CTP one net and PADN, RFON and CTN another as "
+              "drawn, each CT alone with the tap landings opened" + ground)
+    else:
+        print("coil connect: PAD and RFO one net, CT alone with the tap landing opened, "
+              "all one net as drawn" + ground)
 
 
 if __name__ == "__main__":

@@ -22,9 +22,9 @@ def cut_centres(layout, kit):
     return centres
 
 
-def cell(layout, kit=None):
+def cell(layout, kit=None, name=CELL):
     kit = kit or kitfile.load()
-    top = gdstk.Cell(CELL)
+    top = gdstk.Cell(name)
 
     # boxes, merged on each layer
     for name in sorted({rect[0] for rect in layout.rects}):
@@ -51,10 +51,10 @@ def cell(layout, kit=None):
     return top
 
 
-def write(layout, path, kit=None):
+def write(layout, path, kit=None, name=CELL):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell(layout, kit))
+    library.add(cell(layout, kit, name))
     library.write_gds(path)
     return path

@@ -240,16 +240,21 @@ def lead_resistance(layout, kit=None, tc=None):
 
     That is the kit's high-resistance sheet and cut values with the metal at 125 C, as
     the core's path report takes them, so one figure serves every corner."""
+    return path_resistance(layout.lead, layout.transition, kit, tc)
+
+
+def path_resistance(path, transition, kit=None, tc=None):
+    """A tap lead's pieces and joints on transition, on the core path's footing."""
     kit = kit or kitfile.load()
     tc = coil_values()[0] if tc is None else tc
-    pieces = [item for item in layout.lead if isinstance(item, geometry.Piece)]
+    pieces = [item for item in path if isinstance(item, geometry.Piece)]
     if not pieces:
         raise ValueError("the layout records no tap lead")
-    sheet = 1 / sum(1 / kit.metals[name].sheet_high for name in layout.transition)
+    sheet = 1 / sum(1 / kit.metals[name].sheet_high for name in transition)
     bends = sum(first.axis != second.axis for first, second in zip(pieces[:-1], pieces[1:]))
     squares = sum(abs(piece.end - piece.start) / piece.width for piece in pieces) \
         - CORNER_SAVING * bends
-    cuts = sum(kit.cuts[name].resistance_high / count for item in layout.lead
+    cuts = sum(kit.cuts[name].resistance_high / count for item in path
                if isinstance(item, geometry.Joint) for name, count in item.cuts.items())
     return sheet * (1 + tc * (HOT - ROOM)) * squares + cuts
 

@@ -556,44 +556,43 @@ def split(items, stack, over, boxes):
     return result
 
 
-def build(spec, kit=None):
-    """Checked geometry of one spiral: metal boxes, cut boxes, pins and the PAD half's path."""
-    kit = kit or kitfile.load()
-    validate(spec, kit)
-    width_rule(spec, kit)
-    winding = WINDINGS[spec.metal]
-    transition = TRANSITIONS[spec.metal][spec.transition_metal]
-    over = OVER[spec.metal]
-    layout = Layout(spec=spec, winding=winding, transition=transition, over=over)
-    w, s, t = spec.width, spec.spacing, spec.transition
-    half = w / 2
-    stub = half + s
-    gap = t / 2
-    needs = landing_needs(spec, kit)
+class Drawing:
+    """Boxes and cut arrays as they are drawn, each box with the net it belongs to.
 
-    # A three-metal winding draws met3 last, cut back from every transition box.
-    bare = winding[:len(winding) - len(over)]
-    plain = []          # (ring, box) of the winding's own met3
-    keepouts = []       # (name, box) of the transition metal, widened by met3's spacing
+    A three-metal winding keeps its met3 aside until rejoin, which cuts it back from
+    every transition box and stitches what is left."""
 
-    def metal(stack, x0, y0, x1, y1, ring=None, name=None):
+    def __init__(self, layout, kit, needs):
+        self.layout, self.kit, self.needs = layout, kit, needs
+        self.bare = layout.winding[:len(layout.winding) - len(layout.over)]
+        self.plain = []         # (ring, box, net) of the winding's own met3
+        self.keepouts = []      # (name, box) of the transition metal, widened by met3's spacing
+        self.nets = []          # net of each box in layout.rects
+
+    def add(self, name, box, net=None):
+        self.layout.rects.append((name, *box))
+        self.nets.append(net)
+
+    def metal(self, stack, x0, y0, x1, y1, ring=None, name=None, net=None):
+        layout, kit = self.layout, self.kit
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        if stack == winding and bare:
-            plain.append((ring, box))
-            stack = over
-        if stack == transition and bare:
-            space = kit.metals[transition[-1]].min_spacing
-            keepouts.append((name, (snap(box[0] - space), snap(box[1] - space),
-                                    snap(box[2] + space), snap(box[3] + space))))
+        if stack == layout.winding and self.bare:
+            self.plain.append((ring, box, net))
+            stack = layout.over
+        if stack == layout.transition and self.bare:
+            space = kit.metals[layout.transition[-1]].min_spacing
+            self.keepouts.append((name, (snap(box[0] - space), snap(box[1] - space),
+                                         snap(box[2] + space), snap(box[3] + space))))
         for metal_name in stack:
-            layout.rects.append((metal_name, *box))
+            self.add(metal_name, box, net)
         for lower, upper in zip(stack[:-1], stack[1:]):
             layout.cuts.append((kit.cut_between(lower, upper).name, *box))
         return box
 
-    def landing(name, x0, y0, x1, y1, place):
+    def landing(self, name, x0, y0, x1, y1, place, net=None):
+        layout, kit, needs = self.layout, self.kit, self.needs
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        metal(transition, *box, name=place)
+        self.metal(layout.transition, *box, name=place, net=net)
         record = Landing(name, box, dict(needs))
         for cut in needs:
             layout.cuts.append((cut, *box))
@@ -606,6 +605,143 @@ def build(spec, kit=None):
                                     f"{cut} carry {carried:.3f} A, below {current:.3f} A; "
                                     "raise width or outer", piece=f"{cut} array")
         return box
+
+    def rejoin(self):
+        """Cut the winding's met3 back from the transition metal and stitch what is left;
+        the boxes kept."""
+        layout, kit = self.layout, self.kit
+        if not self.bare:
+            return []
+        cut = kit.cut_between(*layout.winding[:2])
+        kept = []
+        for ring, box, net in self.plain:
+            for part, names in carve(box, self.keepouts):
+                kept.append(part)
+                self.add(self.bare[0], part, net)
+                layout.cuts.append((cut.name, *part))
+                if not names:
+                    continue
+
+                # met3's share leaves and rejoins through the via3 beside each cut
+                current = share(kit, layout.winding, self.bare[0])
+                count = cut_count(part, cut)
+                where = (f"{cut.name} beside the met3 cut at {' and '.join(sorted(names))} "
+                         f"in ring {ring + 1}")
+                layout.rejoins.append(Landing(where, part, {cut.name: current},
+                                              {cut.name: count}))
+                if count * cut.rating < current - 1e-12:
+                    raise GeometryError("outer", f"{where}: {count} {cut.name} carry "
+                                        f"{count * cut.rating:.3f} A, below {current:.3f} A; "
+                                        "raise outer or width", piece=f"{cut.name} array")
+        return kept
+
+
+def upright(side):
+    """Frame of the middle of the top (side 1) or bottom (-1): u along x, v out from the centre."""
+    return lambda u0, v0, u1, v1: (u0, side * v0, u1, side * v1)
+
+
+def crossing(drawing, frame, outer, inner, name, nets=(None, None)):
+    """A crossing between rings outer and inner at the middle of a side, in that side's
+    frame (u along the side, v out from the centre); its landing lengths, inner ring first.
+
+    The path from the outer ring at u < 0 to the inner ring at u > 0 jogs across on the
+    winding (nets[0]), and the other dives through a column of transition metal that fills
+    both rows over the transition space (nets[1])."""
+    layout, kit = drawing.layout, drawing.kit
+    spec, winding, transition = layout.spec, layout.winding, layout.transition
+    half = spec.width / 2
+    stub = half + spec.spacing
+    gap = spec.transition / 2
+    outer_row, inner_row = spec.ring(outer), spec.ring(inner)
+    jog, dive = nets
+    drawing.metal(winding, *frame(-half, inner_row + half, half, outer_row - half), outer,
+                  net=jog)
+    drawing.metal(transition, *frame(-gap, inner_row - half, gap, outer_row + half), name=name,
+                  net=dive)
+    if stub > gap:
+        drawing.metal(transition, *frame(-stub, inner_row - half, -gap, inner_row + half),
+                      name=name, net=dive)
+        drawing.metal(transition, *frame(gap, outer_row - half, stub, outer_row + half),
+                      name=name, net=dive)
+    lengths = []
+    for row, sign, ring in ((inner_row, -1, inner), (outer_row, 1, outer)):
+        length, cut, count = landing_length(kit, drawing.needs, row - half, row + half)
+        available = spec.ring(ring) - spec.spacing
+        if length > available:
+            raise GeometryError("outer", f"{name}: its {cut} array of {count} needs "
+                                f"{length:.2f} um along ring {ring + 1}, which has "
+                                f"{available:.2f} um; raise outer or width", piece="via array")
+        drawing.landing(f"{name}, ring {ring + 1}",
+                        *frame(sign * stub, row - half, sign * (stub + length), row + half),
+                        name, net=dive)
+        lengths.append(length)
+    return tuple(lengths)
+
+
+def tap_landing(drawing, frame, ring, name, net=None):
+    """The centre tap's landing at the middle of ring's row, in that side's frame; its length."""
+    spec = drawing.layout.spec
+    half = spec.width / 2
+    row = spec.ring(ring)
+    available = 2 * (row + half)
+    length, cut, count = landing_length(drawing.kit, drawing.needs, row - half, row + half)
+    if length > available:
+        raise GeometryError("outer", f"{name}: its {cut} array of {count} needs "
+                            f"{length:.2f} um along the innermost ring, which has "
+                            f"{available:.2f} um; raise outer or width", piece="via array")
+    reach = max(length / 2, spec.tap / 2)
+    place = f"the {name}"
+    drawing.metal(drawing.layout.transition, *frame(-reach, row - half, reach, row + half),
+                  name=place, net=net)
+    drawing.landing(name, *frame(-length / 2, row - half, length / 2, row + half), place,
+                    net=net)
+    return length
+
+
+def entry(layout, kit, boxes, name):
+    """Check that a port's entry on met5 sends the lower metals' shares down the stitching."""
+    winding = layout.winding
+    if len(winding) < 2:
+        return
+    boxes = [(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+             for x0, y0, x1, y1 in boxes]
+    record = Landing(name, boxes[1], {})
+    for level, (lower, upper) in enumerate(zip(winding[:-1], winding[1:])):
+        stitch = kit.cut_between(lower, upper)
+        current = sum(share(kit, winding, metal) for metal in winding[:level + 1])
+        count = sum(cut_count(box, stitch) for box in boxes)
+        record.needs[stitch.name] = current
+        record.counts[stitch.name] = count
+        if count * stitch.rating < current - 1e-12:
+            raise GeometryError("width", f"{stitch.name} array at {name}: {count} "
+                                f"{stitch.name} carry {count * stitch.rating:.3f} A, "
+                                f"below {current:.3f} A; raise width or outer",
+                                piece=f"{stitch.name} array")
+    layout.landings.append(record)
+
+
+def bounds(layout):
+    xs = [box[1] for box in layout.rects] + [box[3] for box in layout.rects]
+    ys = [box[2] for box in layout.rects] + [box[4] for box in layout.rects]
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
+def build(spec, kit=None):
+    """Checked geometry of one spiral: metal boxes, cut boxes, pins and the PAD half's path."""
+    kit = kit or kitfile.load()
+    validate(spec, kit)
+    width_rule(spec, kit)
+    winding = WINDINGS[spec.metal]
+    transition = TRANSITIONS[spec.metal][spec.transition_metal]
+    over = OVER[spec.metal]
+    layout = Layout(spec=spec, winding=winding, transition=transition, over=over)
+    w = spec.width
+    half = w / 2
+    stub = half + spec.spacing
+    gap = spec.transition / 2
+    drawing = Drawing(layout, kit, landing_needs(spec, kit))
+    metal = drawing.metal
 
     # find where each half-ring ends at the middle of a side
     def end(ring, side, left):
@@ -643,101 +779,33 @@ def build(spec, kit=None):
     # draw each crossing: P1 jogs on the winding, P2 dives through the column
     for index in range(spec.turns - 1):
         side = spec.crossing_side(index)
-        outer_row = side * spec.ring(index)
-        inner_row = side * spec.ring(index + 1)
-        column = f"crossing {index + 1}"
-        metal(winding, -half, inner_row + side * half, half, outer_row - side * half, index)
-        low, high = sorted((inner_row - side * half, outer_row + side * half))
-        metal(transition, -gap, low, gap, high, name=column)
-        if stub > gap:
-            metal(transition, -stub, inner_row - half, -gap, inner_row + half, name=column)
-            metal(transition, gap, outer_row - half, stub, outer_row + half, name=column)
-        lengths = []
-        for row, sign, ring in ((inner_row, -1, index + 1), (outer_row, 1, index)):
-            length, cut, count = landing_length(kit, needs, row - half, row + half)
-            available = spec.ring(ring) - s
-            if length > available:
-                raise GeometryError("outer", f"crossing {index + 1}: its {cut} array of {count} "
-                                    f"needs {length:.2f} um along ring {ring + 1}, which has "
-                                    f"{available:.2f} um; raise outer or width",
-                                    piece="via array")
-            landing(f"crossing {index + 1}, ring {ring + 1}", sign * stub, row - half,
-                    sign * (stub + length), row + half, column)
-            lengths.append(length)
-        layout.crossings.append((index, side, tuple(lengths)))
+        lengths = crossing(drawing, upright(side), index, index + 1, f"crossing {index + 1}")
+        layout.crossings.append((index, side, lengths))
 
     # land the tap on the innermost ring and lead it out to the right
-    inner = spec.ring(spec.turns - 1)
-    row = spec.tap_side * inner
-    available = 2 * (inner + half)
-    length, cut, count = landing_length(kit, needs, row - half, row + half)
-    if length > available:
-        raise GeometryError("outer", f"centre tap: its {cut} array of {count} needs "
-                            f"{length:.2f} um along the innermost ring, which has "
-                            f"{available:.2f} um; raise outer or width", piece="via array")
-    reach = max(length / 2, spec.tap / 2)
-    metal(transition, -reach, row - half, reach, row + half, name="the centre tap")
-    landing("centre tap", -length / 2, row - half, length / 2, row + half, "the centre tap")
+    row = spec.tap_side * spec.ring(spec.turns - 1)
+    layout.ct_landing = tap_landing(drawing, upright(spec.tap_side), spec.turns - 1,
+                                    "centre tap")
     tap = spec.tap / 2
     metal(transition, -tap, -spec.tap_side * tap, tap, row - spec.tap_side * half,
           name="the tap lead")
     metal(transition, tap, -tap, spec.outer / 2 + LEAD, tap, name="the tap lead")
     layout.labels.append((transition[-1], "CT", snap(spec.outer / 2 + LEAD / 2), 0.0))
-    layout.ct_landing = length
 
-    # cut the winding's met3 back from the transition metal and stitch what is left
-    cut = kit.cut_between(*winding[:2]) if bare else None
-    kept = []
-    for ring, box in plain:
-        for part, names in carve(box, keepouts):
-            kept.append(part)
-            layout.rects.append((bare[0], *part))
-            layout.cuts.append((cut.name, *part))
-            if not names:
-                continue
-
-            # met3's share leaves and rejoins through the via3 beside each cut
-            current = share(kit, winding, bare[0])
-            count = cut_count(part, cut)
-            where = (f"{cut.name} beside the met3 cut at {' and '.join(sorted(names))} "
-                     f"in ring {ring + 1}")
-            layout.rejoins.append(Landing(where, part, {cut.name: current}, {cut.name: count}))
-            if count * cut.rating < current - 1e-12:
-                raise GeometryError("outer", f"{where}: {count} {cut.name} carry "
-                                    f"{count * cut.rating:.3f} A, below {current:.3f} A; "
-                                    "raise outer or width", piece=f"{cut.name} array")
-
-    # check that PAD's entry on met5 can send the lower metals' shares down the stitching
-    if len(winding) > 1:
-        a = spec.ring(0)
-        boxes = [(-gap - w, -spec.outer / 2 - LEAD, -gap, -spec.outer / 2),
-                 (-(a + half), -a - half, -gap, -a + half)]
-        record = Landing("PAD entry", boxes[1], {})
-        for level, (lower, upper) in enumerate(zip(winding[:-1], winding[1:])):
-            stitch = kit.cut_between(lower, upper)
-            current = sum(share(kit, winding, name) for name in winding[:level + 1])
-            count = sum(cut_count(tuple(snap(v) for v in box), stitch) for box in boxes)
-            record.needs[stitch.name] = current
-            record.counts[stitch.name] = count
-            if count * stitch.rating < current - 1e-12:
-                raise GeometryError("width", f"{stitch.name} array at PAD entry: {count} "
-                                    f"{stitch.name} carry {count * stitch.rating:.3f} A, "
-                                    f"below {current:.3f} A; raise width or outer",
-                                    piece=f"{stitch.name} array")
-        layout.landings.append(record)
+    kept = drawing.rejoin()
+    a = spec.ring(0)
+    entry(layout, kit, [(-gap - w, -spec.outer / 2 - LEAD, -gap, -spec.outer / 2),
+                        (-(a + half), -a - half, -gap, -a + half)], "PAD entry")
 
     layout.pad_path = centre_line(spec)
     layout.halves = (drawn_half(layout, kit, True, 1), drawn_half(layout, kit, False, -1))
     layout.lead = drawn_lead(layout, kit)
 
     # where the winding lost its met3, its pieces run on the metals over the cut
-    if bare:
+    if drawing.bare:
         layout.halves = tuple(split(half, winding, over, kept) for half in layout.halves)
 
     if spec.shield:
         draw_shield(layout, kit)
-
-    xs = [box[1] for box in layout.rects] + [box[3] for box in layout.rects]
-    ys = [box[2] for box in layout.rects] + [box[4] for box in layout.rects]
-    layout.bbox = (min(xs), min(ys), max(xs), max(ys))
+    layout.bbox = bounds(layout)
     return layout

@@ -144,20 +144,21 @@ def table(l_half):
     return rows
 
 
-def lead_width(spec, kit=None, budget=None):
+def lead_width(spec, kit=None, budget=None, build=geometry.build,
+               resistance=figures.lead_resistance):
     """The narrowest tap lead, on the strike's floor or wider, within the lead's budget.
 
     The lead's resistance goes as a / width + b, since its length and its landing do
-    not move with its width, so two drawings fix the width that meets the budget."""
+    not move with its width, so two drawings fix the width that meets the budget. build
+    and resistance draw the coil and give its worst lead, the spiral's by default."""
     kit = kit or kitfile.load()
     budget = figures.LEAD_BUDGET if budget is None else budget
     floor = geometry.least_width(kit, geometry.TRANSITIONS[spec.metal][spec.transition_metal])
     wide = dataclasses.replace(spec, tap_width=2 * floor, shield=None)
-    resistance = {width: figures.lead_resistance(
-        geometry.build(dataclasses.replace(wide, tap_width=width), kit), kit)
-        for width in (floor, 2 * floor)}
-    slope = (resistance[floor] - resistance[2 * floor]) / (1 / floor - 1 / (2 * floor))
-    rest = resistance[floor] - slope / floor
+    ohms = {width: resistance(build(dataclasses.replace(wide, tap_width=width), kit), kit)
+            for width in (floor, 2 * floor)}
+    slope = (ohms[floor] - ohms[2 * floor]) / (1 / floor - 1 / (2 * floor))
+    rest = ohms[floor] - slope / floor
     if budget <= max(rest, 0.0):
         raise SearchError(f"no tap lead width meets a budget of {budget:g} ohm (its landing "
                           f"and bend give {rest:.3f} ohm)")
