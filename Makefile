@@ -8,7 +8,7 @@ CONFIG := signoff/daupad.toml
 BENCHES := rf rf_drawn tone esd_pos esd_neg ramp leak idd esd_dc model
 JOBS ?= 4
 
-.PHONY: all venv gmid esd gds picture pad coil coil-search coil-picture coil-drc coil-connect pad-drc pad-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
+.PHONY: all venv gmid esd gds picture pad coil coil-search coil-picture coil-drc coil-connect pair-coil pair-connect pad-drc pad-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
 
 all: gds picture coil-picture results
 
@@ -70,6 +70,18 @@ coil-drc: coil
 
 coil-connect: build/coil/tcoil.gds
 	$(PY) -m coil.connect build/coil/tcoil.gds --spec coil/tcoil.toml
+
+# symmetric transformer for the balun-fed pair: drawn, its DRC and its picture, and its
+# connectivity
+build/coil/tpair.gds: $(VENV)/done coil/tpair.toml $(wildcard coil/*.py)
+	$(PY) -m coil.pair coil/tpair.toml $@
+
+pair-coil: build/coil/tpair.gds
+	$(PY) -m coil.drc build/coil/tpair.gds build/coil/drc_tpair tpair
+	$(PY) -m coil.picture build/coil/tpair.gds doc/tpair.png
+
+pair-connect: build/coil/tpair.gds
+	$(PY) -m coil.connect build/coil/tpair.gds --pair coil/tpair.toml
 
 # whole pad in one cell: bond pad, coil and core with their leads, its strike paths and
 # its picture

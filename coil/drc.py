@@ -61,12 +61,13 @@ def run(gds, folder, top=draw.CELL):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m coil.drc GDS FOLDER")
-    gds, folder = sys.argv[1:]
-    print(f"running the kit's KLayout deck on {gds}")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: python -m coil.drc GDS FOLDER [CELL]")
+    gds, folder = sys.argv[1:3]
+    top = sys.argv[3] if len(sys.argv) == 4 else draw.CELL
+    print(f"running the kit's KLayout deck on cell {top} of {gds}")
     try:
-        counts = run(gds, folder)
+        counts = run(gds, folder, top)
     except (DrcError, kitfile.KitError) as error:
         sys.exit(f"coil DRC: {error}")
     for rule, count in sorted(counts.items()):
