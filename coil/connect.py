@@ -252,14 +252,19 @@ def describe(found, out):
         out(f"  net {index + 1}: {names} ({counted(len(found.members(index)), 'shape')})")
 
 
+def drawing(spec_path, kit, read, build, kind):
+    """The spec in a file and the layout it draws."""
+    spec = read(spec_path)
+    try:
+        return spec, build(spec, kit)
+    except geometry.GeometryError as error:
+        raise ConnectError(f"{kind} file {spec_path} doesn't draw: {error}") from None
+
+
 def check(gds, spec_path, kit=None, out=print):
     """Failures of the coil cell's connectivity; found nets are printed through out."""
     kit = kit or kitfile.load()
-    spec = read_spec(spec_path)
-    try:
-        layout = geometry.build(spec, kit)
-    except geometry.GeometryError as error:
-        raise ConnectError(f"spiral file {spec_path} doesn't draw: {error}") from None
+    spec, layout = drawing(spec_path, kit, read_spec, geometry.build, "spiral")
     landing = next(item for item in layout.landings if item.name == "centre tap")
     shielded = spec.shield is not None
     shapes, cuts, labels = read_cell(gds, kit, shielded)
@@ -347,11 +352,7 @@ def stray_ground(gds, kit, cell):
 def check_pair(gds, spec_path, kit=None, out=print):
     """Failures of the transformer cell's connectivity; found nets are printed through out."""
     kit = kit or kitfile.load()
-    spec = read_pair(spec_path)
-    try:
-        layout = transformer.build(spec, kit)
-    except geometry.GeometryError as error:
-        raise ConnectError(f"pair file {spec_path} doesn't draw: {error}") from None
+    spec, layout = drawing(spec_path, kit, read_pair, transformer.build, "pair")
     landings = [item for item in layout.landings if item.name.endswith("centre tap")]
     shielded = spec.shield is not None
     shapes, cuts, labels = read_cell(gds, kit, shielded, PAIR_CELL, PAIR_PINS)

@@ -127,8 +127,9 @@ class Pattern:
 
 
 @dataclass
-class Layout:
-    spec: Spec
+class Drawn:
+    """What every coil draws: its boxes, cut arrays, pins and landings."""
+    spec: object
     winding: tuple
     transition: tuple
     over: tuple = ()
@@ -137,13 +138,17 @@ class Layout:
     labels: list = field(default_factory=list)      # (metal, text, x, y)
     landings: list = field(default_factory=list)
     rejoins: list = field(default_factory=list)     # via3 beside each cut in the winding's met3
+    shield: Pattern = None
+    bbox: tuple = None
+
+
+@dataclass
+class Layout(Drawn):
     pad_path: list = field(default_factory=list)    # centre-line, PAD to CT
     crossings: list = field(default_factory=list)   # (index, side, landing lengths)
     ct_landing: float = 0.0
     halves: tuple = ()      # PAD and RFO halves as drawn, pin to tap landing
     lead: list = field(default_factory=list)        # tap landing to the CT pin
-    shield: Pattern = None
-    bbox: tuple = None
 
 
 def snap(value):
@@ -441,6 +446,12 @@ def centre_line(spec):
     return path
 
 
+def joints(layout, kit):
+    """The cut that joins the transition metal to the winding, and the landings by name."""
+    return (kit.cut_between(layout.transition[-1], layout.over[0]).name,
+            {landing.name: landing for landing in layout.landings})
+
+
 def drawn_half(layout, kit, over_even, mirror):
     """Pieces and joints of one half as drawn, from its pin to the tap landing.
 
@@ -449,8 +460,7 @@ def drawn_half(layout, kit, over_even, mirror):
     over_even is set (or odd and not), and otherwise dives through the column."""
     spec = layout.spec
     winding, transition = layout.winding, layout.transition
-    joint = kit.cut_between(transition[-1], layout.over[0]).name
-    landings = {landing.name: landing for landing in layout.landings}
+    joint, landings = joints(layout, kit)
     w, half = spec.width, spec.width / 2
     stub = half + spec.spacing
     items = []
@@ -507,8 +517,8 @@ def drawn_half(layout, kit, over_even, mirror):
 def drawn_lead(layout, kit):
     """The tap lead as drawn, from the tap landing out to the CT pin."""
     spec = layout.spec
-    joint = kit.cut_between(layout.transition[-1], layout.over[0]).name
-    landing = next(item for item in layout.landings if item.name == "centre tap")
+    joint, landings = joints(layout, kit)
+    landing = landings["centre tap"]
     row = spec.tap_side * spec.ring(spec.turns - 1)
     return [Joint({joint: landing.counts[joint]}),
             Piece(layout.transition, 1, 0.0, row, 0.0, spec.tap),

@@ -58,23 +58,12 @@ class PairSpec:
 
 
 @dataclass
-class PairLayout:
-    spec: PairSpec
-    winding: tuple
-    transition: tuple
-    over: tuple = ()
-    rects: list = field(default_factory=list)       # (metal, x0, y0, x1, y1)
+class PairLayout(geometry.Drawn):
     nets: list = field(default_factory=list)        # "P", "N" or "VSS" for each box
-    cuts: list = field(default_factory=list)
-    labels: list = field(default_factory=list)
-    landings: list = field(default_factory=list)
-    rejoins: list = field(default_factory=list)
     crossings: list = field(default_factory=list)   # (middle, outer ring, inner ring, lengths)
     ct_landings: tuple = ()                         # P's and N's tap landing lengths
     halves: tuple = ()      # P1, P2, N1 and N2 as drawn, pin to tap landing
     leads: tuple = ()       # P's and N's tap leads, landing to pin
-    shield: geometry.Pattern = None
-    bbox: tuple = None
     orientation: str = "mirrored"
 
 
@@ -189,12 +178,10 @@ def trace(layout, kit, half, lengths):
     """Pieces and joints of one half as drawn, from its pin to its tap landing."""
     spec = layout.spec
     winding, transition = layout.winding, layout.transition
-    joint = kit.cut_between(transition[-1], layout.over[0]).name
-    landings = {landing.name: landing for landing in layout.landings}
-    w, half_width = spec.width, spec.width / 2
-    stub = half_width + spec.spacing
+    joint, landings = geometry.joints(layout, kit)
+    w = spec.width
+    stub = w / 2 + spec.spacing
     middles, corners = visits(spec, half)
-    order = spec.order
     items = []
     here = None
 
@@ -208,9 +195,10 @@ def trace(layout, kit, half, lengths):
 
     # port lead down to ring 0
     start = side(middles[0], corners[0])
-    go(middles[0], start * (spec.transition / 2 + half_width), spec.outer / 2 + geometry.LEAD,
+    go(middles[0], start * (spec.transition / 2 + w / 2), spec.outer / 2 + geometry.LEAD,
        winding)
-    go(middles[0], start * (spec.transition / 2 + half_width), spec.ring(0), winding)
+    go(middles[0], start * (spec.transition / 2 + w / 2), spec.ring(0), winding)
+    order = spec.order
     for index, ring in enumerate(order):
         a = spec.ring(ring)
         corner = corners[index]
@@ -388,9 +376,8 @@ def build(spec, kit=None, orientation="mirrored"):
 
 def lead_path(layout, kit, middle, route, name):
     """A tap lead as drawn, from its landing out to its pin."""
-    joint = kit.cut_between(layout.transition[-1], layout.over[0]).name
-    landing = next(item for item in layout.landings if item.name == name)
-    items = [Joint({joint: landing.counts[joint]})]
+    joint, landings = geometry.joints(layout, kit)
+    items = [Joint({joint: landings[name].counts[joint]})]
     points = [point(middle, u, v) for u, v in route]
     for (x0, y0), (x1, y1) in zip(points[:-1], points[1:]):
         axis = 0 if abs(y1 - y0) < 1e-9 else 1

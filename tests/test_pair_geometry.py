@@ -170,7 +170,7 @@ def test_mirrored_windings_aid_for_differential_current(kit_values):
 
 OTHERS = {
     "chosen": None,
-    "three turns": {"turns": 3, "shield": None, "tap_width": 33.22},
+    "three turns": {"turns": 3, "shield": None, "tap_width": 33.22, "pattern": None},
     "met5 over met4": {"outer": 300.0, "width": 12.0, "transition": 26.0, "metal": "met5",
                        "transition_metal": "met4", "tap_width": 38.72},
 }
