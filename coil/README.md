@@ -125,6 +125,103 @@ low, high = coil.search.k_range(l_half)
 
 `coil.figures.q_solved(layout)` gives each half's Q at 2.45 GHz from the filament solve.
 
+## Symmetric transformer
+
+The balun-fed pad pair needs its two T-coils as the two windings of one symmetric
+transformer (ASITIC Documentation: Creation, section Balun). `coil.transformer` draws it
+as cell `tpair`: two interleaved, centre-tapped symmetric windings, P and N, that form a
+six-port. P's ports leave the bottom of ring 0 and N's leave the top. It shares the
+spiral's crossings, landings, width rule, met3 cut and rejoin, shield and lattice of
+cuts, so every rule in the sections above holds for it as well. You describe it with
+`transformer.PairSpec`, which takes the spiral's parameters and one more.
+
+| parameter | meaning |
+|---|---|
+| `turns` | integer turns of each winding, so the pair has 2 `turns` rings |
+| `tap_width` | width of both tap leads |
+| `pattern` | ring of each quarter-turn of the PADP half, by default `(0, 1, ..., 2 turns - 1)` |
+
+The other parameters mean what they mean for the spiral, and one width serves both
+windings. A geometry that can't be drawn raises `GeometryError` naming the parameter.
+
+### Pattern
+
+The PADP half (P1) leaves PADP on ring 0 and runs clockwise, a quarter-turn at a time,
+from the middle of the bottom to the middle of the left side, then to the top, the right
+side and the bottom again. `pattern` gives the ring that each of its 2 `turns`
+quarter-turns takes. The other halves are mirror images of P1's rings: the RFOP half (P2)
+about x = 0, the PADN half (N1) about y = 0 and the RFON half (N2) about both. Every ring
+is therefore shared by all four halves, one quadrant each, and `pattern` must take each
+ring exactly once, start on ring 0 and end on the innermost ring.
+
+Every middle of a side is a crossing where a half changes ring. At the middles of the
+left and right sides a P half crosses an N half, and at the top and bottom the two halves
+of one winding cross, as in the spiral. A crossing jumps as many rings as two neighbours
+in `pattern` differ by. Each crossing takes the whole transition space at its middle,
+so two crossings there must not share a ring, and a pattern whose crossings overlap is
+refused. Patterns that jump two or three rings need braided crossings, which are not
+drawn yet, so today the only pattern that draws is the plain one for each turn count.
+
+### Orientation
+
+N is P mirrored about y = 0, the axis perpendicular to P's own symmetry axis, so PADN is
+the mirror image of PADP. With each half's current taken from its PAD towards its RFO,
+P circulates one way and N the other, so every mutual inductance between a P half and
+an N half is negative and the windings aid for differential current. A half-turn
+rotation of P would keep its sense of circulation and aid for common current instead.
+`build(spec, orientation="turned")` draws that case for tests alone. Because P is
+symmetric about x = 0, the turned pair has the same metal with PADN and RFON swapped.
+
+`transformer.inductances(layout)` gives Greenhouse's sums between the four halves'
+centre lines, in the order P1, P2, N1, N2, with each half's current from its PAD
+towards its RFO. On a small pair (two turns a winding of 8 um at 2 um, 218 um outside)
+they give 0.499 nH a half, P1 to P2 +0.233 nH, P1 to N1 -0.300 nH and P1 to N2
+-0.211 nH, and the turned pair gives +0.211 and +0.300 nH.
+
+### Taps and leads
+
+Each winding's tap lands on the innermost ring, at the bottom for P and at the top for N
+with an even count of turns (the other way round with an odd count). Its lead runs on
+the transition metal into the opening, along the innermost ring, and out under the rings
+on the right of the middle, halfway between the crossings' landings and the corners, so
+that the winding's met3 keeps enough via3 on both sides of its cut. Each lead leaves the
+cell on its tap's side. Both leads are held to the spiral's 0.3 ohm on the core path's
+footing (`transformer.lead_resistances`, section Tap lead), and `search.lead_width`
+gives the narrowest width that meets it when you pass it `transformer.build` and
+`transformer.worst_lead`.
+
+| pin | metal | place |
+|---|---|---|
+| PADP, RFOP | met5 | feet of the port leads below ring 0, PADP on the left |
+| PADN, RFON | met5 | feet of the port leads above ring 0, PADN on the left |
+| CTP, CTN | transition metal (top layer) | ends of the tap leads, right of the middle |
+| VSS | met1 | middle of the shield's ring on the left, with `shield` only |
+
+`PairLayout` has the spiral layout's fields where they apply, and `nets`, the net (`P`,
+`N` or `VSS`) of each box in `rects`. `halves` holds the current paths of P1, P2, N1 and
+N2 as pieces and joints from each pin to its tap landing, where both halves of a winding
+end on one point. `leads` holds P's and N's tap lead from its landing to its pin, and
+`ct_landings` the lengths of both tap landings.
+
+### First transformer
+
+`make pair-coil` draws the pair kept in `coil/tpair.toml` as `build/coil/tpair.gds`,
+prints its sums and tap leads, runs the kit's KLayout deck on it and draws
+`doc/tpair.png`. It fails on a tap lead over its budget, on windings that do not aid
+for differential current and on any DRC violation, and takes about 30 s on one thread.
+It does not solve the pair. `make pair-connect` checks its connectivity.
+
+| figure | value |
+|---|---|
+| windings | 2 turns each of 9 um met3+met4+met5 at 2 um, 250 um outside, pattern (0, 1, 2, 3) |
+| transition | met3, 17.76 um |
+| tap leads | 30.4 um, 0.299 ohm each |
+| shield | poly |
+| drawn size | 270.2 x 270.2 um |
+| L of a half | 0.587 nH |
+| P1 to P2, P1 to N1, P1 to N2 | +0.278, -0.357, -0.252 nH |
+| DRC | 0 violations |
+
 ## Figures
 
 Inductance is Greenhouse's sum over the centre-line pieces of both halves. A piece's
@@ -460,6 +557,23 @@ PAD, RFO and CT, and every poly, li1 and met1 shape is on the VSS net. A drawing
 VSS label fails against a spiral without a shield, and one without a VSS label fails
 against a spiral with one.
 
+Each metal's polygons are merged by growing them 1 nm, uniting and shrinking them back,
+because gdstk's union can leave a comb of strips apart from the bar that they only abut.
+
+For the transformer, `--pair coil/tpair.toml` reads the `[pair]` table (with `pattern`
+as a list) and cell `tpair`, and opens both tap landings at once. It passes when:
+
+| state | condition |
+|---|---|
+| as drawn | PADP, RFOP and CTP are one net, PADN, RFON and CTN another |
+| tap landings opened | at least one cut was taken out of each landing |
+| tap landings opened | PADP and RFOP are one net, PADN and RFON another |
+| tap landings opened | CTP and CTN are each alone, and hold only the transition metals |
+| both | P's metal and N's never share a net, and every shape is on the net of a pin |
+
+The shield is checked as for the spiral. `tests/faults/tpair_ctn_merge.patch` leaves P's
+met3 uncut over the CTN lead, and the check must catch it.
+
 It exits non-zero with a plain message on any failure, and also on a missing or
 unreadable GDS or spiral file, a missing or doubled label, or a spiral that doesn't
 draw. A GDS drawn from a spiral whose tap landing lies elsewhere fails too.
@@ -471,7 +585,9 @@ lead, and the check must catch it.
 The kit's KLayout deck, run by `make coil-drc` and by `tests/test_coil_drc.py`, checks
 front end, back end, grid and floating metal on one thread. The tests draw a small
 spiral of each stack, three-metal spirals of 3 and 4 turns, and two spirals over a poly
-shield, and each must be clean. The deck has no density rule, because the kit keeps its
+shield, and each must be clean. `tests/test_pair_geometry.py` draws the chosen
+transformer, one of three turns a winding and one of met5 over met4, and each must be
+clean too. The deck has no density rule, because the kit keeps its
 density checks in a separate deck for the whole chip, which is not run on the cell.
 A trial signoff configuration of the cell, not kept, was clean in signoff's DRC, but
 signoff can't run LVS or extraction on a cell with no device, so the coil has no signoff
