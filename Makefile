@@ -73,8 +73,8 @@ coil-connect: build/coil/tcoil.gds
 
 # symmetric transformer for the balun-fed pair: drawn, its DRC and its picture, and its
 # connectivity
-build/coil/tpair.gds: $(VENV)/done coil/tpair.toml $(wildcard coil/*.py)
-	$(PY) -m coil.pair coil/tpair.toml $@
+build/coil/tpair.gds build/coil/tpair.json &: $(VENV)/done coil/tpair.toml $(wildcard coil/*.py)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m coil.pair coil/tpair.toml build/coil/tpair.gds --solve build/coil/tpair.json
 
 pair-coil: build/coil/tpair.gds
 	$(PY) -m coil.drc build/coil/tpair.gds build/coil/drc_tpair tpair

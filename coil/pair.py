@@ -1,24 +1,33 @@
 """Draw the chosen symmetric transformer."""
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from . import connect
 from . import draw
 from . import figures
+from . import filaments
 from . import geometry
 from . import kit as kitfile
 from . import transformer
 
 ROOT = Path(__file__).resolve().parent.parent
+F_Q = 2.45e9
+# The pair's filaments at the spiral's mesh exceed one solve's limit, so the mesh is
+# drawn a fifth coarser; on the chosen spiral that moves l_half by under 0.1%.
+REFINE = 0.8
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="TOML file with [pair]")
     parser.add_argument("gds", type=Path, help="GDS to write, cell tpair")
+    parser.add_argument("--solve", type=Path, help="solve the pair and write its figures here")
     args = parser.parse_args()
 
     # read and draw the pair
@@ -50,10 +59,61 @@ def main():
     path = draw.write(layout, args.gds, kit, connect.PAIR_CELL)
     print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} in "
           f"{time.time() - start:.1f} s")
+    if args.solve:
+        solve(layout, kit, spec, args.solve)
     if max(leads) > figures.LEAD_BUDGET:
         sys.exit(f"pair: a tap lead takes more than {figures.LEAD_BUDGET:g} ohm of the strike")
     if not (sums[0, 2] < 0 and sums[0, 3] < 0):
         sys.exit("pair: the windings do not aid for differential current")
+
+
+def solve(layout, kit, spec, target):
+    """Solve the four halves, print the pair's figures and write them as JSON."""
+    start = time.time()
+    solution = filaments.solve_pair(layout, kit, refine=REFINE,
+                                    log=lambda text: print(f"  solving {text}", flush=True))
+    found = filaments.pair_figures(solution)
+    caps = figures.pair_capacitances(layout, kit)
+    print(f"solved in {time.time() - start:.1f} s, {solution.halves.count} filaments")
+    dc = int(np.argmin(np.abs(found.frequencies)))
+    rf = int(np.argmin(np.abs(found.frequencies - F_Q)))
+    rows = [("half", "L nH", "R ohm", "Q")]
+    for index, name in enumerate(filaments.PAIR_HALVES):
+        rows.append((name, f"{found.l_halves[rf, index] * 1e9:.4f}",
+                     f"{found.r_halves[rf, index]:.3f}", f"{found.q_halves[rf, index]:.2f}"))
+    for row in rows:
+        print("  " + "  ".join(f"{cell:>10s}" for cell in row))
+    print(f"differential at 2.45 GHz: L_d {found.l_d[rf] * 1e9:.4f} nH, k_d {found.k_d[rf]:.3f}, "
+          f"Q_d {found.q_d[rf]:.2f}; at DC L_d {found.l_d[dc] * 1e9:.4f} nH, k_d "
+          f"{found.k_d[dc]:.3f}")
+    print(f"common at 2.45 GHz: L_c {found.l_c[rf] * 1e9:.4f} nH, k_c {found.k_c[rf]:.3f}")
+    print("capacitance, fF: ground P " + ", ".join(f"{v * 1e15:.1f}" for v in caps.ground["P"])
+          + "; P to N " + ", ".join(f"{v * 1e15:.1f}" for v in np.asarray(caps.between).ravel())
+          + f"; tap leads {caps.lead['P'] * 1e15:.1f} and {caps.lead['N'] * 1e15:.1f}")
+    (x0, y0), (x1, y1) = layout.bbox[:2], layout.bbox[2:]
+    result = {
+        "spec": {key: (list(value) if isinstance(value, tuple) else value)
+                 for key, value in vars(spec).items()},
+        "area_um": [x1 - x0, y1 - y0],
+        "filaments": solution.halves.count,
+        "l_halves_nh": {"dc": list(found.l_halves[dc] * 1e9), "f_q": list(found.l_halves[rf] * 1e9)},
+        "r_halves_ohm": {"dc": list(found.r_halves[dc]), "f_q": list(found.r_halves[rf])},
+        "inductance_nh_f_q": (solution.inductance[rf] * 1e9).tolist(),
+        "differential": {"l_nh": [found.l_d[dc] * 1e9, found.l_d[rf] * 1e9],
+                         "k": [found.k_d[dc], found.k_d[rf]], "q_f_q": found.q_d[rf]},
+        "common": {"l_nh": [found.l_c[dc] * 1e9, found.l_c[rf] * 1e9],
+                   "k": [found.k_c[dc], found.k_c[rf]]},
+        "capacitance_ff": {"ground": {net: [v * 1e15 for v in values]
+                                      for net, values in caps.ground.items()},
+                           "between": (np.asarray(caps.between) * 1e15).tolist(),
+                           "lead": {net: v * 1e15 for net, v in caps.lead.items()}},
+        "leads_ohm_f_q": list(solution.r_leads[rf]),
+        "leads_nh_f_q": list(solution.l_leads[rf] * 1e9),
+    }
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(result, indent=2, default=float) + "\n")
+    print(f"wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
+    return solution, found, caps
 
 
 if __name__ == "__main__":
