@@ -166,7 +166,7 @@ signoff: build/gds/daupad_paths.sp
 	  signoff run $$config || exit 1; \
 	done
 
-test: gmid esd gds coil coil-connect pad pad-drc pad-connect pytest signoff
+test: gmid esd gds coil coil-connect pair-coil pair-connect pad pad-drc pad-connect pytest signoff
 
 clean:
 	rm -rf build
