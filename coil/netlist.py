@@ -65,6 +65,11 @@ def number(value):
     return f"{value:.{DIGITS}g}"
 
 
+def param_line(named, *names):
+    """One .param line of the named values, each already written as text."""
+    return ".param " + " ".join(f"{name} = {named[name]}" for name in names)
+
+
 def params(values):
     """The netlist's .param values by name, as the model reads them back.
 
@@ -88,7 +93,7 @@ def text(values):
     """The drawn coil's SPICE file from its solved values."""
     named = {name: number(value) for name, value in params(values).items()}
     def line(*names):
-        return ".param " + " ".join(f"{name} = {named[name]}" for name in names)
+        return param_line(named, *names)
 
     lines = [
         "* tcoil_drawn drawn T-coil",

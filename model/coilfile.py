@@ -6,14 +6,25 @@ import operator
 import re
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "ip" / "tcoil.sp"
 DRAWN = ROOT / "ip" / "tcoil_drawn.sp"
 TOP = ROOT / "ip" / "daupad.sp"
+PAIR = ROOT / "ip" / "tpair.sp"
+PAIR_DRAWN = ROOT / "ip" / "tpair_drawn.sp"
 BOND_NODES = ("PAD", "CT", "RFO", "VDD", "VSS")
 
 COIL_PARAMS = ("l_half", "k_coil", "r_half", "tc_al", "c_wind", "c_sub", "q_coil", "f_q",
                "c_lead", "lead_r", "lead_l")
+# The transformer's halves in the solve's order, each carrying its current from its PAD
+# towards its RFO, and the couplings between them
+PAIR_HALVES = ("p1", "p2", "n1", "n2")
+COUPLINGS = tuple((first, second) for index, first in enumerate(PAIR_HALVES)
+                  for second in PAIR_HALVES[index + 1:])
+WINDINGS = ("p", "n")
+WINDING_NODES = ("pad", "tap", "rfo")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -212,3 +223,112 @@ def read_bond(path=TOP, subckt="daupad_bond"):
     if not bond:
         raise SpiceFileError(f"{path}: {subckt} holds no capacitor")
     return bond
+
+
+def coupling_name(first, second):
+    return f"k_{first}{second}"
+
+
+def inductance_matrix(selfs, couplings):
+    """The 4 x 4 inductance matrix from each half's inductance and the six couplings.
+
+    selfs is indexed by half and couplings by (first, second) as in COUPLINGS."""
+    inductance = np.diag([float(selfs[half]) for half in PAIR_HALVES])
+    for (first, second), k in couplings.items():
+        i, j = PAIR_HALVES.index(first), PAIR_HALVES.index(second)
+        inductance[i, j] = inductance[j, i] = k * math.sqrt(inductance[i, i] * inductance[j, j])
+    return inductance
+
+
+def positive_definite(matrix):
+    return bool(np.all(np.linalg.eigvalsh(matrix) > 0))
+
+
+def pair_names():
+    names = [f"l_{half}" for half in PAIR_HALVES]
+    names += [coupling_name(*pair) for pair in COUPLINGS]
+    names += ["q_coil", "f_q", "l_diff", "r_half", "tc_al"]
+    names += [f"c_{winding}_{node}" for winding in WINDINGS for node in WINDING_NODES]
+    names += [f"c_pn_{node}" for node in WINDING_NODES]
+    names += [f"lead_{winding}_{part}" for winding in WINDINGS for part in ("r", "l", "c")]
+    return names
+
+
+def pair_drawn_names():
+    names = ["tc_al"]
+    names += [f"{half}_{part}" for half in PAIR_HALVES for part in ("r0", "l0", "r1", "l1")]
+    names += [coupling_name(*pair) for pair in COUPLINGS]
+    names += [f"c_pn_{node}" for node in WINDING_NODES]
+    names += [f"sub_{winding}_{node}_{part}" for winding in WINDINGS for node in WINDING_NODES
+              for part in ("cox", "rsi", "csi")]
+    names += [f"lead_{winding}_{part}" for winding in WINDINGS for part in ("r", "l", "c")]
+    return names
+
+
+def present(params, names, path):
+    """The named parameters, each present and finite."""
+    values = {}
+    for name in names:
+        if name not in params:
+            raise SpiceFileError(f"{path}: no .param {name}")
+        if not math.isfinite(params[name]):
+            raise SpiceFileError(f"{path}: {name} is not finite")
+        values[name] = params[name]
+    return values
+
+
+def check_couplings(values, inductors, path):
+    """Every coupling within -1 to 1 and the inductors with them positive definite."""
+    couplings = {}
+    for pair in COUPLINGS:
+        name = coupling_name(*pair)
+        if not abs(values[name]) < 1:
+            raise SpiceFileError(f"{path}: {name} = {values[name]:g} is not within -1 to 1")
+        couplings[pair] = values[name]
+    selfs = {half: values[inductor] for half, inductor in zip(PAIR_HALVES, inductors)}
+    if not positive_definite(inductance_matrix(selfs, couplings)):
+        raise SpiceFileError(f"{path}: the inductors {', '.join(inductors)} with their "
+                             "couplings are not positive definite")
+
+
+def read_pair(path=PAIR):
+    """The lumped transformer's halves, couplings, capacitances and tap leads.
+
+    r_half must come to 2 pi f_q l_diff / q_coil, so the differential coil and
+    not each half on its own carries the specification's Q."""
+    values = present(read_params(path), pair_names(), path)
+    positive = [f"l_{half}" for half in PAIR_HALVES]
+    positive += ["q_coil", "f_q", "l_diff", "r_half", "lead_p_r", "lead_p_l", "lead_n_r",
+                 "lead_n_l"]
+    for name in positive:
+        if values[name] <= 0:
+            raise SpiceFileError(f"{path}: {name} = {values[name]:g} is not positive")
+    for name in pair_names():
+        if name.startswith("c_") or name.endswith("_c"):
+            if values[name] < 0:
+                raise SpiceFileError(f"{path}: {name} = {values[name]:g} is negative")
+    check_couplings(values, [f"l_{half}" for half in PAIR_HALVES], path)
+    mirror = values["k_p1n1"] * math.sqrt(values["l_p1"] * values["l_n1"])
+    if not math.isclose(values["l_diff"], values["l_p1"] - mirror, rel_tol=1e-6):
+        raise SpiceFileError(f"{path}: l_diff = {values['l_diff']:g} is not l_p1 less the "
+                             f"mutual inductance to n1, {values['l_p1'] - mirror:g}")
+    q = 2 * math.pi * values["f_q"] * values["l_diff"] / values["r_half"]
+    if not math.isclose(q, values["q_coil"], rel_tol=1e-6):
+        raise SpiceFileError(f"{path}: r_half = {values['r_half']:g} gives Q {q:.4g} on "
+                             f"l_diff, not q_coil = {values['q_coil']:g}")
+    return values
+
+
+def read_pair_drawn(path=PAIR_DRAWN):
+    """The drawn transformer's ladders, couplings, capacitances, ground and tap leads."""
+    values = present(read_params(path), pair_drawn_names(), path)
+    for name, value in values.items():
+        if name == "tc_al" or name.startswith("k_"):
+            continue
+        if name.startswith("c_pn_"):
+            if value < 0:
+                raise SpiceFileError(f"{path}: {name} = {value:g} is negative")
+        elif value <= 0:
+            raise SpiceFileError(f"{path}: {name} = {value:g} is not positive")
+    check_couplings(values, [f"{half}_l0" for half in PAIR_HALVES], path)
+    return values

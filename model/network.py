@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .coilfile import COUPLINGS as PAIR_COUPLINGS, PAIR_HALVES
+
 PAD, CT, RFO = 0, 1, 2
 PINS = {"PAD": PAD, "CT": CT, "RFO": RFO}
 AC_GROUND = ("VDD", "VSS")
@@ -287,3 +289,141 @@ def at_temperature(coeffs, temps):
     temps = np.atleast_1d(np.asarray(temps, dtype=float))
     powers = temps[:, None] ** np.arange(len(coeffs))
     return np.tensordot(powers, coeffs, axes=(1, 0))
+
+
+# The pair's transformer. P's pins come first, then N's mirror pins.
+PAIR_PINS = ("PADP", "CTP", "RFOP", "PADN", "CTN", "RFON")
+
+
+def coupled_inductors(freq, inductance, ends, nodes):
+    """Nodal stamp of coupled inductors, each from the first node of its ends to the second.
+
+    inductance is their matrix, (n, n); the stamp is A (jwL)^-1 A^T with A the
+    inductors' incidence, over freq's axes."""
+    w = omega(freq)
+    branch = np.linalg.inv(1j * w[..., None, None] * np.asarray(inductance))
+    incidence = np.zeros((nodes, len(ends)))
+    for index, (first, second) in enumerate(ends):
+        incidence[first, index] = 1.0
+        incidence[second, index] = -1.0
+    return incidence @ branch @ incidence.T
+
+
+def pair_inductance(selfs, coupling):
+    """The 4 x 4 of the halves from their inductances and coupling(first, second)."""
+    selfs = [np.asarray(value, dtype=float) for value in selfs]
+    matrix = np.zeros(np.broadcast_shapes(*[value.shape for value in selfs]) + (4, 4))
+    for index, value in enumerate(selfs):
+        matrix[..., index, index] = value
+    for first, second in PAIR_COUPLINGS:
+        i, j = PAIR_HALVES.index(first), PAIR_HALVES.index(second)
+        matrix[..., i, j] = matrix[..., j, i] = coupling(first, second) * np.sqrt(
+            selfs[i] * selfs[j])
+    return matrix
+
+
+def differential_halves(inductance):
+    """One side's two halves under differential drive, from the 4 x 4 of P1, P2, N1, N2.
+
+    N carries the negative of P's currents, so a mutual inductance to N counts
+    against P's own: L_first = L_P1 - M_P1N1, L_second = L_P2 - M_P2N2 and
+    M = M_P1P2 - M_P1N2. Returns L_first, L_second and k = M / sqrt(L_first L_second)."""
+    inductance = np.asarray(inductance)
+    l_first = inductance[..., 0, 0] - inductance[..., 0, 2]
+    l_second = inductance[..., 1, 1] - inductance[..., 1, 3]
+    mutual = inductance[..., 0, 1] - inductance[..., 0, 3]
+    return l_first, l_second, mutual / np.sqrt(l_first * l_second)
+
+
+def differential_tcoil(freq, pair, temp):
+    """One side of the pair under differential drive on PAD, CT and RFO, from the lumped transformer.
+
+    The side is the lone coil's circuit with the differential halves, both at r_half,
+    and each winding node's capacitance to ground. A capacitor C from a P node to its
+    mirror on N carries twice the side's voltage, so it counts as 2C to ground."""
+    freq = np.asarray(freq, dtype=float)
+    temp = np.asarray(temp, dtype=float)[..., None]
+    inductance = pair_inductance([pair[f"l_{half}"] for half in PAIR_HALVES],
+                                 lambda first, second: pair[f"k_{first}{second}"])
+    l_first, l_second, k = differential_halves(inductance)
+    r_half = heated(pair["r_half"], pair["tc_al"], temp)
+    lead_r = heated(pair["lead_p_r"], pair["tc_al"], temp)
+
+    # halves, then each winding node's ground and mirror capacitance
+    y = coupled_halves(freq, l_first, l_second, k, r_half, r_half)
+    y = y + to_ground(*[capacitor(freq, pair[f"c_p_{node}"] + 2 * pair[f"c_pn_{node}"])
+                        for node in ("pad", "tap", "rfo")])
+
+    # tap lead from the winding's tap to CT
+    y = series_tap(y, lead_r + 1j * omega(freq) * pair["lead_p_l"])
+    return y + to_ground(0.0, capacitor(freq, pair["lead_p_c"]), 0.0)
+
+
+def drawn_pair(freq, pair, temp):
+    """The drawn transformer's 6 x 6 on PADP, CTP, RFOP, PADN, CTN and RFON.
+
+    The ladders' inner nodes, the tap landings, the leads' middles and the six
+    ground nodes are reduced away. Every resistor but the ground's follows tc_al."""
+    freq = np.asarray(freq, dtype=float)
+    w = omega(freq) * np.ones(np.shape(temp) + (1,) * freq.ndim)
+    heat = 1 + pair["tc_al"] * (np.asarray(temp, dtype=float)[..., None] - TNOM)
+    names = list(PAIR_PINS)
+    for winding in ("p", "n"):
+        names += [f"tap{winding}", f"lead{winding}"]
+        names += [f"{winding}{half}{end}" for half in "12" for end in "ab"]
+        names += [f"sub_{winding}_{node}" for node in ("pad", "tap", "rfo")]
+    node = {name: index for index, name in enumerate(names)}
+    y = np.zeros(w.shape + (len(names), len(names)), dtype=complex)
+
+    def add(first, second, admittance):
+        y[...] += between(admittance * np.ones(w.shape), node[first], node[second], len(names))
+
+    def ground(name, admittance):
+        y[..., node[name], node[name]] += admittance * np.ones(w.shape)
+
+    # ladders, outer pin to a, L0 from a to b, R1 || L1 from b to the tap landing
+    ends = []
+    for winding, pad, rfo in (("p", "PADP", "RFOP"), ("n", "PADN", "RFON")):
+        for half, outer in (("1", pad), ("2", rfo)):
+            name, a, b = f"{winding}{half}", f"{winding}{half}a", f"{winding}{half}b"
+            add(outer, a, 1 / (pair[f"{name}_r0"] * heat))
+            add(b, f"tap{winding}",
+                1 / (pair[f"{name}_r1"] * heat) + 1 / (1j * w * pair[f"{name}_l1"]))
+            # every half's current runs from its PAD towards its RFO
+            ends.append((node[a], node[b]) if half == "1" else (node[b], node[a]))
+
+    # coupled series inductors
+    inductance = pair_inductance([pair[f"{half}_l0"] for half in PAIR_HALVES],
+                                 lambda first, second: pair[f"k_{first}{second}"])
+    y[...] += coupled_inductors(w / (2 * np.pi), inductance, ends, len(names))
+
+    # between the windings, ground and leads
+    for node_name, p_pin, n_pin in (("pad", "PADP", "PADN"), ("tap", "tapp", "tapn"),
+                                    ("rfo", "RFOP", "RFON")):
+        add(p_pin, n_pin, 1j * w * pair[f"c_pn_{node_name}"])
+    for winding, pins in (("p", ("PADP", "tapp", "RFOP")), ("n", ("PADN", "tapn", "RFON"))):
+        for node_name, pin in zip(("pad", "tap", "rfo"), pins):
+            site = f"{winding}_{node_name}"
+            add(pin, f"sub_{site}", 1j * w * pair[f"sub_{site}_cox"])
+            ground(f"sub_{site}", 1 / pair[f"sub_{site}_rsi"] + 1j * w * pair[f"sub_{site}_csi"])
+        ct = f"CT{winding.upper()}"
+        add(f"tap{winding}", f"lead{winding}", 1 / (pair[f"lead_{winding}_r"] * heat))
+        add(f"lead{winding}", ct, 1 / (1j * w * pair[f"lead_{winding}_l"]))
+        ground(ct, 1j * w * pair[f"lead_{winding}_c"])
+    return reduce(y, range(len(PAIR_PINS)))
+
+
+def differential_half(y):
+    """One side's 3 x 3 on PAD, CT and RFO under differential drive of a 6 x 6.
+
+    With N's pins at the negative of P's voltages v, P's currents are (Ypp - Ypn) v
+    and N's -(Ynn - Ynp) v. The mean of the two sides, (Ypp - Ypn - Ynp + Ynn) / 2,
+    is either one when the pair is symmetric."""
+    y = np.asarray(y)
+    p, n = slice(0, 3), slice(3, 6)
+    return (y[..., p, p] - y[..., p, n] - y[..., n, p] + y[..., n, n]) / 2
+
+
+def drawn_differential_tcoil(freq, pair, temp):
+    """One side of the pair under differential drive, from the drawn transformer's netlist."""
+    return differential_half(drawn_pair(freq, pair, temp))

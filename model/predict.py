@@ -4,7 +4,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from . import network as nw
-from .coilfile import COIL, TOP, read_bond, read_coil
+from .coilfile import (COIL, PAIR, PAIR_DRAWN, TOP, read_bond, read_coil, read_pair,
+                       read_pair_drawn)
 
 KELVIN = 273.15
 
@@ -17,6 +18,16 @@ def coil_values(path=COIL, r_half=None):
             raise ValueError(f"r_half = {r_half} is not positive")
         coil["r_half"] = r_half
     return coil
+
+
+def pair_values(path=PAIR):
+    """The lumped transformer's parameters from its SPICE file."""
+    return read_pair(path)
+
+
+def pair_drawn_values(path=PAIR_DRAWN):
+    """The drawn transformer's parameters from its SPICE file."""
+    return read_pair_drawn(path)
 
 
 def bond_values(path=TOP):
@@ -46,19 +57,29 @@ def blocks_at(fitted, temps):
     return {name: nw.at_temperature(coeffs, temps) for name, coeffs in fitted.items()}
 
 
-def response(freq, temps, coil, bond, y_core, y_port, y_bank, bridge=0.0, drawn=None):
+def response(freq, temps, coil, bond, y_core, y_port, y_bank, bridge=0.0, drawn=None,
+             pair=None, pair_drawn=None):
     """S11 and loss as the rf bench takes them, and the pad alone as a two-port.
 
     Admittances carry a leading temperature axis matching temps and a
     frequency axis after it; coil values and bridge may broadcast against both.
     bond holds the bond pad's and leads' capacitors as read_bond gives them.
     With drawn, the drawn coil's values from its netlist stand in for the lumped coil.
+    With pair or pair_drawn, the transformer's differential coil from read_pair or
+    read_pair_drawn stands in for it, and the figures are one side of the pair under
+    differential drive, each side fed from its own 50 ohm.
     """
     temps = np.asarray(temps, dtype=float)
     freq = np.asarray(freq, dtype=float)
+    if sum(value is not None for value in (drawn, pair, pair_drawn)) > 1:
+        raise ValueError("give one of drawn, pair and pair_drawn")
 
     # heat the winding and the tap lead
-    if drawn is None:
+    if pair is not None:
+        y_coil = nw.differential_tcoil(freq, pair, temps)
+    elif pair_drawn is not None:
+        y_coil = nw.drawn_differential_tcoil(freq, pair_drawn, temps)
+    elif drawn is None:
         r_half = nw.heated(coil["r_half"], coil["tc_al"], temps[:, None])
         lead_r = nw.heated(coil["lead_r"], coil["tc_al"], temps[:, None])
         y_coil = nw.tcoil(freq, coil["l_half"], coil["k_coil"], r_half,

@@ -70,3 +70,29 @@ def coil_admittances(folder, include, cell, temp, grounded=0):
             # the source's current flows into its positive pin
             y[:, column, row] = -table[f"i(v_{driven}_{pin})"]
     return table["freq"], y
+
+
+def pin_admittances(folder, include, cell, pins, temp, grounded=0):
+    """Admittance matrix on the given pins of a subcircuit from an ngspice AC run.
+
+    Each pin is driven in turn with the others held at 0 V, and the cell's pins after
+    them, grounded of them, are tied to node 0."""
+    folder = Path(folder)
+    names = [pin.lower() for pin in pins]
+    lines = [f"* {cell} admittances", f".include {include}", f".temp {temp}"]
+    for driven in names:
+        for pin in names:
+            lines.append(f"v_{driven}_{pin} {driven}_{pin} 0 dc 0 ac {1 if pin == driven else 0}")
+        lines.append(f"x_{driven} " + " ".join(f"{driven}_{pin}" for pin in names)
+                     + " 0" * grounded + f" {cell}")
+    vectors = [f"i(v_{driven}_{pin})" for driven in names for pin in names]
+    lines += [".ac lin 3 2.3g 2.5g", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {folder / 'y.txt'} {' '.join(vectors)}", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", folder / f"run_{temp}")
+    table = read_table(folder / "y.txt", vectors)
+    y = np.zeros((3, len(names), len(names)), dtype=complex)
+    for row, driven in enumerate(names):
+        for column, pin in enumerate(names):
+            # the source's current flows into its positive pin
+            y[:, column, row] = -table[f"i(v_{driven}_{pin})"]
+    return table["freq"], y
