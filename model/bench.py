@@ -57,6 +57,27 @@ def worst(temps, values):
     return values[index], temps[index]
 
 
+def pair_figures(freq, fitted, bond, pair, pair_drawn):
+    """One side of the pair under differential drive with each transformer, -40 to 125 C.
+
+    pair and pair_drawn are the lumped and drawn transformers as read_pair and
+    read_pair_drawn give them. Each gives its worst loss at 2.45 GHz and its worst S11
+    from 2.3 to 2.5 GHz over the sweep, with the temperatures they fall at."""
+    centre = centre_index(freq)
+    band = in_band(freq)
+    blocks = blocks_at(fitted, SWEEP)
+    figures = {}
+    for name, coil in (("lumped", {"pair": pair}), ("drawn", {"pair_drawn": pair_drawn})):
+        sweep = response(freq, SWEEP, None, bond, **coil, **blocks)
+        loss, loss_temp = worst(SWEEP, sweep["loss_db"][:, centre])
+        s11, s11_temp = worst(SWEEP, nw.db(sweep["s11"][:, band]).max(axis=1))
+        figures[f"pair_diff_loss_{name}_db"] = loss
+        figures[f"pair_diff_loss_{name}_temp_c"] = loss_temp
+        figures[f"pair_diff_s11_{name}_db"] = s11
+        figures[f"pair_diff_s11_{name}_temp_c"] = s11_temp
+    return figures
+
+
 def write_sweep(path, temps, s11, loss, nf):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -154,3 +154,27 @@ def test_paths_include_refuses_an_impossible_lead(tmp_path, ohm):
         netlist.write_paths(tmp_path / "tcoil_paths.sp", ohm)
     print(caught.value)
     assert not (tmp_path / "tcoil_paths.sp").exists()
+
+
+# the spiral's own file
+
+def test_spiral_file_is_written_again_byte_for_byte():
+    path = ROOT / "ip" / "tcoil_drawn.sp"
+    named = read_params(path)
+    comments = path.read_text().splitlines()
+    ground = next(line for line in comments if line.startswith("* ground under the winding: "))
+    ladders = {half: {part: named[f"{half}_{part}"] for part in ("r0", "l0", "r1", "l1")}
+               for half in netlist.HALVES}
+    values = {
+        "title": comments[3][2:], "tc_al": named["tc_al"], "frequency": F_Q,
+        "ladders": ladders,
+        "mutual": named["k_ladder"] * math.sqrt(ladders["pad"]["l0"] * ladders["rfo"]["l0"]),
+        "c_wind": named["c_wind"], "ground": ground.split(": ", 1)[1],
+        "substrate": {"kind": "poly shield",
+                      "nodes": {node: tuple(named[f"sub_{node}_{part}"]
+                                            for part in ("cox", "rsi", "csi"))
+                                for node in netlist.SUBSTRATE_NODES}},
+        "lead": {part: named[f"lead_{part}"] for part in ("r", "l", "c")},
+    }
+    print(f"writing {path.name} again from its own values")
+    assert netlist.text(values) == path.read_text()
