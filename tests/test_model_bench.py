@@ -10,10 +10,16 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import pair_cases  # noqa: E402
+from coil import pair_netlist  # noqa: E402
 from model import network as nw  # noqa: E402
-from model.bench import SWEEP, worst  # noqa: E402
+from model.bench import SWEEP, pair_figures, worst  # noqa: E402
 from model.coilfile import read_drawn  # noqa: E402
-from model.predict import bond_values, coil_values, response  # noqa: E402
+from model.predict import (bond_values, coil_values, pair_drawn_values, pair_values,  # noqa: E402
+                           response)
+
+PAIR_FIGURES = [f"pair_diff_{figure}_{coil}_{unit}" for coil in ("lumped", "drawn")
+                for figure in ("loss", "s11") for unit in ("db", "temp_c")]
 
 
 def test_worst_known():
@@ -67,3 +73,36 @@ def test_drawn_sweep_matches_each_temperature():
 def test_sweep_runs_every_5_c():
     assert SWEEP[0] == -40 and SWEEP[-1] == 125
     assert np.all(np.diff(SWEEP) == 5)
+
+
+def test_pair_figures_from_built_netlists():
+    # the synthetic transformer's netlists go to build/, never to ip/
+    folder = ROOT / "build" / "pair_synthetic"
+    lumped = pair_netlist.write_lumped(folder / "tpair.sp", pair_cases.solve())
+    drawn = pair_netlist.write(folder / "tpair_drawn.sp", pair_cases.solve())
+    print(f"pair from {lumped.relative_to(ROOT)} and {drawn.relative_to(ROOT)}")
+
+    # a core and far port that keep still over temperature
+    freq = np.linspace(2.3e9, 2.5e9, 9)
+    temps = np.array([-40.0, 27.0, 125.0])
+    core = np.broadcast_to(nw.to_ground(0, nw.capacitor(freq, 840e-15), 0), (3, 9, 3, 3))
+    y_port = np.full((3, 9), 1 / 50 + 0j)
+    fitted = {"y_core": nw.fit(temps, core), "y_port": nw.fit(temps, y_port),
+              "y_bank": nw.fit(temps, y_port)}
+    figures = pair_figures(freq, fitted, bond_values(), pair_values(lumped),
+                           pair_drawn_values(drawn))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    assert list(figures) == PAIR_FIGURES
+
+    # the windings heat, so the worst loss falls at 125 C and equals a run there
+    for coil, key in (("lumped", "pair"), ("drawn", "pair_drawn")):
+        assert figures[f"pair_diff_loss_{coil}_temp_c"] == 125.0
+        read = pair_values(lumped) if coil == "lumped" else pair_drawn_values(drawn)
+        hot = response(freq, [125.0], None, bond_values(), core[:1], y_port[:1], y_port[:1],
+                       **{key: read})
+        centre = int(np.argmin(np.abs(freq - 2.45e9)))
+        assert figures[f"pair_diff_loss_{coil}_db"] == pytest.approx(hot["loss_db"][0, centre],
+                                                                     abs=1e-9)
+        assert -40 < figures[f"pair_diff_s11_{coil}_db"] < 0
+        assert figures[f"pair_diff_s11_{coil}_temp_c"] in SWEEP
