@@ -277,8 +277,8 @@ def text(solve):
               "",
               f"* ground under the windings: {solve.ground}"]
     if solve.substrate["kind"].endswith("shield"):
-        lines.append("* rsi is the shield's strips and ring to VSS, and csi stands in for the "
-                     "silicon branch that a shield does not have")
+        lines += ["* rsi is the shield's strips and ring to VSS, and csi stands in for the",
+                  "* silicon branch that a shield does not have"]
     for winding in WINDINGS:
         lines += [line(*(f"sub_{winding}_{node}_{part}" for part in ("cox", "rsi", "csi")))
                   for node in WINDING_NODES]

@@ -336,7 +336,7 @@ def differential_halves(inductance):
 
 
 def differential_tcoil(freq, pair, temp):
-    """One side of the pair under differential drive on PAD, CT and RFO, from the lumped transformer.
+    """One side of the pair under differential drive, from the lumped transformer's netlist.
 
     The side is the lone coil's circuit with the differential halves, both at r_half,
     and each winding node's capacitance to ground. A capacitor C from a P node to its
@@ -365,7 +365,8 @@ def drawn_pair(freq, pair, temp):
     The ladders' inner nodes, the tap landings, the leads' middles and the six
     ground nodes are reduced away. Every resistor but the ground's follows tc_al."""
     freq = np.asarray(freq, dtype=float)
-    w = omega(freq) * np.ones(np.shape(temp) + (1,) * freq.ndim)
+    grid = freq * np.ones(np.shape(temp) + (1,) * freq.ndim)
+    w = omega(grid)
     heat = 1 + pair["tc_al"] * (np.asarray(temp, dtype=float)[..., None] - TNOM)
     names = list(PAIR_PINS)
     for winding in ("p", "n"):
@@ -395,7 +396,7 @@ def drawn_pair(freq, pair, temp):
     # coupled series inductors
     inductance = pair_inductance([pair[f"{half}_l0"] for half in PAIR_HALVES],
                                  lambda first, second: pair[f"k_{first}{second}"])
-    y[...] += coupled_inductors(w / (2 * np.pi), inductance, ends, len(names))
+    y[...] += coupled_inductors(grid, inductance, ends, len(names))
 
     # between the windings, ground and leads
     for node_name, p_pin, n_pin in (("pad", "PADP", "PADN"), ("tap", "tapp", "tapn"),

@@ -121,7 +121,8 @@ def test_mirror_capacitor_in_the_drawn_side(tmp_path, node, index):
     added = (nw.drawn_differential_tcoil(FREQ, more, [27])
              - nw.drawn_differential_tcoil(FREQ, drawn, [27]))
     expected = nw.shunt(nw.capacitor(FREQ, 2 * farads), index)[None]
-    print(f"{node}: added {added[0, 1, index, index]:.4g} S against {expected[0, 1, index, index]:.4g}")
+    print(f"{node}: added {added[0, 1, index, index]:.4g} S, "
+          f"2C is {expected[0, 1, index, index]:.4g} S")
     assert np.abs(added - expected).max() < 1e-9 * np.abs(expected).max()
 
 

@@ -69,7 +69,7 @@ def test_drawn_cell_and_pins(tmp_path):
     print(text.splitlines()[0])
     assert text.startswith("* tpair_drawn drawn symmetric transformer\n")
     assert ".subckt tpair_drawn PADP CTP RFOP PADN CTN RFON VSS\n" in text
-    assert "csi stands in for the silicon branch" in text
+    assert "csi stands in for the" in text
     assert text.count("\nk_") == 6
 
 

@@ -14,7 +14,8 @@
 .param c_pn_pad = 2e-14 c_pn_tap = 4e-14 c_pn_rfo = 2e-14
 
 * ground under the windings: poly shield, typed in
-* rsi is the shield's strips and ring to VSS, and csi stands in for the silicon branch that a shield does not have
+* rsi is the shield's strips and ring to VSS, and csi stands in for the
+* silicon branch that a shield does not have
 .param sub_p_pad_cox = 7e-14 sub_p_pad_rsi = 13.5 sub_p_pad_csi = 1e-18
 .param sub_p_tap_cox = 1.4e-13 sub_p_tap_rsi = 6.7 sub_p_tap_csi = 1e-18
 .param sub_p_rfo_cox = 7e-14 sub_p_rfo_rsi = 13.5 sub_p_rfo_csi = 1e-18

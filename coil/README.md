@@ -334,6 +334,51 @@ netlist. Every resistor but the
 silicon's takes `tc_al`, which overstates the hot AC resistance a little, because the
 skin depth grows with resistivity.
 
+### Transformer netlists
+
+The differential pad pair uses one symmetric transformer whose two windings, P and N,
+are the pair's two T-coils. `coil.pair_netlist` writes it twice from its filament solve:
+`tpair_drawn` (`write`) with ladder halves as above, and the lumped `tpair`
+(`write_lumped`). Both have the pins below, and each half carries its current from its
+PAD towards its RFO, so a coupling is positive where two halves aid.
+
+| pin | use |
+|---|---|
+| PADP, CTP, RFOP | P winding's outer end, tap lead and far end |
+| PADN, CTN, RFON | the same on N |
+| VSS | ground under both windings and the tap leads' capacitance |
+
+You pass the solve as a `PairSolve`. F is the number of frequencies, and the halves are
+in the order P1 (PADP half), P2 (RFOP half), N1 (PADN half), N2 (RFON half).
+
+| field | shape | contents |
+|---|---|---|
+| `title`, `ground` | text | one line on the transformer, one on the ground under it |
+| `frequencies` | (F,) | Hz, ascending, with DC and 2.45 GHz among them |
+| `r_halves` | (F, 4) | each half's own resistance, ohm |
+| `r_matrix` | (F, 4, 4) | resistance matrix, of which the mutual terms are read, ohm |
+| `l_matrix` | (F, 4, 4) | inductance matrix, H |
+| `lead_r`, `lead_l` | (F, 2) | P's and N's tap lead, ohm and H |
+| `lead_c` | (2,) | each tap lead's capacitance on CTP and CTN, F |
+| `substrate` | dict | `kind` ("silicon" or "poly shield") and `nodes[winding][node]` = (c_ox, r, c_si) for windings `p`, `n` and nodes `pad`, `tap`, `rfo` |
+| `c_between` | dict | F from each P node (`pad`, `tap`, `rfo`) to its mirror on N |
+| `tc_al` | float | 3.9e-3 unless given |
+
+Under differential drive N carries the negative of P's currents, so each half's ladder is
+fitted to its own resistance plus the mutual resistance of P's other half less those of
+N's halves (minus signs swapped for N). The six couplings join the ladders' series
+inductors and carry the solved mutual inductances at 2.45 GHz. The lumped netlist takes
+the 4 x 4 at 2.45 GHz as four inductors and six couplings, and sets every half's
+resistance for Q 8 on the differential half inductance, L_d = L_P1 - M_P1N1, at 2.45 GHz.
+Its capacitances to VSS are the ground network's oxide or shield capacitances, taken
+lossless. Both netlists carry the same capacitances between the windings and the same
+tap leads.
+
+A writer stops with `PairError` and writes nothing when a shape is wrong, the inductance
+matrix is not symmetric and positive definite at every frequency, a ladder can't follow
+its half or misses it by more than 2% in the band, or the series inductors with their
+couplings are not positive definite (every |k| below 1).
+
 ## Search
 
 `make coil-search` (design/search_coil.py) runs the extracted core and the far port at

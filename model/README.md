@@ -81,6 +81,46 @@ The bench writes these files into its run folder:
 `make touchstone` runs the bench at every corner and copies each corner's
 pad_model.s2p, and tt's pad_netlist.s2p, to build/touchstone/.
 
+## The pair's differential half-circuit
+
+The differential pad pair drives two of these pads in antiphase through one symmetric
+transformer, whose windings P and N are the two sides' coils. Under differential drive
+every P node has a mirror on N at the negative voltage, so each side is daupad's own
+circuit (core, bridge, bond pad and leads, far port, each side fed from its own 50 ohm)
+with the transformer's differential coil in place of the lone coil. Its loss and S11
+are the pair's differential loss and differential S11.
+
+From the lumped transformer (ip/tpair.sp, `read_pair`) the side is the lone coil's
+circuit with these values:
+
+| value | from the transformer |
+|---|---|
+| first half | L_P1 - M_P1N1 |
+| second half | L_P2 - M_P2N2 |
+| mutual | M_P1P2 - M_P1N2, so k_d = M / sqrt(L_first L_second) |
+| each half's resistance | r_half, Q 8 on L_P1 - M_P1N1 |
+| ground capacitance at PAD, tap and RFO | c_p_pad + 2 c_pn_pad, and so on |
+| tap lead | P's lead_p_r, lead_p_l and lead_p_c |
+
+A capacitor C from a P node to its mirror on N carries twice the side's voltage, so it
+counts as 2C to ground. From the drawn transformer (ip/tpair_drawn.sp,
+`read_pair_drawn`) the model stamps every element of the netlist on its nodes, reduces
+them to the six pins, and takes the side as (Ypp - Ypn - Ynp + Ynn) / 2 of that 6 x 6,
+which is exact for the netlist when the pair is symmetric. Both follow tc_al as the lone
+coil does. You pass either to `model.predict.response` as `pair=` or `pair_drawn=`.
+
+`model.bench.pair_figures` gives the figures below for both transformers, as the model's
+other sweeps do at each corner's process and supply:
+
+| figure | meaning |
+|---|---|
+| pair_diff_loss_lumped_db, pair_diff_loss_lumped_temp_c | worst differential loss at 2.45 GHz from -40 to 125 C in 5 C steps, lumped transformer, and its temperature |
+| pair_diff_s11_lumped_db, pair_diff_s11_lumped_temp_c | worst differential S11 from 2.3 to 2.5 GHz over the same sweep, and its temperature |
+| pair_diff_loss_drawn_db, pair_diff_loss_drawn_temp_c | the same loss with the drawn transformer |
+| pair_diff_s11_drawn_db, pair_diff_s11_drawn_temp_c | the same S11 with the drawn transformer |
+
+The bench does not print them yet, because the transformer's netlists are not in ip/.
+
 ## Use from a script
 
 The network functions in model/network.py are pure and broadcast over leading axes,
