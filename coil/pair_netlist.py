@@ -165,6 +165,8 @@ def common_params(solve):
 def params(solve):
     """The drawn netlist's .param values by name, as the model reads them back."""
     check(solve)
+
+    # fit the ladders and hold them to the band
     fitted, errors = ladders(solve)
     for half, miss in errors.items():
         if max(miss.values()) > LADDER_TOLERANCE:
@@ -173,9 +175,13 @@ def params(solve):
     named = {"tc_al": solve.tc_al}
     for half in PAIR_HALVES:
         named.update({f"{half}_{part}": fitted[half][part] for part in PARTS})
+
+    # couple the series inductors for the mutual inductances at 2.45 GHz
     series = [fitted[half]["l0"] for half in PAIR_HALVES]
     for pair, k in couplings(solve.l_matrix[solve.at(F_Q)], series).items():
         named[coupling_name(*pair)] = k
+
+    # add the capacitances, the tap leads and the ground network
     named.update(common_params(solve))
     for winding in WINDINGS:
         for node in WINDING_NODES:

@@ -349,12 +349,12 @@ def differential_tcoil(freq, pair, temp):
     r_half = heated(pair["r_half"], pair["tc_al"], temp)
     lead_r = heated(pair["lead_p_r"], pair["tc_al"], temp)
 
-    # halves, then each winding node's ground and mirror capacitance
+    # stamp the halves and each node's ground and mirror capacitance
     y = coupled_halves(freq, l_first, l_second, k, r_half, r_half)
     y = y + to_ground(*[capacitor(freq, pair[f"c_p_{node}"] + 2 * pair[f"c_pn_{node}"])
                         for node in ("pad", "tap", "rfo")])
 
-    # tap lead from the winding's tap to CT
+    # run the tap lead from the winding's tap to CT
     y = series_tap(y, lead_r + 1j * omega(freq) * pair["lead_p_l"])
     return y + to_ground(0.0, capacitor(freq, pair["lead_p_c"]), 0.0)
 
@@ -382,7 +382,7 @@ def drawn_pair(freq, pair, temp):
     def ground(name, admittance):
         y[..., node[name], node[name]] += admittance * np.ones(w.shape)
 
-    # ladders, outer pin to a, L0 from a to b, R1 || L1 from b to the tap landing
+    # stamp the ladders, outer pin to a, L0 from a to b, R1 || L1 from b to the tap landing
     ends = []
     for winding, pad, rfo in (("p", "PADP", "RFOP"), ("n", "PADN", "RFON")):
         for half, outer in (("1", pad), ("2", rfo)):
@@ -393,12 +393,12 @@ def drawn_pair(freq, pair, temp):
             # every half's current runs from its PAD towards its RFO
             ends.append((node[a], node[b]) if half == "1" else (node[b], node[a]))
 
-    # coupled series inductors
+    # couple the series inductors
     inductance = pair_inductance([pair[f"{half}_l0"] for half in PAIR_HALVES],
                                  lambda first, second: pair[f"k_{first}{second}"])
     y[...] += coupled_inductors(grid, inductance, ends, len(names))
 
-    # between the windings, ground and leads
+    # join the windings, then add the ground and the tap leads
     for node_name, p_pin, n_pin in (("pad", "PADP", "PADN"), ("tap", "tapp", "tapn"),
                                     ("rfo", "RFOP", "RFON")):
         add(p_pin, n_pin, 1j * w * pair[f"c_pn_{node_name}"])

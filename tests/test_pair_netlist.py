@@ -130,6 +130,14 @@ def falling_resistance():
     return pair_cases.replaced(solve, r_halves=resistance)
 
 
+def band_missed():
+    solve = pair_cases.solve()
+    resistance = solve.r_halves.copy()
+    for frequency in (2.3e9, 2.5e9):
+        resistance[solve.at(frequency), 1] *= 1.05
+    return pair_cases.replaced(solve, r_halves=resistance)
+
+
 def wrong_shape():
     solve = pair_cases.solve()
     return pair_cases.replaced(solve, lead_r=solve.lead_r[:, 0])
@@ -140,6 +148,7 @@ def wrong_shape():
     (ladders_not_definite, "positive definite"),
     (coupling_above_one, "within -1 to 1"),
     (falling_resistance, "N2 half"),
+    (band_missed, "P2 half's ladder misses"),
     (wrong_shape, "lead_r"),
 ])
 @pytest.mark.parametrize("writer", ["write", "write_lumped"])
@@ -147,7 +156,7 @@ def test_writers_refuse(tmp_path, case, message, writer):
     path = tmp_path / "tpair.sp"
     solve = case()
     if writer == "write_lumped" and case in (ladders_not_definite, coupling_above_one,
-                                             falling_resistance):
+                                             falling_resistance, band_missed):
         # the lumped coil has no ladders, so these solves are fine for it
         getattr(pair_netlist, writer)(path, solve)
         return
