@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.coilfile import (COUPLINGS, PAIR_HALVES, WINDING_NODES, WINDINGS, coupling_name,
-                            positive_definite)
+from model.coilfile import (BETWEEN, COUPLINGS, PAIR_HALVES, WINDING_NODES, WINDINGS,
+                            between_name, coupling_name, positive_definite)
 
 from .netlist import (BAND, LADDER_TOLERANCE, LadderError, fit_ladder, ladder_error, number,
                       param_line)
@@ -48,7 +48,7 @@ class PairSolve:
                 "nodes": {"p": {"pad": (c_ox, r, c_si), "tap": ..., "rfo": ...}, "n": ...}}
         in F, ohm and F, each winding node's capacitance in series with the shield's
         resistance to VSS, or with the silicon's resistance and capacitance in parallel
-    c_between: {"pad": F, "tap": F, "rfo": F}, from each P node to its mirror N node
+    c_between: {(P's node, N's node): F} for every pair of pad, tap and rfo
     ground: str, one line describing the ground under the windings
     tc_al: 1/K, the windings' and leads' temperature coefficient
     """
@@ -92,6 +92,8 @@ def check(solve):
         if not positive_definite(inductance):
             raise PairError(f"the inductance matrix at {frequency / 1e9:g} GHz is not "
                             "positive definite")
+    if set(solve.c_between) != set(BETWEEN):
+        raise PairError("the capacitances between the windings do not name every pair of nodes")
     if min(np.min(solve.lead_c), *solve.c_between.values()) < 0:
         raise PairError("a capacitance is negative")
 
@@ -155,7 +157,7 @@ def lead_at(solve, winding, frequency):
 
 def common_params(solve):
     """The capacitances between the windings and the tap leads, shared by both netlists."""
-    named = {f"c_pn_{node}": solve.c_between[node] for node in WINDING_NODES}
+    named = {between_name(*pair): solve.c_between[pair] for pair in BETWEEN}
     for winding in WINDINGS:
         lead = lead_at(solve, winding, F_Q)
         named.update({f"lead_{winding}_{part}": lead[part] for part in ("r", "l", "c")})
@@ -244,9 +246,11 @@ def shared_lines(suffix):
     lines = ["* couplings, each positive where the halves aid for currents from PAD to RFO"]
     lines += [f"k_{first}{second} l_{first}{suffix} l_{second}{suffix} "
               f"{{{coupling_name(first, second)}}}" for first, second in COUPLINGS]
-    lines += ["", "* from each node of P to its mirror on N"]
-    for index, node in enumerate(WINDING_NODES):
-        lines.append(f"c_pn_{node} {PINS['p'][index]} {PINS['n'][index]} {{c_pn_{node}}}")
+    lines += ["", "* from each node of P to each node of N, mirrors first"]
+    for p_node, n_node in BETWEEN:
+        name = between_name(p_node, n_node)
+        lines.append(f"{name} {PINS['p'][WINDING_NODES.index(p_node)]} "
+                     f"{PINS['n'][WINDING_NODES.index(n_node)]} {{{name}}}")
     lines += ["", "* tap leads"]
     for winding in WINDINGS:
         tap, ct = PINS[winding][1], CT_PINS[winding]
@@ -279,7 +283,8 @@ def text(solve):
               f"{F_Q / 1e9:g} GHz",
               line(*(coupling_name(*pair) for pair in COUPLINGS[:3])),
               line(*(coupling_name(*pair) for pair in COUPLINGS[3:])),
-              line(*(f"c_pn_{node}" for node in WINDING_NODES)),
+              line(*(between_name(*pair) for pair in BETWEEN[:3])),
+              line(*(between_name(*pair) for pair in BETWEEN[3:])),
               "",
               f"* ground under the windings: {solve.ground}"]
     if solve.substrate["kind"].endswith("shield"):
@@ -331,7 +336,8 @@ def lumped_text(solve):
         "* each winding's capacitance to VSS, the ground under it taken lossless, and P to N",
     ]
     lines += [line(*(f"c_{winding}_{node}" for node in WINDING_NODES)) for winding in WINDINGS]
-    lines += [line(*(f"c_pn_{node}" for node in WINDING_NODES)), "",
+    lines += [line(*(between_name(*pair) for pair in BETWEEN[:3])),
+              line(*(between_name(*pair) for pair in BETWEEN[3:])), "",
               "* tap leads from the windings' taps to CTP and CTN", *lead_params(line), "",
               ".subckt tpair PADP CTP RFOP PADN CTN RFON VSS", ""]
     for winding in WINDINGS:

@@ -25,6 +25,9 @@ COUPLINGS = tuple((first, second) for index, first in enumerate(PAIR_HALVES)
                   for second in PAIR_HALVES[index + 1:])
 WINDINGS = ("p", "n")
 WINDING_NODES = ("pad", "tap", "rfo")
+# P's node by N's node, mirrors first, for the capacitances between the windings
+BETWEEN = tuple((node, node) for node in WINDING_NODES) + tuple(
+    (first, second) for first in WINDING_NODES for second in WINDING_NODES if first != second)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -229,6 +232,10 @@ def coupling_name(first, second):
     return f"k_{first}{second}"
 
 
+def between_name(p_node, n_node):
+    return f"c_pn_{p_node}" if p_node == n_node else f"c_pn_{p_node}_{n_node}"
+
+
 def inductance_matrix(selfs, couplings):
     """The 4 x 4 inductance matrix from each half's inductance and the six couplings.
 
@@ -249,7 +256,7 @@ def pair_names():
     names += [coupling_name(*pair) for pair in COUPLINGS]
     names += ["q_coil", "f_q", "l_diff", "r_half", "tc_al"]
     names += [f"c_{winding}_{node}" for winding in WINDINGS for node in WINDING_NODES]
-    names += [f"c_pn_{node}" for node in WINDING_NODES]
+    names += [between_name(*pair) for pair in BETWEEN]
     names += [f"lead_{winding}_{part}" for winding in WINDINGS for part in ("r", "l", "c")]
     return names
 
@@ -258,7 +265,7 @@ def pair_drawn_names():
     names = ["tc_al"]
     names += [f"{half}_{part}" for half in PAIR_HALVES for part in ("r0", "l0", "r1", "l1")]
     names += [coupling_name(*pair) for pair in COUPLINGS]
-    names += [f"c_pn_{node}" for node in WINDING_NODES]
+    names += [between_name(*pair) for pair in BETWEEN]
     names += [f"sub_{winding}_{node}_{part}" for winding in WINDINGS for node in WINDING_NODES
               for part in ("cox", "rsi", "csi")]
     names += [f"lead_{winding}_{part}" for winding in WINDINGS for part in ("r", "l", "c")]

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .coilfile import COUPLINGS as PAIR_COUPLINGS, PAIR_HALVES
+from .coilfile import BETWEEN, COUPLINGS as PAIR_COUPLINGS, PAIR_HALVES, WINDING_NODES, between_name
 
 PAD, CT, RFO = 0, 1, 2
 PINS = {"PAD": PAD, "CT": CT, "RFO": RFO}
@@ -339,8 +339,7 @@ def differential_tcoil(freq, pair, temp):
     """One side of the pair under differential drive, from the lumped transformer's netlist.
 
     The side is the lone coil's circuit with the differential halves, both at r_half,
-    and each winding node's capacitance to ground. A capacitor C from a P node to its
-    mirror on N carries twice the side's voltage, so it counts as 2C to ground."""
+    and each winding node's capacitance to ground and to N's nodes."""
     freq = np.asarray(freq, dtype=float)
     temp = np.asarray(temp, dtype=float)[..., None]
     inductance = pair_inductance([pair[f"l_{half}"] for half in PAIR_HALVES],
@@ -349,10 +348,20 @@ def differential_tcoil(freq, pair, temp):
     r_half = heated(pair["r_half"], pair["tc_al"], temp)
     lead_r = heated(pair["lead_p_r"], pair["tc_al"], temp)
 
-    # stamp the halves and each node's ground and mirror capacitance
+    # stamp the halves and each node's ground capacitance
     y = coupled_halves(freq, l_first, l_second, k, r_half, r_half)
-    y = y + to_ground(*[capacitor(freq, pair[f"c_p_{node}"] + 2 * pair[f"c_pn_{node}"])
-                        for node in ("pad", "tap", "rfo")])
+    y = y + to_ground(*[capacitor(freq, pair[f"c_p_{node}"]) for node in WINDING_NODES])
+
+    # A capacitor from P's node a to N's node b carries V_a + V_b, because N's nodes sit
+    # at minus P's. Taken as the differential mode of the six-port, (Ypp - Ypn - Ynp +
+    # Ynn) / 2, it stamps half its admittance on (a, a), (b, b), (a, b) and (b, a), which
+    # is 2C to ground for a mirror pair.
+    for p_node, n_node in BETWEEN:
+        admittance = capacitor(freq, pair[between_name(p_node, n_node)]) / 2
+        first, second = WINDING_NODES.index(p_node), WINDING_NODES.index(n_node)
+        for row in (first, second):
+            for column in (first, second):
+                y[..., row, column] += admittance
 
     # run the tap lead from the winding's tap to CT
     y = series_tap(y, lead_r + 1j * omega(freq) * pair["lead_p_l"])
@@ -399,9 +408,10 @@ def drawn_pair(freq, pair, temp):
     y[...] += coupled_inductors(grid, inductance, ends, len(names))
 
     # join the windings, then add the ground and the tap leads
-    for node_name, p_pin, n_pin in (("pad", "PADP", "PADN"), ("tap", "tapp", "tapn"),
-                                    ("rfo", "RFOP", "RFON")):
-        add(p_pin, n_pin, 1j * w * pair[f"c_pn_{node_name}"])
+    pins = {"p": dict(zip(WINDING_NODES, ("PADP", "tapp", "RFOP"))),
+            "n": dict(zip(WINDING_NODES, ("PADN", "tapn", "RFON")))}
+    for p_node, n_node in BETWEEN:
+        add(pins["p"][p_node], pins["n"][n_node], 1j * w * pair[between_name(p_node, n_node)])
     for winding, pins in (("p", ("PADP", "tapp", "RFOP")), ("n", ("PADN", "tapn", "RFON"))):
         for node_name, pin in zip(("pad", "tap", "rfo"), pins):
             site = f"{winding}_{node_name}"

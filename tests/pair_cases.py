@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from coil import netlist  # noqa: E402
 from coil.pair_netlist import PairSolve  # noqa: E402
+from model.coilfile import BETWEEN  # noqa: E402
 
 F_Q = 2.45e9
 FREQUENCIES = np.array([0.0, 0.5e9, 1e9, 1.5e9, 2e9, 2.3e9, 2.4e9, 2.45e9, 2.5e9, 3e9, 4e9,
@@ -53,7 +54,9 @@ def solve(mutual=MUTUAL, mutual_r=MUTUAL_R, c_between=None, half=HALF):
         lead_l=np.full((len(freq), 2), 58e-12),
         lead_c=(190e-15, 190e-15),
         substrate={"kind": "poly shield", "nodes": {"p": dict(SHIELD), "n": dict(SHIELD)}},
-        c_between=c_between or {"pad": 20e-15, "tap": 40e-15, "rfo": 20e-15},
+        c_between=c_between or {**{(node, node): farads for node, farads in
+                                    (("pad", 20e-15), ("tap", 40e-15), ("rfo", 20e-15))},
+                                 **{pair: 5e-15 for pair in BETWEEN[3:]}},
         ground="poly shield, typed in",
     )
 
@@ -61,7 +64,7 @@ def solve(mutual=MUTUAL, mutual_r=MUTUAL_R, c_between=None, half=HALF):
 def decoupled():
     """The same pair with N coupled to P by neither field nor capacitance."""
     return solve(mutual={(0, 1): 0.15e-9, (2, 3): 0.15e-9}, mutual_r={},
-                 c_between={"pad": 0.0, "tap": 0.0, "rfo": 0.0})
+                 c_between={pair: 0.0 for pair in BETWEEN})
 
 
 def replaced(found, **changes):

@@ -113,6 +113,22 @@ def test_mirror_capacitor_in_the_lumped_side(tmp_path, node):
     assert close(first, nw.differential_tcoil(FREQ, lumped, [27])) > 1e-3
 
 
+@pytest.mark.parametrize("p_node, n_node", [("pad", "rfo"), ("rfo", "pad")])
+def test_cross_capacitor_in_the_lumped_side_is_the_six_ports_mode(tmp_path, p_node, n_node):
+    lumped, _ = written(tmp_path, pair_cases.solve())
+    farads = 30e-15
+    name = f"c_pn_{p_node}_{n_node}"
+    more = dict(lumped, **{name: lumped[name] + farads})
+    added = (nw.differential_tcoil(FREQ, more, [27])
+             - nw.differential_tcoil(FREQ, lumped, [27]))
+    pins = {"pad": 0, "rfo": 2}
+    six = nw.between(nw.capacitor(FREQ, farads), pins[p_node], 3 + pins[n_node], nodes=6)
+    expected = nw.differential_half(six)[None]
+    print(f"{name}: added {added[0, 1, 0, 2]:.4g} S from PAD to RFO, the six-port's mode "
+          f"{expected[0, 1, 0, 2]:.4g} S")
+    assert np.abs(added - expected).max() < 1e-9 * np.abs(expected).max()
+
+
 @pytest.mark.parametrize("node, index", [("pad", nw.PAD), ("rfo", nw.RFO)])
 def test_mirror_capacitor_in_the_drawn_side(tmp_path, node, index):
     _, drawn = written(tmp_path, pair_cases.solve())

@@ -17,6 +17,7 @@
 .param c_p_pad = 7e-14 c_p_tap = 1.4e-13 c_p_rfo = 7e-14
 .param c_n_pad = 7e-14 c_n_tap = 1.4e-13 c_n_rfo = 7e-14
 .param c_pn_pad = 2e-14 c_pn_tap = 4e-14 c_pn_rfo = 2e-14
+.param c_pn_pad_tap = 5e-15 c_pn_pad_rfo = 5e-15 c_pn_tap_pad = 5e-15 c_pn_tap_rfo = 5e-15 c_pn_rfo_pad = 5e-15 c_pn_rfo_tap = 5e-15
 
 * tap leads from the windings' taps to CTP and CTN
 .param lead_p_r = 0.2 lead_p_l = 5.8e-11 lead_p_c = 1.9e-13
@@ -48,6 +49,12 @@ k_n1n2 l_n1 l_n2 {k_n1n2}
 c_pn_pad PADP PADN {c_pn_pad}
 c_pn_tap tapp tapn {c_pn_tap}
 c_pn_rfo RFOP RFON {c_pn_rfo}
+c_pn_pad_tap PADP tapn {c_pn_pad_tap}
+c_pn_pad_rfo PADP RFON {c_pn_pad_rfo}
+c_pn_tap_pad tapp PADN {c_pn_tap_pad}
+c_pn_tap_rfo tapp RFON {c_pn_tap_rfo}
+c_pn_rfo_pad RFOP PADN {c_pn_rfo_pad}
+c_pn_rfo_tap RFOP tapn {c_pn_rfo_tap}
 
 * tap leads
 r_lead_p tapp leadp {lead_p_r} tc1={tc_al}
