@@ -49,6 +49,7 @@ class PairSolve:
         in F, ohm and F, each winding node's capacitance in series with the shield's
         resistance to VSS, or with the silicon's resistance and capacitance in parallel
     c_between: {(P's node, N's node): F} for every pair of pad, tap and rfo
+    c_wind: (2,) F, from PAD to RFO across the turns of P and of N
     ground: str, one line describing the ground under the windings
     tc_al: 1/K, the windings' and leads' temperature coefficient
     """
@@ -64,6 +65,7 @@ class PairSolve:
     substrate: dict
     c_between: dict
     ground: str
+    c_wind: tuple
     tc_al: float = TC_AL
 
     def at(self, frequency):
@@ -94,7 +96,7 @@ def check(solve):
                             "positive definite")
     if set(solve.c_between) != set(BETWEEN):
         raise PairError("the capacitances between the windings do not name every pair of nodes")
-    if min(np.min(solve.lead_c), *solve.c_between.values()) < 0:
+    if min(np.min(solve.lead_c), *solve.c_between.values(), *solve.c_wind) < 0:
         raise PairError("a capacitance is negative")
 
 
@@ -158,6 +160,8 @@ def lead_at(solve, winding, frequency):
 def common_params(solve):
     """The capacitances between the windings and the tap leads, shared by both netlists."""
     named = {between_name(*pair): solve.c_between[pair] for pair in BETWEEN}
+    named.update({f"c_{winding}_wind": float(value)
+                  for winding, value in zip(WINDINGS, solve.c_wind)})
     for winding in WINDINGS:
         lead = lead_at(solve, winding, F_Q)
         named.update({f"lead_{winding}_{part}": lead[part] for part in ("r", "l", "c")})
@@ -246,6 +250,10 @@ def shared_lines(suffix):
     lines = ["* couplings, each positive where the halves aid for currents from PAD to RFO"]
     lines += [f"k_{first}{second} l_{first}{suffix} l_{second}{suffix} "
               f"{{{coupling_name(first, second)}}}" for first, second in COUPLINGS]
+    lines += ["", "* from PAD to RFO across each winding's own turns"]
+    for winding in WINDINGS:
+        lines.append(f"c_{winding}_wind {PINS[winding][0]} {PINS[winding][2]} "
+                     f"{{c_{winding}_wind}}")
     lines += ["", "* from each node of P to each node of N, mirrors first"]
     for p_node, n_node in BETWEEN:
         name = between_name(p_node, n_node)
@@ -285,6 +293,7 @@ def text(solve):
               line(*(coupling_name(*pair) for pair in COUPLINGS[3:])),
               line(*(between_name(*pair) for pair in BETWEEN[:3])),
               line(*(between_name(*pair) for pair in BETWEEN[3:])),
+              line(*(f"c_{winding}_wind" for winding in WINDINGS)),
               "",
               f"* ground under the windings: {solve.ground}"]
     if solve.substrate["kind"].endswith("shield"):
@@ -337,7 +346,8 @@ def lumped_text(solve):
     ]
     lines += [line(*(f"c_{winding}_{node}" for node in WINDING_NODES)) for winding in WINDINGS]
     lines += [line(*(between_name(*pair) for pair in BETWEEN[:3])),
-              line(*(between_name(*pair) for pair in BETWEEN[3:])), "",
+              line(*(between_name(*pair) for pair in BETWEEN[3:])),
+              line(*(f"c_{winding}_wind" for winding in WINDINGS)), "",
               "* tap leads from the windings' taps to CTP and CTN", *lead_params(line), "",
               ".subckt tpair PADP CTP RFOP PADN CTN RFON VSS", ""]
     for winding in WINDINGS:

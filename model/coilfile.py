@@ -257,6 +257,7 @@ def pair_names():
     names += ["q_coil", "f_q", "l_diff", "r_half", "tc_al"]
     names += [f"c_{winding}_{node}" for winding in WINDINGS for node in WINDING_NODES]
     names += [between_name(*pair) for pair in BETWEEN]
+    names += [f"c_{winding}_wind" for winding in WINDINGS]
     names += [f"lead_{winding}_{part}" for winding in WINDINGS for part in ("r", "l", "c")]
     return names
 
@@ -266,6 +267,7 @@ def pair_drawn_names():
     names += [f"{half}_{part}" for half in PAIR_HALVES for part in ("r0", "l0", "r1", "l1")]
     names += [coupling_name(*pair) for pair in COUPLINGS]
     names += [between_name(*pair) for pair in BETWEEN]
+    names += [f"c_{winding}_wind" for winding in WINDINGS]
     names += [f"sub_{winding}_{node}_{part}" for winding in WINDINGS for node in WINDING_NODES
               for part in ("cox", "rsi", "csi")]
     names += [f"lead_{winding}_{part}" for winding in WINDINGS for part in ("r", "l", "c")]
@@ -332,7 +334,7 @@ def read_pair_drawn(path=PAIR_DRAWN):
     for name, value in values.items():
         if name == "tc_al" or name.startswith("k_"):
             continue
-        if name.startswith("c_pn_"):
+        if name.startswith("c_pn_") or name.endswith("_wind"):
             if value < 0:
                 raise SpiceFileError(f"{path}: {name} = {value:g} is negative")
         elif value <= 0:

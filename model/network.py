@@ -351,6 +351,7 @@ def differential_tcoil(freq, pair, temp):
     # stamp the halves and each node's ground capacitance
     y = coupled_halves(freq, l_first, l_second, k, r_half, r_half)
     y = y + to_ground(*[capacitor(freq, pair[f"c_p_{node}"]) for node in WINDING_NODES])
+    y = y + between(capacitor(freq, pair["c_p_wind"]), PAD, RFO)
 
     # A capacitor from P's node a to N's node b carries V_a + V_b, because N's nodes sit
     # at minus P's. Taken as the differential mode of the six-port, (Ypp - Ypn - Ynp +
@@ -412,6 +413,8 @@ def drawn_pair(freq, pair, temp):
             "n": dict(zip(WINDING_NODES, ("PADN", "tapn", "RFON")))}
     for p_node, n_node in BETWEEN:
         add(pins["p"][p_node], pins["n"][n_node], 1j * w * pair[between_name(p_node, n_node)])
+    for winding in ("p", "n"):
+        add(pins[winding]["pad"], pins[winding]["rfo"], 1j * w * pair[f"c_{winding}_wind"])
     for winding, pins in (("p", ("PADP", "tapp", "RFOP")), ("n", ("PADN", "tapn", "RFON"))):
         for node_name, pin in zip(("pad", "tap", "rfo"), pins):
             site = f"{winding}_{node_name}"

@@ -28,7 +28,7 @@ SHIELD = {"pad": (70e-15, 13.5, 1e-18), "tap": (140e-15, 6.7, 1e-18),
           "rfo": (70e-15, 13.5, 1e-18)}
 
 
-def solve(mutual=MUTUAL, mutual_r=MUTUAL_R, c_between=None, half=HALF):
+def solve(mutual=MUTUAL, mutual_r=MUTUAL_R, c_between=None, half=HALF, c_wind=(14e-15, 14e-15)):
     """A symmetric pair whose halves follow one ladder, with constant mutual inductances."""
     freq = FREQUENCIES
     z = netlist.ladder_impedance(half, np.maximum(freq, 1.0))
@@ -58,13 +58,14 @@ def solve(mutual=MUTUAL, mutual_r=MUTUAL_R, c_between=None, half=HALF):
                                     (("pad", 20e-15), ("tap", 40e-15), ("rfo", 20e-15))},
                                  **{pair: 5e-15 for pair in BETWEEN[3:]}},
         ground="poly shield, typed in",
+        c_wind=c_wind,
     )
 
 
 def decoupled():
     """The same pair with N coupled to P by neither field nor capacitance."""
     return solve(mutual={(0, 1): 0.15e-9, (2, 3): 0.15e-9}, mutual_r={},
-                 c_between={pair: 0.0 for pair in BETWEEN})
+                 c_between={pair: 0.0 for pair in BETWEEN}, c_wind=(0.0, 0.0))
 
 
 def replaced(found, **changes):

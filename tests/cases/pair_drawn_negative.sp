@@ -13,6 +13,7 @@
 .param k_p2n1 = -0.5326 k_p2n2 = -0.68794 k_n1n2 = 0.33288
 .param c_pn_pad = 2e-14 c_pn_tap = 4e-14 c_pn_rfo = 2e-14
 .param c_pn_pad_tap = 5e-15 c_pn_pad_rfo = 5e-15 c_pn_tap_pad = 5e-15 c_pn_tap_rfo = 5e-15 c_pn_rfo_pad = 5e-15 c_pn_rfo_tap = 5e-15
+.param c_p_wind = 1.4e-14 c_n_wind = 1.4e-14
 
 * ground under the windings: poly shield, typed in
 * rsi is the shield's strips and ring to VSS, and csi stands in for the
@@ -68,6 +69,8 @@ c_pn_tap_pad tapp PADN {c_pn_tap_pad}
 c_pn_tap_rfo tapp RFON {c_pn_tap_rfo}
 c_pn_rfo_pad RFOP PADN {c_pn_rfo_pad}
 c_pn_rfo_tap RFOP tapn {c_pn_rfo_tap}
+c_p_wind PADP RFOP {c_p_wind}
+c_n_wind PADN RFON {c_n_wind}
 
 * tap leads
 r_lead_p tapp leadp {lead_p_r} tc1={tc_al}

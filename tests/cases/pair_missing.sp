@@ -18,6 +18,7 @@
 .param c_n_pad = 7e-14 c_n_tap = 1.4e-13 c_n_rfo = 7e-14
 .param c_pn_pad = 2e-14 c_pn_tap = 4e-14 c_pn_rfo = 2e-14
 .param c_pn_pad_tap = 5e-15 c_pn_pad_rfo = 5e-15 c_pn_tap_pad = 5e-15 c_pn_tap_rfo = 5e-15 c_pn_rfo_pad = 5e-15 c_pn_rfo_tap = 5e-15
+.param c_p_wind = 1.4e-14 c_n_wind = 1.4e-14
 
 * tap leads from the windings' taps to CTP and CTN
 .param lead_p_r = 0.2 lead_p_l = 5.8e-11 lead_p_c = 1.9e-13
@@ -55,6 +56,8 @@ c_pn_tap_pad tapp PADN {c_pn_tap_pad}
 c_pn_tap_rfo tapp RFON {c_pn_tap_rfo}
 c_pn_rfo_pad RFOP PADN {c_pn_rfo_pad}
 c_pn_rfo_tap RFOP tapn {c_pn_rfo_tap}
+c_p_wind PADP RFOP {c_p_wind}
+c_n_wind PADN RFON {c_n_wind}
 
 * tap leads
 r_lead_p tapp leadp {lead_p_r} tc1={tc_al}
