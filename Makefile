@@ -73,10 +73,14 @@ coil-connect: build/coil/tcoil.gds
 
 # symmetric transformer for the balun-fed pair: drawn, its DRC and its picture, and its
 # connectivity
-build/coil/tpair.gds build/coil/tpair.json &: $(VENV)/done coil/tpair.toml $(wildcard coil/*.py)
-	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m coil.pair coil/tpair.toml build/coil/tpair.gds --solve build/coil/tpair.json
+PAIR_BUILT := build/coil/tpair.gds build/coil/tpair.json build/coil/tpair_drawn.sp \
+              build/coil/tpair.sp
 
-pair-coil: build/coil/tpair.gds
+$(PAIR_BUILT) &: $(VENV)/done coil/tpair.toml $(wildcard coil/*.py)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m coil.pair coil/tpair.toml build/coil/tpair.gds \
+	  --solve build/coil/tpair.json --netlists build/coil/tpair_drawn.sp build/coil/tpair.sp
+
+pair-coil: $(PAIR_BUILT)
 	$(PY) -m coil.drc build/coil/tpair.gds build/coil/drc_tpair tpair
 	$(PY) -m coil.picture build/coil/tpair.gds doc/tpair.png
 

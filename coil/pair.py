@@ -12,9 +12,13 @@ from . import connect
 from . import draw
 from . import figures
 from . import filaments
+from . import pair_netlist
+from . import substrate
 from . import geometry
 from . import kit as kitfile
 from . import transformer
+from .drawn import SHIELD_SILICON
+from .figures import coil_values
 
 ROOT = Path(__file__).resolve().parent.parent
 F_Q = 2.45e9
@@ -28,6 +32,8 @@ def main():
     parser.add_argument("spec", type=Path, help="TOML file with [pair]")
     parser.add_argument("gds", type=Path, help="GDS to write, cell tpair")
     parser.add_argument("--solve", type=Path, help="solve the pair and write its figures here")
+    parser.add_argument("--netlists", type=Path, nargs=2, metavar=("DRAWN", "LUMPED"),
+                        help="with --solve, write tpair_drawn and tpair here")
     args = parser.parse_args()
 
     # read and draw the pair
@@ -60,7 +66,15 @@ def main():
     print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} in "
           f"{time.time() - start:.1f} s")
     if args.solve:
-        solve(layout, kit, spec, args.solve)
+        solution, _, caps = solve(layout, kit, spec, args.solve)
+        if args.netlists:
+            found = pair_solve(layout, kit, spec, solution, caps)
+            for path, writer in zip(args.netlists, (pair_netlist.write, pair_netlist.write_lumped)):
+                try:
+                    writer(path, found)
+                except pair_netlist.PairError as error:
+                    sys.exit(f"pair: {error}")
+                print(f"wrote {path}")
     if max(leads) > figures.LEAD_BUDGET:
         sys.exit(f"pair: a tap lead takes more than {figures.LEAD_BUDGET:g} ohm of the strike")
     if not (sums[0, 2] < 0 and sums[0, 3] < 0):
@@ -114,6 +128,50 @@ def solve(layout, kit, spec, target):
     target.write_text(json.dumps(result, indent=2, default=float) + "\n")
     print(f"wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
     return solution, found, caps
+
+
+def shield_resistance(layout, kit):
+    """The poly shield's strips and ring from a winding's whole footprint to its pin, ohm."""
+    spec, drawn = layout.spec, layout.shield
+    plate = kit.shields[drawn.layer]
+    band = spec.outer / 2 - (spec.ring(spec.rings - 1) - spec.width / 2)
+    strips = substrate.strip_resistance(plate.sheet, spec.outer, band, drawn.strip, drawn.slot,
+                                        drawn.inner - spec.outer / 2)
+    sheets = [kit.layers[name].sheet for name in geometry.RING_LAYERS]
+    ring = substrate.ring_resistance(sheets, drawn.inner, drawn.ring, drawn.gap[3] - drawn.gap[1])
+    return strips + ring
+
+
+def pair_solve(layout, kit, spec, solution, caps):
+    """The writers' input from the four-port solve and the capacitances."""
+    if not spec.shield:
+        raise SystemExit("pair: the netlists are written for a shielded transformer only")
+
+    # Both windings charge one shield, so each winding's half of its capacitance takes
+    # twice the shield's resistance, which keeps the shield's time constant; a node takes
+    # that over its share, as the spiral's do.
+    resistance = 2 * shield_resistance(layout, kit)
+    nodes = {}
+    for net, winding in (("P", "p"), ("N", "n")):
+        nodes[winding] = {node: (value, resistance / share, SHIELD_SILICON)
+                          for node, value, share in zip(pair_netlist.WINDING_NODES,
+                                                        caps.ground[net], substrate.SHARES)}
+    between = np.asarray(caps.between)
+    names = pair_netlist.WINDING_NODES
+    return pair_netlist.PairSolve(
+        title=(f"{spec.turns} turns a winding of {spec.width:g} um {spec.metal} at "
+               f"{spec.spacing:g} um, {spec.outer:g} um outside, pattern {list(spec.order)}"),
+        frequencies=solution.frequencies, r_halves=solution.r_halves,
+        r_matrix=solution.resistance, l_matrix=solution.inductance,
+        lead_r=solution.r_leads, lead_l=solution.l_leads,
+        lead_c=(caps.lead["P"], caps.lead["N"]),
+        substrate={"kind": f"{spec.shield} shield", "nodes": nodes},
+        c_between={(first, second): float(between[i, j]) for i, first in enumerate(names)
+                   for j, second in enumerate(names)},
+        ground=f"{spec.shield} shield, {layout.shield.strip:g} um strips at "
+               f"{layout.shield.slot:g} um slots",
+        c_wind=(caps.bridge["P"], caps.bridge["N"]),
+        tc_al=coil_values()[0])
 
 
 if __name__ == "__main__":

@@ -216,7 +216,7 @@ def lumped_params(solve):
 def header(cell, kind, solve):
     return [
         f"* {cell} {kind} symmetric transformer",
-        "* Written by coil.pair_netlist from the transformer's filament solve; do not edit.",
+        "* Written by make pair-coil (python -m coil.pair) from the transformer's filament solve; do not edit.",
         f"* {solve.title}",
         "",
     ]

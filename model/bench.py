@@ -12,7 +12,8 @@ import skrf
 
 from . import network as nw
 from .coilfile import DRAWN, SpiceFileError, read_drawn
-from .predict import blocks_at, bond_values, coil_values, fit_blocks, resample, response
+from .predict import (blocks_at, bond_values, coil_values, fit_blocks, pair_drawn_values,
+                      pair_values, resample, response)
 from .runs import CENTRE, CHECKED, FITTED, TEMPS, RunError, run_blocks, run_pad
 
 SWEEP = np.arange(-40, 126, 5)
@@ -174,6 +175,10 @@ def main():
         "core_drift": blocks["drift"],
         "r_half_ohm": nw.heated(coil["r_half"], coil["tc_al"], temp),
     }
+
+    # sweep one side of the pair under differential drive with each transformer
+    print("pair's differential half-circuit from ip/tpair.sp and ip/tpair_drawn.sp")
+    figures.update(pair_figures(freq, fitted, bond, pair_values(), pair_drawn_values()))
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
     print(f"model bench at {corner} took {time.monotonic() - started:.1f} s")
