@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work, its layout plan once more
 before the core was drawn (cases L1 to L5), and its model and generator plan
 before those were built (cases M1 to M5), and its drawn coil and whole pad plan
-before the coil was solved (cases C1 to C6), each time by reviewers who were given
+before the coil was solved (cases C1 to C6), and its differential pad pair plan
+before the transformer was built (cases P1 to P6), each time by reviewers who were given
 only the specification and the plan. The table keeps every case that held,
 with the fix that the design carries and the test or run that shows it. A case
 whose part is not built yet names the part, and the part stands in
@@ -416,6 +417,58 @@ where it only narrows a margin or can hide a failure.
        marker.
      - ``tests/test_pad_drc.py`` (missing file, no daupad cell, four garbled
        outputs).
+   * - P1
+     - An N winding turned by half a turn keeps P's sense of circulation, so the
+       windings oppose for differential current (L_d 0.266 nH, k_d -0.34, S11
+       -8.5 to -9.9 dB), and the 1% agreement, the connectivity check and the
+       positive-definite check all pass.
+     - fails
+     - N is P mirrored about the axis perpendicular to P's own, and the turned
+       orientation exists only for the tests. Every solved candidate must show
+       M_P1N1 < 0, M_P1N2 < 0 and L_d > L_P1 > L_c before the search takes it,
+       a check on the solve and not in the netlist writer.
+     - ``tests/test_pair_geometry.py`` and ``tests/test_pair_solve.py`` on a small
+       pair in both orientations (Greenhouse's sums and the filament solve), and
+       the sign check in every ``make pair-coil`` solve.
+   * - P2
+     - A plain interleave reaches k_d of only 0.47 to 0.56 at L_d 0.815 nH, below
+       what the lumped coil's coupling asks.
+     - fails
+     - The crossover pattern is a parameter of the transformer, and the search
+       enumerates patterns whose crossovers jump one, two or three rings and
+       prints the k_d range it can draw before it fixes its targets.
+     - ``make pair-search``'s printed k_d range and choice (coil guide, section
+       on the transformer), and the pair's reported differential rows at every
+       corner.
+   * - P3
+     - With N's ends swapped the differential loss fails only at some corners,
+       while the differential S11 is -8.5 to -9.9 dB at every corner.
+     - risk
+     - The fault's entry names the drawn differential S11 row, and its patched
+       copy is run at tt and ss_hot before it is committed.
+     - Not built: ``pair_fault`` in ``signoff/pending``.
+   * - P4
+     - Q 8 on each half's own inductance gives the differential coil Q 12.9 and
+       flatters the lumped pair's loss by 0.12 to 0.17 dB.
+     - risk
+     - Each half of ``ip/tpair.sp`` carries 2 pi f L_d / 8 with aluminium's
+       temperature coefficient, so the differential coil has Q 8.
+     - ``tests/test_pair_netlist.py`` (the lumped resistance held to L_d), and
+       ``read_pair``, which refuses a file whose resistance is not Q 8 on L_d.
+   * - P5
+     - signoff renames a probe only into a cell instantiated in the deck, so a
+       ramp with both cores inside daupad_pair can't read the clamp gates.
+     - risk
+     - A bench that probes or drives inside a core places the transformer, the
+       bond pads and both cores at deck level.
+     - Not built: ``pair_benches`` in ``signoff/pending``.
+   * - P6
+     - The pair's model can't read runs that another configuration makes, so its
+       rows fail in a fresh clone or read another corner's runs.
+     - risk
+     - The pair's model bench makes its own runs of the core and the far port
+       through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at its corner.
+     - Not built: ``pair_model`` in ``signoff/pending``.
 
 Checked and not a fault
 -----------------------
