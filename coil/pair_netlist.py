@@ -362,20 +362,19 @@ def lumped_text(solve):
     return "\n".join(lines) + "\n"
 
 
-def write(path, solve):
-    """Write tpair_drawn; nothing is written when the solve fails a check."""
-    body = text(solve)
+def write_text(path, body):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(body)
     return path
+
+
+def write(path, solve):
+    """Write tpair_drawn; nothing is written when the solve fails a check."""
+    return write_text(path, text(solve))
 
 
 def write_lumped(path, solve):
     """Write tpair; nothing is written when the solve fails a check."""
-    body = lumped_text(solve)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(body)
-    return path
+    return write_text(path, lumped_text(solve))
 

@@ -31,6 +31,20 @@ def between(y, first, second, nodes=3):
     return stamp
 
 
+def nodal(names, shape):
+    """An empty nodal matrix over named nodes, with stamps for a branch and a shunt."""
+    node = {name: index for index, name in enumerate(names)}
+    y = np.zeros(shape + (len(names), len(names)), dtype=complex)
+
+    def add(first, second, admittance):
+        y[...] += between(admittance * np.ones(shape), node[first], node[second], len(names))
+
+    def ground(name, admittance):
+        y[..., node[name], node[name]] += admittance * np.ones(shape)
+
+    return y, add, ground, node
+
+
 def to_ground(*loads):
     """Nodal stamp of one admittance to ground on each node in turn."""
     loads = np.broadcast_arrays(*[np.asarray(load, dtype=complex) for load in loads])
@@ -117,14 +131,7 @@ def drawn_tcoil(freq, coil, temp):
     heat = 1 + coil["tc_al"] * (np.asarray(temp, dtype=float)[..., None] - TNOM)
     names = ["PAD", "CT", "RFO", "tap", "pad1", "pad2", "rfo1", "rfo2", "lead1",
              "sub_pad", "sub_tap", "sub_rfo"]
-    node = {name: index for index, name in enumerate(names)}
-    y = np.zeros(w.shape + (len(names), len(names)), dtype=complex)
-
-    def add(first, second, admittance):
-        y[...] += between(admittance * np.ones(w.shape), node[first], node[second], len(names))
-
-    def ground(name, admittance):
-        y[..., node[name], node[name]] += admittance * np.ones(w.shape)
+    y, add, ground, node = nodal(names, w.shape)
 
     # ladders
     for half, outer, series, inner in (("pad", "PAD", ("pad1", "pad2"), "pad2"),
@@ -383,14 +390,7 @@ def drawn_pair(freq, pair, temp):
         names += [f"tap{winding}", f"lead{winding}"]
         names += [f"{winding}{half}{end}" for half in "12" for end in "ab"]
         names += [f"sub_{winding}_{node}" for node in ("pad", "tap", "rfo")]
-    node = {name: index for index, name in enumerate(names)}
-    y = np.zeros(w.shape + (len(names), len(names)), dtype=complex)
-
-    def add(first, second, admittance):
-        y[...] += between(admittance * np.ones(w.shape), node[first], node[second], len(names))
-
-    def ground(name, admittance):
-        y[..., node[name], node[name]] += admittance * np.ones(w.shape)
+    y, add, ground, node = nodal(names, w.shape)
 
     # stamp the ladders, outer pin to a, L0 from a to b, R1 || L1 from b to the tap landing
     ends = []
