@@ -52,6 +52,8 @@ out from that drawing are capacitors in ip/daupad.sp.
 | daupad_core | ip/daupad_core.sp, layout/core.py | esd_dual, rc_clamp and the 7.5 x 7.5 um bridge MIM, drawn, 196.7 x 120.0 um |
 | daupad | ip/daupad.sp | tcoil, daupad_core, and the bond pad's and leads' capacitances from the drawn pad (daupad_bond) |
 | daupad_drawn | ip/daupad_drawn.sp | daupad with tcoil_drawn in place of the lumped coil |
+| tpair | ip/tpair.sp, coil/ | the symmetric transformer for the differential pad pair, lumped: the solved 4 x 4 inductance at 2.45 GHz, each half at Q 8 on the differential half inductance, its capacitances and both tap leads (written by `make pair-coil`) |
+| tpair_drawn | ip/tpair_drawn.sp, coil/ | the same transformer as solved: four R-L ladder halves, six couplings, capacitances, shield network and tap leads (written by `make pair-coil`) |
 | lna_port | benches/lna_port.sp | bench fixture: 50 ohm of res_high_po to VCM and an 80/0.25 um nfet_01v8 at gm/ID 12 and 1 mA |
 | model | model/ | scikit-rf model of the pad over band and temperature, fed by runs of the extracted core and the far port at each corner |
 
@@ -166,6 +168,9 @@ make coil-connect # the coil cell's nets from its GDS
 make pad        # the whole pad in one cell, build/gds/daupad.gds, its strike paths, drawn loads and picture
 make pad-drc    # the kit's KLayout deck and Magic's full rules on the whole pad
 make pad-connect  # each lead of the whole pad reaches its own pin of the core and no other
+make pair-coil  # the transformer in coil/tpair.toml drawn, checked and solved, and its two netlists
+make pair-connect # the transformer cell's nets from its GDS
+make pair-search  # the transformer and its table of solved candidates, outside CI
 make coil-search  # the spiral and the table of solved Q, outside CI (about 6 min with JOBS=6)
 make tune       # the coil tuned on the extracted core (WRITE=--write sets ip/tcoil.sp)
 make touchstone # the pad's .s2p at every corner from the model, and at tt from the netlist
