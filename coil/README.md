@@ -207,9 +207,14 @@ end on one point. `leads` holds P's and N's tap lead from its landing to its pin
 
 `make pair-coil` draws the pair kept in `coil/tpair.toml` as `build/coil/tpair.gds`,
 prints its sums and tap leads, runs the kit's KLayout deck on it and draws
-`doc/tpair.png`. It fails on a tap lead over its budget, on windings that do not aid
-for differential current and on any DRC violation, and takes about 30 s on one thread.
-It does not solve the pair. `make pair-connect` checks its connectivity.
+`doc/tpair.png`. It also solves the four halves with filaments, a fifth coarser than the
+spiral's mesh to stay within one solve's limit, prints each half's L, R and Q, the
+differential and common coils and the capacitances, writes `build/coil/tpair.json`, and
+writes `build/coil/tpair_drawn.sp` and `build/coil/tpair.sp`, which `signoff run` holds
+equal to `ip/tpair_drawn.sp` and `ip/tpair.sp`. It fails on a tap lead over its budget,
+on windings that do not aid for differential current, on a solve that fails the sign
+check and on any DRC violation, and takes about 70 s on one thread. `make pair-connect`
+checks its connectivity.
 
 | figure | value |
 |---|---|
@@ -521,7 +526,8 @@ in the order P1 (PADP half), P2 (RFOP half), N1 (PADN half), N2 (RFON half).
 | `lead_r`, `lead_l` | (F, 2) | P's and N's tap lead, ohm and H |
 | `lead_c` | (2,) | each tap lead's capacitance on CTP and CTN, F |
 | `substrate` | dict | `kind` ("silicon" or "poly shield") and `nodes[winding][node]` = (c_ox, r, c_si) for windings `p`, `n` and nodes `pad`, `tap`, `rfo` |
-| `c_between` | dict | F from each P node (`pad`, `tap`, `rfo`) to its mirror on N |
+| `c_between` | dict | F from each P node (`pad`, `tap`, `rfo`) to each N node, keyed by the pair of nodes |
+| `c_wind` | (2,) | F from PAD to RFO across each winding's own turns |
 | `tc_al` | float | 3.9e-3 unless given |
 
 Under differential drive N carries the negative of P's currents, so each half's ladder is
