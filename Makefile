@@ -8,7 +8,7 @@ CONFIG := signoff/daupad.toml
 BENCHES := rf rf_drawn tone esd_pos esd_neg ramp leak idd esd_dc model
 JOBS ?= 4
 
-.PHONY: all venv gmid esd gds picture pad coil coil-search coil-picture coil-drc coil-connect pair-coil pair-connect pad-drc pad-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
+.PHONY: all venv gmid esd gds picture pad coil coil-search coil-picture coil-drc coil-connect pair-coil pair-connect pair-search pad-drc pad-connect tune sizes results crossings touchstone datasheet test pytest signoff clean
 
 all: gds picture coil-picture results
 
@@ -86,6 +86,14 @@ pair-coil: $(PAIR_BUILT)
 
 pair-connect: build/coil/tpair.gds
 	$(PY) -m coil.connect build/coil/tpair.gds --pair coil/tpair.toml
+
+# the transformer for coil/tpair.toml and its table of solved candidates, outside CI;
+# two worker processes unless JOBS is given
+PAIR_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
+
+pair-search: venv gds
+	signoff extract signoff/daupad_core.toml daupad_core
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) design/search_pair.py --jobs $(PAIR_JOBS)
 
 # whole pad in one cell: bond pad, coil and core with their leads, its strike paths and
 # its picture
