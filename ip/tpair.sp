@@ -1,11 +1,11 @@
 * tpair lumped symmetric transformer
 * Written by make pair-coil (python -m coil.pair) from the transformer's filament solve; do not edit.
-* 2 turns a winding of 9 um met3+met4+met5 at 2 um, 250 um outside, pattern [0, 1, 2, 3]
+* 2 turns a winding of 8 um met4+met5 at 2 um, 278.8 um outside, pattern [0, 1, 2, 3]
 
 * halves and couplings from the solved inductance matrix at 2.45 GHz
-.param l_p1 = 5.6007e-10 l_p2 = 5.603e-10 l_n1 = 5.6006e-10 l_n2 = 5.603e-10
-.param k_p1p2 = 0.49415 k_p1n1 = -0.62907 k_p1n2 = -0.45879
-.param k_p2n1 = -0.45879 k_p2n2 = -0.6286 k_n1n2 = 0.49415
+.param l_p1 = 7.1689e-10 l_p2 = 7.1663e-10 l_n1 = 7.1689e-10 l_n2 = 7.1663e-10
+.param k_p1p2 = 0.50928 k_p1n1 = -0.63817 k_p1n2 = -0.47288
+.param k_p2n1 = -0.47288 k_p2n2 = -0.63814 k_n1n2 = 0.50929
 
 * Every half's loss is set for Q 8 on the differential half inductance, l_p1 less
 * its mutual inductance to n1, so the differential coil has the specification's Q.
@@ -16,15 +16,15 @@
 .param tc_al = 0.0039
 
 * each winding's capacitance to VSS, the ground under it taken lossless, and P to N
-.param c_p_pad = 9.0896e-14 c_p_tap = 1.8179e-13 c_p_rfo = 9.0896e-14
-.param c_n_pad = 9.0896e-14 c_n_tap = 1.8179e-13 c_n_rfo = 9.0896e-14
-.param c_pn_pad = 4.3111e-14 c_pn_tap = 1.4274e-13 c_pn_rfo = 4.8145e-14
-.param c_pn_pad_tap = 3.9986e-14 c_pn_pad_rfo = 2.224e-16 c_pn_tap_pad = 3.9817e-14 c_pn_tap_rfo = 4.2302e-14 c_pn_rfo_pad = 2.224e-16 c_pn_rfo_tap = 4.2471e-14
-.param c_p_wind = 1.3709e-14 c_n_wind = 1.3707e-14
+.param c_p_pad = 7.0393e-14 c_p_tap = 1.4079e-13 c_p_rfo = 7.0393e-14
+.param c_n_pad = 7.0393e-14 c_n_tap = 1.4079e-13 c_n_rfo = 7.0393e-14
+.param c_pn_pad = 3.7437e-14 c_pn_tap = 1.2872e-13 c_pn_rfo = 3.7435e-14
+.param c_pn_pad_tap = 3.5246e-14 c_pn_pad_rfo = 2.1612e-16 c_pn_tap_pad = 3.5126e-14 c_pn_tap_rfo = 3.7767e-14 c_pn_rfo_pad = 2.1612e-16 c_pn_rfo_tap = 3.7887e-14
+.param c_p_wind = 1.4047e-14 c_n_wind = 1.4046e-14
 
 * tap leads from the windings' taps to CTP and CTN
-.param lead_p_r = 0.19211 lead_p_l = 4.4569e-11 lead_p_c = 9.8487e-14
-.param lead_n_r = 0.19211 lead_n_l = 4.4569e-11 lead_n_c = 9.8487e-14
+.param lead_p_r = 0.19209 lead_p_l = 4.7339e-11 lead_p_c = 1.5025e-13
+.param lead_n_r = 0.19209 lead_n_l = 4.7339e-11 lead_n_c = 1.5025e-13
 
 .subckt tpair PADP CTP RFOP PADN CTN RFON VSS
 

@@ -1,35 +1,35 @@
 * tpair_drawn drawn symmetric transformer
 * Written by make pair-coil (python -m coil.pair) from the transformer's filament solve; do not edit.
-* 2 turns a winding of 9 um met3+met4+met5 at 2 um, 250 um outside, pattern [0, 1, 2, 3]
+* 2 turns a winding of 8 um met4+met5 at 2 um, 278.8 um outside, pattern [0, 1, 2, 3]
 
 .param tc_al = 0.0039
 
 * each half as R0 + L0 + (R1 || L1), the solve's R under differential drive and L
 * at DC and 2.45 GHz
-.param p1_r0 = 1.393 p1_l0 = 5.3518e-10 p1_r1 = 0.78864 p1_l1 = 4.0265e-11
-.param p2_r0 = 1.524 p2_l0 = 5.3585e-10 p2_r1 = 0.77346 p2_l1 = 3.9775e-11
-.param n1_r0 = 1.3929 n1_l0 = 5.3516e-10 n1_r1 = 0.78905 n1_l1 = 4.0281e-11
-.param n2_r0 = 1.524 n2_l0 = 5.3583e-10 n2_r1 = 0.77386 n2_l1 = 3.9791e-11
+.param p1_r0 = 2.2444 p1_l0 = 6.8627e-10 p1_r1 = 1.0689 p1_l1 = 4.1645e-11
+.param p2_r0 = 2.3576 p2_l0 = 6.8606e-10 p2_r1 = 1.0666 p2_l1 = 4.1586e-11
+.param n1_r0 = 2.244 n1_l0 = 6.8628e-10 n1_r1 = 1.0685 n1_l1 = 4.1637e-11
+.param n2_r0 = 2.3572 n2_l0 = 6.8607e-10 n2_r1 = 1.0661 n2_l1 = 4.1578e-11
 * series inductors' couplings for the solved mutual inductances at 2.45 GHz
-.param k_p1p2 = 0.51692 k_p1n1 = -0.65834 k_p1n2 = -0.47993
-.param k_p2n1 = -0.47993 k_p2n2 = -0.65729 k_n1n2 = 0.51693
-.param c_pn_pad = 4.3111e-14 c_pn_tap = 1.4274e-13 c_pn_rfo = 4.8145e-14
-.param c_pn_pad_tap = 3.9986e-14 c_pn_pad_rfo = 2.224e-16 c_pn_tap_pad = 3.9817e-14 c_pn_tap_rfo = 4.2302e-14 c_pn_rfo_pad = 2.224e-16 c_pn_rfo_tap = 4.2471e-14
-.param c_p_wind = 1.3709e-14 c_n_wind = 1.3707e-14
+.param k_p1p2 = 0.53199 k_p1n1 = -0.66664 k_p1n2 = -0.49396
+.param k_p2n1 = -0.49396 k_p2n2 = -0.66657 k_n1n2 = 0.53199
+.param c_pn_pad = 3.7437e-14 c_pn_tap = 1.2872e-13 c_pn_rfo = 3.7435e-14
+.param c_pn_pad_tap = 3.5246e-14 c_pn_pad_rfo = 2.1612e-16 c_pn_tap_pad = 3.5126e-14 c_pn_tap_rfo = 3.7767e-14 c_pn_rfo_pad = 2.1612e-16 c_pn_rfo_tap = 3.7887e-14
+.param c_p_wind = 1.4047e-14 c_n_wind = 1.4046e-14
 
 * ground under the windings: poly shield, 2 um strips at 0.5 um slots
 * rsi is the shield's strips and ring to VSS, and csi stands in for the
 * silicon branch that a shield does not have
-.param sub_p_pad_cox = 9.0896e-14 sub_p_pad_rsi = 27.436 sub_p_pad_csi = 1e-18
-.param sub_p_tap_cox = 1.8179e-13 sub_p_tap_rsi = 13.718 sub_p_tap_csi = 1e-18
-.param sub_p_rfo_cox = 9.0896e-14 sub_p_rfo_rsi = 27.436 sub_p_rfo_csi = 1e-18
-.param sub_n_pad_cox = 9.0896e-14 sub_n_pad_rsi = 27.436 sub_n_pad_csi = 1e-18
-.param sub_n_tap_cox = 1.8179e-13 sub_n_tap_rsi = 13.718 sub_n_tap_csi = 1e-18
-.param sub_n_rfo_cox = 9.0896e-14 sub_n_rfo_rsi = 27.436 sub_n_rfo_csi = 1e-18
+.param sub_p_pad_cox = 7.0393e-14 sub_p_pad_rsi = 27.548 sub_p_pad_csi = 1e-18
+.param sub_p_tap_cox = 1.4079e-13 sub_p_tap_rsi = 13.774 sub_p_tap_csi = 1e-18
+.param sub_p_rfo_cox = 7.0393e-14 sub_p_rfo_rsi = 27.548 sub_p_rfo_csi = 1e-18
+.param sub_n_pad_cox = 7.0393e-14 sub_n_pad_rsi = 27.548 sub_n_pad_csi = 1e-18
+.param sub_n_tap_cox = 1.4079e-13 sub_n_tap_rsi = 13.774 sub_n_tap_csi = 1e-18
+.param sub_n_rfo_cox = 7.0393e-14 sub_n_rfo_rsi = 27.548 sub_n_rfo_csi = 1e-18
 
 * tap leads from the landings to CTP and CTN, solved apart
-.param lead_p_r = 0.19211 lead_p_l = 4.4569e-11 lead_p_c = 9.8487e-14
-.param lead_n_r = 0.19211 lead_n_l = 4.4569e-11 lead_n_c = 9.8487e-14
+.param lead_p_r = 0.19209 lead_p_l = 4.7339e-11 lead_p_c = 1.5025e-13
+.param lead_n_r = 0.19209 lead_n_l = 4.7339e-11 lead_n_c = 1.5025e-13
 
 .subckt tpair_drawn PADP CTP RFOP PADN CTN RFON VSS
 

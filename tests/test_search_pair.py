@@ -12,11 +12,11 @@ sys.path.insert(0, str(ROOT / "design"))
 import search_pair  # noqa: E402
 from coil import kit as coil_kit, transformer  # noqa: E402
 
-TARGET = 0.3e-9
+TARGET = 0.8e-9
 
 
-def tiny(turns):
-    return transformer.PairSpec(outer=search_pair.FOOTPRINT, width=6.0, spacing=2.0, turns=turns,
+def tiny(turns, spacing=2.0):
+    return transformer.PairSpec(outer=search_pair.FOOTPRINT, width=6.0, spacing=spacing, turns=turns,
                                 transition=17.76, metal="met3+met4+met5", transition_metal="met3",
                                 shield="poly", pattern=tuple(range(2 * turns)))
 
@@ -35,8 +35,12 @@ def test_patterns_counted():
 
 
 def test_k_range_of_two_tiny_families():
-    rows = [row for turns in (2, 3)
-            for row in search_pair.family_rows(tiny(turns), (TARGET,), estimate=False)]
+    kit = coil_kit.load()
+    two = [spec for spec in search_pair.families(kit, turns_list=(2,))
+           if spec.metal == "met3+met4+met5" and spec.width == 8.0
+           and search_pair.drawable_pattern(spec, kit)]
+    rows = [row for spec in two
+            for row in search_pair.family_rows(spec, (TARGET,), estimate=False)]
     print("rows: " + ", ".join(f"{row['l_d'] * 1e9:.3f} nH k_d {row['k_d']:.3f}" for row in rows))
     assert len(rows) == 2
     for row in rows:

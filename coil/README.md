@@ -222,6 +222,40 @@ It does not solve the pair. `make pair-connect` checks its connectivity.
 | P1 to P2, P1 to N1, P1 to N2 | +0.278, -0.357, -0.252 nH |
 | DRC | 0 violations |
 
+### Search for the pair
+
+`make pair-search` (design/search_pair.py, outside CI) chooses the pair that
+`coil/tpair.toml` holds. It tries 2 and 3 turns a winding, widths from the strike's
+least to 14 um, spacings of 2 and 3 um, the spiral search's stacks and transition
+metals, every valid pattern of the ring count and the narrowest tap lead within 0.3 ohm.
+For each it finds the outer dimension whose Greenhouse L_d meets the target with the
+drawn cell inside 300 x 300 um. Patterns other than the plain one are counted as
+undrawable. It first prints the k_d that can be drawn at L_d within 5% of the lumped
+coil's halves. Where that reaches the lumped coil's k within 5% it aims at both, and
+otherwise it sweeps L_d (0.75 to 1.20 nH) with the drawn core's bridge. It ranks the pairs
+on the model with Greenhouse's sums, then on DC resistance, solves the best few
+(`--solves`, 12 by default, never more than 2,000) with the filament solver in JOBS
+processes (2 by default), and keeps the least worst-corner differential loss, lumped at
+Q 8 on L_d, among those holding -12 dB of S11 at every corner. Every solved candidate
+goes into `coil/tpair_table.csv`.
+
+The run of `make pair-search` with its defaults (JOBS=2, 12 solves, 118 s) tried 1144
+families, of which 1056 have an undrawable pattern. At 0.910 nH it draws k_d from 0.496
+to 0.568, all with 2 turns a winding, because the least drawable 3-turn pair already
+overshoots 0.910 nH by more than 5%. The coupling of 0.695 can't be drawn, so L_d was
+swept. Five of the 12 solves were refused by the netlist writer's check that the
+resistance matrix is symmetric. The chosen pair and the first one compare as follows
+(model figures worst over the five corners at 2.45 GHz and over 2.3 to 2.5 GHz).
+
+| figure | chosen | first |
+|---|---|---|
+| windings | 2 turns of 8 um met4+met5 at 2 um | 2 turns of 9 um met3+met4+met5 at 2 um |
+| outer, drawn size | 278.8 um, 299.0 x 299.0 um | 250 um, 270.2 x 270.2 um |
+| tap leads | 31.72 um | 30.4 um |
+| L_d, k_d, Q_d (solved, 2.45 GHz) | 1.174 nH, 0.599, 7.15 | 0.912 nH, 0.585, 8.3 |
+| worst differential loss, lumped | 0.925 dB | |
+| worst differential S11, lumped | -15.34 dB | |
+
 ## Figures
 
 Inductance is Greenhouse's sum over the centre-line pieces of both halves. A piece's
