@@ -255,6 +255,8 @@ resistance matrix is symmetric. The chosen pair and the first one compare as fol
 | L_d, k_d, Q_d (solved, 2.45 GHz) | 1.174 nH, 0.599, 7.15 | 0.912 nH, 0.585, 8.3 |
 | worst differential loss, lumped | 0.925 dB | |
 | worst differential S11, lumped | -15.34 dB | |
+| `signoff sim signoff/daupad.toml model --corner tt`, loss lumped and drawn | 0.827 dB, 0.915 dB | about 0.98 dB lumped |
+| the same at ss_hot, loss lumped and drawn | 0.925 dB, 1.013 dB (S11 -15.34, -15.42 dB) | |
 
 ## Figures
 
