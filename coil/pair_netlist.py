@@ -88,7 +88,9 @@ def check(solve):
             raise PairError(f"a value of {name} is not finite")
     for name in ("l_matrix", "r_matrix"):
         matrix = np.asarray(getattr(solve, name), dtype=float)
-        if not np.allclose(matrix, np.swapaxes(matrix, 1, 2), rtol=1e-9, atol=0):
+        # Mutual resistances can be near zero, so the tolerance scales with the matrix.
+        scale = np.abs(matrix).max()
+        if not np.allclose(matrix, np.swapaxes(matrix, 1, 2), rtol=1e-9, atol=1e-9 * scale):
             raise PairError(f"{name} is not symmetric")
     for frequency, inductance in zip(solve.frequencies, solve.l_matrix):
         if not positive_definite(inductance):
