@@ -436,7 +436,12 @@ where it only narrows a margin or can hide a failure.
      - fails
      - The crossover pattern is a parameter of the transformer, and the search
        enumerates patterns whose crossovers jump one, two or three rings and
-       prints the k_d range it can draw before it fixes its targets.
+       prints the k_d range it can draw before it fixes its targets. A pattern
+       that jumps rings needs braided crossings, which the generator does not
+       draw yet (``tpair_braids`` in ``signoff/pending``), so the plain
+       interleave reaches k_d 0.496 to 0.568 at L_d within 5% of the lumped
+       coil's half, and the search retunes L_d with the core's bridge fixed: it
+       chose 1.174 nH at k_d 0.599.
      - ``make pair-search``'s printed k_d range and choice (coil guide, section
        on the transformer), and the pair's reported differential rows at every
        corner.
