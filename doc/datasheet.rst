@@ -442,6 +442,43 @@ array, each cut held to the same density over its own area. The kit states only 
 pulse does not approach, so this is a design rule of the coil and not a rating from the
 kit.
 
+Transformer for the pad pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The balun-fed differential pad pair, not built yet, takes its two T-coils from one
+symmetric transformer: two interleaved centre-tapped windings, P and N, with N the
+mirror of P, so that the windings aid for differential current. ``make pair-coil`` draws
+the transformer in ``coil/tpair.toml``, checks it in the kit's KLayout deck (clean), and
+solves its four halves with filaments. ``make pair-search`` chose it, outside CI (12
+solves, 112 s with JOBS=2). The figures below are from ``make pair-coil``, the metal
+alone at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - windings
+     - 2 turns each of 8 um met4 and met5 at 2 um, 278.8 um outside, met3 crossings,
+       poly shield, 299.0 x 299.0 um drawn
+   * - each half at 2.45 GHz
+     - 0.717 nH, 2.57 to 2.69 ohm, Q 4.1 to 4.3
+   * - differential coil at 2.45 GHz
+     - L_d 1.174 nH, k_d 0.599, Q_d 7.15
+   * - common coil at 2.45 GHz
+     - L_c 0.259 nH, k_c 0.101
+   * - capacitance
+     - 70, 141 and 70 fF to ground at PAD, CT and RFO of each winding, 129 fF
+       between the taps and 35 to 38 fF between neighbouring nodes of P and N,
+       150 fF on each tap lead
+   * - tap leads
+     - 31.72 um, 0.299 ohm each on the core path's footing
+
+The generator draws only the plain interleave today, because patterns whose crossings
+jump rings need braided crossings. The plain interleave reaches k_d of 0.50 to 0.57 at
+the lone coil's 0.910 nH, short of its 0.695, so the search retuned L_d for the coupling
+that can be drawn, with the core's bridge unchanged. PAIR_FIGURES
+
 Noise figure
 ------------
 

@@ -12,6 +12,8 @@ from coil import connect, draw, transformer
 ROOT = Path(__file__).resolve().parent.parent
 CHOSEN = ROOT / "coil" / "tpair.toml"
 FAULT = ROOT / "tests" / "faults" / "tpair_ctn_merge.patch"
+# The fault removes the met3 cut under a three-metal winding, which the chosen pair has not
+THREE_METAL = ROOT / "tests" / "cases" / "tpair_three_metal.toml"
 DRAW = ("import sys\n"
         "from coil import connect, draw, transformer\n"
         "spec = connect.read_pair(sys.argv[1])\n"
@@ -45,13 +47,16 @@ def test_ctn_merge_fault_is_caught(tmp_path):
     print(patched.stdout + patched.stderr)
     assert patched.returncode == 0
 
-    # draw the chosen pair from the copy
+    # draw the three-metal pair from the copy, and from the tree as it is
     bad = tmp_path / "bad.gds"
-    result = subprocess.run([sys.executable, "-c", DRAW, str(CHOSEN), str(bad)], cwd=copy,
+    result = subprocess.run([sys.executable, "-c", DRAW, str(THREE_METAL), str(bad)], cwd=copy,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+    good = draw.write(transformer.build(connect.read_pair(THREE_METAL)), tmp_path / "good.gds",
+                      name=connect.PAIR_CELL)
+    assert run(good, THREE_METAL).returncode == 0
 
-    failed = run(bad)
+    failed = run(bad, THREE_METAL)
     assert failed.returncode != 0
     assert "as drawn, P and N are one net" in failed.stderr
     assert "CTN shares its net with PADP" in failed.stderr
