@@ -477,7 +477,44 @@ alone at 27 C.
 The generator draws only the plain interleave today, because patterns whose crossings
 jump rings need braided crossings. The plain interleave reaches k_d of 0.50 to 0.57 at
 the lone coil's 0.910 nH, short of its 0.695, so the search retuned L_d for the coupling
-that can be drawn, with the core's bridge unchanged. PAIR_FIGURES
+that can be drawn, with the core's bridge unchanged. One side of the pair under
+differential drive, daupad's circuit with the transformer's differential coil, gives
+these figures through the model, each the worst from -40 to 125 C at the corner's
+process and supply (reported rows of ``signoff run signoff/daupad.toml`` made by
+``bash .ci/run`` in a fresh clone). The pair's own binding rows come with the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt process
+     - ss process
+     - ff process
+     - Specification's limit, for the pad
+   * - differential loss at 2.45 GHz, lumped at Q 8 on L_d
+     - 0.827 dB
+     - 0.925 dB
+     - 0.766 dB
+     - 0.8 dB
+   * - differential S11 from 2.3 to 2.5 GHz, lumped
+     - -18.66 dB
+     - -15.34 dB
+     - -26.29 dB
+     - -12 dB
+   * - differential loss at 2.45 GHz, drawn transformer
+     - 0.915 dB
+     - 1.013 dB
+     - 0.854 dB
+     - 0.8 dB
+   * - differential S11 from 2.3 to 2.5 GHz, drawn transformer
+     - -18.70 dB
+     - -15.42 dB
+     - -26.17 dB
+     - -12 dB
+
+The loss misses 0.8 dB with both transformers, because the coupling that can be drawn
+is low and the capacitance between the windings (129 fF between the taps) counts twice
+in differential drive.
 
 Noise figure
 ------------

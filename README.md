@@ -154,6 +154,13 @@ after three recorded attempts (failure notes "Drawn coil's loss, attempt 1 of 3"
 pad near 0.87 dB at ss_hot at every tuning that the generator draws, and the drawn
 bond pad and leads add about 0.05 dB more (datasheet, section Coil).
 
+The symmetric transformer for the differential pad pair (`make pair-coil`, chosen by
+`make pair-search`: 2 turns a winding of 8 um met4 and met5, 278.8 um outside, L_d
+1.174 nH, k_d 0.599, Q_d 7.15 at 2.45 GHz) is reported through the model's differential
+half-circuit in the same run: its worst differential loss is 0.925 dB lumped and 1.013
+dB drawn (ss, 125 C), and its worst differential S11 -15.34 dB. The pair itself is not
+built yet (`signoff/pending`).
+
 The crossings of the specification's ranges were run once on the schematic
 (`make crossings`), and doc/crossings.rst lists their figures.
 
