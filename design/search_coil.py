@@ -54,13 +54,17 @@ def least(candidates):
     return min(candidates, key=lambda candidate: candidate[0])
 
 
-def worst(corners, measured, lumped, bond, params):
-    """Worst in-band S11 (dB) and loss at 2.45 GHz over the corners with a drawn coil."""
+def worst(corners, measured, lumped, bond, params=None, **coil):
+    """Worst in-band S11 (dB) and loss at 2.45 GHz over the corners.
+
+    params is a drawn coil's; a pair's side is given as pair=... in its place."""
+    if params is not None:
+        coil = dict(coil, drawn=params)
     s11 = loss = -np.inf
     for name, corner in corners.items():
         freq, loads = measured[name]
         out = response(freq, [corner["temp"]], lumped, bond, loads["y_core"], loads["y_port"],
-                       loads["y_bank"], drawn=params)
+                       loads["y_bank"], **coil)
         band = (freq >= drawn.BAND[0] * (1 - 1e-9)) & (freq <= drawn.BAND[1] * (1 + 1e-9))
         centre = int(np.argmin(np.abs(freq - drawn.F_Q)))
         s11 = max(s11, float(nw.db(out["s11"][0][band]).max()))

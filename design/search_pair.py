@@ -17,14 +17,15 @@ import numpy as np
 
 import kit
 import tune_tcoil
+from search_coil import worst
 
 sys.path.insert(0, str(kit.ROOT))
 
 from coil import figures as coil_figures, filaments, geometry, pair, pair_netlist  # noqa: E402
 from coil import search, transformer  # noqa: E402
 from coil import kit as coil_kit  # noqa: E402
-from model import coilfile, network as nw  # noqa: E402
-from model.predict import bond_values, coil_values, response  # noqa: E402
+from model import coilfile  # noqa: E402
+from model.predict import bond_values, coil_values  # noqa: E402
 
 ROOT = kit.ROOT
 SPEC = ROOT / "coil" / "tpair.toml"
@@ -220,20 +221,6 @@ def family_rows(spec, targets, estimate=True):
 
 # ---------------------------------------------------------------- figures
 
-def worst(corners, measured, bond, values):
-    """Worst differential S11 over the band and loss at 2.45 GHz over the corners."""
-    s11 = loss = -np.inf
-    for name, corner in corners.items():
-        freq, loads = measured[name]
-        out = response(freq, [corner["temp"]], None, bond, loads["y_core"], loads["y_port"],
-                       loads["y_bank"], pair=values)
-        band = (freq >= tune_tcoil.BAND[0] * (1 - 1e-9)) & (freq <= tune_tcoil.BAND[1] * (1 + 1e-9))
-        centre = int(np.argmin(np.abs(freq - tune_tcoil.CENTRE)))
-        s11 = max(s11, float(nw.db(out["s11"][0][band]).max()))
-        loss = max(loss, float(out["loss_db"][0, centre]))
-    return s11, loss
-
-
 def k_range(rows, l_half, near=NEAR):
     """Least and greatest Greenhouse k_d among rows whose L_d lies within near of l_half."""
     couplings = [row["k_d"] for row in rows if abs(row["l_d"] / l_half - 1) <= near]
@@ -401,7 +388,7 @@ def main():
                 and abs(row["k_d"] / target_k - 1) <= NEAR]
     for row in rows:
         if "values" in row:
-            row["estimate"] = worst(corners, measured, bond, row["values"])
+            row["estimate"] = worst(corners, measured, None, bond, pair=row["values"])
     picks = shortlist(rows, args.solves)
     print(f"{len(rows)} pairs ranked on Greenhouse's sums; solving the best {len(picks)} in "
           f"{args.jobs} processes", flush=True)
@@ -418,7 +405,7 @@ def main():
             row["refused"] = result
             print(f"  {name(row['spec']):60s} refused: {result}")
             continue
-        row["s11"], row["loss"] = worst(corners, measured, bond, result["values"])
+        row["s11"], row["loss"] = worst(corners, measured, None, bond, pair=result["values"])
         row.update(solved_l_d=result["l_d"], solved_k_d=result["k_d"], q_d=result["q_d"])
         print(f"  {name(row['spec']):60s} L_d {result['l_d'] * 1e9:.3f} nH, k_d "
               f"{result['k_d']:.3f}, Q_d {result['q_d']:.2f}; worst loss {row['loss']:.3f} dB, "

@@ -6,8 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from conftest import one_box_gds
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 FAULT = ROOT / "tests" / "faults" / "pad_lead_swap.patch"
 CHECK = ROOT / "layout" / "pad_connect.py"
 ONE_THREAD = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
@@ -64,15 +65,16 @@ def test_missing_gds_fails(tmp_path):
     assert "none.gds is not there" in result.stderr
 
 
-def test_gds_without_the_pad_fails():
-    result = run(CASES / "pad_without_top.gds")
+def test_gds_without_the_pad_fails(tmp_path):
+    result = run(one_box_gds(tmp_path / "core_only.gds", "daupad_core", (0.0, 0.0, 5.0, 5.0)))
     assert result.returncode != 0
     assert "has no cell daupad" in result.stderr
 
 
 def test_garbled_gds_fails(tmp_path):
     gds = tmp_path / "daupad.gds"
-    gds.write_bytes((CASES / "pad_without_top.gds").read_bytes()[:100])
+    whole = one_box_gds(tmp_path / "core_only.gds", "daupad_core", (0.0, 0.0, 5.0, 5.0))
+    gds.write_bytes(whole.read_bytes()[:100])
     result = run(gds)
     assert result.returncode != 0
     assert "can't be read" in result.stderr

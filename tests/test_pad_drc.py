@@ -4,22 +4,26 @@ import pytest
 
 import pad_drc
 from coil import drc
+from conftest import one_box_gds
 
 CASES = pad_drc.ROOT / "tests" / "cases"
 
 
 def test_narrow_met5_is_caught(tmp_path):
-    counts = pad_drc.magic(CASES / "pad_narrow_met5.gds", tmp_path / "magic")
+    # a met5 strip 1 um wide, under met5's 1.6 um
+    narrow = one_box_gds(tmp_path / "narrow.gds", pad_drc.TOP, (0.0, 0.0, 20.0, 1.0))
+    counts = pad_drc.magic(narrow, tmp_path / "magic")
     print(f"Magic: {dict(counts)}")
     assert counts == {"met5.1": 1}
-    counts = drc.run(CASES / "pad_narrow_met5.gds", tmp_path / "klayout", top=pad_drc.TOP)
+    counts = drc.run(narrow, tmp_path / "klayout", top=pad_drc.TOP)
     print(f"KLayout: {dict(counts)}")
     assert counts["m5.1"] == 1
 
 
 def test_gds_without_the_pad_fails(tmp_path):
     with pytest.raises(drc.DrcError) as caught:
-        pad_drc.magic(CASES / "pad_without_top.gds", tmp_path / "magic")
+        pad_drc.magic(one_box_gds(tmp_path / "core_only.gds", "daupad_core",
+                                  (0.0, 0.0, 5.0, 5.0)), tmp_path / "magic")
     print(caught.value)
     assert "no cell daupad in the GDS" in str(caught.value)
 
