@@ -42,10 +42,13 @@ def strike_width(kit, metals):
     return math.ceil(PULSE / (DENSITY * thickness) * 10) / 10
 
 
-def bare_pad(kit):
+def bare_pad(kit, path=None):
     """Opening and met5 cover of the kit's bare bond pad, in um."""
-    path = kit.root / "libs.ref" / "sky130_fd_io" / "gds" / f"{BARE_PAD}.gds"
-    cell = next(item for item in gdstk.read_gds(str(path)).cells if item.name == BARE_PAD)
+    path = path or kit.root / "libs.ref" / "sky130_fd_io" / "gds" / f"{BARE_PAD}.gds"
+    cell = next((item for item in gdstk.read_gds(str(path)).cells if item.name == BARE_PAD),
+                None)
+    if cell is None:
+        raise ValueError(f"{path}: no cell {BARE_PAD}")
     boxes = {}
     for layer in (PAD_LAYER, kit.metals["met5"].layer):
         polygons = cell.get_polygons(layer=layer[0], datatype=layer[1])
@@ -234,6 +237,39 @@ def daupad(library, kit):
 
 # ---------------------------------------------------------------- strike path
 
+STEP = 0.01     # um, the stretch that the sheet and column sums take
+
+
+def sheet_path(length, height, neck, first, gaps, strap, reach):
+    """The CT sheet from the neck to the diode fingers, ohm on the core's footing.
+
+    The sheet is fed from the neck at one end and widens one-sided at 45 degrees to its
+    full height, and the fingers draw evenly along it; each stretch counts with the
+    square of the share of the current it still carries, as core.spread does. Met4
+    plates lie under the first segment only as one piece with the neck. Across the
+    gaps only the strap's met4 and the sheet's band beside it carry the current."""
+    total = 0.0
+    for index in range(int(round(length / STEP))):
+        x = (index + 0.5) * STEP
+        if any(left <= x < right for left, right in gaps):
+            piece = core.parallel(core.strap("met5", STEP, strap + 2 * reach),
+                                  core.strap("met4", STEP, strap))
+        else:
+            layers = ("met4", "met5") if x < first else ("met5",)
+            piece = core.sheet(layers, STEP, min(neck + x, height))
+        total += piece * (1 - x / length) ** 2
+    return total
+
+
+def narrowing(stack, run, wide, neck):
+    """A lead narrowing one-sided at 45 degrees from wide to neck at its end, ohm."""
+    total = 0.0
+    for index in range(int(round(run / STEP))):
+        to_neck = run - (index + 0.5) * STEP
+        total += core.sheet(stack, STEP, min(wide, neck + to_neck))
+    return total
+
+
 def tap_paths(facts, kit):
     """The tap lead from the coil's CT pin to the diode fingers, on the core's footing.
 
@@ -249,29 +285,11 @@ def tap_paths(facts, kit):
     length, height = sheet[2] - sheet[0], sheet[3] - sheet[1]
     first = shape["segments"][0][1] - shape["segments"][0][0]
 
-    # Sheet fed from the neck at one end, widening one-sided at 45 degrees to its full
-    # height, to the diode fingers spread evenly along it; each stretch counts with the
-    # square of the share of the current it still carries, as core.spread does. Met4
-    # plates lie under the first segment only as one piece with the neck. Across the
-    # lanes only the strap's met4 and the sheet's band beside it carry the current.
-    step, sheet_r = 0.01, 0.0
     strap = shape["ct_rows"][1] - shape["ct_rows"][0]
     gaps = [(left - shape["ct_metal"][0], right - shape["ct_metal"][0])
             for (_, left), (right, _) in zip(shape["segments"][1:-1], shape["segments"][2:])]
-    for index in range(int(round(length / step))):
-        x = (index + 0.5) * step
-        if any(left <= x < right for left, right in gaps):
-            piece = core.parallel(core.strap("met5", step, strap + 2 * facts["reach"]),
-                                  core.strap("met4", step, strap))
-        else:
-            layers = ("met4", "met5") if x < first else ("met5",)
-            piece = core.sheet(layers, step, min(h + x, height))
-        sheet_r += piece * (1 - x / length) ** 2
-    # The column narrows one-sided at 45 degrees from the stack's height to the neck.
-    column_r, run = 0.0, neck[2] - 0.5 - x_core
-    for index in range(int(round(run / step))):
-        to_neck = run - (index + 0.5) * step
-        column_r += core.sheet(stack, step, min(top - low, h + to_neck))
+    sheet_r = sheet_path(length, height, h, first, gaps, strap, facts["reach"])
+    column_r = narrowing(stack, neck[2] - 0.5 - x_core, top - low, h)
     with_strap = core.core_paths(shape)
     strap = with_strap["positive"]["CT strap from its centre"]
     parts = {

@@ -80,3 +80,30 @@ def test_solve_limit():
     rows = [{"estimate": (-13.0, 1.0 - index / 10), "r_dc": 1.0} for index in range(5)]
     assert len(search_pair.shortlist(rows, 3)) == 3
     assert search_pair.shortlist(rows, 3)[0]["estimate"][1] == pytest.approx(0.6)
+
+
+# the corner worst that the spiral's search shares
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_takes_a_pair_side_in_both_orders(monkeypatch, reverse):
+    import numpy as np
+    import search_coil
+
+    freq = np.linspace(2.3e9, 2.5e9, 5)
+    seen = []
+
+    def fake(freq, temps, lumped, bond, y_core, y_port, y_bank, **coil):
+        seen.append(coil)
+        s11 = np.full(freq.shape, 10 ** (y_core["s11"] / 20), dtype=complex)
+        return {"s11": s11[None, :], "loss_db": np.full((1,) + freq.shape, y_core["loss"])}
+
+    monkeypatch.setattr(search_coil, "response", fake)
+    figures = [{"s11": -15.0, "loss": 0.9}, {"s11": -12.5, "loss": 0.8}]
+    figures = figures[::-1] if reverse else figures
+    corners = {f"c{index}": {"temp": 27.0} for index in range(2)}
+    measured = {f"c{index}": (freq, {"y_core": each, "y_port": None, "y_bank": None})
+                for index, each in enumerate(figures)}
+    s11, loss = search_pair.worst(corners, measured, None, None, pair={"name": "side"})
+    print(f"worst S11 {s11:.2f} dB, worst loss {loss:.2f} dB, coils {seen}")
+    assert s11 == pytest.approx(-12.5) and loss == pytest.approx(0.9)
+    assert all(coil == {"pair": {"name": "side"}} for coil in seen)
