@@ -23,7 +23,8 @@ from .figures import coil_values
 ROOT = Path(__file__).resolve().parent.parent
 F_Q = 2.45e9
 # The pair's filaments at the spiral's mesh exceed one solve's limit, so the mesh is
-# drawn a fifth coarser; on the chosen spiral that moves l_half by under 0.1%.
+# drawn a fifth coarser; on the chosen spiral that moves l_half by 0.07% and the
+# resistance at 2.45 GHz by 0.4%.
 REFINE = 0.8
 
 
