@@ -372,7 +372,7 @@ where it only narrows a margin or can hide a failure.
      - The tap lead enters the bridge column on met3, met4 and met5 and lands on a
        met5 sheet over the diode block's CT plates and strap, stitched into the
        plates by via4. The sheet crosses the far rail lanes only beside the
-       strap, because over each pair of lanes it puts about 9 fF more on CT. The path report drops the core's
+       strap, because over each pair of lanes it puts about 8 fF more on CT. The path report drops the core's
        "CT strap from its centre" and counts the sheet in its place, and the strike
        benches read the whole pad's paths from ``build/gds/daupad_paths.sp``.
      - ``ct_peak`` and ``ct_min`` at every corner in ``signoff run

@@ -264,7 +264,7 @@ strap's centre. The bridge column is the only way into the core that does not
 cross a rail, and from there a lead to the strap's centre would run 36 um along a
 4.2 um strap. The sheet crosses the rail lanes nearest the lead whole, where most of the strike
 still flows, and the far lanes only in a band beside the strap, where the lanes stop
-2 um short, because over each pair of lanes it puts about 9 fF more on CT. It feeds
+2 um short, because over each pair of lanes it puts about 8 fF more on CT. It feeds
 the strap and both CT plates along their length, so
 the path report drops the core's "CT strap from its centre" (53.3 mohm) and counts
 the sheet in its place, widening at 45 degrees from the lead and weighted by the

@@ -151,7 +151,7 @@ def daupad(library, kit):
     tap.box(("met4", "met5"), column[2] - 0.5, neck[1], neck[2], neck[3], stitch=False)
     # The sheet crosses the rail lanes nearest the neck whole, where most of the strike
     # still flows, and the far lanes only beside the strap, where the lanes stop short,
-    # because over each pair of lanes it puts about 9 fF more on CT.
+    # because over each pair of lanes it puts about 8 fF more on CT.
     strap = shape["ct_rows"]
     reach = core.RAIL_CLEARANCE - 0.5
     sheet = frame((ct_x0, ct_y0, ct_x1, ct_y1))

@@ -244,12 +244,12 @@ processes (2 by default), and keeps the least worst-corner differential loss, lu
 Q 8 on L_d, among those holding -12 dB of S11 at every corner. Every solved candidate
 goes into `coil/tpair_table.csv`.
 
-The run of `make pair-search` with its defaults (JOBS=2, 12 solves, 118 s) tried 1144
-families, of which 1056 have an undrawable pattern. At 0.910 nH it draws k_d from 0.496
+The last run of `make pair-search` with its defaults (JOBS=2, 12 solves, 112 s) tried
+1144 families, of which 1056 have an undrawable pattern. At 0.910 nH it draws k_d from 0.496
 to 0.568, all with 2 turns a winding, because the least drawable 3-turn pair already
 overshoots 0.910 nH by more than 5%. The coupling of 0.695 can't be drawn, so L_d was
-swept. Five of the 12 solves were refused by the netlist writer's check that the
-resistance matrix is symmetric. The chosen pair and the first one compare as follows
+swept. All 12 solves entered the choice (an earlier run lost five to the netlist
+writer's symmetry check, since scaled to the matrix). The chosen pair and the first one compare as follows
 (model figures worst over the five corners at 2.45 GHz and over 2.3 to 2.5 GHz).
 
 | figure | chosen | first |
@@ -258,9 +258,9 @@ resistance matrix is symmetric. The chosen pair and the first one compare as fol
 | outer, drawn size | 278.8 um, 299.0 x 299.0 um | 250 um, 270.2 x 270.2 um |
 | tap leads | 31.72 um | 30.4 um |
 | L_d, k_d, Q_d (solved, 2.45 GHz) | 1.174 nH, 0.599, 7.15 | 0.912 nH, 0.585, 8.3 |
-| worst differential loss, lumped | 0.925 dB | |
-| worst differential S11, lumped | -15.34 dB | |
-| `signoff sim signoff/daupad.toml model --corner tt`, loss lumped and drawn | 0.827 dB, 0.915 dB | about 0.98 dB lumped |
+| worst differential loss, lumped (search run) | 0.925 dB | |
+| worst differential S11, lumped | -15.34 dB | -11.64 dB at tt |
+| `signoff sim signoff/daupad.toml model --corner tt`, loss lumped and drawn | 0.827 dB, 0.915 dB | 0.987 dB, 0.978 dB |
 | the same at ss_hot, loss lumped and drawn | 0.925 dB, 1.013 dB (S11 -15.34, -15.42 dB) | |
 
 ## Figures
