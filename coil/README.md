@@ -259,7 +259,7 @@ writer's symmetry check, since scaled to the matrix). The chosen pair and the fi
 | tap leads | 31.72 um | 30.4 um |
 | L_d, k_d, Q_d (solved, 2.45 GHz) | 1.174 nH, 0.599, 7.15 | 0.912 nH, 0.585, 8.3 |
 | worst differential loss, lumped (search run) | 0.925 dB | |
-| worst differential S11, lumped | -15.34 dB | -11.64 dB at tt, the same run |
+| worst differential S11, lumped | -15.34 dB | -11.64 dB at tt, in the tt model run below |
 | `signoff sim signoff/daupad.toml model --corner tt`, loss lumped and drawn | 0.827 dB, 0.915 dB | 0.987 dB, 0.978 dB, with the mirror capacitances alone |
 | the same at ss_hot, loss lumped and drawn | 0.925 dB, 1.013 dB (S11 -15.34, -15.42 dB) | |
 
