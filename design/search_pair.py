@@ -16,6 +16,7 @@ from types import SimpleNamespace
 import numpy as np
 
 import kit
+import search_coil
 import tune_tcoil
 from search_coil import worst
 
@@ -44,19 +45,13 @@ RETUNE = (0.75, 0.85, 0.95, 1.05, 1.20)
 STEPS = 30              # bisection steps on the outer dimension
 
 
-class Budget:
-    """Solves counted against the search's limit."""
+class Budget(search_coil.Budget):
+    """Solves counted against the search's limit, which is never above SOLVES."""
 
     def __init__(self, limit):
         if limit > SOLVES:
             raise ValueError(f"the search is held to {SOLVES} solves, not {limit}")
-        self.limit = limit
-        self.used = 0
-
-    def take(self, count):
-        if self.used + count > self.limit:
-            raise RuntimeError(f"the search would pass {self.limit} solves")
-        self.used += count
+        super().__init__(limit)
 
 
 # ---------------------------------------------------------------- families

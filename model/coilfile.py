@@ -134,14 +134,7 @@ def read_coil(path=COIL):
 
     The tap lead must be present and positive. A coil read without it would drop the
     lead's loss and series inductance from every figure without notice."""
-    params = read_params(path)
-    coil = {}
-    for name in COIL_PARAMS:
-        if name not in params:
-            raise SpiceFileError(f"{path}: no .param {name}")
-        if not math.isfinite(params[name]):
-            raise SpiceFileError(f"{path}: {name} is not finite")
-        coil[name] = params[name]
+    coil = present(read_params(path), COIL_PARAMS, path)
     for name in ("l_half", "r_half", "q_coil", "f_q", "lead_r", "lead_l"):
         if coil[name] <= 0:
             raise SpiceFileError(f"{path}: {name} = {coil[name]:g} is not positive")

@@ -51,25 +51,7 @@ def coil_admittances(folder, include, cell, temp, grounded=0):
     """Admittance matrix on PAD, CT and RFO of a coil subcircuit from an ngspice AC run.
 
     The cell's pins after RFO, grounded of them, are tied to node 0."""
-    folder = Path(folder)
-    pins = ("pad", "ct", "rfo")
-    lines = [f"* {cell} admittances", f".include {include}", f".temp {temp}"]
-    for driven in pins:
-        for pin in pins:
-            lines.append(f"v_{driven}_{pin} {driven}_{pin} 0 dc 0 ac {1 if pin == driven else 0}")
-        lines.append(f"x_{driven} " + " ".join(f"{driven}_{pin}" for pin in pins)
-                     + " 0" * grounded + f" {cell}")
-    vectors = [f"i(v_{driven}_{pin})" for driven in pins for pin in pins]
-    lines += [".ac lin 3 2.3g 2.5g", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {folder / 'y.txt'} {' '.join(vectors)}", ".endc", ".end"]
-    ngspice("\n".join(lines) + "\n", folder / f"run_{temp}")
-    table = read_table(folder / "y.txt", vectors)
-    y = np.zeros((3, 3, 3), dtype=complex)
-    for row, driven in enumerate(pins):
-        for column, pin in enumerate(pins):
-            # the source's current flows into its positive pin
-            y[:, column, row] = -table[f"i(v_{driven}_{pin})"]
-    return table["freq"], y
+    return pin_admittances(folder, include, cell, ("pad", "ct", "rfo"), temp, grounded)
 
 
 def pin_admittances(folder, include, cell, pins, temp, grounded=0):
