@@ -7,8 +7,9 @@ to VSS and a gate-to-VDD pfet_01v8 diode to VDD, both conducting through their d
 junctions. A cap_mim_m3_1 bridges the coil, and an RC-triggered rail clamp returns a
 positive strike from VDD to VSS. The coil turns the diodes' capacitance into part of
 a 50 ohm match from 2.3 to 2.5 GHz, so the LNA behind the pad sees at most 0.8 dB of
-loss at every corner from -40 to 125 C with the lumped coil's Q of 8 (see Coil for
-what the drawn spiral gives).
+loss at every corner from -40 to 125 C with the lumped coil's Q of 8 and without the
+leads' series resistance (see Open items, and Coil for what the drawn spiral
+gives).
 
 Pins
 ----
@@ -27,7 +28,8 @@ Pins
      - to the LNA input and its 50 ohm termination, at VCM
    * - VDD
      - supply
-     - 1.62 to 1.98 V, and the positive strike's return through the clamp
+     - 1.62 to 1.98 V, ramped over 10 us or longer (Conditions), and the positive
+       strike's return through the clamp
    * - VSS
      - ground
      - ground and substrate
@@ -90,6 +92,14 @@ are the specification's:
      - 1.98 V
      - 125 C
      - low
+
+The rail clamp stays off on a supply ramp of 10 us (ramp bench). A faster ramp can
+fire it, and a 1 us ramp does, so ramp VDD over 10 us or longer.
+
+The pfet diodes' capacitance returns through VDD, so decouple VDD on chip beside the
+pad to make it an RF ground at 2.45 GHz. Every RF figure is with VDD held by an ideal
+source. Through a bond wire, with only the pad's own capacitance on VDD, the match and
+the loss can fail.
 
 Results
 -------
@@ -430,8 +440,8 @@ ss_hot on the estimated bond pad and leads, and the drawn ones add about 0.05 dB
 and its shield and tap lead put 0.6 to 0.9 pF on the coil's nodes. With the chosen
 spiral, removing the shield's capacitance alone would save 0.19 dB, the tap lead's
 0.09 dB, and a 20% cut in the winding's resistance 0.10 dB (``design/tune_tcoil.py
---drawn-parts``, model on the extracted core). You should expect the drawn coil to lose up to 0.87 dB at the slow, hot
-corner.
+--drawn-parts``, model on the extracted core). You should expect the drawn coil to
+lose 0.916 dB at ss_hot, and more with the leads' resistance (Open items).
 
 The coil's width is set by the strike. Every piece of its path carries 1.5 A for
 100 ns at no more than 0.1 A/um\ :sup:`2` of cross-section: the winding (7.13 um of
@@ -570,4 +580,6 @@ reaches its own pin of the core and no other, and the cell stands in
 worked out from their drawn shapes. Their series resistance and inductance are not in
 it. The longest stretches on the RF path, PAD's band from the bond pad to the coil
 (about 110 um) and RFO's from the coil to its pin (about 120 um), are mostly 12 um of met5,
-about 0.4 and 0.5 ohm at 125 C.
+about 0.4 and 0.5 ohm at 125 C. That resistance adds loss that no figure in this
+datasheet carries. With it the lumped coil's loss at ss_hot is over 0.8 dB, and the
+drawn coil's is over 0.916 dB.

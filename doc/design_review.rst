@@ -364,6 +364,13 @@ where it only narrows a margin or can hide a failure.
        patched copy was run once before the entries were committed: loss
        12.1 dB at tt and 10.8 dB at ss_hot, S11 -0.79 and -0.75 dB
        (``signoff sim signoff/daupad.toml rf_drawn``).
+   * - D7
+     - The documents left out the leads' resistance, the supply ramp, VDD's
+       decoupling and the coil netlists' shared .param names.
+     - risk
+     - Stated as conditions of use.
+     - No test: the datasheet's Conditions and Open items, and the README's
+       Blocks.
    * - W1
      - The bridge column is the only way into the core that crosses no rail, and
        from there a tap lead to the CT strap's centre runs 36 um along the 4.2 um

@@ -30,7 +30,8 @@ diodes, the bridge and the clamp is drawn.
 The core inside the double frame is drawn (`layout/core.py`) and every row is
 judged on its extracted netlist. The coil stays SPICE. The whole pad is drawn as one
 cell (`layout/pad.py`, `make pad`), and the bond pad's and leads' capacitances worked
-out from that drawing are capacitors in ip/daupad.sp.
+out from that drawing are capacitors in ip/daupad.sp. Their series resistance is not
+in it and adds loss (datasheet, Open items).
 
 ## Ports
 
@@ -56,6 +57,10 @@ out from that drawing are capacitors in ip/daupad.sp.
 | tpair_drawn | ip/tpair_drawn.sp, coil/ | the same transformer as solved: four R-L ladder halves, six couplings, capacitances, shield network and tap leads (written by `make pair-coil`) |
 | lna_port | benches/lna_port.sp | bench fixture: 50 ohm of res_high_po to VCM and an 80/0.25 um nfet_01v8 at gm/ID 12 and 1 mA |
 | model | model/ | scikit-rf model of the pad over band and temperature, fed by runs of the extracted core and the far port at each corner |
+
+Each coil netlist sets its values with global .param lines, and tcoil.sp,
+tcoil_drawn.sp, tpair.sp and tpair_drawn.sp share names, so include only one coil
+netlist in a deck.
 
 The sizes come from the scripts in design/, which read the gm/ID tables that
 design/gmid.py writes to build/gmid/ and print the sizes that the SPICE files
