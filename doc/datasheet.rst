@@ -93,13 +93,15 @@ are the specification's:
      - 125 C
      - low
 
-The rail clamp stays off on a supply ramp of 10 us (ramp bench). A faster ramp can
-fire it, and a 1 us ramp does, so ramp VDD over 10 us or longer.
+The rail clamp stays off on a supply ramp of 10 us (ramp bench, Results). A faster
+ramp can fire it, and a 1 us ramp does (the ramp bench run once with every supply
+ramped over 1 us, tt, extracted core), so ramp VDD over 10 us or longer.
 
 The pfet diodes' capacitance returns through VDD, so decouple VDD on chip beside the
 pad to make it an RF ground at 2.45 GHz. Every RF figure is with VDD held by an ideal
 source. Through a bond wire, with only the pad's own capacitance on VDD, the match and
-the loss can fail.
+the loss can fail (rf run once at ss_hot with VDD reached through 1 nH and 0.2 ohm,
+extracted core).
 
 Results
 -------
@@ -582,4 +584,5 @@ it. The longest stretches on the RF path, PAD's band from the bond pad to the co
 (about 110 um) and RFO's from the coil to its pin (about 120 um), are mostly 12 um of met5,
 about 0.4 and 0.5 ohm at 125 C. That resistance adds loss that no figure in this
 datasheet carries. With it the lumped coil's loss at ss_hot is over 0.8 dB, and the
-drawn coil's is over 0.916 dB.
+drawn coil's is over 0.916 dB (rf and rf_drawn run once at ss_hot with the two
+resistances added to a copy of the pad's netlist, extracted core).
